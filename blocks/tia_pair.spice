@@ -3,12 +3,12 @@
 
 * CASCODE BIAS
 * Vcas sits one cascode VGS plus I*R2 (about 0.3 V) above ground, so the input devices keep 0.3 V of VDS
-Xcas_head cas_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xcas_head cas_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch of the bias string
-Xcas_r1 cas_top cas_g vss sky130_fd_pr__res_high_po w=0.69 l=50 mult=1 m=1 $ 25 kohm, 30 uA
+Xcas_r1 cas_top cas_g vss sky130_fd_pr__res_high_po w=0.69 l=45 mult=1 m=1 $ 22 kohm, 30 uA
 Xcas_diode cas_g cas_g cas_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA/um, same density as the cascodes
-Xcas_r2 cas_s vss vss sky130_fd_pr__res_high_po w=0.69 l=20 mult=1 m=1 $ 10 kohm, sets the input devices' VDS
+Xcas_r2 cas_s vss vss sky130_fd_pr__res_high_po w=0.69 l=27 mult=1 m=1 $ 13 kohm, 0.4 V, sets the input devices VDS
 Xcas_dec cas_g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ 1.9 pF, holds the shared cascode gate at AC ground
 Xcas_clamp cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascodes off in power-down
@@ -19,11 +19,12 @@ Xmain_in main_x tia_in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um), 3 mA, gm 31 mS, fT 74 GHz
 Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
-Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.5 mult=1 m=1 $ 330 ohm with its heads, 3 mA, A = gm RL near 10
+Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
 Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ Cf 20 fF, loop phase margin
-Xmain_head main_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 mult=12 m=12
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ header, 15 ohm on, 45 mV drop at 3 mA
+* hvt headers: a plain pfet at L 0.15 leaks 36 nA/um at ff_hot, the hvt one 5 pA/um
+Xmain_head main_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 23 ohm on, counted in the load
 Xmain_clamp_in tia_in en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the photocurrent in power-down, 1 fF on the input
 Xmain_clamp_out tia_out en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
@@ -34,11 +35,11 @@ Xrep_in rep_x rep_in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main input device
 Xrep_cas rep_out cas_g rep_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main cascode
-Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.5 mult=1 m=1 $ copy of the main load
+Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ copy of the main load
 Xrep_rf rep_out rep_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ copy of the main Rf
 Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ copy of the main Cf
 Xrep_cin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1 $ C_rep 0.3 pF, replica loop margin
-Xrep_head rep_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 mult=12 m=12
+Xrep_head rep_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the main header
 Xrep_clamp_in rep_in en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main input clamp

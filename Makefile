@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range
+RAMPS := 1 100
+
+.PHONY: all tables check-tables test tt signoff pending ci clean
+
+all: ci
+
+# SIZING TABLES
+tables:
+	$(PYTHON) tables/gmid.py
+
+check-tables:
+	$(PYTHON) tables/gmid.py --out build/tables
+	diff -u tables/gmid.md build/tables/gmid.md
+	cmp tables/gmid.csv build/tables/gmid.csv
+
+# PROJECT TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# RECEIVER AT THE TYPICAL CORNER
+tt:
+	@for bench in $(BENCHES); do signoff sim signoff/receiver.toml $$bench --corner tt || exit 1; done
+	@for ramp in $(RAMPS); do signoff sim signoff/receiver.toml startup --corner tt --at ramp_us=$$ramp || exit 1; done
+
+# SIGN-OFF, WHOLE, ON EVERY CONFIGURATION
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+ci: check-tables test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

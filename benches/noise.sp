@@ -1,0 +1,30 @@
+Receiver input-referred noise
+.include $ROOT/blocks/receiver.spice
+
+* SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
+Vsupply vdd 0 {vdd}
+Ipd vdd in dc 10u ac 1
+Cpd in vdd 0.3p
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xdut in pd outp outn vdd 0 receiver
+Rload outp outn 100
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+.control
+op
+ac lin 1 50e6 50e6
+let zt_mid = mag(v(outp)-v(outn))
+set zt_ohm = $&zt_mid
+
+* Output noise integrated from 10 kHz to 1 GHz, referred through the 50 MHz transimpedance;
+* the last argument keeps each source's share for tools/noise_split.py
+noise v(outp,outn) Ipd dec 20 10k 1G 1
+setplot noise2
+let in_rms_na = onoise_total/$zt_ohm*1e9
+echo "in_rms_na = $&in_rms_na"
+let zt_ref = $zt_ohm
+print all > noise_sources.txt
+.endc
+.end

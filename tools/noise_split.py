@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Input-referred noise of the receiver, split by source."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+# GROUPS, first match wins
+GROUPS = [
+    ("rf_main", r"\.xtia\.xmain_rf\."),
+    ("rf_replica", r"\.xtia\.xrep_rf\."),
+    ("loads", r"\.xtia\.x(main|rep)_load\."),
+    ("amp_main", r"\.xtia\.xmain_"),
+    ("amp_replica", r"\.xtia\.xrep_"),
+    ("tia_bias", r"\.xtia\.xcas_"),
+    ("sinks", r"\.xloop\.x(ms|rs|rser|mped|rpeds|rped)\."),
+    ("offset_loop", r"\.xloop\."),
+    ("coils", r"\.xline\."),
+    ("driver", r"\.xdriver\."),
+    ("bias", r"\.xbias\."),
+    ("bench", r"^onoise_total_r[a-z0-9_]*$"),
+]
+# device-level totals only: a MOS ends in its model name, a resistor in rbody, rhead or its own name
+DEVICE = re.compile(r"^onoise_total(\.m\..*\.msky130_fd_pr__[a-z0-9_]+|_r\.\S+\.(rbody|rhead|rloss)|_r[a-z0-9_]+)$")
+TOTAL = "onoise_total"
+REFERENCE = "zt_ref"
+
+
+def parse(text):
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise ValueError(f"line {number}: not 'name = value': {line!r}")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"line {number}: not a number: {value.strip()!r}") from None
+    return values
+
+
+def split(values):
+    """Input-referred rms noise in nA for each group and in total."""
+    for key in (TOTAL, REFERENCE):
+        if key not in values:
+            raise ValueError(f"no {key} in the record")
+    reference = values[REFERENCE]
+    if not reference > 0:
+        raise ValueError("transimpedance must be positive")
+    squares = {name: 0.0 for name, _ in GROUPS}
+    squares["other"] = 0.0
+    for name, value in values.items():
+        if not DEVICE.match(name):
+            continue
+        group = next((label for label, pattern in GROUPS if re.search(pattern, name)), "other")
+        squares[group] += value ** 2
+    total_nA = values[TOTAL] / reference * 1e9
+    listed = math.sqrt(sum(squares.values())) / reference * 1e9
+    # the groups must account for the total, else a source was missed or counted twice
+    if not math.isclose(listed, total_nA, rel_tol=0.02):
+        raise ValueError(f"sources sum to {listed:.2f} nA against a total of {total_nA:.2f} nA")
+    figures = {f"in_{name}_na": math.sqrt(square) / reference * 1e9 for name, square in squares.items()}
+    figures["in_sum_na"] = listed
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", default="noise_sources.txt")
+    args = parser.parse_args(argv)
+    path = pathlib.Path(args.file)
+    if not path.is_absolute():
+        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    try:
+        figures = split(parse(path.read_text()))
+    except (OSError, ValueError) as error:
+        print(f"noise_split: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
