@@ -94,8 +94,11 @@ def test_start_outside_record(start):
 
 # COMMAND LINE
 
+RECORD_END = 26e-6
+
+
 def write_record(path, core, kick, ramp=1e-6, header=True):
-    t = np.linspace(0, ramp + 25e-6, 5001)
+    t = np.linspace(0, RECORD_END, 5001)
     vdd = 1.8 * np.clip(t / ramp, 0, 1)
     with open(path, "w") as handle:
         if header:
@@ -124,16 +127,26 @@ def test_cli_reports_startup(tmp_path):
     assert float(figures["istart_ua"]) == pytest.approx(1e-3, rel=0.01)
 
 
-@pytest.mark.parametrize("core, kick, design", [
-    (lambda t: 1e-9 + 0 * t, lambda t: 0 * t, "25"),
-    (starting_core, lambda t: 0.5e-6 + 0 * t, "25"),
-    (starting_core, lambda t: 0 * t, "40"),
-], ids=["never-starts", "start-up-left-on", "off-design"])
-def test_cli_rejects_bad_bias(tmp_path, core, kick, design):
-    write_record(tmp_path / "startup.txt", core, kick)
+@pytest.mark.parametrize("core, design", [
+    (lambda t: 1e-9 + 0 * t, "25"),
+    (starting_core, "40"),
+], ids=["never-starts", "off-design"])
+def test_cli_bias_that_never_reaches_design_is_a_lower_bound(tmp_path, core, design):
+    # the record ends 25 us after the 1 us ramp, so the figure must read as not started by then
+    write_record(tmp_path / "startup.txt", core, lambda t: 0 * t)
     result = run_cli(tmp_path, "--design-ua", design)
-    assert result.returncode != 0
-    assert "t_us" not in result.stdout
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_us"]) == pytest.approx(RECORD_END * 1e6 - 0.95, rel=0.01)
+    assert "did not start" in result.stderr
+
+
+def test_cli_reports_start_up_branch_left_on(tmp_path):
+    write_record(tmp_path / "startup.txt", starting_core, lambda t: 0.5e-6 + 0 * t)
+    result = run_cli(tmp_path, "--design-ua", "25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["istart_ua"]) == pytest.approx(0.5, rel=0.01)
 
 
 @pytest.mark.parametrize("content", [None, "", "time v(vdd) core kick\n0 0 0\n1e-6 1.8 x 0\n", "0 0 0 0\n1e-6 1.8 1e-5\n"],

@@ -45,25 +45,35 @@ def test_time_counts_from_release():
     assert wakeup.wakeup(t, vdiff, vcm, supply, late_pd, vdd) == pytest.approx(1e-6 * np.log(20) - 2e-6, abs=0.05e-6)
 
 
-def test_receiver_that_never_woke_fails():
+NOT_WOKEN = 21e-6 - RELEASE
+
+
+def test_receiver_that_never_woke_is_a_lower_bound():
     # outputs at vdd with no current: no offset, but not normal operation
-    with pytest.raises(ValueError, match="supply current"):
-        wakeup.wakeup(*record(start_offset=0.0, idd=1e-9))
+    assert wakeup.wakeup(*record(start_offset=0.0, idd=1e-9)) == pytest.approx(NOT_WOKEN, rel=1e-3)
 
 
-def test_outputs_at_vdd_fail():
-    with pytest.raises(ValueError, match="common mode"):
-        wakeup.wakeup(*record(cm_below=0.0))
+def test_outputs_at_vdd_are_a_lower_bound():
+    assert wakeup.wakeup(*record(cm_below=0.0)) == pytest.approx(NOT_WOKEN, rel=1e-3)
 
 
-def test_large_final_offset_fails():
-    with pytest.raises(ValueError, match="differential"):
-        wakeup.wakeup(*record(final_offset=0.02))
+def test_large_final_offset_is_a_lower_bound():
+    assert wakeup.wakeup(*record(final_offset=0.02)) == pytest.approx(NOT_WOKEN, rel=1e-3)
+
+
+def test_abnormal_names_each_cause():
+    assert "supply current" in wakeup.abnormal(1e-6, 0.15, 0.0)
+    assert "common mode" in wakeup.abnormal(14e-3, 0.0, 0.0)
+    assert "differential" in wakeup.abnormal(14e-3, 0.15, -0.02)
+    assert wakeup.abnormal(14e-3, 0.15, 0.005) == ""
 
 
 def test_never_settling_fails():
+    # a 20 mV ring about zero: normal operation on average, but never inside the band
+    t, vdiff, vcm, supply, pd, vdd = record(start_offset=0.0)
+    ringing = np.where(t >= RELEASE, 0.02 * np.sin(2 * np.pi * 1e6 * t), 0.0)
     with pytest.raises(ValueError):
-        wakeup.wakeup(*record(tau=20e-6))
+        wakeup.wakeup(t, ringing, vcm, supply, pd, vdd)
 
 
 def run_command(folder, text):

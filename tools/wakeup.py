@@ -34,24 +34,34 @@ def wakeup(t, vdiff, vcm, idd, pd, vdd):
 
     A receiver that never woke can also sit still, so the final state must look
     like normal operation: supply current near its design value, output common
-    mode just under vdd and a small differential offset.
+    mode just under vdd and a small differential offset. When it does not, the
+    receiver has not woken within the record, and the time is given as a lower
+    bound: from the release to the end of the record.
     """
     t, vdiff = check_record(t, vdiff)
     for trace in (vcm, idd, pd, vdd):
         check_record(t, trace)
     supply = final_value(t, vdd)
-    idd_final = final_value(t, idd)
+    start = release_time(t, np.asarray(pd, dtype=float), supply)
+    vdiff_final = final_value(t, vdiff)
+    problem = abnormal(final_value(t, idd), supply - final_value(t, vcm), vdiff_final)
+    if problem:
+        print(f"wakeup: {problem}; the receiver did not wake, and t_us is the record length after release",
+              file=sys.stderr)
+        return float(t[-1] - start)
+    return settle_time(t, vdiff, start, final=vdiff_final, abs_tol=BAND_V)
+
+
+def abnormal(idd_final, cm_below_vdd, vdiff_final):
+    """What, if anything, says that the final state is not normal operation."""
     low, high = IDD_RANGE
     if not low * DESIGN_IDD_A <= idd_final <= high * DESIGN_IDD_A:
-        raise ValueError(f"final supply current {idd_final * 1e3:.3f} mA is not that of normal operation")
-    below = supply - final_value(t, vcm)
-    if not CM_BELOW_VDD_V[0] <= below <= CM_BELOW_VDD_V[1]:
-        raise ValueError(f"final output common mode sits {below:.3f} V under vdd, not that of normal operation")
-    vdiff_final = final_value(t, vdiff)
+        return f"final supply current {idd_final * 1e3:.3f} mA is not that of normal operation"
+    if not CM_BELOW_VDD_V[0] <= cm_below_vdd <= CM_BELOW_VDD_V[1]:
+        return f"final output common mode sits {cm_below_vdd:.3f} V under vdd, not that of normal operation"
     if abs(vdiff_final) > MAX_FINAL_OFFSET_V:
-        raise ValueError(f"final differential output {vdiff_final * 1e3:.2f} mV is beyond 10 mV")
-    start = release_time(t, np.asarray(pd, dtype=float), supply)
-    return settle_time(t, vdiff, start, final=vdiff_final, abs_tol=BAND_V)
+        return f"final differential output {vdiff_final * 1e3:.2f} mV is beyond 10 mV"
+    return ""
 
 
 def main(argv=None):
