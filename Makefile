@@ -4,9 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range
 RAMPS := 1 100
 
-.PHONY: all tables check-tables test tt signoff pending ci clean
+.PHONY: all deps tables check-tables line test tt signoff pending ci clean
 
 all: ci
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 
 # SIZING TABLES
 tables:
@@ -17,12 +20,17 @@ check-tables:
 	diff -u tables/gmid.md build/tables/gmid.md
 	cmp tables/gmid.csv build/tables/gmid.csv
 
+# LINE SYNTHESIS AGAINST THE PAIR'S Z_IN AT TT
+line:
+	signoff sim signoff/receiver.toml tia_pair --corner tt
+	$(PYTHON) tools/synth_line.py build/signoff/receiver.sim.tia_pair/spec/tia_pair/tt/zin.txt
+
 # PROJECT TESTS
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # RECEIVER AT THE TYPICAL CORNER
-tt:
+tt: deps
 	@for bench in $(BENCHES); do signoff sim signoff/receiver.toml $$bench --corner tt || exit 1; done
 	@for ramp in $(RAMPS); do signoff sim signoff/receiver.toml startup --corner tt --at ramp_us=$$ramp || exit 1; done
 
@@ -33,7 +41,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-ci: check-tables test
+ci: deps check-tables test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

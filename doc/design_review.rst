@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below has its failing case, its severity, the fix we carry in the design and the bench,
+row or test that covers it. Rows are those of ``signoff/receiver.toml`` and its locked
+limits; figures are from the schematic.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power-down leaves the TIA pair conducting
+     - ff_hot, pd high: the follower drives Rf into the input clamp and the unclamped
+       replica biases itself through its load
+     - breaks sleep_current
+     - hvt PMOS headers in each copy's load branch and in the cascode bias string,
+       clamps on both inputs, both gain nodes and the cascode gate
+     - row pair_sleep (tia_pair bench, ff_hot), row sleep_current
+   * - 2
+     - Output-sense dividers hang from the outputs at vdd
+     - ff_hot, pd high: 19 uA through 100 kohm dividers
+     - breaks sleep_current
+     - no divider: the error amplifier is an NMOS-input folded cascode whose input
+       range reaches vdd
+     - row sleep_current
+   * - 3
+     - Divider mismatch missing from the offset budget
+     - every corner, 30 samples: a ratio error multiplies the 1.65 V common mode
+     - breaks offset
+     - no divider (finding 2); the input pair is large and laid as separate instances
+     - row offset, 30 samples at every corner
+   * - 4
+     - CS plus follower stack has no headroom at ss_cold
+     - ss, 1.71 V, -40 C: the gain node reaches 1.75 to 1.9 V
+     - breaks transimpedance and data
+     - one VGS in the stack: cascoded lvt common source with Rf from the gain node, so the
+       gain node sits at the input's VGS. Headroom is checked as vdd less the gain node
+       (at least 250 mV) and VDS - VDSAT of the input devices and cascodes (at least
+       50 mV); the headers, clamps and footers are switches and are not in this check
+     - rows pair_headroom and pair_vdsat_margin (tia_pair bench, every corner)
+   * - 5
+     - R_in = Rf/(1+A) does not hold at the line's frequencies
+     - tt, 10 uA: a gain-node pole near 1 GHz lifts Z_in from 218 to 350 ohm
+     - breaks bandwidth
+     - open-loop pole at 3.0 GHz (tt), cascode against the Miller capacitance, Z_in(f)
+       simulated on transistors before the line is synthesized
+     - row pair_zin_spread (tia_pair bench, every corner); the bench writes Z_in(f)
+   * - 6
+     - The line values do not close
+     - with the photodiode as mC/2 and m = 0.6 the coil needs 47 nH
+     - eats the bandwidth margin
+     - numerical synthesis of the whole ladder (tools/synth_line.py, ``make line``) with
+       the photodiode and the simulated Z_in(f) as its ends, bridged-coil end sections
+       with m of 0.83 and 0.94, no coil above 20 nH
+     - row bandwidth at every corner
+   * - 7
+     - The transimpedance chain falls short once Z0 is lowered
+     - Z0 = 141 ohm gives 63.5 dBohm at tt and less at ff_cold
+     - breaks transimpedance
+     - Rf 2 kohm with a driver gain of 1.23 at tt
+     - row transimpedance at every corner (worst 64.7 dBohm at ff_hot)
+   * - 8
+     - Phase margin taken at the first crossing misses a later, worse one
+     - the main loop with the line crosses unity several times
+     - breaks stability_tia and stability_replica
+     - Cf 20 fF across both Rf, C_rep 0.3 pF at rep_in, and the margin taken as the
+       smallest over every downward crossing up to 10 GHz
+     - rows stability_tia, stability_replica, stability_offset; tests/test_loopgain.py
+       (three crossings in both orders, Tian's method against a closed form in ngspice)
+   * - 9
+     - The start-up figure had no time origin
+     - ss_cold, 100 us ramp: timing from the ramp's start fails, from its end is vacuous
+     - breaks startup or makes it vacuous
+     - time from vdd reaching 95 % until the core current stays within 2 % of its final
+       value, at 1 and 100 us ramps, plus the start-up branch current once running
+     - rows startup and startup_branch_off; tests/test_settling.py
+   * - 10
+     - The degenerated sink does not fit 0 to 50 uA
+     - tia_in near 0.5 V with 15 kohm leaves about 27 uA
+     - minor
+     - 12 kohm degeneration on a W 8 um, L 0.3 um sink, range stated as 0 to 25 uA
+     - rows offset_range and offset_range_low_cutoff at 0 and 25 uA, every corner
+   * - 11
+     - Noise shares of sinks, coils and driver cannot be met
+     - ss_hot: sinks 45 to 68 nA, coils 16 to 70 nA, driver 37 to 51 nA
+     - minor
+     - shares of 70, 70 and 50 nA; the noise bench splits its total by source
+     - row noise; figures in_*_na of the noise bench (tools/noise_split.py)
+
+Cases from a second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Start-up and wake-up pass when the bias never starts
+     - a start-up branch too weak to lift the core: the core carries only leakage, which
+       is also its final value, so it reads as settled at once; in wakeup the outputs sit
+       at vdd and the differential output never moves
+     - hides a dead receiver
+     - startup checks the final core current against its design value (within 50 %,
+       because a constant-gm current spreads 17 to 37 uA over the corners); wakeup checks
+       the final supply current, output common mode and differential offset against
+       normal operation. A receiver that fails these reads as not started within the
+       record
+     - planted fault tests/faults/startup_gate_tied.patch, caught by rows startup and
+       wakeup; tests/test_settling.py and tests/test_wakeup.py
+
+The offset, ac, noise and PRBS benches start from an operating point with pd low. With
+the start-up injector disabled, ngspice still finds the conducting state there, so those
+benches cannot show a bias that fails to start. The startup and wakeup benches, which
+begin from zero supply and from power-down, are the ones that must.

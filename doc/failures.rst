@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with what was seen, why, and what changed.
+Figures are from the schematic at the corner named.
+
+TIA loop gain too low without a cascode
+---------------------------------------
+
+- Symptom: the first TIA core (a resistor-loaded nfet_01v8_lvt at L 0.15 with Rf from the
+  gain node) gave an input resistance of 306 ohm at tt against about 200 ohm expected.
+- Cause: the lvt device at L 0.15 has gm/gds of only 14 (tables/gmid.md), so its own output
+  resistance (about 450 ohm) loaded the 300 ohm load and the open-loop gain fell to 5.6.
+- Fix: an lvt cascode on the input device, biased from a gated resistor and diode string.
+  The open-loop gain is now set by gm times the load, near 9, and the Miller capacitance of
+  the input device is gone.
+
+Shared cascode gate coupled the gain node
+-----------------------------------------
+
+- Symptom: |Z_in| of the pair rose from 236 ohm at 10 MHz to 277 ohm at 500 MHz, with an
+  inductive part at 100 MHz.
+- Cause: the cascode gate was left at the bias string's impedance (about 3 kohm) with the
+  gate capacitance of both cascodes on it, which placed a pole-zero pair near 180 MHz.
+- Fix: a 1.9 pF MIM capacitor holds the cascode gate at AC ground. |Z_in| is now flat
+  within 3 % from 10 MHz to 1 GHz.
+
+TIA headers leaked in power-down
+--------------------------------
+
+- Symptom: the pair alone drew 8.6 uA in power-down at ff_hot (limit for the pair 2 uA,
+  for the whole receiver 5 uA).
+- Cause: the 120 um pfet_01v8 headers at L 0.15 leak about 36 nA/um at ff, 85 C, and the
+  gain-node clamp gives that leakage a path to ground.
+- Fix: the headers are pfet_01v8_hvt, which leaks about 5 pA/um there. The pair now draws
+  2 nA at ff_hot. The bias block's enable buffers met the same leakage (410 nA) and were
+  redrawn with pfet_01v8 at L 0.25.
+
+Input device near triode at ss_hot
+----------------------------------
+
+- Symptom: Z_in reached 346 ohm at ss_hot and the input device's VDS - VDSAT was 56 mV.
+- Cause: the cascode bias left only 0.24 V across the input device, so its gm dropped.
+- Fix: the lower resistor of the cascode bias string was raised from 10 to 13 kohm, which
+  lifts the input device's VDS by about 0.1 V. Z_in at ss_hot fell to 318 ohm and the
+  margin rose to 118 mV.
+
+Line synthesis returned a peaking network
+-----------------------------------------
+
+- Symptom: the first synthesis, asked only for bandwidth, returned a 365 ohm line whose
+  middle section had a 13 GHz cutoff.
+- Cause: nothing held the image impedance of the middle section in its intended range.
+- Fix: tools/synth_line.py now penalises an image impedance outside 150 to 260 ohm, a
+  cutoff under 2 GHz and more than 0.5 dB of ripple to 1 GHz.
+
+A bias that never started passed its benches
+--------------------------------------------
+
+- Symptom: with the start-up injector's gate tied to vdd, the bias stayed at zero current,
+  yet a settling measurement reads a flat zero as settled at once, and the wake-up output of
+  a receiver that never woke sits still at 0 V differential.
+- Cause: settling alone says nothing about the final state.
+- Fix: the startup bench checks the final core current against its design value, and the
+  wakeup bench checks the final supply current, output common mode and differential
+  offset against normal operation. A receiver that fails these is reported as not started
+  (or not woken) within the record. The planted fault tests/faults/startup_gate_tied.patch
+  keeps both checks honest.
