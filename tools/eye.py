@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
+
+from wrdata import read_table, run_file
 
 import prbs
 
@@ -62,25 +62,9 @@ def measure(t, v, bits, ui, start):
 
 def read_record(path):
     """Time and value from a wrdata file of one vector, with an optional header line."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    rows = []
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            if number == 0 and len(fields) == 2:
-                continue
-            raise ValueError(f"{path}:{number + 1}: not a row of numbers") from None
-    if not rows or any(len(row) != 2 for row in rows):
+    data = read_table(path)
+    if data.shape[1] != 2:
         raise ValueError(f"{path}: expected rows of time and value")
-    data = np.array(rows)
     return data[:, 0], data[:, 1]
 
 
@@ -93,9 +77,7 @@ def main(argv=None):
     parser.add_argument("--repeat", type=int, default=1)
     args = parser.parse_args(argv)
 
-    path = pathlib.Path(args.file)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    path = run_file(args.file)
     try:
         if args.repeat < 1 or args.lead_bits < 0:
             raise ValueError("repeat must be at least 1 and lead bits not negative")

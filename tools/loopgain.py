@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
+
+from wrdata import read_table, run_file
 
 VECTORS = 8  # Re and Im of v1, i1, v2, i2
 
@@ -93,26 +93,7 @@ def read_probe_record(path):
     each as scale, Re, Im) or 9 columns (one shared scale). An optional header
     line is allowed.
     """
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    rows = []
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            if number == 0 and len(fields) in (9, 12, 16):
-                continue
-            raise ValueError(f"{path}:{number + 1}: not a row of numbers") from None
-    if not rows or any(len(row) != len(rows[0]) for row in rows):
-        raise ValueError(f"{path}: empty or ragged table")
-
-    data = np.array(rows)
+    data = read_table(path)
     width = data.shape[1]
     if width == 16:
         scales, values = data[:, 0::2], data[:, 1::2]
@@ -135,9 +116,7 @@ def main(argv=None):
     parser.add_argument("--fmax-ghz", type=float, default=10.0, help="highest crossing frequency taken")
     args = parser.parse_args(argv)
 
-    path = pathlib.Path(args.file)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    path = run_file(args.file)
     try:
         if not args.name.isidentifier():
             raise ValueError(f"figure name {args.name!r} is not a plain identifier")

@@ -3,10 +3,10 @@
 
 import argparse
 import math
-import os
-import pathlib
 import re
 import sys
+
+from wrdata import run_file
 
 # GROUPS, first match wins
 GROUPS = [
@@ -73,9 +73,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="noise_sources.txt")
     args = parser.parse_args(argv)
-    path = pathlib.Path(args.file)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    path = run_file(args.file)
     try:
         figures = split(parse(path.read_text()))
     except (OSError, ValueError) as error:

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
-import pathlib
 import sys
 
 import numpy as np
+
+from wrdata import read_table, run_file
 
 FINAL_WINDOW = 2e-6
 FINAL_FRACTION = 0.05
@@ -81,26 +81,7 @@ def settle_time(t, y, start, final=None, abs_tol=None, rel_tol=None):
 
 def read_columns(path, count):
     """Numeric columns of a wrdata file, with or without its header line and shared scale."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    rows = []
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            if number == 0 and not rows:
-                continue
-            raise ValueError(f"{path}:{number + 1}: not a row of numbers") from None
-    if not rows or any(len(row) != len(rows[0]) for row in rows):
-        raise ValueError(f"{path}: empty or ragged table")
-
-    data = np.array(rows)
+    data = read_table(path)
     width = data.shape[1]
     if width == count + 1:
         return [data[:, 0]] + [data[:, column] for column in range(1, width)]
@@ -158,9 +139,7 @@ def main(argv=None):
                        help="allowed distance of the final core current from the design value")
     args = parser.parse_args(argv)
 
-    path = pathlib.Path(args.file)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    path = run_file(args.file)
     try:
         t_us, istart_ua = startup(path, args.design_ua, args.design_tol_pct)
     except ValueError as error:

@@ -2,7 +2,6 @@
 """Wake-up time of the receiver from the wakeup bench's record."""
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from settling import check_record, final_value, read_columns, settle_time  # noqa: E402
+from wrdata import run_file  # noqa: E402
 
 BAND_V = 0.010
 DESIGN_IDD_A = 14.4e-3
@@ -69,9 +69,7 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default="wakeup.txt",
                         help="wrdata file with vdiff, vcm, idd, v(pd) and v(vdd)")
     args = parser.parse_args(argv)
-    path = pathlib.Path(args.file)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".") / path
+    path = run_file(args.file)
     try:
         t, vdiff, vcm, idd, pd, vdd = read_columns(path, 5)
         seconds = wakeup(t, vdiff, vcm, idd, pd, vdd)
