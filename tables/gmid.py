@@ -15,9 +15,9 @@ KIT_LIB = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # DEVICES AND LENGTHS
 DEVICES = {
-    "nfet_01v8": ("n", [0.15, 0.3, 0.5, 1.0]),
+    "nfet_01v8": ("n", [0.15, 0.3, 0.5, 1.0, 2.0, 4.0]),
     "nfet_01v8_lvt": ("n", [0.15, 0.3, 0.5, 1.0]),
-    "pfet_01v8": ("p", [0.15, 0.3, 0.5, 1.0]),
+    "pfet_01v8": ("p", [0.15, 0.3, 0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0]),
 }
 CORNERS = {"tt": 27, "ss": 85, "ff": -40}
