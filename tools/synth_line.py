@@ -8,6 +8,8 @@ import sys
 import numpy as np
 from scipy import optimize
 
+from wrdata import read_table
+
 PHOTODIODE_F = 0.3e-12
 WINDING_F = 10e-15
 Q_AT_1GHZ = 8.0
@@ -26,10 +28,7 @@ NAMES = ["L1", "Cb1", "C1", "L2", "C2", "L3", "Cb3", "C3"]
 
 def read_tia(path):
     """Columns as wrdata writes them: f Re(Zin) f Im(Zin) f Re(Zt) f Im(Zt)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
+    data = read_table(path)
     if data.shape[1] < 8 or len(data) < 10 or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: expected 8 finite columns over at least 10 frequencies")
     freq = data[:, 0]
