@@ -1,6 +1,13 @@
 * Main and replica shunt-feedback TIAs, drawn as one core
 .subckt tia_pair tia_in tia_fb rep_in rep_fb tia_out rep_out en en_b vdd vss
 
+* CLAMP DRIVE
+* en falls one buffer after en_b rises, so the clamps close only once the headers are open
+Xclamp_p clamp_on en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt for leakage
+Xclamp_n clamp_on en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the clamp gates only
+
 * CASCODE BIAS
 * Vcas sits one cascode VGS plus I*R2 (about 0.3 V) above ground, so the input devices keep 0.3 V of VDS
 Xcas_head cas_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
@@ -10,7 +17,7 @@ Xcas_diode cas_g cas_g cas_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 mul
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA/um, same density as the cascodes
 Xcas_r2 cas_s vss vss sky130_fd_pr__res_high_po w=0.69 l=27 mult=1 m=1 $ 13 kohm, 0.4 V, sets the input devices VDS
 Xcas_dec cas_g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ 1.9 pF, holds the shared cascode gate at AC ground
-Xcas_clamp cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
+Xcas_clamp cas_g clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascodes off in power-down
 
 * MAIN TIA
@@ -25,9 +32,9 @@ Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ Cf 20 fF
 * hvt headers: a plain pfet at L 0.15 leaks 36 nA/um at ff_hot, the hvt one 5 pA/um
 Xmain_head main_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 23 ohm on, counted in the load
-Xmain_clamp_in tia_in en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xmain_clamp_in tia_in clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the photocurrent in power-down, 1 fF on the input
-Xmain_clamp_out tia_out en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xmain_clamp_out tia_out clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gain node low in power-down
 
 * REPLICA TIA
@@ -41,9 +48,9 @@ Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ copy of t
 Xrep_cin rep_in vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1 $ C_rep 0.3 pF, replica loop margin
 Xrep_head rep_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the main header
-Xrep_clamp_in rep_in en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xrep_clamp_in rep_in clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main input clamp
-Xrep_clamp_out rep_out en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xrep_clamp_out rep_out clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main gain-node clamp
 
 * WIRE ESTIMATES
