@@ -25,18 +25,17 @@ XMN1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1
 XMN2 integ mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, gm/ID 8 point at L=1 (7.52 uA/um) scaled to L=12 for 48 um2
 
 * INTEGRATOR
-XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, unity-gain frequency 250 kHz at the pedestal current and 500 kHz at 25 uA
+XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, unity-gain frequency 250 to 700 kHz over the corners and 0 to 25 uA
 
 * SINKS
 XMS sink_d integ sink_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 point at L=0.3 at 27 uA, short L keeps the degeneration working up to 1 GHz
-XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=35.7 $ 12 kohm, 0.33 V at 27 uA
+XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kohm, reaches 50 uA at ss_cold for the pedestal, 25 uA and the worst offset
 XRSER sink_d tia_in vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm isolates the sink drain from the line
 Cw_tia_in tia_in vss 10f
 
 * The pedestal pulls a fixed current out of rep_in, so offsets of either sign can be nulled at zero photocurrent.
-* XMPED runs in weak inversion and its current is set by XRPEDS and the VGS of XMB0.
-XMPED ped_d ib_loop ped_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, past the gm/ID 20 point at L=0.3
-XRPEDS ped_s vss vss sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm, 0.1 V
+* The pedestal must exceed the dark correction of the worst mismatch: 1.8 to 2 uA sigma.
+XMPED ped_d ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of XMB0, 10 uA at tt and 6.8 uA at ss_cold
 XRPED ped_d rep_in vss sky130_fd_pr__res_high_po w=1 l=5 $ same as XRSER
 Cw_rep_in rep_in vss 10f
 

@@ -117,13 +117,60 @@ Cases from a second review
        is also its final value, so it reads as settled at once; in wakeup the outputs sit
        at vdd and the differential output never moves
      - hides a dead receiver
-     - startup checks the final core current against its design value (within 50 %,
-       because a constant-gm current spreads 17 to 37 uA over the corners); wakeup checks
+     - startup checks the final core current against its design value (within 80 %,
+       because a constant-gm current spreads 17 to 38 uA over the corners and the crossing); wakeup checks
        the final supply current, output common mode and differential offset against
        normal operation. A receiver that fails these reads as not started within the
        record
      - planted fault tests/faults/startup_gate_tied.patch, caught by rows startup and
        wakeup; tests/test_settling.py and tests/test_wakeup.py
+
+Review of the architecture as built
+-----------------------------------
+
+The design departs from the plan in a few places: the TIA sets its own current, the
+driver's pre-stage is pseudo-differential and biased by the TIA's DC level, the error
+amplifier is a folded cascode with no divider, and the line's middle section sits at
+244 ohm. A reviewer who had no part in the design worked cases through these, on the
+project's benches and on decks of its own at the corners and at crossings of the
+specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Nothing in the gain chain tracks the poly corner
+     - ss, 85 C, 1.71 V, poly low: 62.6 dBohm
+     - breaks transimpedance at a crossing
+     - pre-stage load 300 to 400 ohm; 64.7 dBohm there
+     - corner ss_hot_poly_low in signoff/receiver.toml, where every row without a
+       corner list runs
+   * - 14
+     - The pedestal is smaller than the dark correction
+     - ss_cold, no light, 30 samples: 8 samples leave the loop open, up to -8.3 mV
+     - medium: the receiver is uncorrected when dark
+     - 10 uA pedestal copied from ib_loop, sink reaching 45 uA, integrator 4.6 pF
+     - row offset_ends, 30 samples at 0 and 25 uA at every corner
+   * - 15
+     - Supply power misses the plan's 25 mW target and grows with the supply
+     - tt at 1.80 V: 26.7 mW; tt at 1.89 V: 29.6 mW; ff_hot 38.1 mW
+     - minor: the locked row is judged at 1.80 V, where it passes
+     - none yet; the currents are not trimmed in this first cut
+     - row power at tt
+
+Checked and found sound by the reviewer: the pair's current, Z_in, headroom and power-down
+over nine corners and crossings; the line against Z_in (the worst peaking is 1.8 dB at
+ff_cold, where Z_in is 203 ohm against a 244 ohm line, and PRBS5 still shows no error);
+every loop's phase margin at six cases; the pseudo-differential pre-stage and CML
+operating points; the folded cascode's input range; the sink range; power-down and
+wake-up at 1.71 V.
 
 The offset, ac, noise and PRBS benches start from an operating point with pd low. With
 the start-up injector disabled, ngspice still finds the conducting state there, so those

@@ -66,3 +66,27 @@ A bias that never started passed its benches
   offset against normal operation. A receiver that fails these is reported as not started
   (or not woken) within the record. The planted fault tests/faults/startup_gate_tied.patch
   keeps both checks honest.
+
+Transimpedance under 63 dBohm with slow devices and low poly
+------------------------------------------------------------
+
+- Symptom: at ss, 85 C, 1.71 V with the poly at its low corner the transimpedance was
+  62.6 dBohm (limit 63), while the five corners of the specification all passed.
+- Cause: Rf, the pre-stage load and the CML load all fall with the poly, and the
+  pre-stage current follows the TIA's own VGS, so nothing in the chain tracks the poly.
+- Fix: the pre-stage load was raised from 300 to 400 ohm (stage gain 2.3 to 3.1). The
+  crossing now gives 64.7 dBohm, and it is kept as the corner ss_hot_poly_low of the
+  project's configuration, where every row without a corner list runs.
+
+Pedestal smaller than the dark correction
+-----------------------------------------
+
+- Symptom: at ss_cold with no light, 8 of 30 mismatch samples left the offset loop open
+  (main sink cut off) and read up to -8.3 mV uncorrected.
+- Cause: the pedestal at rep_in was 2.4 uA at tt and 1.5 uA at ss_cold, against a dark
+  correction with a sigma of 1.8 to 2 uA; it was set in weak inversion by a resistor and
+  fell with temperature.
+- Fix: the pedestal is a 1:1 copy of the ib_loop diode (10 uA at tt, 6.8 uA at ss_cold),
+  the main sink's degeneration fell from 12 to 7 kohm so it reaches 45 uA at ss_cold, and
+  the integrator grew from 2.3 to 4.6 pF to hold the low cutoff between 250 and 740 kHz.
+  The project's row offset_ends runs 30 samples at 0 and 25 uA at every corner.

@@ -15,7 +15,7 @@ GROUPS = [
     ("loads", r"\.xtia\.x(main|rep)_load\."),
     ("amp_main", r"\.xtia\.xmain_"),
     ("amp_replica", r"\.xtia\.xrep_"),
-    ("tia_bias", r"\.xtia\.xcas_"),
+    ("tia_bias", r"\.xtia\.x(cas|clamp)_"),
     ("sinks", r"\.xloop\.x(ms|rs|rser|mped|rpeds|rped)\."),
     ("offset_loop", r"\.xloop\."),
     ("coils", r"\.xline\."),
