@@ -47,8 +47,8 @@ The start-up time reads 0 because the core current is already within 2 % of its 
 | coil | blocks/coil.spice | L with series R for Q = 8 at 1 GHz, 10 fF winding capacitance at each end | 0 |
 | line | blocks/line.spice | three coils (two bridged), three MIM shunt capacitors | 0 |
 | tia_pair | blocks/tia_pair.spice | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, hvt headers, input and gain-node clamps | 6.3 mA |
-| driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 2.3) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
-| offset_loop | blocks/offset_loop.spice | NMOS-input folded-cascode error amplifier, 2.3 pF gm-C integrator, degenerated sink at tia_in, 2.4 uA pedestal at rep_in | 0.03 mA |
+| driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.1) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
+| offset_loop | blocks/offset_loop.spice | NMOS-input folded-cascode error amplifier, 4.6 pF gm-C integrator, degenerated sink at tia_in (up to 45 uA), 10 uA pedestal at rep_in | 0.03 mA |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA) and ib_loop (10 uA) | 0.16 mA |
 | receiver | blocks/receiver.spice | top level | 14.8 mA |
 
@@ -58,6 +58,7 @@ Notes on the architecture as built:
 - The TIA outputs sit at one lvt VGS (0.78 V at tt). The driver's pre-stage is two lvt common-source devices whose gates sit at that level, so each carries a fixed fraction of the TIA input device's current, and their joined sources reach ground through the power-down footer. A PMOS-input pre-stage was dropped because pfet_01v8_lvt at its minimum L of 0.35 um has an fT near 3 GHz at gm/ID 10 (tables/gmid.md).
 - The error amplifier is an NMOS-input folded cascode whose input range reaches vdd, so no resistor divider hangs from the outputs.
 - The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`). Z_in is 252 ohm in parallel with about 130 fF at tt, flat within 3 % to 1 GHz, so the line's middle section sits at 244 ohm rather than in the 150 to 200 ohm range first aimed at.
+- The power-down clamps of the pair close on a local copy of en's complement, one buffer after en_b has opened the headers.
 - `tia_fb` and `rep_fb` are the pair's feedback pins. The top level joins each to its input, and the stability bench opens the loops there.
 
 ## Using it
