@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding
 below has its failing case, its severity, the fix we carry in the design and the bench,
 row or test that covers it. Rows are those of ``signoff/receiver.toml`` and its locked
-limits; figures are from the schematic.
+limits. The failing cases are the reviewers' own figures. Figures of the design are from
+the schematic, in the sign-off run of ``.ci/run`` on a clean clone of commit fde7271
+unless a row says otherwise.
 
 Findings on the plan
 --------------------
@@ -53,7 +55,8 @@ Findings on the plan
      - R_in = Rf/(1+A) does not hold at the line's frequencies
      - tt, 10 uA: a gain-node pole near 1 GHz lifts Z_in from 218 to 350 ohm
      - breaks bandwidth
-     - open-loop pole at 3.0 GHz (tt), cascode against the Miller capacitance, Z_in(f)
+     - open-loop pole at 3.0 GHz (tt, scratch run of the pair with its Rf opened),
+       cascode against the Miller capacitance, Z_in(f)
        simulated on transistors before the line is synthesized
      - row pair_zin_spread (tia_pair bench, every corner); the bench writes Z_in(f)
    * - 6
@@ -68,8 +71,9 @@ Findings on the plan
      - The transimpedance chain falls short once Z0 is lowered
      - Z0 = 141 ohm gives 63.5 dBohm at tt and less at ff_cold
      - breaks transimpedance
-     - Rf 2 kohm with a driver gain of 1.23 at tt
-     - row transimpedance at every corner (worst 64.7 dBohm at ff_hot)
+     - Rf 2 kohm with a pre-stage gain of 3.1 and a CML gain of 0.55 at tt
+     - row transimpedance at every corner (69.4 dBohm at tt, 66.6 dBohm at ff_hot, 64.9
+       dBohm at the crossing ss_hot_poly_low)
    * - 8
      - Phase margin taken at the first crossing misses a later, worse one
      - the main loop with the line crosses unity several times
@@ -89,7 +93,8 @@ Findings on the plan
      - The degenerated sink does not fit 0 to 50 uA
      - tia_in near 0.5 V with 15 kohm leaves about 27 uA
      - minor
-     - 12 kohm degeneration on a W 8 um, L 0.3 um sink, range stated as 0 to 25 uA
+     - 7 kohm degeneration on a W 8 um, L 0.3 um sink, range stated as 0 to 25 uA of
+       photocurrent; the sink reaches 45 uA at ss_cold for the pedestal and offsets
      - rows offset_range and offset_range_low_cutoff at 0 and 25 uA, every corner
    * - 11
      - Noise shares of sinks, coils and driver cannot be met
@@ -149,7 +154,7 @@ specification's ranges.
      - Nothing in the gain chain tracks the poly corner
      - ss, 85 C, 1.71 V, poly low: 62.6 dBohm
      - breaks transimpedance at a crossing
-     - pre-stage load 300 to 400 ohm; 64.7 dBohm there
+     - pre-stage load 300 to 400 ohm; 64.9 dBohm there
      - corner ss_hot_poly_low in signoff/receiver.toml, where every row without a
        corner list runs
    * - 14
@@ -160,7 +165,8 @@ specification's ranges.
      - row offset_ends, 30 samples at 0 and 25 uA at every corner
    * - 15
      - Supply power misses the plan's 25 mW target and grows with the supply
-     - tt at 1.80 V: 26.7 mW; tt at 1.89 V: 29.6 mW; ff_hot 38.1 mW
+     - tt at 1.80 V: 26.7 mW; tt at 1.89 V: 29.6 mW; ff_hot 38.1 mW (reviewer's runs,
+       before the fixes; 26.5 mW at tt in the run of fde7271)
      - minor: the locked row is judged at 1.80 V, where it passes
      - none yet; the currents are not trimmed in this first cut
      - row power at tt

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with what was seen, why, and what changed.
-Figures are from the schematic at the corner named.
+Figures are from the schematic at the corner named, in single-bench runs made while
+designing (``signoff sim``) or in the review's own decks where the entry says so.
 
 TIA loop gain too low without a cascode
 ---------------------------------------
@@ -70,19 +71,20 @@ A bias that never started passed its benches
 Transimpedance under 63 dBohm with slow devices and low poly
 ------------------------------------------------------------
 
-- Symptom: at ss, 85 C, 1.71 V with the poly at its low corner the transimpedance was
-  62.6 dBohm (limit 63), while the five corners of the specification all passed.
+- Symptom: in the review's decks, at ss, 85 C, 1.71 V with the poly at its low corner,
+  the transimpedance was 62.6 dBohm (limit 63), while the five corners of the
+  specification all passed.
 - Cause: Rf, the pre-stage load and the CML load all fall with the poly, and the
   pre-stage current follows the TIA's own VGS, so nothing in the chain tracks the poly.
 - Fix: the pre-stage load was raised from 300 to 400 ohm (stage gain 2.3 to 3.1). The
-  crossing now gives 64.7 dBohm, and it is kept as the corner ss_hot_poly_low of the
+  crossing now gives 64.9 dBohm (sign-off run of fde7271), and it is kept as the corner ss_hot_poly_low of the
   project's configuration, where every row without a corner list runs.
 
 Pedestal smaller than the dark correction
 -----------------------------------------
 
-- Symptom: at ss_cold with no light, 8 of 30 mismatch samples left the offset loop open
-  (main sink cut off) and read up to -8.3 mV uncorrected.
+- Symptom: in the review's runs at ss_cold with no light, 8 of 30 mismatch samples left
+  the offset loop open (main sink cut off) and read up to -8.3 mV uncorrected.
 - Cause: the pedestal at rep_in was 2.4 uA at tt and 1.5 uA at ss_cold, against a dark
   correction with a sigma of 1.8 to 2 uA; it was set in weak inversion by a resistor and
   fell with temperature.

@@ -17,30 +17,47 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), from the whole run `make signoff` (`signoff run signoff/receiver.toml`) of this tree, whose table is `build/signoff/receiver/spec/table.md`. The line values changed once after that run; the rows it moves were run again with `signoff sim ... --corner tt` (marked "tt rerun").
+Every figure below is from the schematic (no block is drawn yet), in the whole sign-off run that `.ci/run` made on a clean clone of commit fde7271 (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
-| Row | Limit | tt | Worst corner | Source |
+| Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Transimpedance | >= 63 dBohm | 67.3 dBohm | 64.7 dBohm (ff_hot) | schematic, whole run |
-| -3 dB bandwidth | >= 600 MHz | 1994 MHz (tt rerun) | 1772 MHz (ss_hot) | schematic, whole run |
-| Low cutoff | <= 1000 kHz | 451 kHz | 660 kHz (ff_cold) | schematic, whole run |
-| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 171 nA (ss_hot) | schematic, whole run |
-| Output offset, 3 sigma of 30 samples | within 10 mV | | 2.76 mV (ss_cold) | schematic, whole run |
-| Supply power | <= 29 mW | 26.6 mW | | schematic, whole run |
-| Power-down current | <= 5 uA | | 0.004 uA (ff_hot) | schematic, whole run |
-| Wake-up | <= 10 us | 1.59 us | 2.26 us (ss_cold) | schematic, whole run |
-| PRBS7 errors, 1.25 Gb/s | 0 | 0 | | schematic, whole run |
-| PRBS5 errors | 0 | 0 | 0 (every corner) | schematic, whole run |
-| Phase margin, main TIA with line | >= 45 deg | 97.0 deg (tt rerun) | 93.9 deg (ff_cold) | schematic, whole run |
-| Phase margin, replica TIA | >= 45 deg | 94.7 deg | 93.3 deg (ff_cold) | schematic, whole run |
-| Phase margin, offset loop | >= 45 deg | 87.6 deg | 86.9 deg (ff_cold) | schematic, whole run |
-| Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic, whole run |
+| Transimpedance | >= 63 dBohm | 69.4 dBohm | 64.9 dBohm (ss_hot_poly_low), 66.6 dBohm (ff_hot) | schematic |
+| -3 dB bandwidth | >= 600 MHz | 1967 MHz | 1797 MHz (ss_hot) | schematic |
+| Low cutoff | <= 1000 kHz | 472 kHz | 669 kHz (ff_cold) | schematic |
+| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 176 nA (ss_hot) | schematic |
+| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.9 mV (ss_cold) | schematic |
+| Supply power | <= 29 mW | 26.5 mW | | schematic |
+| Power-down current | <= 5 uA | | 0.004 uA (ff_hot) | schematic |
+| Wake-up | <= 10 us | 2.0 us | 2.9 us (ss_cold) | schematic |
+| PRBS7 errors, 1.25 Gb/s | 0 | 0 | | schematic |
+| PRBS5 errors | 0 | 0 | 0 at every corner | schematic |
+| Phase margin, main TIA with line | >= 45 deg | 97.4 deg | 95.0 deg (ff_cold) | schematic |
+| Phase margin, replica TIA | >= 45 deg | 94.5 deg | 93.2 deg (ff_cold) | schematic |
+| Phase margin, offset loop | >= 45 deg | 87.1 deg | 86.5 deg (ff_cold) | schematic |
+| Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic |
 | Model bandwidth agreement | <= 10 % | not built | | pending |
-| Eye opening, PRBS7 (stretch) | >= 60 % | 97.6 % (tt rerun) | | schematic |
+| Eye opening, PRBS7 (stretch) | >= 60 % | 96.5 % | | schematic |
 
-The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The corner figures predate the last change of line values; the next whole run replaces them.
+The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.5 mW; the locked row of 29 mW is met.
+
+The project's own rows in the same run:
+
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| vdd less the TIA gain node | >= 250 mV | 883 mV (ss_cold) | schematic |
+| VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 85 mV (ss_hot_poly_low) | schematic |
+| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 5.5 % (ss_hot) | schematic |
+| Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | schematic |
+| Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.48 mV (ss_cold, 25 uA) | schematic |
+| Low cutoff at 0 and 25 uA | <= 1000 kHz | 734 kHz (ff_cold, 25 uA) | schematic |
+| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 4.2 mV (ss_cold, 25 uA) | schematic |
+| Start-up branch current once running | <= 0.25 uA | 0 uA | schematic |
+
+The noise bench also splits its total by source. At ss_hot (same run, `build/signoff/receiver/spec/noise/ss_hot/post.log`) the shares are: Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA, sinks 64 nA, driver 54 nA, coils 29 nA, loads 26 nA, offset loop 19 nA, bias 18 nA.
 
 ## Blocks
+
+Block currents at tt are from the schematic in single runs made while designing: the pair's from the tia_pair bench (`signoff sim signoff/receiver.toml tia_pair --corner tt`), the others from each block's own scratch deck, and the total from the power row above.
 
 | Block | File | Function | Current at tt |
 |---|---|---|---|
@@ -50,7 +67,7 @@ The start-up time reads 0 because the core current is already within 2 % of its 
 | driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.1) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
 | offset_loop | blocks/offset_loop.spice | NMOS-input folded-cascode error amplifier, 4.6 pF gm-C integrator, degenerated sink at tia_in (up to 45 uA), 10 uA pedestal at rep_in | 0.03 mA |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA) and ib_loop (10 uA) | 0.16 mA |
-| receiver | blocks/receiver.spice | top level | 14.8 mA |
+| receiver | blocks/receiver.spice | top level | 14.7 mA |
 
 Notes on the architecture as built:
 
