@@ -29,7 +29,7 @@ XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, unity-gain freque
 
 * SINKS
 XMS sink_d integ sink_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 point at L=0.3 at 27 uA, short L keeps the degeneration working up to 1 GHz
-XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kohm, reaches 50 uA at ss_cold for the pedestal, 25 uA and the worst offset
+XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kohm, reaches 45 uA at ss_cold for the pedestal, 25 uA and the worst offset
 XRSER sink_d tia_in vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm isolates the sink drain from the line
 Cw_tia_in tia_in vss 10f
 

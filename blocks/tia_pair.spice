@@ -9,7 +9,7 @@ Xclamp_n clamp_on en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the clamp gates only
 
 * CASCODE BIAS
-* Vcas sits one cascode VGS plus I*R2 (about 0.3 V) above ground, so the input devices keep 0.3 V of VDS
+* Vcas sits one cascode VGS plus I*R2 (about 0.4 V) above ground, so the input devices keep about 0.35 V of VDS
 Xcas_head cas_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down switch of the bias string
 Xcas_r1 cas_top cas_g vss sky130_fd_pr__res_high_po w=0.69 l=45 mult=1 m=1 $ 22 kohm, 30 uA
@@ -23,7 +23,7 @@ Xcas_clamp cas_g clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mul
 * MAIN TIA
 * resistor-loaded cascoded lvt common source; Rf straight from the gain node, so the stack is one VGS
 Xmain_in main_x tia_in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um), 3 mA, gm 31 mS, fT 74 GHz
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um, tables/gmid.md, lvt L 0.15), 3 mA, gm 31 mS, fT 74 GHz
 Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
 Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
