@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 below has its failing case, its severity, the fix we carry in the design and the bench,
 row or test that covers it. Rows are those of ``signoff/receiver.toml`` and its locked
 limits. The failing cases are the reviewers' own figures. Figures of the design are from
-the schematic, in the sign-off run of ``.ci/run`` on a clean clone of commit fde7271
+the schematic, in the sign-off run of ``.ci/run`` on a clean clone of commit e072554
 unless a row says otherwise.
 
 Findings on the plan
@@ -166,7 +166,7 @@ specification's ranges.
    * - 15
      - Supply power misses the plan's 25 mW target and grows with the supply
      - tt at 1.80 V: 26.7 mW; tt at 1.89 V: 29.6 mW; ff_hot 38.1 mW (reviewer's runs,
-       before the fixes; 26.5 mW at tt in the run of fde7271)
+       before the fixes; 26.5 mW at tt in the run of e072554)
      - minor: the locked row is judged at 1.80 V, where it passes
      - none yet; the currents are not trimmed in this first cut
      - row power at tt

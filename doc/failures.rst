@@ -77,7 +77,7 @@ Transimpedance under 63 dBohm with slow devices and low poly
 - Cause: Rf, the pre-stage load and the CML load all fall with the poly, and the
   pre-stage current follows the TIA's own VGS, so nothing in the chain tracks the poly.
 - Fix: the pre-stage load was raised from 300 to 400 ohm (stage gain 2.3 to 3.1). The
-  crossing now gives 64.9 dBohm (sign-off run of fde7271), and it is kept as the corner ss_hot_poly_low of the
+  crossing now gives 64.9 dBohm (sign-off run of e072554), and it is kept as the corner ss_hot_poly_low of the
   project's configuration, where every row without a corner list runs.
 
 Pedestal smaller than the dark correction

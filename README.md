@@ -17,7 +17,7 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in the whole sign-off run that `.ci/run` made on a clean clone of commit fde7271 (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+Every figure below is from the schematic (no block is drawn yet), in the whole sign-off run that `.ci/run` made on a clean clone of commit e072554 (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
