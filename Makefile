@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range
+BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range offset_ends
 RAMPS := 1 100
 
 .PHONY: all deps tables check-tables line test tt signoff pending ci clean
