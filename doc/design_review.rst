@@ -65,7 +65,7 @@ Findings on the plan
      - eats the bandwidth margin
      - numerical synthesis of the whole ladder (tools/synth_line.py, ``make line``) with
        the photodiode and the simulated Z_in(f) as its ends, bridged-coil end sections
-       with m of 0.83 and 0.94, no coil above 20 nH
+       with m of 0.83 and 0.94 (printed by ``make line``), no coil above 20 nH
      - row bandwidth at every corner
    * - 7
      - The transimpedance chain falls short once Z0 is lowered
@@ -95,6 +95,7 @@ Findings on the plan
      - minor
      - 7 kohm degeneration on a W 8 um, L 0.3 um sink, range stated as 0 to 25 uA of
        photocurrent; the sink reaches 45 uA at ss_cold for the pedestal and offsets
+       (schematic, offset_range bench at iph_ua=45 run once while designing)
      - rows offset_range and offset_range_low_cutoff at 0 and 25 uA, every corner
    * - 11
      - Noise shares of sinks, coils and driver cannot be met

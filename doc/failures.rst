@@ -92,3 +92,14 @@ Pedestal smaller than the dark correction
   the main sink's degeneration fell from 12 to 7 kohm so it reaches 45 uA at ss_cold, and
   the integrator grew from 2.3 to 4.6 pF to hold the low cutoff between 250 and 740 kHz.
   The project's row offset_ends runs 30 samples at 0 and 25 uA at every corner.
+
+Start-up window too narrow for the crossing
+-------------------------------------------
+
+- Symptom: at ss_hot_poly_low the startup bench read 25 and 30 us, the "not started"
+  lower bound, although the bias had started.
+- Cause: the final core current there is 37.7 uA, outside the 50 % window about the
+  25 uA design value. A constant-gm current follows 1/(mobility R^2), so low poly and
+  slow devices at 85 C both raise it.
+- Fix: the window is 80 % (5 to 45 uA). A core that never started carries nanoamps and
+  still falls outside it, as the planted fault shows.

@@ -2,14 +2,12 @@
 """Wake-up time of the receiver from the wakeup bench's record."""
 
 import argparse
-import pathlib
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from settling import check_record, final_value, read_columns, settle_time  # noqa: E402
-from wrdata import run_file  # noqa: E402
+from settling import check_record, final_value, read_columns, settle_time
+from wrdata import run_file
 
 BAND_V = 0.010
 DESIGN_IDD_A = 14.4e-3

@@ -71,10 +71,10 @@ Block currents at tt are from the schematic in single runs made while designing:
 
 Notes on the architecture as built:
 
-- The TIA sets its own current through its load resistor (about 3 mA a copy), and its cascode bias string is internal and gated. The bias block therefore has no ib_tia output.
-- The TIA outputs sit at one lvt VGS (0.78 V at tt). The driver's pre-stage is two lvt common-source devices whose gates sit at that level, so each carries a fixed fraction of the TIA input device's current, and their joined sources reach ground through the power-down footer. A PMOS-input pre-stage was dropped because pfet_01v8_lvt at its minimum L of 0.35 um has an fT near 3 GHz at gm/ID 10 (tables/gmid.md).
+- The TIA sets its own current through its load resistor (about 3 mA a copy, 6.3 mA for the pair in the tia_pair bench at tt), and its cascode bias string is internal and gated. The bias block therefore has no ib_tia output.
+- The TIA outputs sit at one lvt VGS (0.78 V at tt, schematic, offset_range bench in `make tt`). The driver's pre-stage is two lvt common-source devices whose gates sit at that level, so each carries a fixed fraction of the TIA input device's current, and their joined sources reach ground through the power-down footer. A PMOS-input pre-stage was dropped because pfet_01v8_lvt at its minimum L of 0.35 um has an fT near 3 GHz at gm/ID 10 (tables/gmid.md).
 - The error amplifier is an NMOS-input folded cascode whose input range reaches vdd, so no resistor divider hangs from the outputs.
-- The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`). Z_in is 252 ohm in parallel with about 130 fF at tt, flat within 3 % to 1 GHz, so the line's middle section sits at 244 ohm rather than in the 150 to 200 ohm range first aimed at.
+- The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`). Z_in is 252 ohm in parallel with about 130 fF at tt, flat within 3 % to 1 GHz (schematic, tia_pair bench in the sign-off run of e072554; the 130 fF from a scratch run of the pair while designing), so the line's middle section sits at 244 ohm rather than in the 150 to 200 ohm range first aimed at.
 - The power-down clamps of the pair close on a local copy of en's complement, one buffer after en_b has opened the headers.
 - `tia_fb` and `rep_fb` are the pair's feedback pins. The top level joins each to its input, and the stability bench opens the loops there.
 
