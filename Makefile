@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range offset_ends
 RAMPS := 1 100
 
-.PHONY: all deps tables check-tables line test tt signoff pending ci clean
+.PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch signoff pending ci clean
 
 all: ci
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 
 # SIZING TABLES
 tables:
@@ -20,8 +20,19 @@ check-tables:
 	diff -u tables/gmid.md build/tables/gmid.md
 	cmp tables/gmid.csv build/tables/gmid.csv
 
+# DRAWN CORE
+layout: deps
+	$(PYTHON) layout/tia_pair.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+wiring: layout
+	signoff extract signoff/tia_pair.toml tia_pair
+	$(PYTHON) layout/wiring.py
+
 # LINE SYNTHESIS AGAINST THE PAIR'S Z_IN AT TT
-line:
+line: layout
 	signoff sim signoff/receiver.toml tia_pair --corner tt
 	$(PYTHON) tools/synth_line.py build/signoff/receiver.sim.tia_pair/spec/tia_pair/tt/zin.txt
 
@@ -30,9 +41,23 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # RECEIVER AT THE TYPICAL CORNER
-tt: deps
+tt: layout
 	@for bench in $(BENCHES); do signoff sim signoff/receiver.toml $$bench --corner tt || exit 1; done
 	@for ramp in $(RAMPS); do signoff sim signoff/receiver.toml startup --corner tt --at ramp_us=$$ramp || exit 1; done
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+CROSSINGS := ss_cold,ff_hot_low_vdd,ff_hot_poly_high,ff_cold_poly_high
+
+crossings: layout
+	@status=0; for bench in $(BENCHES); do \
+	  signoff sim -j 8 signoff/crossings/receiver.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || status=1; \
+	done; \
+	signoff sim -j 8 signoff/crossings/receiver.toml startup --corner $(CROSSINGS) --at ramp_us=1,100 --out build/crossings/startup || status=1; \
+	exit $$status
+
+# MISMATCH BEYOND THE ROW, OUTSIDE CI
+mismatch: layout
+	signoff sim -j 8 signoff/receiver.toml offset --corner tt,ss_cold --samples 200 --out build/mismatch
 
 # SIGN-OFF, WHOLE, ON EVERY CONFIGURATION
 signoff:
@@ -41,7 +66,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-ci: deps check-tables test
+ci: deps check-tables layout test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

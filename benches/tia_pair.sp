@@ -14,13 +14,26 @@ Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
+* OPERATING-POINT COPIES
+* The extracted pair renumbers its devices, so VDSAT is read from bench copies of the main
+* input device and cascode whose terminals follow the pair's nodes through unity VCVS.
+Ein_g in_g 0 tia_in 0 1
+Ein_d in_d 0 xdut.main_x 0 1
+Xcopy_in in_d in_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+Ecas_g cas_g 0 xdut.cas_g 0 1
+Ecas_s cas_s 0 xdut.main_x 0 1
+Ecas_d cas_d 0 tia_out 0 1
+Xcopy_cas cas_d cas_g cas_s 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
 op
 let supply = v(vdd)
 set supply_v = $&supply
 let headroom_mv = (supply - v(tia_out))*1e3
-let margin_in = @m.xdut.xmain_in.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmain_in.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let margin_cas = @m.xdut.xmain_cas.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmain_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_in = @m.xcopy_in.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcopy_in.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_cas = @m.xcopy_cas.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcopy_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_margin_mv = min(margin_in, margin_cas)*1e3
 let pair_ma = -i(vpair)*1e3
 echo "headroom_mv = $&headroom_mv"

@@ -52,10 +52,4 @@ Xrep_clamp_in rep_in clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mu
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main input clamp
 Xrep_clamp_out rep_out clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main gain-node clamp
-
-* WIRE ESTIMATES
-Cw_tia_in tia_in vss 10f
-Cw_tia_out tia_out vss 15f
-Cw_rep_in rep_in vss 10f
-Cw_rep_out rep_out vss 15f
 .ends tia_pair

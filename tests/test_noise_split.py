@@ -34,6 +34,14 @@ def test_groups_are_referred_through_the_transimpedance():
     assert figures["in_other_na"] == 0
 
 
+def test_extracted_pair_devices_form_one_group():
+    text = record(sink=0.0).replace("xtia.xmain_rf.", "xtia.x17.").replace("xtia.xmain_in.", "xtia.x10.")
+    figures = noise_split.split(noise_split.parse(text))
+    assert figures["in_tia_pair_na"] == pytest.approx(250.0, rel=1e-4)
+    assert figures["in_rf_main_na"] == 0
+    assert figures["in_amp_main_na"] == 0
+
+
 def test_sub_generators_are_not_counted_twice():
     # each source also lists its own parts (.id, _thermal); counting them would double the sum
     figures = noise_split.split(noise_split.parse(record(rf_main=1e-4, amp_main=1e-4, sink=1e-4)))

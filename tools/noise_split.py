@@ -16,6 +16,8 @@ GROUPS = [
     ("amp_main", r"\.xtia\.xmain_"),
     ("amp_replica", r"\.xtia\.xrep_"),
     ("tia_bias", r"\.xtia\.x(cas|clamp)_"),
+    # the extracted pair numbers its devices (x0, x1, ...), so they are one group
+    ("tia_pair", r"\.xtia\."),
     ("sinks", r"\.xloop\.x(ms|rs|rser|mped|rpeds|rped)\."),
     ("offset_loop", r"\.xloop\."),
     ("coils", r"\.xline\."),

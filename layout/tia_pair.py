@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+import pathlib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "tia_pair.gds"
+
+# LAYERS
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "capm": (89, 44), "rpm": (86, 20),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUT_BELOW = {  # cut under each metal: layer, size, space, inset from the shared area
+    "met1": ("mcon", 0.17, 0.19, 0.06),
+    "met2": ("via", 0.15, 0.17, 0.085),
+    "met3": ("via2", 0.2, 0.2, 0.085),
+    "met4": ("via3", 0.2, 0.2, 0.09),
+}
+
+# DEVICE GEOMETRY
+COLUMN = 0.48        # contact column pitch across a gate of 0.15
+GATE_GAP = 0.2       # gate bar to diffusion
+BAR = 0.33           # gate bar height
+HEAD = 2.08          # res_high_po head beyond the 66/13 marker
+SLOT_PITCH = 0.71
+SLOTS = {0.69: 1, 1.41: 2, 5.73: 8}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Sheet:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        return x0, y0, x1, y1
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, inset):
+        """Fill a box with a centred array of square cuts, each at least inset from its edges."""
+        pitch = size + space
+        spots = []
+        for low, high in ((x0, x1), (y0, y1)):
+            span = high - low - 2 * inset
+            count = int((span - size) / pitch + 1e-6) + 1
+            if span < size - 1e-6:
+                raise ValueError(f"no room for {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+            slack = round((span - size - (count - 1) * pitch) * 1000) // 10 * 5
+            start = snap(low + inset) + slack / 1000
+            spots.append([start + index * pitch for index in range(count)])
+        for x in spots[0]:
+            for y in spots[1]:
+                self.rect(layer, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metals low to high over one box, joined by cut arrays."""
+        first, last = METALS.index(low), METALS.index(high)
+        for metal in METALS[first:last + 1]:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in METALS[first + 1:last + 1]:
+            layer, size, space, inset = CUT_BELOW[metal]
+            self.cuts(layer, x0, y0, x1, y1, size, space, inset)
+
+    def label(self, metal, x, y, text):
+        layer = LAYER[metal][0]
+        self.cell.add(gdstk.rectangle((snap(x) - 0.1, snap(y) - 0.1), (snap(x) + 0.1, snap(y) + 0.1), layer=layer, datatype=16))
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=5))
+
+
+# DEVICES
+def contact_column(sheet, x, y0, y1, margin, metal=None):
+    """licon, li, mcon and a met1 strip on one source or drain column of a diffusion from y0 to y1.
+
+    metal limits the met1 strip and its mcons to part of the column.
+    """
+    sheet.cuts("licon", x - 0.085, y0 + margin, x + 0.085, y1 - margin, 0.17, 0.17, 0)
+    sheet.rect("li", x - 0.085, y0, x + 0.085, y1)
+    low, high = metal or (y0, y1)
+    sheet.cuts("mcon", x - 0.085, max(low + 0.06, y0 + margin), x + 0.085, min(high - 0.06, y1 - margin), 0.17, 0.19, 0)
+    sheet.rect("met1", x - 0.115, low, x + 0.115, high)
+
+
+def mos(sheet, x, y, width, fingers, gate_side, pad_offset=None, metal=None):
+    """Fingers of one MOS in a diffusion from y to y + width; x is the first contact column.
+
+    The gate bar joins the fingers on gate_side, with its contact in the middle, or pad_offset from the
+    middle so that both contact columns of a single finger can leave on that side. Returns the contact
+    columns and the gate pad (met1). metal gives each column's met1 span where it is not the whole
+    column. Implants, wells and Vt layers are drawn by the caller.
+    """
+    columns = [snap(x + COLUMN * index) for index in range(fingers + 1)]
+    top = y + width
+    sheet.rect("diff", columns[0] - 0.145, y, columns[-1] + 0.145, top)
+    margin = 0.2 if width >= 1 else snap((width - 0.17) / 2)
+    for index, column in enumerate(columns):
+        contact_column(sheet, column, y, top, margin, metal and metal[index])
+
+    # gates and their bar
+    if gate_side == "bottom":
+        bar = (y - GATE_GAP - BAR, y - GATE_GAP)
+        poly_span = (bar[0], top + 0.13)
+    else:
+        bar = (top + GATE_GAP, top + GATE_GAP + BAR)
+        poly_span = (y - 0.13, bar[1])
+    for column in columns[:-1]:
+        sheet.rect("poly", column + 0.165, poly_span[0], column + 0.315, poly_span[1])
+    centre = snap((columns[0] + columns[-1]) / 2 + (pad_offset or 0))
+    left = min(columns[0] + 0.165, centre - 0.165)
+    right = max(columns[-1] - 0.165, centre + 0.165)
+    sheet.rect("poly", left, bar[0], right, bar[1])
+    sheet.rect("licon", centre - 0.085, bar[0] + 0.08, centre + 0.085, bar[1] - 0.08)
+    sheet.rect("npc", centre - 0.185, bar[0] - 0.02, centre + 0.185, bar[1] + 0.02)
+    sheet.rect("li", centre - 0.165, bar[0], centre + 0.165, bar[1])
+    sheet.rect("mcon", centre - 0.085, bar[0] + 0.08, centre + 0.085, bar[1] - 0.08)
+    pad = sheet.rect("met1", centre - 0.175, bar[0], centre + 0.175, bar[1])
+    return {"columns": columns, "pad": pad, "centre": centre, "diff": (columns[0] - 0.145, y, columns[-1] + 0.145, top),
+            "gates": (columns[0] + 0.165, y, columns[-1] - 0.165, top)}
+
+
+def tap_ring(sheet, x0, y0, x1, y1, width, well):
+    """Tap ring with li, mcon and met1 over it; well 'p' is a substrate ring, 'n' an n-well ring."""
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    implant = "psdm" if well == "p" else "nsdm"
+    for index, (a, b, c, d) in enumerate(sides):
+        sheet.rect("tap", a, b, c, d)
+        sheet.rect("li", a, b, c, d)
+        sheet.rect("met1", a, b, c, d)
+        sheet.rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        if index >= 2:
+            b, d = b + width + 0.2, d - width - 0.2
+        sheet.cuts("licon", a, b, c, d, 0.17, 0.17, 0.12)
+        sheet.cuts("mcon", a, b, c, d, 0.17, 0.19, 0.12)
+    if well == "n":
+        sheet.rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+def resistor(sheet, x, y, width, length):
+    """res_high_po body from y to y + length, centred on x; returns the bottom and top head boxes (li and met1).
+
+    rpm, npc and psdm are the row's.
+    """
+    half = width / 2
+    sheet.rect("poly", x - half, y - HEAD, x + half, y + length + HEAD)
+    sheet.rect("polyres", x - half, y, x + half, y + length)
+    heads = [(x - half, y - HEAD, x + half, y + 0.08), (x - half, y + length - 0.08, x + half, y + length + HEAD)]
+    count = SLOTS[width]
+    for index in range(count):
+        centre = x + (index - (count - 1) / 2) * SLOT_PITCH
+        sheet.rect("licon", centre - 0.095, y - 2.0, centre + 0.095, y)
+        sheet.rect("licon", centre - 0.095, y + length, centre + 0.095, y + length + 2.0)
+    for box in heads:
+        sheet.rect("li", *box)
+        sheet.rect("met1", *box)
+        sheet.cuts("mcon", *box, 0.17, 0.19, 0.06)
+    return heads
+
+
+def mim(sheet, x, y, width, length):
+    """cap_mim_m3_1 with capm from (x, y); the met3 plate grows 0.2 around it. Returns the met4 top plate box."""
+    sheet.rect("capm", x, y, x + width, y + length)
+    sheet.rect("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    sheet.cuts("via3", x, y, x + width, y + length, 0.2, 0.2, 0.4)
+    return sheet.rect("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+
+
+# FLOORPLAN
+PITCH = 1.6                      # unit to unit in the matched rows
+ORDER = "ABBAABBAABBAABBA"       # A main, B replica; both centroids at x = 0
+UNITS = ["dummy"] + list(ORDER) + ["dummy"]
+CENTRES = [snap((index - (len(UNITS) - 1) / 2) * PITCH) for index in range(len(UNITS))]
+LEFT, RIGHT = -18.0, 26.5        # both rings
+RING = 0.41
+CLAMP_COLUMNS = (15.37, 15.85)   # inner and outer contact columns of the clamps, mirrored for the main copy
+
+# NMOS rows
+IN_Y, CAS_Y, NMOS_W = 0.0, 9.3, 6.0
+TIA_IN_BUS = (-1.25, -0.75)
+REP_IN_BUS = (-2.05, -1.55)
+MAIN_X_BUS = (6.3, 6.8)
+REP_X_BUS = (7.1, 7.6)
+CLAMP_ON_LINE = (7.9, 8.4)
+CAS_G_BUS = (CAS_Y - GATE_GAP - BAR, CAS_Y - GATE_GAP)
+REP_OUT_BUS = (15.8, 17.3)
+TIA_OUT_BUS = (17.9, 19.4)
+NMOS_RING = (-3.0, 20.4)
+VSS_BUS = (-5.5, -3.0)
+
+# resistors
+RES_Y = 23.5
+RES_GAP = 0.8
+LOAD_W, LOAD_L, RF_W, RF_L = 5.73, 4.0, 1.41, 7.5
+BIAS_W, BIAS_X, BIAS_PITCH = 0.69, 15.9, 1.19
+R1_SEGMENTS, R1_L, R2_SEGMENTS, R2_L = 5, 9.0, 4, 6.75
+
+# PMOS row
+PMOS_RING = (35.5, 51.91)
+REP_TOP_BUS = (36.3, 37.8)
+MAIN_TOP_BUS = (38.2, 39.7)
+HEAD_Y, PMOS_W = 40.2, 10.0
+EN_B_BUS = (HEAD_Y + PMOS_W + GATE_GAP, HEAD_Y + PMOS_W + GATE_GAP + BAR)
+VDD_BUS = (51.91, 54.7)
+
+# capacitors
+CF = 3.0
+CF_X, CF_Y = -14.5, RES_Y + 2.0
+CREP_X, CREP_Y, CREP = 30.0, -1.0, 12.0
+CDEC_X, CDEC_Y, CDEC = 30.0, 14.0, 30.0
+PLATE = (29.8, -5.5, 60.2, 44.2)    # shared vss bottom plate of both MIMs
+EXIT = (27.0, 28.0)                 # rep_in and cas_g rise to met4 here, clear of the plate
+
+
+def mirror(box):
+    x0, y0, x1, y1 = box
+    return -x1, y0, -x0, y1
+
+
+def side(copy, box):
+    """A box drawn for the main copy, or its mirror image for the replica."""
+    return box if copy == "A" else mirror(box)
+
+
+def hbar(sheet, metal, xs, band):
+    sheet.rect(metal, min(xs), band[0], max(xs), band[1])
+
+
+def via_pad(sheet, x, band, low="met1", high="met2", half=0.16):
+    sheet.stack(x - half, band[0], x + half, band[1], low, high)
+
+
+# NMOS BLOCK
+def nmos_block(sheet):
+    pads = {key: [] for key in ("tia_in", "rep_in", "main_x", "rep_x", "tia_out", "rep_out")}
+    for unit, centre in zip(UNITS, CENTRES):
+        first, last = centre - COLUMN, centre + COLUMN
+        lower = mos(sheet, first, IN_Y, NMOS_W, 2, "bottom")
+        # The cascode's source met1 stops where its drain met1 starts, which keeps main_x off tia_out.
+        split = CAS_Y + NMOS_W / 2
+        upper = mos(sheet, first, CAS_Y, NMOS_W, 2, "bottom",
+                    metal=[(CAS_Y, split), (split, CAS_Y + NMOS_W), (CAS_Y, split)])
+        if unit == "dummy":
+            sheet.rect("met1", centre - 0.595, NMOS_RING[0] + 0.3, centre + 0.595, CAS_Y + NMOS_W)
+            continue
+        main = unit == "A"
+
+        # input device: sources to the ring, gate to its bus, drain up to the cascode node
+        for column in (first, last):
+            sheet.rect("met1", column - 0.115, NMOS_RING[0] + 0.3, column + 0.115, IN_Y)
+        bus = TIA_IN_BUS if main else REP_IN_BUS
+        sheet.rect("met1", centre - 0.175, bus[0], centre + 0.175, lower["pad"][3])
+        sheet.stack(centre - 0.175, bus[0], centre + 0.175, bus[1], "met1", "met2")
+        pads["tia_in" if main else "rep_in"] += [centre - 0.175, centre + 0.175]
+        node = MAIN_X_BUS if main else REP_X_BUS
+        sheet.rect("met1", centre - 0.115, IN_Y + NMOS_W, centre + 0.115, node[1])
+        via_pad(sheet, centre, node)
+
+        # cascode: sources down to the same node, gate on cas_g, drain up to the output bus
+        for column in (first, last):
+            sheet.rect("met1", column - 0.115, node[0], column + 0.115, CAS_Y)
+            via_pad(sheet, column, node)
+        pads["main_x" if main else "rep_x"] += [first - 0.16, last + 0.16]
+        sheet.stack(*upper["pad"], "met1", "met2")
+        bus = TIA_OUT_BUS if main else REP_OUT_BUS
+        sheet.rect("met1", centre - 0.115, CAS_Y + NMOS_W, centre + 0.115, bus[1])
+        via_pad(sheet, centre, bus)
+        pads["tia_out" if main else "rep_out"] += [centre - 0.16, centre + 0.16]
+
+    # row implants
+    row = (CENTRES[0] - 0.625, CENTRES[-1] + 0.625)
+    sheet.rect("nsdm", row[0] - 0.125, IN_Y - 0.125, row[1] + 0.125, CAS_Y + NMOS_W + 0.125)
+    sheet.rect("lvtn", row[0] + 0.13, IN_Y - 0.18, row[1] - 0.13, CAS_Y + NMOS_W + 0.18)
+
+    # clamps of both copies, mirrored
+    for copy in "AB":
+        inner, outer = (-x for x in CLAMP_COLUMNS) if copy == "A" else CLAMP_COLUMNS
+        first = min(inner, outer)
+        low = mos(sheet, first, IN_Y, 1.0, 1, "top")
+        high = mos(sheet, first, 13.5, 1.0, 1, "bottom")
+        for device in (low, high):
+            x0, y0, x1, y1 = device["diff"]
+            sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+        # input clamp: drain to the input bus, source to the ring
+        bus = TIA_IN_BUS if copy == "A" else REP_IN_BUS
+        sheet.rect("met1", inner - 0.115, bus[0], inner + 0.115, IN_Y)
+        via_pad(sheet, inner, bus)
+        sheet.rect("met1", outer - 0.115, NMOS_RING[0] + 0.3, outer + 0.115, IN_Y)
+        pads["tia_in" if copy == "A" else "rep_in"] += [inner - 0.16, inner + 0.16]
+
+        # gain node clamp: drain to the output bus, source to the dummy's plate
+        bus = TIA_OUT_BUS if copy == "A" else REP_OUT_BUS
+        sheet.rect("met1", outer - 0.115, 14.5, outer + 0.115, bus[1])
+        via_pad(sheet, outer, bus)
+        pads["tia_out" if copy == "A" else "rep_out"] += [outer - 0.16, outer + 0.16]
+        sheet.rect("met1", inner - 0.115, 13.5, inner + 0.115, 14.0)
+        hbar(sheet, "met1", (CENTRES[0] if copy == "A" else CENTRES[-1], inner), (13.6, 14.0))
+
+        # both gates on clamp_on, over met3 so that cas_g can pass on met2
+        gate = low["centre"]
+        sheet.rect("met1", gate - 0.2, low["pad"][1], gate + 0.2, low["pad"][3] + 0.07)
+        sheet.stack(gate - 0.2, low["pad"][1], gate + 0.2, low["pad"][3] + 0.07, "met1", "met3")
+        sheet.rect("met1", gate - 0.2, high["pad"][1] - 0.07, gate + 0.2, high["pad"][3])
+        sheet.stack(gate - 0.2, high["pad"][1] - 0.07, gate + 0.2, high["pad"][3], "met1", "met3")
+        sheet.rect("met3", gate - 0.2, low["pad"][1], gate + 0.2, high["pad"][3])
+        sheet.stack(gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, CLAMP_ON_LINE[1], "met2", "met3")
+
+    # buses
+    for name, band in (("tia_in", TIA_IN_BUS), ("rep_in", REP_IN_BUS), ("main_x", MAIN_X_BUS),
+                       ("rep_x", REP_X_BUS), ("tia_out", TIA_OUT_BUS), ("rep_out", REP_OUT_BUS)):
+        hbar(sheet, "met2", pads[name], band)
+    hbar(sheet, "met2", (CENTRES[-1], EXIT[1]), REP_IN_BUS)
+    hbar(sheet, "met2", (CENTRES[1] - 0.175, EXIT[1]), CAS_G_BUS)
+    hbar(sheet, "met2", (-sum(CLAMP_COLUMNS) / 2 - 0.2, sum(CLAMP_COLUMNS) / 2 + 0.2), CLAMP_ON_LINE)
+
+    # ring and ground
+    tap_ring(sheet, LEFT, NMOS_RING[0], RIGHT, NMOS_RING[1], RING, "p")
+    sheet.rect("met1", LEFT, VSS_BUS[0], PLATE[2], VSS_BUS[1])
+
+
+# RESISTOR ROW
+def tia_resistors(sheet):
+    half = RES_GAP / 2
+    load = (-half - LOAD_W, -half)
+    rf = (load[0] - RES_GAP - RF_W, load[0] - RES_GAP)
+    dummy = (rf[0] - RES_GAP - RF_W, rf[0] - RES_GAP)
+    for copy in "AB":
+        sign = 1 if copy == "A" else -1
+        resistor(sheet, sign * (load[0] + load[1]) / 2, RES_Y, LOAD_W, LOAD_L)
+        resistor(sheet, sign * (rf[0] + rf[1]) / 2, RES_Y, RF_W, RF_L)
+        dummy_heads = resistor(sheet, sign * (dummy[0] + dummy[1]) / 2, RES_Y, RF_W, RF_L)
+
+        # gain node: Rf and load bottom heads, trunk from the output bus
+        sheet.rect("met1", *side(copy, (rf[1], RES_Y - 1.9, load[0], RES_Y - 0.3)))
+        trunk = side(copy, (-3.4, RES_Y - 1.9, -1.4, RES_Y - 0.3))
+        sheet.stack(*trunk, "met1", "met3")
+        bus = TIA_OUT_BUS if copy == "A" else REP_OUT_BUS
+        sheet.stack(trunk[0], bus[0], trunk[2], bus[1], "met2", "met3")
+        sheet.rect("met3", trunk[0], bus[0], trunk[2], trunk[3])
+
+        # top of the load to the header bus
+        trunk = side(copy, (-2.4, RES_Y + LOAD_L - 0.1, -0.4, RES_Y + LOAD_L + 1.7))
+        sheet.stack(*trunk, "met1", "met3")
+        bus = MAIN_TOP_BUS if copy == "A" else REP_TOP_BUS
+        sheet.stack(trunk[0], bus[0], trunk[2], bus[1], "met2", "met3")
+        sheet.rect("met3", trunk[0], trunk[1], trunk[2], bus[1])
+
+        # dummy shorted to the ring
+        sheet.rect("met1", *side(copy, (dummy[0], NMOS_RING[1] - 0.3, dummy[1], dummy_heads[1][3])))
+
+        # Cf: bottom plate to the top of Rf, top plate down to the gain node
+        cf = side(copy, (CF_X, CF_Y, CF_X + CF, CF_Y + CF))
+        mim(sheet, cf[0], cf[1], CF, CF)
+        head = side(copy, (rf[0], RES_Y + RF_L + 0.1, rf[1], RES_Y + RF_L + 1.1))
+        sheet.stack(*head, "met1", "met3")
+        sheet.rect("met3", *side(copy, (CF_X + 2.2, CF_Y + CF + 0.2, CF_X + 3.2, head[3])))
+        sheet.rect("met3", *side(copy, (CF_X + 2.2, head[1], rf[1], head[3])))
+        sheet.rect("met4", *side(copy, (CF_X + 1.8, RES_Y - 1.7, CF_X + 2.8, CF_Y + 0.4)))
+        sheet.rect("met4", *side(copy, (CF_X + 1.8, RES_Y - 1.7, -1.4, RES_Y - 0.9)))
+        sheet.stack(*side(copy, (-3.4, RES_Y - 1.7, -1.4, RES_Y - 0.9)), "met3", "met4")
+
+    extent = dummy[0] - 0.2
+    sheet.rect("rpm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
+    sheet.rect("psdm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
+    sheet.rect("npc", extent + 0.105, RES_Y - HEAD - 0.095, -extent - 0.105, RES_Y + RF_L + HEAD + 0.095)
+
+
+def bias_resistors(sheet):
+    """Cascode bias string: r1 (cas_top to cas_g) and r2 (cas_s to vss) as straight segments in series."""
+    strips = []
+    for index in range(R1_SEGMENTS + R2_SEGMENTS):
+        length = R1_L if index < R1_SEGMENTS else R2_L
+        x = BIAS_X + index * BIAS_PITCH + BIAS_W / 2
+        strips.append((x, resistor(sheet, x, RES_Y, BIAS_W, length)))
+
+    # series joints alternate between the heads; r1 enters at the top, r2 at the bottom
+    for first, last, head in ((0, R1_SEGMENTS, 0), (R1_SEGMENTS, R1_SEGMENTS + R2_SEGMENTS, 1)):
+        for index in range(first, last - 1):
+            a, b = strips[index][1][head], strips[index + 1][1][head]
+            sheet.rect("met1", a[2], a[1] + 0.18, b[0], a[3] - 0.18)
+            head = 1 - head
+
+    x0 = BIAS_X - 0.2
+    x1 = BIAS_X + (len(strips) - 1) * BIAS_PITCH + BIAS_W + 0.2
+    top = RES_Y + R1_L + HEAD + 0.2
+    sheet.rect("rpm", x0, RES_Y - HEAD - 0.2, x1, top)
+    sheet.rect("psdm", x0, RES_Y - HEAD - 0.2, x1, top)
+    sheet.rect("npc", x0 + 0.105, RES_Y - HEAD - 0.095, x1 - 0.105, top - 0.105)
+    return strips
+
+
+# PMOS BLOCK
+def pmos_block(sheet):
+    drains = {"A": [], "B": []}
+    for unit, centre in zip(UNITS, CENTRES):
+        first = centre - COLUMN
+        device = mos(sheet, first, HEAD_Y, PMOS_W, 2, "top")
+        if unit == "dummy":
+            sheet.rect("met1", centre - 0.595, HEAD_Y, centre + 0.595, PMOS_RING[1] - 0.3)
+            continue
+        for column in (first, centre + COLUMN):
+            sheet.rect("met1", column - 0.115, HEAD_Y + PMOS_W, column + 0.115, PMOS_RING[1] - 0.3)
+        sheet.stack(*device["pad"], "met1", "met2")
+        bus = MAIN_TOP_BUS if unit == "A" else REP_TOP_BUS
+        sheet.rect("met1", centre - 0.115, bus[0], centre + 0.115, HEAD_Y)
+        sheet.rect("met1", centre - 0.25, bus[0], centre + 0.25, HEAD_Y - 0.2)
+        via_pad(sheet, centre, bus)
+        drains[unit].append(centre)
+
+    row = (CENTRES[0] - 0.625, CENTRES[-1] + 0.625)
+    sheet.rect("psdm", row[0] - 0.125, HEAD_Y - 0.125, row[1] + 0.125, HEAD_Y + PMOS_W + 0.125)
+    sheet.rect("hvtp", row[0] + 0.13, HEAD_Y - 0.18, row[1] - 0.13, HEAD_Y + PMOS_W + 0.18)
+    hbar(sheet, "met2", [x - 0.16 for x in drains["A"]] + [x + 0.16 for x in drains["A"]], MAIN_TOP_BUS)
+    hbar(sheet, "met2", [x - 0.16 for x in drains["B"]] + [x + 0.16 for x in drains["B"]], REP_TOP_BUS)
+    hbar(sheet, "met2", (CENTRES[1] - 0.175, CENTRES[-2] + 0.175), EN_B_BUS)
+    tap_ring(sheet, LEFT, PMOS_RING[0], RIGHT, PMOS_RING[1], RING, "n")
+    sheet.rect("met1", LEFT, VDD_BUS[0], RIGHT, VDD_BUS[1])
+
+
+# SHARED BIAS AND CLAMP DRIVE
+def shared(sheet, strips):
+    en_x, clamp_on_x = 18.98, 19.96
+
+    # clamp drive inverter: pfet in the header ring, nfet by the clamp_on line, joined on met3
+    clamp_p = mos(sheet, 19.48, HEAD_Y + 6.0, 1.0, 1, "bottom", pad_offset=-0.74)
+    sheet.rect("met1", 19.48 - 0.115, HEAD_Y + 7.0, 19.48 + 0.115, PMOS_RING[1] - 0.3)
+    sheet.rect("met1", clamp_on_x - 0.115, HEAD_Y + 4.0, clamp_on_x + 0.115, HEAD_Y + 6.0)
+    sheet.stack(clamp_on_x - 0.2, HEAD_Y + 4.0, clamp_on_x + 0.2, HEAD_Y + 4.4, "met1", "met3")
+    sheet.rect("met1", en_x - 0.2, HEAD_Y + 5.0, en_x + 0.2, clamp_p["pad"][3])
+    sheet.stack(en_x - 0.2, HEAD_Y + 5.0, en_x + 0.2, HEAD_Y + 5.4, "met1", "met3")
+
+    clamp_n = mos(sheet, 17.5, 5.0, 0.42, 1, "bottom", pad_offset=1.24)
+    sheet.rect("met1", 17.5 - 0.115, NMOS_RING[0] + 0.3, 17.5 + 0.115, 5.42)
+    sheet.rect("met1", 17.98 - 0.115, 5.42, 17.98 + 0.115, CLAMP_ON_LINE[1])
+    via_pad(sheet, 17.98, CLAMP_ON_LINE)
+    sheet.rect("met1", en_x - 0.2, 4.0, en_x + 0.2, clamp_n["pad"][3])
+    sheet.stack(en_x - 0.2, 4.0, en_x + 0.2, 4.4, "met1", "met3")
+
+    sheet.rect("met3", en_x - 0.2, 4.0, en_x + 0.2, HEAD_Y + 5.4)
+    sheet.rect("met3", clamp_on_x - 0.2, CLAMP_ON_LINE[0], clamp_on_x + 0.2, HEAD_Y + 4.4)
+    sheet.stack(clamp_on_x - 0.2, CLAMP_ON_LINE[0], clamp_on_x + 0.2, CLAMP_ON_LINE[1], "met2", "met3")
+
+    # cascode clamp
+    cas_clamp = mos(sheet, 21.0, 9.8, 0.42, 1, "bottom", pad_offset=-0.74)
+    sheet.rect("met1", 21.0 - 0.115, NMOS_RING[0] + 0.3, 21.0 + 0.115, 9.8)
+    sheet.rect("met1", 21.48 - 0.115, CAS_G_BUS[0], 21.48 + 0.115, 9.8)
+    via_pad(sheet, 21.48, CAS_G_BUS)
+    gate = cas_clamp["centre"]
+    sheet.rect("met1", gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, cas_clamp["pad"][3])
+    sheet.stack(gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, CLAMP_ON_LINE[1], "met1", "met2")
+    hbar(sheet, "met2", (sum(CLAMP_COLUMNS) / 2, gate + 0.2), CLAMP_ON_LINE)
+
+    # cascode diode, gate and drain on cas_g, source up to r2
+    s_x = strips[R1_SEGMENTS][0]
+    diode = mos(sheet, s_x, 11.0, 1.0, 1, "bottom", pad_offset=0.76)
+    d_x = s_x + COLUMN
+    sheet.rect("met1", d_x - 0.115, diode["pad"][1], diode["pad"][2], diode["pad"][3])
+    sheet.rect("met1", d_x - 0.115, CAS_G_BUS[0], d_x + 0.115, 11.0)
+    via_pad(sheet, d_x, CAS_G_BUS)
+    sheet.rect("met1", s_x - 0.115, 12.0, s_x + 0.115, 14.5)
+    sheet.stack(s_x - 0.2, 14.0, s_x + 0.2, 14.5, "met1", "met2")
+    sheet.rect("met2", s_x - 0.2, 14.0, s_x + 0.2, RES_Y - 0.8)
+    sheet.stack(s_x - 0.2, RES_Y - 1.7, s_x + 0.2, RES_Y - 0.8, "met1", "met2")
+
+    # r1 ends: cas_g at the bottom of its last segment, cas_top at the top of its first
+    g_x = strips[R1_SEGMENTS - 1][0]
+    sheet.rect("met2", g_x - 0.2, CAS_G_BUS[0], g_x + 0.2, RES_Y - 0.8)
+    sheet.stack(g_x - 0.2, RES_Y - 1.7, g_x + 0.2, RES_Y - 0.8, "met1", "met2")
+
+    # r2 end to the ring
+    heads = strips[-1][1]
+    sheet.rect("met1", heads[0][0], NMOS_RING[1] - 0.3, heads[0][2], heads[0][1] + 0.5)
+
+    # bias header, gate on the en_b bus
+    top_x = strips[0][0]
+    cas_head = mos(sheet, top_x, HEAD_Y + PMOS_W - 1.0, 1.0, 1, "top", pad_offset=0.74)
+    sheet.rect("met1", top_x + COLUMN - 0.115, HEAD_Y + PMOS_W, top_x + COLUMN + 0.115, PMOS_RING[1] - 0.3)
+    sheet.stack(*cas_head["pad"], "met1", "met2")
+    hbar(sheet, "met2", (CENTRES[-2], cas_head["pad"][2]), EN_B_BUS)
+    low = PMOS_RING[0] + 1.0
+    sheet.rect("met1", top_x - 0.115, low, top_x + 0.115, HEAD_Y + PMOS_W - 1.0)
+    sheet.stack(top_x - 0.2, low, top_x + 0.2, low + 0.5, "met1", "met2")
+    top_head = strips[0][1][1]
+    sheet.rect("met2", top_x - 0.2, top_head[1] + 0.8, top_x + 0.2, low + 0.5)
+    sheet.stack(top_x - 0.2, top_head[1] + 0.8, top_x + 0.2, top_head[1] + 1.7, "met1", "met2")
+
+    # implants and Vt
+    for device in (clamp_p, cas_head):
+        x0, y0, x1, y1 = device["diff"]
+        sheet.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    x0, y0, x1, y1 = clamp_n["diff"]
+    sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    sheet.rect("nsdm", cas_clamp["diff"][0] - 0.125, cas_clamp["diff"][1] - 0.125, diode["diff"][2] + 0.125, diode["diff"][3] + 0.125)
+    sheet.rect("hvtp", cas_head["gates"][0] - 0.18, clamp_p["gates"][1] - 0.18, clamp_p["gates"][2] + 0.18, cas_head["gates"][3] + 0.18)
+    x0, y0, x1, y1 = diode["gates"]
+    sheet.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return en_x
+
+
+# DECOUPLING AND REPLICA INPUT CAPACITORS
+def capacitors(sheet):
+    sheet.rect("met3", *PLATE)
+    sheet.stack(PLATE[0] + 0.5, VSS_BUS[0] + 0.2, PLATE[2] - 0.5, VSS_BUS[1] - 0.2, "met1", "met3")
+    rep = mim(sheet, CREP_X, CREP_Y, CREP, CREP)
+    dec = mim(sheet, CDEC_X, CDEC_Y, CDEC, CDEC)
+
+    # top plates from the met2 buses
+    sheet.stack(EXIT[0], REP_IN_BUS[0], EXIT[1], REP_IN_BUS[1], "met2", "met4")
+    sheet.rect("met4", EXIT[0], REP_IN_BUS[0], rep[0] + 0.8, rep[1] + 0.3)
+    sheet.stack(EXIT[0], CAS_G_BUS[0] - 0.2, EXIT[1], CAS_G_BUS[1] + 0.2, "met2", "met4")
+    sheet.rect("met4", EXIT[0], CAS_G_BUS[0] - 0.2, EXIT[1], dec[1] + 0.3)
+    sheet.rect("met4", EXIT[0], dec[1] - 0.7, dec[0] + 0.8, dec[1] + 0.3)
+
+
+# PORTS
+def ports(sheet, en_x):
+    sheet.label("met2", -15.0, sum(TIA_IN_BUS) / 2, "tia_in")
+    sheet.label("met3", CF_X + 2.7, CF_Y + CF + 1.0, "tia_fb")
+    sheet.label("met2", 27.5, sum(REP_IN_BUS) / 2, "rep_in")
+    sheet.label("met3", -(CF_X + 2.7), CF_Y + CF + 1.0, "rep_fb")
+    sheet.label("met2", -14.0, sum(TIA_OUT_BUS) / 2, "tia_out")
+    sheet.label("met2", 14.5, sum(REP_OUT_BUS) / 2, "rep_out")
+    sheet.label("met3", en_x, RES_Y + 8.0, "en")
+    sheet.label("met2", 15.0, sum(EN_B_BUS) / 2, "en_b")
+    sheet.label("met1", 0.0, sum(VDD_BUS) / 2, "vdd")
+    sheet.label("met1", 0.0, sum(VSS_BUS) / 2, "vss")
+
+
+def build():
+    sheet = Sheet("tia_pair")
+    nmos_block(sheet)
+    tia_resistors(sheet)
+    strips = bias_resistors(sheet)
+    pmos_block(sheet)
+    en_x = shared(sheet, strips)
+    capacitors(sheet)
+    ports(sheet, en_x)
+    return sheet.cell
+
+
+def main():
+    cell = build()
+    library = gdstk.Library()
+    library.add(cell)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(GDS)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {GDS.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
