@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding
 below has its failing case, its severity, the fix we carry in the design and the bench,
 row or test that covers it. Rows are those of ``signoff/receiver.toml`` and its locked
-limits. The failing cases are the reviewers' own figures. Figures of the design are from
-the schematic, in the sign-off run of ``.ci/run`` on a clean clone of commit e072554
-unless a row says otherwise.
+limits. The failing cases are the reviewers' own figures. Figures of the design in
+findings 1 to 15 are from the schematic, in the sign-off run of ``.ci/run`` on a clean
+clone of commit e072554, unless a row says otherwise. Findings 16 to 21 name their runs.
 
 Findings on the plan
 --------------------
@@ -183,3 +183,81 @@ The offset, ac, noise and PRBS benches start from an operating point with pd low
 the start-up injector disabled, ngspice still finds the conducting state there, so those
 benches cannot show a bias that fails to start. The startup and wakeup benches, which
 begin from zero supply and from power-down, are the ones that must.
+
+The drawn core and the crossings
+--------------------------------
+
+The pair was drawn with gdstk and every receiver row now simulates its extracted
+netlist. The cases below were worked on the layout, its extraction and the crossings of
+the specification's ranges. Figures are from the sign-off run of ``.ci/run`` on a clean
+clone of commit 62a22ee (extracted pair) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Gradients across the core would offset main against replica
+     - a linear gradient in VT or sheet resistance across a 60 um core, with the two
+       copies drawn side by side
+     - not shown: no gradient is simulated, and the extracted netlist carries none
+     - input devices, cascodes and headers each in one row of ABBA units with shorted
+       dummies at both ends, both centroids on the row's middle; Rf, loads and Cf of both
+       copies mirrored about the same line with dummy strips
+     - LVS of tia_pair (the dummies are dropped as shorted); row offset with 30 samples;
+       ``make mismatch`` (200 samples, worst 2.5 mV). Gradients are not simulated
+   * - 17
+     - Wire capacitance on the gain nodes and inputs exceeds the estimates
+     - extracted tia_out 23.8 fF, rep_out 21.8 fF, tia_in 12.8 fF, rep_in 32.0 fF
+       against estimates of 15, 15, 10 and 10 fF (``make wiring``)
+     - minor: the worst bandwidth is 1818 MHz, the worst Z_in spread 7.6 %, the main
+       loop's margin 97.0 deg
+     - cascode drain and source met1 split over the finger halves (tia_out to main_x
+       from 14.7 to 7.2 fF); outputs kept on short met2 buses
+     - rows bandwidth, pair_zin_spread, stability_tia and stability_replica on the
+       extracted pair at every corner
+   * - 18
+     - The replica is not an exact mirror of the main copy
+     - rep_out's trunk crosses the tia_out bus, and tia_out carries 2 fF more than
+       rep_out; rep_in runs on to C_rep
+     - minor: a 2 fF difference on a 24 fF node, and C_rep swamps rep_in
+     - none; the difference is in the extracted netlist that every bench simulates
+     - rows offset and stability_replica on the extracted pair
+   * - 19
+     - Narrow drain strips carry the full branch current
+     - 0.23 um met1 over each header and TIA finger carries up to 0.375 mA, 1.6 mA/um
+     - minor: under the 2.8 mA/um average limit of met1 at 90 C in the kit's
+       technology LEF
+     - header drains widened below the diffusion; supply buses 2.9 and 3.2 um of met1,
+       output and header buses 1.5 um of met2
+     - none in CI: signoff checks no current density
+   * - 20
+     - Fast devices at low supply draw the most power
+     - ff, 1.71 V, 85 C, poly low: 30.6 mW (``make crossings`` on the work tree of
+       62a22ee) against the 29 mW that the specification judges at tt
+     - none against the specification, whose power row is at tt (26.5 mW)
+     - none; the TIA and driver currents are set by poly loads and grow as poly falls
+     - row power at tt; ``make crossings`` prints the other cases
+   * - 21
+     - The plan's planted faults did not fit the design as built
+     - a schematic fault inside tia_pair is no longer simulated once the pair is drawn;
+       the driver's output footer tied on leaves the sleep current unchanged because
+       ib_drv is clamped in power-down
+     - a fault that cannot fail proves nothing
+     - transimpedance fault moved to the driver's pre-stage loads (half length); power-down
+       fault is the start-up enable switch gated by vss; layout fault is the replica Rf
+       one square short
+     - faults driver_load_half (transimpedance, 61.4 dBohm at ss_hot_poly_low),
+       startup_enable_on (sleep_current, 11.7 uA at ff_hot), replica_rf_short (lvs)
+
+Crossings checked with ``make crossings`` on the work tree of 62a22ee and before that on
+the schematic of 1477004: ss_cold, ff at 1.71 V and 85 C with poly low, ff at 1.71 V and
+85 C with poly high, and ff at 1.89 V and -40 C with poly high. Every judged row held at
+each of them (figures in the README), so none became a corner of ``signoff/receiver.toml``.
+

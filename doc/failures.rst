@@ -103,3 +103,28 @@ Start-up window too narrow for the crossing
   slow devices at 85 C both raise it.
 - Fix: the window is 80 % (5 to 45 uA). A core that never started carries nanoamps and
   still falls outside it, as the planted fault shows.
+
+Cascode fingers coupled the gain node to its own source
+-------------------------------------------------------
+
+- Symptom: in the first extraction of the drawn pair, tia_out carried 14.7 fF to main_x
+  (the node between the input device and its cascode), which adds to the gain node's load.
+- Cause: each cascode finger had met1 over its whole drain and source strips, so the
+  drain and source metal of every finger ran side by side for the full 6 um.
+- Fix: the drain strips carry met1 only over the upper half of the finger and the source
+  strips only over the lower half. The coupling fell to 7.2 fF (extractions made while
+  drawing with ``signoff extract signoff/tia_pair.toml tia_pair``).
+
+Device probes lost in the extracted pair
+----------------------------------------
+
+- Symptom: the tia_pair bench read VDS and VDSAT of the main input device and cascode by
+  their instance names, which the extracted netlist does not keep (its devices are X0,
+  X1 and so on), so the headroom rows could not run on the drawn core.
+- Cause: Magic numbers the devices it extracts. Net names survive the LVS match, device
+  names do not.
+- Fix: the bench holds copies of both devices whose terminals follow the pair's nodes
+  (tia_in, main_x, cas_g, tia_out) through unity VCVS, and reads VDSAT from the copies.
+  On the schematic the copies read 172.2 mV at tt and 84.6 mV at ss_hot_poly_low (single
+  runs with ``signoff sim``), as the probes had (172.2 mV in a single run at tt, 85 mV in
+  the sign-off run of e072554).

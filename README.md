@@ -17,26 +17,28 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in the whole sign-off run that `.ci/run` made on a clean clone of commit e072554 (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop and bias as schematic, as the specification asks. Every figure below is from the whole sign-off run that `.ci/run` made on a clean clone of commit 62a22ee with an empty HOME (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+
+signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note in the same run names those blocks (line, driver, offset_loop, bias), and the run decks under `build/signoff/receiver/spec/` hold the extracted pair. The Source column below says which netlist the pair was.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Transimpedance | >= 63 dBohm | 69.4 dBohm | 64.9 dBohm (ss_hot_poly_low), 66.6 dBohm (ff_hot) | schematic |
-| -3 dB bandwidth | >= 600 MHz | 1967 MHz | 1797 MHz (ss_hot) | schematic |
-| Low cutoff | <= 1000 kHz | 472 kHz | 669 kHz (ff_cold) | schematic |
-| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 176 nA (ss_hot) | schematic |
-| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.9 mV (ss_cold) | schematic |
-| Supply power | <= 29 mW | 26.5 mW | | schematic |
-| Power-down current | <= 5 uA | | 0.004 uA (ff_hot) | schematic |
-| Wake-up | <= 10 us | 2.0 us | 2.9 us (ss_cold) | schematic |
-| PRBS7 errors, 1.25 Gb/s | 0 | 0 | | schematic |
-| PRBS5 errors | 0 | 0 | 0 at every corner | schematic |
-| Phase margin, main TIA with line | >= 45 deg | 97.4 deg | 95.0 deg (ff_cold) | schematic |
-| Phase margin, replica TIA | >= 45 deg | 94.5 deg | 93.2 deg (ff_cold) | schematic |
-| Phase margin, offset loop | >= 45 deg | 87.1 deg | 86.5 deg (ff_cold) | schematic |
-| Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic |
+| Transimpedance | >= 63 dBohm | 69.4 dBohm | 64.9 dBohm (ss_hot_poly_low), 66.6 dBohm (ff_hot) | extracted pair |
+| -3 dB bandwidth | >= 600 MHz | 1966 MHz | 1818 MHz (ss_hot) | extracted pair |
+| Low cutoff | <= 1000 kHz | 472 kHz | 669 kHz (ff_cold) | extracted pair |
+| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 176 nA (ss_hot) | extracted pair |
+| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.6 mV (ss_cold) | extracted pair, mismatch on every device |
+| Supply power | <= 29 mW | 26.5 mW | | extracted pair |
+| Power-down current | <= 5 uA | | 0.004 uA (ff_hot) | extracted pair |
+| Wake-up | <= 10 us | 2.0 us | 2.9 us (ss_cold) | extracted pair |
+| PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
+| PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
+| Phase margin, main TIA with line | >= 45 deg | 98.4 deg | 97.0 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA | >= 45 deg | 96.2 deg | 94.7 deg (ff_cold) | extracted pair |
+| Phase margin, offset loop | >= 45 deg | 87.1 deg | 86.5 deg (ff_cold) | extracted pair |
+| Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
 | Model bandwidth agreement | <= 10 % | not built | | pending |
-| Eye opening, PRBS7 (stretch) | >= 60 % | 96.5 % | | schematic |
+| Eye opening, PRBS7 (stretch) | >= 60 % | 97.1 % | | extracted pair |
 
 The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.5 mW; the locked row of 29 mW is met.
 
@@ -44,26 +46,98 @@ The project's own rows in the same run:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| vdd less the TIA gain node | >= 250 mV | 883 mV (ss_cold) | schematic |
-| VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 85 mV (ss_hot_poly_low) | schematic |
-| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 5.5 % (ss_hot) | schematic |
-| Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | schematic |
-| Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.48 mV (ss_cold, 25 uA) | schematic |
-| Low cutoff at 0 and 25 uA | <= 1000 kHz | 734 kHz (ff_cold, 25 uA) | schematic |
-| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 4.2 mV (ss_cold, 25 uA) | schematic |
-| Start-up branch current once running | <= 0.25 uA | 0 uA | schematic |
+| vdd less the TIA gain node | >= 250 mV | 884 mV (ss_cold) | extracted pair |
+| VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 88 mV (ss_hot_poly_low) | extracted pair |
+| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 7.6 % (ss_hot) | extracted pair |
+| Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | extracted pair |
+| Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.48 mV (ss_cold, 25 uA) | extracted pair |
+| Low cutoff at 0 and 25 uA | <= 1000 kHz | 734 kHz (ff_cold, 25 uA) | extracted pair |
+| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 3.9 mV (ss_cold, 25 uA) | extracted pair |
+| Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
 
-The noise bench also splits its total by source. At ss_hot (same run, `build/signoff/receiver/spec/noise/ss_hot/post.log`) the shares are: Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA, sinks 64 nA, driver 54 nA, coils 29 nA, loads 26 nA, offset loop 19 nA, bias 18 nA.
+The noise bench splits its total by source. At ss_hot (same run, `build/signoff/receiver/spec/noise/ss_hot/post.log`) the shares are: TIA pair 150 nA, sinks 63 nA, driver 54 nA, coils 29 nA, offset loop 19 nA, bias 18 nA, bench source resistance 11 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group now. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+
+### Drawn core
+
+`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 78.4 x 60.2 um (4718.5 um2). In the same CI run `signoff run signoff/tia_pair.toml` ended SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, LVS matched (25 devices and 10 ports after merging parallel devices and series resistors), extraction found 441.8 fF of wiring, and the Z_in spread row (tia_pair bench with the driver as its load) was met at the five corners on the extracted netlist, worst 7.6 % at ss_hot.
+
+![tia_pair layout](doc/tia_pair_layout.png)
+
+The picture is written by `layout/plot.py` from the GDS (`make layout-plot`).
+
+- The input devices of main and replica sit in one row of 16 two-finger units of 6 um in the order ABBA four times, so both centroids fall on the row's middle, with a shorted dummy at each end. The cascodes and the hvt headers follow the same order in their own rows.
+- The Rf, load and a shorted dummy strip of each copy sit in one resistor row, mirrored about the middle, with Cf above each Rf. The replica's routing mirrors the main copy's except where rep_out's trunk crosses the tia_out bus.
+- A substrate tap ring surrounds the NMOS rows and an n-well tap ring the headers. The 1.9 pF cascode decoupling MIM and the 0.3 pF C_rep sit beside the core on one vss bottom plate.
+- The cascode drain strips carry met1 only over the upper half of each finger and the source strips only over the lower half, which halved the drain-to-source coupling of the cascodes.
+
+Extracted capacitance of the four critical nets against the schematic's former wire estimates (`make wiring`, on the extraction of 62a22ee):
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| tia_in | 10 fF | 12.8 fF |
+| tia_out | 15 fF | 23.8 fF |
+| rep_in | 10 fF | 32.0 fF |
+| rep_out | 15 fF | 21.8 fF |
+
+About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic reports as wiring beside the MIM device although the MIM model may already hold it. rep_in carries the 0.3 pF C_rep, so this moves nothing. Of tia_out's 23.8 fF, 8.7 fF is to vss, 7.2 fF to main_x and 5.1 fF to rep_out. The extraction cost no row its margin. Against the schematic with its estimates (sign-off run of e072554) the worst bandwidth went from 1797 to 1818 MHz (ss_hot), the worst Z_in spread from 5.5 to 7.6 % (ss_hot) and the worst main-loop phase margin from 95.0 to 97.0 deg (ff_cold). Antenna rules are not run by signoff and were not checked.
+
+### Planted faults
+
+Each is a patch applied to a copy by signoff, and every one was caught in the same CI run.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Driver pre-stage loads at half their length | tests/faults/driver_load_half.patch | transimpedance, 61.4 dBohm at ss_hot_poly_low |
+| Start-up enable switch gated by vss instead of en_b, so it stays on in power-down | tests/faults/startup_enable_on.patch | sleep_current, 11.7 uA at ff_hot |
+| Replica Rf drawn one square short in the layout script | tests/faults/replica_rf_short.patch | lvs of tia_pair (L 6.09 against 7.5 um) |
+| Start-up injector gate tied to vdd | tests/faults/startup_gate_tied.patch | startup and wakeup (read as never started) |
+
+### Crossings of the ranges
+
+`make crossings` runs every bench at ss_cold and at three crossings that no corner of the specification covers: ff_hot_low_vdd (ff, 1.71 V, 85 C, poly and MIM low), ff_hot_poly_high (ff, 1.71 V, 85 C, poly and MIM high) and ff_cold_poly_high (ff, 1.89 V, -40 C, poly and MIM high). The figures below are from `make crossings` on the work tree of 62a22ee, with the extracted pair. Every row that the specification or the project judges was met at every crossing. The power row is judged at tt only, and the crossings print it for reference.
+
+| Row | ss_cold | ff_hot_low_vdd | ff_hot_poly_high | ff_cold_poly_high |
+|---|---|---|---|---|
+| Transimpedance, dBohm | 71.3 | 66.1 | 70.3 | 72.2 |
+| Bandwidth, MHz | 1903 | 2019 | 1862 | 1931 |
+| Low cutoff, kHz | 409 | 480 | 315 | 451 |
+| Noise, nA | 141 | 198 | 169 | 136 |
+| Offset, 3 sigma of 30 samples, mV | 3.6 | 3.3 | 3.6 | 3.6 |
+| Power, mW (row at tt only) | 18.5 | 30.6 | 22.3 | 25.4 |
+| Power-down current, uA | 0.0004 | 0.004 | 0.004 | 0.0005 |
+| Wake-up, us | 2.9 | 1.6 | 2.6 | 2.7 |
+| PRBS7 and PRBS5 errors | 0 | 0 | 0 | 0 |
+| PRBS7 eye, % | 96.2 | 96.3 | 94.2 | 94.9 |
+| Phase margin, main, replica, offset loop, deg | 98.6, 96.9, 87.3 | 99.5, 97.0, 87.4 | 100.3, 99.6, 87.9 | 99.9, 99.0, 87.0 |
+| Start-up, 1 and 100 us ramps, us | 0 | 0 | 0 | 0 |
+| vdd less the gain node, mV | 884 | 980 | 1009 | 1152 |
+| VDS - VDSAT margin, mV | 183 | 122 | 152 | 237 |
+| Z_in spread, % | 5.2 | 4.1 | 9.7 | 6.8 |
+| Offset at 0 and 25 uA, 3 sigma of 30 samples, mV | 3.9 | 3.5 | 3.9 | 3.9 |
+| Low cutoff at 0 and 25 uA, kHz | 452 | 521 | 346 | 497 |
+
+The same target was first run on the schematic of commit 1477004, with its estimated wire loads, before the pair was drawn. Every judged row was met there too. The figures that moved most from that run to the table above are the Z_in spread (up by 1.1 to 1.8 points) and the PRBS7 eye (down by 0.3 to 2.4 points). The power figure at ff_hot_low_vdd (30.6 mW) is above the 29 mW of the power row, which the specification judges at the typical corner alone. Fast devices with low poly carry the most current, because the TIA and driver currents are set by poly loads.
+
+### Mismatch beyond the row
+
+`make mismatch` runs the offset bench with 200 fixed-seed samples at tt and ss_cold (work tree of 62a22ee, extracted pair, mismatch on every device):
+
+| Corner | Sigma | 3 sigma about the mean | Worst sample |
+|---|---|---|---|
+| tt | 1.02 mV | -2.93 to 3.17 mV | -2.39 and 2.36 mV |
+| ss_cold | 1.05 mV | -2.96 to 3.35 mV | -2.37 and 2.47 mV |
+
+No sample came near the 10 mV of the offset row.
 
 ## Blocks
 
-Block currents at tt are from the schematic in single runs made while designing: the pair's from the tia_pair bench (`signoff sim signoff/receiver.toml tia_pair --corner tt`), the others from each block's own scratch deck, and the total from the power row above.
+Block currents at tt: the pair's is from the tia_pair bench on the extracted pair in the sign-off run of 62a22ee, the total from the ac bench's operating point in the same run, and the others from each block's own scratch deck on the schematic while designing.
 
 | Block | File | Function | Current at tt |
 |---|---|---|---|
 | coil | blocks/coil.spice | L with series R for Q = 8 at 1 GHz, 10 fF winding capacitance at each end | 0 |
 | line | blocks/line.spice | three coils (two bridged), three MIM shunt capacitors | 0 |
-| tia_pair | blocks/tia_pair.spice | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, hvt headers, input and gain-node clamps | 6.3 mA |
+| tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, hvt headers, input and gain-node clamps | 6.3 mA |
 | driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.1) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
 | offset_loop | blocks/offset_loop.spice | NMOS-input folded-cascode error amplifier, 4.6 pF gm-C integrator, degenerated sink at tia_in (up to 45 uA), 10 uA pedestal at rep_in | 0.03 mA |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA) and ib_loop (10 uA) | 0.16 mA |
@@ -84,7 +158,8 @@ The project needs these tools, all present on the chip machine:
 
 - `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on `signoff/pending`.
 - ngspice 45 and the sky130A PDK in `$PDK_ROOT`.
-- Python 3 with numpy, scipy, matplotlib and pytest (`make deps` installs them from PyPI).
+- Magic, Netgen and KLayout, which signoff runs for DRC, LVS and extraction of the drawn pair.
+- Python 3 with numpy, scipy, matplotlib, pytest and gdstk (`make deps` installs them from PyPI).
 
 Two commands do all the set-up and the work on a fresh machine:
 
@@ -93,7 +168,17 @@ make tt      # the receiver's benches at the typical corner
 make ci      # tables rebuilt and compared, the project's tests, signoff run on every configuration, the pending list
 ```
 
-`make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
+`make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, draws the pair into `build/gds/tia_pair.gds`, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/` (`receiver.toml` and `tia_pair.toml`), and prints `signoff/pending`.
+
+Longer runs are make targets outside CI, with their last results above:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | every bench at ss_cold and the three crossings of `signoff/crossings/receiver.toml` |
+| `make mismatch` | the offset bench with 200 fixed-seed samples at tt and ss_cold |
+| `make wiring` | the pair's extraction and the capacitance of tia_in, tia_out, rep_in and rep_out |
+| `make layout-plot` | `doc/tia_pair_layout.png` from the GDS |
+| `make line` | the line synthesis against the pair's Z_in at tt |
 
 ## Layout of the tree
 
@@ -102,7 +187,8 @@ make ci      # tables rebuilt and compared, the project's tests, signoff run on 
 | blocks/ | one subcircuit a file; `receiver.spice` wires the leaf blocks |
 | benches/ | ngspice decks of the sign-off rows and of the project's own rows |
 | tools/ | measurements read by the benches' post steps (eye and errors, settling, loop gain, noise by source) and the line synthesis |
-| tables/ | gm/ID and delay tables, generated by `tables/gmid.py` (tt at 27 C, ss at 85 C, ff at -40 C; L from 0.15 to 4 um) |
-| signoff/ | `receiver.toml`, the locked `receiver.limits.toml` and `pending` |
+| tables/ | gm/ID and delay tables and off currents, generated by `tables/gmid.py` at five corners (tt 27 C, ss at 85 and -40 C, ff at -40 and 85 C; L from 0.15 to 4 um; hvt pfet included) |
+| layout/ | the gdstk script of the pair, its picture and its wiring report |
+| signoff/ | `receiver.toml`, `tia_pair.toml`, their locked limits, the crossings' configuration and `pending` |
 | tests/ | pytest tests of the tools, and planted faults in `tests/faults/` |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the layout picture |
