@@ -232,6 +232,7 @@ clone of commit 62a22ee (extracted pair) unless a row names another run.
    * - 19
      - Narrow drain strips carry the full branch current
      - 0.23 um met1 over each header and TIA finger carries up to 0.375 mA, 1.6 mA/um
+       (worked by hand from the drawn widths and 3 mA a copy in the tia_pair bench)
      - minor: under the 2.8 mA/um average limit of met1 at 90 C in the kit's
        technology LEF
      - header drains widened below the diffusion; supply buses 2.9 and 3.2 um of met1,

@@ -19,7 +19,7 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 
 The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop and bias as schematic, as the specification asks. Every figure below is from the whole sign-off run that `.ci/run` made on a clean clone of commit 62a22ee with an empty HOME (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
-signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note in the same run names those blocks (line, driver, offset_loop, bias), and the run decks under `build/signoff/receiver/spec/` hold the extracted pair. The Source column below says which netlist the pair was.
+signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note in the same run names those blocks (line, driver, offset_loop, bias), and the run decks under `build/signoff/receiver/spec/` hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
