@@ -29,5 +29,6 @@ let f_low_khz = f_low/1e3
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "f_low_khz = $&f_low_khz"
+wrdata zt_curve.txt zt
 .endc
 .end

@@ -21,6 +21,8 @@ set zt_ohm = $&zt_mid
 * Output noise integrated from 10 kHz to 1 GHz, referred through the 50 MHz transimpedance;
 * the last argument keeps each source's share for tools/noise_split.py
 noise v(outp,outn) Ipd dec 20 10k 1G 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let in_rms_na = onoise_total/$zt_ohm*1e9
 echo "in_rms_na = $&in_rms_na"

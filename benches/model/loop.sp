@@ -1,0 +1,59 @@
+Offset loop in place: its transconductance, port admittances and port noise
+* The receiver is wired here from its leaf blocks, as in blocks/receiver.spice, with a
+* zero-volt source in series with each port of the offset loop that carries current.
+
+* SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
+Vsupply vdd 0 {vdd}
+Ipd vdd in dc 10u ac 0
+Cpd in vdd 0.3p
+Irep 0 rep_in dc 0 ac 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Rload outp outn 100
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+* RECEIVER WITH SENSED LOOP PORTS
+Xline in tia_in 0 line
+Xtia tia_in tia_in rep_in rep_in tia_out rep_out en en_b vdd 0 tia_pair
+Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
+Xloop outp outn sink_port ped_port ib_loop en en_b vdd 0 offset_loop
+Xbias pd en en_b ib_drv ib_loop vdd 0 bias
+Vsink tia_in sink_port dc 0
+Vped rep_in ped_port dc 0
+
+* Port currents as voltages, for .noise
+Hsink sink_sense 0 Vsink 1
+Hped ped_sense 0 Vped 1
+
+.control
+op
+let sink_ua = i(vsink)*1e6
+let ped_ua = i(vped)*1e6
+let gm_pair = @m.xloop.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm_fold = @m.xloop.xmp1.msky130_fd_pr__pfet_01v8[gm]
+let gm_mirror = @m.xloop.xmn1.msky130_fd_pr__nfet_01v8[gm]
+print sink_ua ped_ua gm_pair gm_fold gm_mirror > loop_op.txt
+
+* Photocurrent drive, then a current at the replica input
+alter ipd acmag=1
+ac dec 20 100 20G
+alter ipd acmag=0
+alter irep acmag=1
+ac dec 20 100 20G
+alter irep acmag=0
+
+* Sunk currents flow out of the receiver's nodes into the loop
+let k = ac1.vsink#branch/(ac1.v(outp) - ac1.v(outn))
+let y_sink = ac1.vsink#branch/ac1.v(tia_in)
+let y_ped = ac2.vped#branch/ac2.v(rep_in)
+wrdata loop_ac.txt k y_sink y_ped
+
+noise v(sink_sense) ipd dec 20 10k 1G
+setplot previous
+wrdata loop_sink_noise.txt onoise_spectrum
+noise v(ped_sense) ipd dec 20 10k 1G
+setplot previous
+wrdata loop_ped_noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,70 @@
+Two-port of the TIA pair with both loops opened at AC
+* Each loop stays closed at DC through Lopen, so the pair biases itself as in the receiver.
+* The far end of Rf (tia_fb) and the input side of Lopen sit at AC ground on 1 F.
+* Vin drives the gate, Vout shorts or drives the gain node, Vfb senses the current in Rf and Cf.
+
+* SUPPLY AND ENABLE
+Vsupply vdd 0 {vdd}
+Ven en 0 {vdd}
+Ven_b en_b 0 0
+
+* MAIN COPY
+Vin tia_in in_dc dc 0 ac 0
+Cin_dc in_dc 0 1
+Lopen fb_dc in_dc 100
+Vfb tia_fb fb_dc dc 0
+Cfb_dc fb_dc 0 1
+Vout tia_out out_dc dc 0 ac 0
+Cout_dc out_dc 0 1
+
+* REPLICA COPY
+Vrin rep_in rin_dc dc 0 ac 0
+Crin_dc rin_dc 0 1
+Lropen rfb_dc rin_dc 100
+Vrfb rep_fb rfb_dc dc 0
+Crfb_dc rfb_dc 0 1
+Vrout rep_out rout_dc dc 0
+Crout_dc rout_dc 0 1
+
+Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out en en_b vdd 0 tia_pair
+
+* Short-circuit output current as a voltage, for .noise
+Hamp amp_sense 0 Vout 1
+
+.control
+op
+let tia_in_dc = v(tia_in)
+let tia_out_dc = v(tia_out)
+let rep_out_dc = v(rep_out)
+print tia_in_dc tia_out_dc rep_out_dc > pair_op.txt
+
+* Gate driven, gain node shorted
+alter vin acmag=1
+ac dec 20 1meg 20G
+alter vin acmag=0
+
+* Gain node driven, gate shorted
+alter vout acmag=1
+ac dec 20 1meg 20G
+alter vout acmag=0
+
+* Replica gate driven
+alter vrin acmag=1
+ac dec 20 1meg 20G
+alter vrin acmag=0
+
+* Currents into the pair: a source's branch current flows out of the pair at its positive end
+let y11 = -ac1.vin#branch
+let y21 = -ac1.vout#branch
+let y12 = -ac2.vin#branch
+let y22 = -ac2.vout#branch
+let yf = ac2.vfb#branch
+let y11_rep = -ac3.vrin#branch
+wrdata pair_y.txt y11 y21 y12 y22 yf y11_rep
+
+* Short-circuit noise current of the gain node, gate shorted
+noise v(amp_sense) vin dec 20 1meg 1G
+setplot previous
+wrdata pair_noise.txt onoise_spectrum
+.endc
+.end

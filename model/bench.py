@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at one corner, the fitted parameter record, and the model against the transistors."""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import receiver  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+PHOTODIODE_F = 0.3e-12
+RUN_LIMIT_S = 600
+
+# FIT WINDOWS, Hz
+TWO_PORT_BAND = (10e6, 5e9)
+DRIVER_BAND = (1e6, 10e9)
+INTEGRATOR_BAND = (100.0, 1e6)
+PORT_BAND = (100e6, 5e9)
+
+
+class BenchError(Exception):
+    pass
+
+
+# SIMULATION
+def run_deck(name, folder, header, netlist, params=None, source=None):
+    """Run a deck (benches/model/NAME.sp unless given) with the corner's header and netlist in folder."""
+    lines = (source or DECKS / f"{name}.sp").read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    deck += [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
+    deck += [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_LIMIT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{name}: ngspice did not run: {error}") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0].strip()}")
+    return log
+
+
+def read_printed(path):
+    """name = value lines of an ngspice print or echo."""
+    values = {}
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: not a number: {line!r}") from None
+    return values
+
+
+def read_complex(path, count):
+    """wrdata of count complex vectors: columns f re im, repeated."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 3 * count or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {3 * count} finite columns")
+    freq = data[:, 0]
+    return freq, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def read_real(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected 2 finite columns")
+    return data[:, 0], data[:, 1]
+
+
+# NETLIST
+def subcircuits(path):
+    """Instance lines of every subcircuit in a netlist, continuation lines joined."""
+    joined = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    blocks, current = {}, None
+    for line in joined:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1]
+            blocks.setdefault(current, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            blocks[current].append(fields)
+    return blocks
+
+
+def parameters(fields):
+    return {key.lower(): value for key, _, value in (field.partition("=") for field in fields if "=" in field)}
+
+
+def si_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise BenchError(f"unknown unit in {text}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def line_record(blocks, parts):
+    """Nodes, shunt MIMs and series links of the line, valued from the parts deck."""
+    if "line" not in blocks:
+        raise BenchError("netlist has no line")
+    ports = ["in", "out"]
+    area_f_um2 = (parts["c_large"] / 80 - parts["c_small"] / 20) / (400 / 80 - 25 / 20)
+    edge_f_um = (parts["c_small"] - 25 * area_f_um2) / 20
+    q_at_1ghz = 2 * math.pi * 1e9 * parts["l_coil"] / parts["r_coil"]
+    shunt, links = {}, {}
+    for fields in blocks["line"]:
+        name, model = fields[0].lower(), None
+        nets = [field for field in fields[1:] if "=" not in field]
+        model = nets[-1]
+        values = parameters(fields)
+        if model == "coil":
+            a, b = nets[0], nets[1]
+            inductance = si_number(values["inductance"])
+            coil = {"name": name, "l_h": inductance, "r_ohm": 2 * math.pi * 1e9 * inductance / q_at_1ghz,
+                    "c_wind_f": parts["c_wind"]}
+            links.setdefault((a, b), {"from": a, "to": b, "coils": [], "bridge_f": 0.0})["coils"].append(coil)
+        elif model == "sky130_fd_pr__cap_mim_m3_1":
+            a, b = nets[0], nets[1]
+            w, l = float(values["w"]), float(values["l"])
+            count = float(values.get("m", 1))
+            capacitance = count * (area_f_um2 * w * l + edge_f_um * 2 * (w + l))
+            if b == "vss":
+                shunt[a] = shunt.get(a, 0.0) + capacitance
+            else:
+                links.setdefault((a, b), {"from": a, "to": b, "coils": [], "bridge_f": 0.0})["bridge_f"] += capacitance
+        else:
+            raise BenchError(f"line element {name} of {model} has no place in the model")
+
+    # order the nodes from the photodiode along the links
+    nodes = [ports[0]]
+    while nodes[-1] != ports[1]:
+        following = [link["to"] for link in links.values() if link["from"] == nodes[-1]]
+        if len(following) != 1:
+            raise BenchError(f"line is not a ladder at {nodes[-1]}")
+        nodes.append(following[0])
+    if any(not link["coils"] for link in links.values()):
+        raise BenchError("a line link has no coil")
+    return {"nodes": nodes, "shunt_f": shunt, "links": list(links.values())}
+
+
+def mos_area(blocks, block, gate=None, names=None):
+    """Total W L m of the MOS in a block with the given gate net or instance names."""
+    total, model = 0.0, None
+    for fields in blocks.get(block, []):
+        values = parameters(fields)
+        nets = [field for field in fields[1:] if "=" not in field]
+        if len(nets) != 5 or not nets[4].startswith("sky130_fd_pr__") or "fet" not in nets[4]:
+            continue
+        if gate is not None and nets[1] != gate:
+            continue
+        if names is not None and fields[0].lower() not in names:
+            continue
+        count = float(values.get("m", 1))
+        total += float(values["w"]) * float(values["l"]) * count
+        model = nets[4]
+    if model is None:
+        raise BenchError(f"no MOS in {block} for {gate or names}")
+    return total, model
+
+
+def mismatch_coefficients(header):
+    """A_VT of each device from the kit's global model parameters, V um."""
+    text = pathlib.Path(header).read_text()
+    match = re.search(r"^\.include\s+(\S*models_global\.spice)", text, re.MULTILINE)
+    if not match:
+        raise BenchError("header includes no models_global.spice")
+    coefficients = {}
+    for name, value in re.findall(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)",
+                                  pathlib.Path(match.group(1)).read_text()):
+        coefficients[name] = float(value)
+    return coefficients
+
+
+# FITS
+def band(freq, limits):
+    chosen = (freq >= limits[0]) & (freq <= limits[1])
+    if np.count_nonzero(chosen) < 5:
+        raise BenchError(f"fewer than 5 points between {limits[0]:.3g} and {limits[1]:.3g} Hz")
+    return chosen
+
+
+def conductance_and_capacitance(freq, admittance, limits):
+    """Least-squares G + sC on a band, real and imaginary parts weighted by |Y|."""
+    chosen = band(freq, limits)
+    s = 2j * math.pi * freq[chosen]
+    basis = np.array([np.ones_like(s), s]).T / np.abs(admittance[chosen])[:, None]
+    target = admittance[chosen] / np.abs(admittance[chosen])
+    matrix = np.vstack([basis.real, basis.imag])
+    vector = np.concatenate([target.real, target.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    return float(conductance), float(capacitance)
+
+
+def complex_fit(function, start, freq, data, limits):
+    chosen = band(freq, limits)
+    f, y = freq[chosen], data[chosen]
+
+    def residual(logs):
+        ratio = function(np.exp(logs), f) / y - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = optimize.least_squares(residual, np.log(start), method="lm")
+    if not result.success:
+        raise BenchError(f"fit did not converge: {result.message}")
+    return np.exp(result.x), float(np.max(np.abs(residual(result.x))))
+
+
+def white_and_flicker_fit(freq, density):
+    """S(f) = S_w (1 + f_c / f) on a power spectrum, relative error weighted."""
+    basis = np.array([np.ones_like(freq), 1 / freq]).T / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(freq), rcond=None)
+    if white <= 0:
+        raise BenchError("noise spectrum has no white floor")
+    return float(white), float(max(flicker, 0.0) / white)
+
+
+def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep):
+    g_in, c_in = conductance_and_capacitance(freq, y11, TWO_PORT_BAND)
+    _, c_io = conductance_and_capacitance(freq, -y12, TWO_PORT_BAND)
+    g_f, c_f = conductance_and_capacitance(freq, yf, TWO_PORT_BAND)
+    g_load, c_out = conductance_and_capacitance(freq, y22 - yf, TWO_PORT_BAND)
+    g_rep, c_rep = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
+
+    def transconductance(values, f):
+        gm, pole = values
+        s = 2j * math.pi * f
+        return gm / (1 + s / (2 * math.pi * pole)) - s * c_io
+
+    low = freq <= freq[0] * 1.01
+    (gm, pole), error = complex_fit(transconductance, [abs(y21[low][0]), 20e9], freq, y21, TWO_PORT_BAND)
+    return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
+            "g_in_s": g_in, "c_in_f": c_in, "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
+            "c_in_replica_f": c_rep, "fit_error_y21": error}
+
+
+def fit_driver(freq, gain, admittance):
+    sign = float(np.sign(gain[0].real))
+
+    def response(values, f):
+        magnitude, pole1, pole2 = values
+        s = 2j * math.pi * f
+        return sign * magnitude / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+    (magnitude, pole1, pole2), error = complex_fit(response, [abs(gain[0]), 3e9, 20e9], freq, gain, DRIVER_BAND)
+    g_in, c_in = conductance_and_capacitance(freq, admittance, TWO_PORT_BAND)
+    return {"gain": sign * magnitude, "f_pole1_hz": min(pole1, pole2), "f_pole2_hz": max(pole1, pole2),
+            "g_in_s": g_in, "c_in_f": c_in, "fit_error_gain": error}
+
+
+def fit_loop(freq, k, y_sink, y_ped):
+    def integrator(values, f):
+        magnitude, pole = values
+        return sign * magnitude / (1 + 2j * math.pi * f / (2 * math.pi * pole))
+
+    sign = float(np.sign(k[0].real))
+    (magnitude, pole), error = complex_fit(integrator, [abs(k[0]), 10.0], freq, k, INTEGRATOR_BAND)
+    g_sink, c_sink = conductance_and_capacitance(freq, y_sink, PORT_BAND)
+    g_ped, c_ped = conductance_and_capacitance(freq, y_ped, PORT_BAND)
+    return {"k_s": sign * magnitude, "f_integrator_hz": pole, "g_sink_s": g_sink, "c_sink_f": c_sink,
+            "g_pedestal_s": g_ped, "c_pedestal_f": c_ped, "fit_error_k": error}
+
+
+def noise_fit(path):
+    """White level and corner of a noise density written per root hertz."""
+    freq, density = read_real(path)
+    white, corner = white_and_flicker_fit(freq, density ** 2)
+    return white, corner
+
+
+# BLOCK SIMULATIONS TO PARAMETER RECORD
+def block_record(folder, header, netlist, corner, temp_c):
+    blocks = subcircuits(netlist)
+
+    # line parts
+    run_deck("line_parts", folder, header, netlist)
+    line = line_record(blocks, read_printed(folder / "line_parts.txt"))
+
+    # TIA pair
+    run_deck("pair", folder, header, netlist)
+    operating = read_printed(folder / "pair_op.txt")
+    freq, (y11, y21, y12, y22, yf, y11_rep) = read_complex(folder / "pair_y.txt", 6)
+    tia = fit_tia(freq, y11, y21, y12, y22, yf, y11_rep)
+    white, corner_hz = noise_fit(folder / "pair_noise.txt")
+    # the short-circuit current holds Rf's noise too, which the model adds on its own
+    four_kt = 4 * receiver.BOLTZMANN * (temp_c + 273.15)
+    tia["noise_amp_a2_hz"] = white - four_kt / tia["r_f_ohm"]
+    tia["noise_amp_corner_hz"] = corner_hz * white / tia["noise_amp_a2_hz"]
+    tia["tia_out_dc_v"] = operating["tia_out_dc"]
+
+    # driver
+    run_deck("driver", folder, header, netlist, {"tia_out_dc": operating["tia_out_dc"]})
+    freq, (gain, admittance, pre) = read_complex(folder / "driver_ac.txt", 3)
+    driver = fit_driver(freq, gain, admittance)
+    driver["pre_gain"] = float(abs(pre[0]))
+    driver["noise_v2_hz"], driver["noise_corner_hz"] = noise_fit(folder / "driver_noise.txt")
+
+    # offset loop in place
+    run_deck("loop", folder, header, netlist)
+    loop_op = read_printed(folder / "loop_op.txt")
+    freq, (k, y_sink, y_ped) = read_complex(folder / "loop_ac.txt", 3)
+    loop = fit_loop(freq, k, y_sink, y_ped)
+    loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"] = noise_fit(folder / "loop_sink_noise.txt")
+    loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"] = noise_fit(folder / "loop_ped_noise.txt")
+    loop["sink_ua"], loop["pedestal_ua"] = loop_op["sink_ua"], loop_op["ped_ua"]
+
+    # matched pairs: error amplifier input-referred, forward path to the outputs
+    avt = mismatch_coefficients(header)
+    drive = abs(driver["gain"])
+    pairs = []
+    for path, block, names, gain in [
+            ("error_amplifier", "offset_loop", ["xm1"], 1.0),
+            ("error_amplifier", "offset_loop", ["xmp1"], loop_op["gm_fold"] / loop_op["gm_pair"]),
+            ("error_amplifier", "offset_loop", ["xmn1"], loop_op["gm_mirror"] / loop_op["gm_pair"]),
+            ("forward", "driver", ["xmpm"], drive),
+            ("forward", "driver", ["xmcm"], drive / driver["pre_gain"])]:
+        area, model = mos_area(blocks, block, names=names)
+        pairs.append({"block": block, "device": names[0], "path": path, "model": model, "area_um2": area,
+                      "avt_v_um": avt[model], "gain_to_output": gain})
+    area, model = mos_area(blocks, "tia_pair", gate="tia_in")
+    pairs.append({"block": "tia_pair", "device": "input", "path": "forward", "model": model, "area_um2": area,
+                  "avt_v_um": avt[model], "gain_to_output": drive})
+
+    return {
+        "corner": {"name": corner, "temp_c": temp_c},
+        "photodiode": {"c_f": PHOTODIODE_F},
+        "line": line,
+        "tia": tia,
+        "driver": driver,
+        "loop": loop,
+        "offset": {"pairs": pairs},
+    }
+
+
+def transistor_figures(folder, header, netlist):
+    """The whole receiver's ac bench, run here in its own folder."""
+    log = run_deck("receiver_ac", folder, header, netlist, source=ROOT / "benches" / "ac.sp")
+    figures = {}
+    for name in ("zt_dbohm", "bw_mhz", "f_low_khz"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"receiver ac printed no {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def environment():
+    values = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            raise BenchError(f"{key} is not set; the model bench runs under signoff")
+        values[key] = os.environ[key]
+    return values
+
+
+def main():
+    try:
+        env = environment()
+        folder = pathlib.Path(env["SIGNOFF_DIR"])
+        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        record = block_record(folder, header, netlist, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]))
+        (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")
+        transistors = transistor_figures(folder, header, netlist)
+        model = receiver.Receiver(receiver.read_record(folder / "model_record.json"))
+        figures = model.figures()
+        noise = model.noise()
+        offset = model.offset()
+        sensitivity = model.sensitivity(noise["total"])
+    except (BenchError, ValueError, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    # COMPARISON
+    error_pct = abs(figures["bw_mhz"] - transistors["bw_mhz"]) / transistors["bw_mhz"] * 100
+    print(f"bw_error_pct = {error_pct:.4g}")
+    print(f"transistor_bw_mhz = {transistors['bw_mhz']:.6g}")
+    print(f"transistor_zt_dbohm = {transistors['zt_dbohm']:.6g}")
+    print(f"transistor_f_low_khz = {transistors['f_low_khz']:.6g}")
+    print(f"model_bw_mhz = {figures['bw_mhz']:.6g}")
+    print(f"model_zt_dbohm = {figures['zt_dbohm']:.6g}")
+    print(f"model_f_low_khz = {figures['f_low_khz']:.6g}")
+    print(f"model_zin_50mhz_ohm = {figures['zin_50mhz_ohm']:.6g}")
+    print(f"model_open_loop_gain = {figures['open_loop_gain']:.6g}")
+    for name, value in noise.items():
+        print(f"model_noise_{name}_na = {value:.6g}")
+    print(f"model_offset_3sigma_mv = {offset['total']:.6g}")
+    print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")
+    print(f"model_sens_oma_dbm = {sensitivity['oma_dbm']:.6g}")
+    print(f"model_sens_average_dbm = {sensitivity['average_dbm']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Receiver model: the line, the TIA pair, the driver and the offset loop from block parameters."""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+from scipy import integrate, special
+
+BOLTZMANN = 1.380649e-23
+ZT_REFERENCE_HZ = 50e6
+NOISE_BAND_HZ = (10e3, 1e9)
+POINTS_PER_DECADE = 200
+BIT_RATE = 1.25e9
+BER_TARGET = 1e-12
+RESPONSIVITY_A_W = 0.85  # InGaAs photodiode at 1310 nm
+EXTINCTION_RATIO_DB = 9.0
+
+# Every key the model reads, by group; a record missing one is refused
+RECORD = {
+    "corner": ["name", "temp_c"],
+    "photodiode": ["c_f"],
+    "line": ["nodes", "shunt_f", "links"],
+    "tia": ["gm_s", "f_cascode_hz", "r_load_ohm", "c_out_f", "g_in_s", "c_in_f", "c_io_f",
+            "r_f_ohm", "c_f_f", "c_in_replica_f", "noise_amp_a2_hz", "noise_amp_corner_hz"],
+    "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f",
+               "noise_v2_hz", "noise_corner_hz"],
+    "loop": ["k_s", "f_integrator_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
+             "noise_sink_a2_hz", "noise_sink_corner_hz", "noise_pedestal_a2_hz", "noise_pedestal_corner_hz"],
+    "offset": ["pairs"],
+}
+
+
+def check_record(record):
+    """Refuse a record with a missing group or key, or a value that is not a finite number."""
+    if not isinstance(record, dict):
+        raise ValueError("parameter record is not a table")
+    for group, keys in RECORD.items():
+        if not isinstance(record.get(group), dict):
+            raise ValueError(f"parameter record has no group {group}")
+        for key in keys:
+            if key not in record[group]:
+                raise ValueError(f"parameter record has no {group}.{key}")
+            value = record[group][key]
+            if key in ("name", "nodes", "shunt_f", "links", "pairs"):
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{group}.{key} is not a finite number: {value!r}")
+    for link in record["line"]["links"]:
+        for key in ("from", "to", "coils", "bridge_f"):
+            if key not in link:
+                raise ValueError(f"line link has no {key}")
+    return record
+
+
+def read_record(path):
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"cannot read parameter record {path}: {error}") from error
+    return check_record(record)
+
+
+def frequencies(start, stop, per_decade=POINTS_PER_DECADE):
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def white_and_flicker(density, corner_hz, freq):
+    return density * (1 + corner_hz / freq)
+
+
+# TWO-PORT MATRICES
+def shunt(admittance):
+    one = np.ones_like(admittance)
+    return np.array([[one, 0 * one], [admittance, one]])
+
+
+def series(impedance):
+    one = np.ones_like(impedance)
+    return np.array([[one, impedance], [0 * one, one]])
+
+
+def cascade(*matrices):
+    total = matrices[0]
+    for matrix in matrices[1:]:
+        total = np.einsum("ijf,jkf->ikf", total, matrix)
+    return total
+
+
+def identity(s):
+    one = np.ones_like(s)
+    return np.array([[one, 0 * one], [0 * one, one]])
+
+
+def norton(matrix, source_admittance):
+    """Short-circuit current per unit source current, and the admittance seen looking back.
+
+    A current source with source_admittance across port 1 of the ABCD matrix gives
+    I_sc = I_s / (Y_s B + D) at a shorted port 2 and Y_back = (Y_s A + C) / (Y_s B + D).
+    """
+    a, b, c, d = matrix[0, 0], matrix[0, 1], matrix[1, 0], matrix[1, 1]
+    denominator = source_admittance * b + d
+    return 1 / denominator, (source_admittance * a + c) / denominator
+
+
+# LINE
+def coil_impedance(s, coil):
+    return coil["r_ohm"] + s * coil["l_h"]
+
+
+def link_impedance(s, link):
+    admittance = s * link["bridge_f"]
+    for coil in link["coils"]:
+        admittance = admittance + 1 / coil_impedance(s, coil)
+    return 1 / admittance
+
+
+def node_admittance(s, line, node):
+    """MIM shunts at the node plus the winding capacitance of every coil that ends there."""
+    capacitance = line["shunt_f"].get(node, 0.0)
+    for link in line["links"]:
+        if node in (link["from"], link["to"]):
+            capacitance += sum(coil["c_wind_f"] for coil in link["coils"])
+    return s * capacitance
+
+
+def line_sections(s, line):
+    """The line as a list of ABCD matrices from the photodiode node to the TIA input."""
+    nodes = line["nodes"]
+    sections = []
+    for index, node in enumerate(nodes):
+        sections.append(("shunt", node, shunt(node_admittance(s, line, node))))
+        if index + 1 < len(nodes):
+            link = next((item for item in line["links"]
+                         if item["from"] == node and item["to"] == nodes[index + 1]), None)
+            if link is None:
+                raise ValueError(f"line has no link from {node} to {nodes[index + 1]}")
+            sections.append(("link", link, series(link_impedance(s, link))))
+    return sections
+
+
+# TIA PAIR
+def tia_admittances(s, tia):
+    """Two-port of one TIA copy with Rf and Cf closed from the gain node back to the gate."""
+    feedback = 1 / tia["r_f_ohm"] + s * tia["c_f_f"]
+    y11 = tia["g_in_s"] + s * tia["c_in_f"]
+    y12 = -s * tia["c_io_f"]
+    y21 = tia["gm_s"] / (1 + s / (2 * math.pi * tia["f_cascode_hz"])) - s * tia["c_io_f"]
+    y22 = 1 / tia["r_load_ohm"] + s * tia["c_out_f"]
+    return y11 + feedback, y12 - feedback, y21 - feedback, y22 + feedback
+
+
+def open_loop_gain(tia):
+    return tia["gm_s"] * tia["r_load_ohm"]
+
+
+# DRIVER AND OFFSET LOOP
+def driver_gain(s, driver):
+    poles = (1 + s / (2 * math.pi * driver["f_pole1_hz"])) * (1 + s / (2 * math.pi * driver["f_pole2_hz"]))
+    return driver["gain"] / poles
+
+
+def driver_admittance(s, driver):
+    return driver["g_in_s"] + s * driver["c_in_f"]
+
+
+def loop_transconductance(s, loop):
+    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain."""
+    return loop["k_s"] / (1 + s / (2 * math.pi * loop["f_integrator_hz"]))
+
+
+# WHOLE RECEIVER
+class Receiver:
+    def __init__(self, record):
+        self.record = check_record(record)
+
+    def network(self, freq):
+        """Node admittances of the closed main TIA with the line and its loads at every frequency."""
+        record = self.record
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        sections = line_sections(s, record["line"])
+        line = cascade(*[matrix for _, _, matrix in sections])
+        source = s * record["photodiode"]["c_f"]
+        current_gain, line_back = norton(line, source)
+        y11, y12, y21, y22 = tia_admittances(s, record["tia"])
+        sink = record["loop"]["g_sink_s"] + s * record["loop"]["c_sink_f"]
+        load = driver_admittance(s, record["driver"])
+        nodes = np.array([[line_back + y11 + sink, y12], [y21, y22 + load]])
+        return s, sections, source, current_gain, nodes
+
+    @staticmethod
+    def solve(nodes, currents):
+        """Node voltages of tia_in and tia_out for currents injected into each."""
+        determinant = nodes[0, 0] * nodes[1, 1] - nodes[0, 1] * nodes[1, 0]
+        v_in = (nodes[1, 1] * currents[0] - nodes[0, 1] * currents[1]) / determinant
+        v_out = (nodes[0, 0] * currents[1] - nodes[1, 0] * currents[0]) / determinant
+        return v_in, v_out
+
+    def input_impedance(self, freq):
+        """Z_in of the main TIA as the line sees it, with the sink and the driver as loads."""
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        y11, y12, y21, y22 = tia_admittances(s, self.record["tia"])
+        sink = self.record["loop"]["g_sink_s"] + s * self.record["loop"]["c_sink_f"]
+        load = driver_admittance(s, self.record["driver"])
+        return 1 / (y11 + sink - y12 * y21 / (y22 + load))
+
+    def forward(self, freq):
+        """Differential output per unit photocurrent, before the offset loop closes."""
+        s, _, _, current_gain, nodes = self.network(freq)
+        zero = np.zeros_like(s)
+        _, tia_out = self.solve(nodes, (current_gain, zero))
+        return tia_out * driver_gain(s, self.record["driver"])
+
+    def loop_gain(self, freq):
+        """Offset loop gain K G, with G the transimpedance from tia_in to the outputs."""
+        s, _, _, _, nodes = self.network(freq)
+        _, tia_out = self.solve(nodes, (np.ones_like(s), np.zeros_like(s)))
+        return loop_transconductance(s, self.record["loop"]) * tia_out * driver_gain(s, self.record["driver"])
+
+    def high_pass(self, freq):
+        return 1 / (1 + self.loop_gain(freq))
+
+    def transimpedance(self, freq):
+        return self.forward(freq) * self.high_pass(freq)
+
+    def figures(self):
+        freq = frequencies(1e3, 20e9)
+        zt = np.abs(self.transimpedance(freq))
+        reference = float(np.abs(self.transimpedance(np.array([ZT_REFERENCE_HZ])))[0])
+        edge = reference / math.sqrt(2)
+        above = freq > ZT_REFERENCE_HZ
+        return {
+            "zt_dbohm": 20 * math.log10(reference),
+            "bw_mhz": crossing(freq[above], zt[above], edge) / 1e6,
+            "f_low_khz": crossing(freq[~above][::-1], zt[~above][::-1], edge) / 1e3,
+            "open_loop_gain": open_loop_gain(self.record["tia"]),
+            "zin_50mhz_ohm": float(np.abs(self.input_impedance(np.array([50e6])))[0]),
+        }
+
+    # NOISE
+    def noise_sources(self, freq):
+        """Differential output noise density (V^2/Hz) of each source."""
+        record = self.record
+        temperature = record["corner"]["temp_c"] + 273.15
+        four_kt = 4 * BOLTZMANN * temperature
+        s, sections, source, current_gain, nodes = self.network(freq)
+        driver = driver_gain(s, record["driver"]) * self.high_pass(freq)
+        zero = np.zeros_like(s)
+        one = np.ones_like(s)
+        tia, loop = record["tia"], record["loop"]
+
+        def out(currents):
+            return np.abs(self.solve(nodes, currents)[1] * driver) ** 2
+
+        densities = {}
+
+        # Rf between gain node and gate, the amplifier's current at the gain node
+        densities["rf"] = out((one, -one)) * four_kt / tia["r_f_ohm"]
+        densities["amplifier"] = out((zero, one)) * white_and_flicker(
+            tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"], freq)
+
+        # sink current at the gate
+        densities["sink"] = out((one, zero)) * white_and_flicker(
+            loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"], freq)
+
+        # coil losses: each series voltage as a Norton current at tia_in
+        coils = np.zeros_like(freq)
+        for index, (kind, link, _) in enumerate(sections):
+            if kind != "link":
+                continue
+            left = cascade(*[matrix for _, _, matrix in sections[:index + 1]])
+            right = cascade(*[matrix for _, _, matrix in sections[index + 1:]]) if index + 1 < len(sections) \
+                else identity(s)
+            _, left_back = norton(left, source)
+            right_short = right[0, 1] / right[1, 1]
+            link_z = link_impedance(s, link)
+            for coil in link["coils"]:
+                # a loss voltage in one branch of the link acts through its share of the link
+                share = link_z / coil_impedance(s, coil)
+                current = share / (1 / left_back + right_short) / right[1, 1]
+                coils = coils + out((current, zero)) * four_kt * coil["r_ohm"]
+        densities["coils"] = coils
+
+        # replica copy: its own Rf and amplifier, the pedestal at its gate, C_rep in its gate capacitance
+        y11, y12, y21, y22 = tia_admittances(s, tia)
+        pedestal = loop["g_pedestal_s"] + s * loop["c_pedestal_f"]
+        rep_gate = y11 + s * (tia["c_in_replica_f"] - tia["c_in_f"]) + pedestal
+        rep_nodes = np.array([[rep_gate, y12], [y21, y22 + driver_admittance(s, record["driver"])]])
+
+        def replica(currents):
+            return np.abs(self.solve(rep_nodes, currents)[1] * driver) ** 2
+
+        densities["replica"] = (
+            replica((one, -one)) * four_kt / tia["r_f_ohm"]
+            + replica((zero, one)) * white_and_flicker(tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"], freq)
+            + replica((one, zero)) * white_and_flicker(
+                loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"], freq))
+
+        # driver: its input-referred voltage
+        densities["driver"] = np.abs(driver) ** 2 * white_and_flicker(
+            record["driver"]["noise_v2_hz"], record["driver"]["noise_corner_hz"], freq)
+        return densities
+
+    def noise(self):
+        """Input-referred rms current of each source, integrated like the noise bench: nA."""
+        freq = frequencies(*NOISE_BAND_HZ)
+        reference = float(np.abs(self.transimpedance(np.array([ZT_REFERENCE_HZ])))[0])
+        result = {}
+        total = 0.0
+        for name, density in self.noise_sources(freq).items():
+            power = float(integrate.trapezoid(density, freq))
+            total += power
+            result[name] = math.sqrt(power) / reference * 1e9
+        result["total"] = math.sqrt(total) / reference * 1e9
+        return result
+
+    # OFFSET
+    def offset(self):
+        """3-sigma output offset after cancellation, mV.
+
+        Each matched pair gives sigma(dVT) = sqrt(2) A_VT / sqrt(W L), referred to the
+        output through its gain. The loop leaves the forward pairs divided by 1 + T(0)
+        and the error amplifier's own input offset in full.
+        """
+        loop_gain = float(np.abs(self.loop_gain(np.array([1.0])))[0])
+        squares = {"forward": 0.0, "error_amplifier": 0.0}
+        for pair in self.record["offset"]["pairs"]:
+            sigma = math.sqrt(2) * pair["avt_v_um"] / math.sqrt(pair["area_um2"])
+            referred = sigma * pair["gain_to_output"]
+            if pair["path"] == "forward":
+                referred /= 1 + loop_gain
+            squares[pair["path"]] += referred ** 2
+        return {name: 3e3 * math.sqrt(value) for name, value in squares.items()} | {
+            "total": 3e3 * math.sqrt(sum(squares.values())), "loop_gain_dc": loop_gain}
+
+    # SENSITIVITY
+    def sensitivity(self, noise_na=None):
+        """Optical modulation amplitude for the BER target with Gaussian noise on both levels."""
+        if noise_na is None:
+            noise_na = self.noise()["total"]
+        q = q_for_ber(BER_TARGET)
+        oma_a = 2 * q * noise_na * 1e-9
+        oma_w = oma_a / RESPONSIVITY_A_W
+        ratio = 10 ** (EXTINCTION_RATIO_DB / 10)
+        average_w = oma_w / 2 * (ratio + 1) / (ratio - 1)
+        return {"q": q, "oma_ua": oma_a * 1e6, "oma_dbm": 10 * math.log10(oma_w / 1e-3),
+                "average_dbm": 10 * math.log10(average_w / 1e-3)}
+
+
+def q_for_ber(ber):
+    """Q with BER = erfc(Q / sqrt(2)) / 2."""
+    if not 0 < ber < 0.5:
+        raise ValueError("BER must lie between 0 and 0.5")
+    return math.sqrt(2) * float(special.erfcinv(2 * ber))
+
+
+def crossing(freq, value, level):
+    """First frequency, walking the arrays in order, where value falls through level (log interpolation)."""
+    below = np.nonzero(value < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("response never falls through the -3 dB level inside the sweep")
+    index = below[0]
+    f0, f1 = math.log10(freq[index - 1]), math.log10(freq[index])
+    v0, v1 = value[index - 1], value[index]
+    return 10 ** (f0 + (level - v0) / (v1 - v0) * (f1 - f0))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the receiver model from a parameter record.")
+    parser.add_argument("record", help="parameter record (JSON) written by model/bench.py")
+    args = parser.parse_args(argv)
+    try:
+        receiver = Receiver(read_record(args.record))
+        figures = receiver.figures()
+        noise = receiver.noise()
+        offset = receiver.offset()
+        sensitivity = receiver.sensitivity(noise["total"])
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.6g}")
+    for name, value in noise.items():
+        print(f"model_noise_{name}_na = {value:.6g}")
+    print(f"model_offset_3sigma_mv = {offset['total']:.6g}")
+    print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")
+    print(f"model_sens_oma_dbm = {sensitivity['oma_dbm']:.6g}")
+    print(f"model_sens_average_dbm = {sensitivity['average_dbm']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
