@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability tia_pair offset_range offset_ends
+BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability model tia_pair offset_range offset_ends
 RAMPS := 1 100
 
-.PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch signoff pending ci clean
+.PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots
 
 all: ci
 
@@ -58,6 +58,30 @@ crossings: layout
 # MISMATCH BEYOND THE ROW, OUTSIDE CI
 mismatch: layout
 	signoff sim -j 8 signoff/receiver.toml offset --corner tt,ss_cold --samples 200 --out build/mismatch
+
+# DATASHEET FIGURES FROM NAMED RUNS
+DATASHEET_RUNS := model:tt model:ss_hot model:ss_cold model:ff_hot model:ff_cold \
+	noise:ss_hot prbs7:tt wakeup:tt tia_pair:tt tia_pair:ss_hot tia_pair:ff_cold
+
+plots: layout
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  signoff sim signoff/receiver.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots.py build/datasheet
+
+# LONG PRBS31 RECORDS THROUGH THE MODEL, OUTSIDE CI
+# The pipe into tee runs under bash with pipefail, so that a failing records.py fails the target.
+RECORD_CORNERS := tt ss_hot
+
+records: layout
+	@for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/receiver.toml model --corner $$corner --out build/records/model_$$corner || exit 1; \
+	done
+	signoff sim signoff/receiver.toml noise --corner ss_hot --out build/records/noise_ss_hot
+	bash -o pipefail -c '$(PYTHON) model/records.py build/records/model_tt/spec/model/tt/model_record.json | tee build/records/tt.txt'
+	bash -o pipefail -c '$(PYTHON) model/records.py build/records/model_ss_hot/spec/model/ss_hot/model_record.json \
+	  --noise-log build/records/noise_ss_hot/spec/noise/ss_hot/run.log | tee build/records/ss_hot.txt'
 
 # SIGN-OFF, WHOLE, ON EVERY CONFIGURATION
 signoff:

@@ -58,7 +58,8 @@ Findings on the plan
      - open-loop pole at 3.0 GHz (tt, scratch run of the pair with its Rf opened),
        cascode against the Miller capacitance, Z_in(f)
        simulated on transistors before the line is synthesized
-     - row pair_zin_spread (tia_pair bench, every corner); the bench writes Z_in(f)
+     - row pair_zin_spread (tia_pair bench, every corner); the bench writes Z_in(f); the
+       model closes the pair's measured two-port into Z_in(f), row model_agreement
    * - 6
      - The line values do not close
      - with the photodiode as mC/2 and m = 0.6 the coil needs 47 nH
@@ -102,7 +103,8 @@ Findings on the plan
      - ss_hot: sinks 45 to 68 nA, coils 16 to 70 nA, driver 37 to 51 nA
      - minor
      - shares of 70, 70 and 50 nA; the noise bench splits its total by source
-     - row noise; figures in_*_na of the noise bench (tools/noise_split.py)
+     - row noise; figures in_*_na of the noise bench (tools/noise_split.py); the model's
+       noise by source (model_noise_*_na of the model bench)
 
 Cases from a second review
 --------------------------
@@ -262,3 +264,46 @@ the schematic of 1477004: ss_cold, ff at 1.71 V and 85 C with poly low, ff at 1.
 85 C with poly high, and ff at 1.89 V and -40 C with poly high. Every judged row held at
 each of them (figures in the README), so none became a corner of ``signoff/receiver.toml``.
 
+The model and the long records
+------------------------------
+
+The model was built after the corners closed. It adds a bench, a project row and a fault
+and changes no block, so the architecture did not change. Its own cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A model fitted at one corner can agree there by chance
+     - a lumped TIA with a fixed gain would track the transistors at tt and drift at the
+       process and poly corners, where gm, Rf and Cf move apart
+     - would hide a wrong model
+     - every parameter is fitted from block runs at the corner itself, and the
+       agreement is judged at the five corners and ss_hot_poly_low (worst 1.48 % at
+       ss_hot, model bench runs of 6d95b06)
+     - row model_agreement at every corner; row model_transimpedance and fault
+       driver_load_half_model (61.1 dBohm at ss_hot_poly_low on a patched copy)
+   * - 23
+     - The model's noise is short below the low cutoff
+     - ss_hot: the bench's input-referred density is 1087 pA/rtHz at 10 kHz, the model's
+       66 (``make plots`` runs); the model has no noise of the error amplifier and takes
+       the sink's noise in place, after the loop has acted
+     - minor: the integrated noise differs by 0.7 % (177.3 against 176.0 nA)
+     - none; the output noise near and below the cutoff is divided by a falling
+       transimpedance and adds little to the integral
+     - ``make records`` compares the totals at ss_hot; ``doc/datasheet_noise.png``
+   * - 24
+     - PRBS31 wanders far more than PRBS7 at the design's low cutoff
+     - tt, 2^20 bits of PRBS31 through the model: the levels wander by 29.5 % of the eye
+       and sensitivity falls from 2.39 to 3.72 uA OMA (1.9 dB); 300 bits near bit 262,700
+       carry 90 % of the error rate (``make records``)
+     - none against the specification, which judges PRBS7 and no sensitivity
+     - none; a lower cutoff needs a larger integrator and a longer wake-up
+     - ``make records`` outside CI, figures in the datasheet

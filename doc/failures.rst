@@ -128,3 +128,23 @@ Device probes lost in the extracted pair
   On the schematic the copies read 172.2 mV at tt and 84.6 mV at ss_hot_poly_low (single
   runs with ``signoff sim``), as the probes had (172.2 mV in a single run at tt, 85 mV in
   the sign-off run of e072554).
+
+Noise spectrum lost in the model's pair deck
+--------------------------------------------
+
+- Symptom: the pair deck of the model bench wrote no noise file, and its log read "no such
+  plot named noise1".
+- Cause: ngspice numbers its plots on from the analyses before it in the same run. After an
+  operating point and three ac runs the noise spectrum was noise3 and its integral noise4.
+- Fix: the decks of the model bench step back with ``setplot previous`` after each noise
+  run, which reaches the spectrum whatever ran before it.
+
+Driver zero fitted out of reach
+-------------------------------
+
+- Symptom: the first fit of the driver's gain to a pole pair and a zero returned the zero at
+  1.8e20 Hz at tt (model bench while designing).
+- Cause: the driver's response to 10 GHz has no zero that shows. The third parameter only
+  let the fit wander.
+- Fix: the model holds the driver as its DC gain and two poles (4.8 and 29 GHz at tt, with
+  a worst error of 1.8 % to 10 GHz, model bench at tt on the work tree of 6d95b06).

@@ -259,15 +259,14 @@ def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep):
     _, c_io = conductance_and_capacitance(freq, -y12, TWO_PORT_BAND)
     g_f, c_f = conductance_and_capacitance(freq, yf, TWO_PORT_BAND)
     g_load, c_out = conductance_and_capacitance(freq, y22 - yf, TWO_PORT_BAND)
-    g_rep, c_rep = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
+    _, c_rep = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
 
     def transconductance(values, f):
         gm, pole = values
         s = 2j * math.pi * f
         return gm / (1 + s / (2 * math.pi * pole)) - s * c_io
 
-    low = freq <= freq[0] * 1.01
-    (gm, pole), error = complex_fit(transconductance, [abs(y21[low][0]), 20e9], freq, y21, TWO_PORT_BAND)
+    (gm, pole), error = complex_fit(transconductance, [abs(y21[0]), 20e9], freq, y21, TWO_PORT_BAND)
     return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
             "g_in_s": g_in, "c_in_f": c_in, "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
             "c_in_replica_f": c_rep, "fit_error_y21": error}
@@ -424,6 +423,7 @@ def main():
     for name, value in noise.items():
         print(f"model_noise_{name}_na = {value:.6g}")
     print(f"model_offset_3sigma_mv = {offset['total']:.6g}")
+    print(f"model_offset_loop_gain_dc = {offset['loop_gain_dc']:.6g}")
     print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")
     print(f"model_sens_oma_dbm = {sensitivity['oma_dbm']:.6g}")
     print(f"model_sens_average_dbm = {sensitivity['average_dbm']:.6g}")

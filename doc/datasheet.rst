@@ -1,0 +1,542 @@
+cable-fern: 1.25 Gb/s photodiode receiver front end
+===================================================
+
+cable-fern turns the current of a 0.3 pF photodiode into a 100 ohm differential output
+with a transimpedance of at least 63 dBohm and a bandwidth near 2 GHz. It runs from one
+supply of 1.71 to 1.89 V over -40 to 85 C on SKY130 1.8 V devices, and has an active-high
+power-down pin with a defined wake-up.
+
+The photodiode drives an artificial transmission line of lumped coils and MIM capacitors
+with bridged-coil (m-derived) end sections. The line is ended by the input impedance of a
+shunt-feedback TIA and never by a resistor, so the photodiode's capacitance is carried
+away from the amplifier input without adding noise. A replica TIA gives the differential
+reference, a CML driver with 50 ohm back-termination drives the load, and a slow loop
+removes the offset and the average photocurrent by sinking current at the TIA input. The
+main and replica TIAs are one drawn core (tia_pair); the line, driver, offset loop and
+bias are schematic.
+
+::
+
+   vdd
+    |        line: coils and MIM capacitors (beside the core)
+   PD ==in== L1||Cb1 --+-- L2 --+-- L3||Cb3 ==tia_in==+
+   0.3 pF              C1       C2                C3  |         tia_pair (drawn)
+                                                      +--> main TIA ----> tia_out --+
+                                   rep_in (C_rep) -------> replica TIA -> rep_out --+
+                                                                                    |
+   pd --> bias (constant-gm, start-up, en/en_b) --> ib_drv, ib_loop            driver
+                                                                              outp  outn --> 100 ohm
+          offset_loop: senses outp/outn, sinks current at tia_in, pedestal at rep_in
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 60
+
+   * - Pin
+     - Type
+     - Function
+   * - in
+     - analog input
+     - photodiode anode; the cathode goes to vdd, so photocurrent flows into the pin
+   * - pd
+     - digital input
+     - power-down, active high, 1.8 V CMOS, static; high opens every supply path
+   * - outp, outn
+     - analog output
+     - differential output, 50 ohm back-terminated to vdd on each side, common mode near
+       vdd - 0.15 V; outp rises with photocurrent
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+   * - vss
+     - ground
+     - ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Photodiode capacitance
+     -
+     - 0.3
+     -
+     - pF
+   * - Average photocurrent (offset correction range)
+     - 0
+     - 10
+     - 25
+     - uA
+   * - Signal photocurrent, peak to peak, at 10 uA average
+     -
+     - 20
+     -
+     - uA
+   * - Load, differential, with 50 fF on each output
+     -
+     - 100
+     -
+     - ohm
+   * - Bit rate, NRZ
+     -
+     - 1.25
+     -
+     - Gb/s
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the five corners of the specification: tt (1.8 V, 27 C),
+ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold
+(1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for
+ff. Source says where each figure comes from:
+
+- *extracted*: transistors with the drawn pair extracted (capacitance only) and the other
+  blocks as schematic, from the sign-off run that ``.ci/run`` made on a clean clone of
+  commit a967795. The circuit and the benches' figures are unchanged since then.
+- *model*: model/receiver.py with parameters fitted at the same corner by the model bench
+  (``signoff sim signoff/receiver.toml model --corner C``, one corner at a time, on the
+  work tree of commit 6d95b06).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Transimpedance, 50 MHz
+     - into 100 ohm differential
+     - 66.6
+     - 69.4
+     - 71.3
+     - dBohm
+     - extracted
+   * - -3 dB bandwidth
+     - 0.3 pF photodiode
+     - 1818
+     - 1966
+     - 2064
+     - MHz
+     - extracted
+   * - Low cutoff (offset loop)
+     - 10 uA average
+     - 304
+     - 472
+     - 669
+     - kHz
+     - extracted
+   * - Input-referred noise current
+     - 10 kHz to 1 GHz, ss_hot
+     -
+     -
+     - 176
+     - nA rms
+     - extracted
+   * - Input-referred noise current
+     - 10 kHz to 1 GHz, tt
+     -
+     - 169
+     -
+     - nA rms
+     - extracted (1)
+   * - Output offset after cancellation
+     - 3 sigma about the mean, 30 samples
+     - -2.9
+     -
+     - 3.6
+     - mV
+     - extracted
+   * - Supply power
+     - tt
+     -
+     - 26.5
+     -
+     - mW
+     - extracted
+   * - Supply current in power-down
+     - ff_hot, pd high
+     -
+     -
+     - 0.004
+     - uA
+     - extracted
+   * - Wake-up time
+     - pd release to offset within 10 mV of final
+     - 1.5
+     - 2.0
+     - 2.9
+     - us
+     - extracted
+   * - TIA input impedance, 50 MHz
+     - pair with its loads
+     - 203
+     - 251
+     - 317
+     - ohm
+     - model
+   * - Phase margin, main TIA loop with the line
+     -
+     - 97.0
+     - 98.4
+     - 99.4
+     - deg
+     - extracted
+   * - Phase margin, replica TIA loop
+     -
+     - 94.7
+     - 96.2
+     - 98.1
+     - deg
+     - extracted
+   * - Phase margin, offset loop
+     -
+     - 86.5
+     - 87.1
+     - 88.0
+     - deg
+     - extracted
+   * - Vertical eye opening
+     - PRBS7 at 1.25 Gb/s, 20 uA peak to peak, tt
+     -
+     - 97.1
+     -
+     - %
+     - extracted
+   * - Bit errors
+     - PRBS7 at tt, PRBS5 at every corner
+     -
+     - 0
+     -
+     -
+     - extracted
+   * - Sensitivity, OMA
+     - BER 1e-12, Q = 7.03, noise to 1 GHz
+     - 2.0
+     - 2.4
+     - 2.8
+     - uA
+     - model
+   * - Sensitivity, OMA
+     - 0.85 A/W
+     - -26.3
+     - -25.5
+     - -24.9
+     - dBm
+     - model
+   * - Sensitivity, average power
+     - 0.85 A/W, extinction ratio 9 dB
+     - -28.2
+     - -27.4
+     - -26.8
+     - dBm
+     - model
+
+(1) Single run of the noise bench at tt, ``signoff sim signoff/receiver.toml noise --corner
+tt`` on the work tree of 6d95b06. The specification judges noise at ss_hot alone.
+
+The sensitivity is the optical modulation amplitude that gives a BER of 1e-12 with
+Gaussian noise of the model's rms current on both levels, 2 Q i_n. It counts no
+intersymbol interference, baseline wander or offset; those are in the long records below.
+
+Over the specification's ranges, slow devices at 85 C with poly and MIM at their low corner
+(ss_hot_poly_low, a crossing that every sign-off run also covers) give the lowest
+transimpedance, 64.9 dBohm (extracted, same run), and the highest model noise, 207 nA.
+
+Model against the transistors
+-----------------------------
+
+The model bench simulates each block alone at the corner and fits the model's parameters:
+the line's MIM capacitance per area and edge and one coil, the TIA pair's two-port with both
+loops opened at AC (gm and cascode pole, load, gate and output capacitance, Rf and Cf), the
+driver's gain, two poles and input capacitance, and the offset loop in place (integrator
+transconductance, port admittances and port noise). It then runs the whole receiver's ac
+bench in its own folder. The row model_agreement holds the bandwidth difference within
+10 % at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 13 13 10 13 13 13 13
+
+   * - Corner
+     - Bandwidth, transistors, MHz
+     - Bandwidth, model, MHz
+     - Difference, %
+     - Zt, transistors, dBohm
+     - Zt, model, dBohm
+     - Low cutoff, transistors, kHz
+     - Low cutoff, model, kHz
+   * - tt
+     - 1966
+     - 1975
+     - 0.46
+     - 69.36
+     - 69.17
+     - 472
+     - 486
+   * - ss_hot
+     - 1818
+     - 1845
+     - 1.48
+     - 69.46
+     - 69.13
+     - 304
+     - 304
+   * - ss_cold
+     - 1903
+     - 1914
+     - 0.55
+     - 71.32
+     - 71.11
+     - 409
+     - 418
+   * - ff_hot
+     - 2027
+     - 2031
+     - 0.20
+     - 66.63
+     - 66.49
+     - 527
+     - 545
+   * - ff_cold
+     - 2065
+     - 2066
+     - 0.05
+     - 68.24
+     - 68.15
+     - 669
+     - 702
+   * - ss_hot_poly_low
+     - 2000
+     - 2011
+     - 0.56
+     - 64.95
+     - 64.63
+     - 449
+     - 453
+
+Both columns of each pair come from the same model bench run, whose own ac run gives the
+transistor figures (they equal those of the sign-off run). The model's transimpedance sits
+0.1 to 0.3 dB under the transistors' at every corner.
+
+Noise and offset, model against the transistor benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure
+     - Transistors
+     - Model
+     - Transistor source
+   * - Noise at ss_hot
+     - 176 nA
+     - 177 nA
+     - noise bench, sign-off run of a967795
+   * - Noise at tt
+     - 169 nA
+     - 170 nA
+     - noise bench, single run at tt
+   * - Offset, 3 sigma at tt
+     - 3.2 mV (half the 3-sigma spread)
+     - 2.9 mV
+     - offset bench, 30 samples, sign-off run of a967795
+   * - Offset, 3 sigma at ss_cold
+     - 3.3 mV
+     - 3.0 mV
+     - same
+
+The model's noise at ss_hot splits into the replica TIA (its Rf, amplifier and the
+pedestal, 119 nA), the main amplifier (85 nA), the main Rf (71 nA), the driver (55 nA), the
+sink (33 nA) and the coils (29 nA). Its offset is the error amplifier's input pair, folding
+PMOS and mirror, each from the kit's mismatch coefficient over the root of its gate area
+and referred through its gm ratio; the forward path's offsets are divided by the loop gain
+at DC (about 200) and add nothing that shows.
+
+Long records through the model
+------------------------------
+
+``make records`` runs the model bench at tt and ss_hot and the noise bench at ss_hot
+(``signoff sim``, one bench at one corner at a time, on the work tree of 6d95b06 with the
+model bench printing one more figure), then passes 2^20 bits of PRBS31 (x^31 + x^28 + 1,
+seeded with all ones) at 1.25 Gb/s with 100 ps edges through the model's transimpedance
+(``model/records.py``). The bit error rate at each sampling phase is the mean over the bits
+of the Gaussian tail beyond each bit's distance from the 0 V threshold, with the model's
+rms noise at the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 10
+
+   * - Figure
+     - tt
+     - ss_hot
+     - Unit
+   * - Sensitivity from noise alone, OMA
+     - 2.39
+     - 2.49
+     - uA
+   * - Sensitivity on PRBS31 with ISI and wander, OMA
+     - 3.72
+     - 3.88
+     - uA
+   * - Same, OMA at 0.85 A/W
+     - -23.6
+     - -23.4
+     - dBm
+   * - Same, average power, extinction ratio 9 dB
+     - -25.5
+     - -25.3
+     - dBm
+   * - Penalty of the pattern
+     - 1.92
+     - 1.92
+     - dB
+   * - Bathtub width at BER 1e-12, 20 uA peak to peak
+     - 0.83
+     - 0.82
+     - UI
+   * - Baseline wander, peak to peak, share of the eye
+     - 29.5
+     - 27.1
+     - %
+   * - Droop of a 31-bit run at the model's low cutoff
+     - 7.3
+     - 4.6
+     - %
+   * - Noise, model against the noise bench
+     -
+     - 177.3 and 176.0
+     - nA
+
+PRBS31 costs about 1.9 dB against the noise-only sensitivity at both corners, and nearly
+all of it comes from the baseline wander of the 300 to 490 kHz low cutoff. About 300 bits
+near bit 262,700 of the sequence, a stretch of 650 bits that is 83 % zeros, carry 90 % of
+the error rate at tt; over the first 2^17 bits alone the wander is 14.7 %. Line codes with
+bounded running disparity (8b/10b) see far less wander, and the PRBS7 eye at tt is 97 %
+open on transistors. A lower cutoff would need a larger integrator capacitor and would
+lengthen the wake-up, which the specification bounds at 10 us. The specification judges
+neither PRBS31 nor sensitivity, so these figures gate nothing.
+
+Power-down and wake-up
+----------------------
+
+With pd high every branch from vdd to vss is open. The TIA pair's loads and cascode bias
+string are opened by hvt PMOS headers, both TIA inputs and both gain nodes are clamped to
+vss one buffer after the headers open, the driver's tails and pre-stage have footers, the
+offset loop's integrator is shorted to vss (zero correction), and the bias core and its
+start-up branch are off. Photocurrent that arrives in power-down flows into the input
+clamp. The supply current is 0.004 uA at ff_hot (extracted).
+
+When pd falls the bias restarts, the TIAs and driver come up, and the offset loop
+integrates from zero correction to the average photocurrent. The wake-up time runs from the release of pd with 10 uA of average photocurrent until the
+output offset stays within 10 mV of its final value: 2.0 us at tt and 2.9 us at ss_cold,
+against the specification's 10 us.
+
+Connecting the photodiode and the line
+--------------------------------------
+
+The photodiode's cathode goes to vdd and its anode to in. The line between in and tia_in
+is part of the macro's netlist and is placed beside the drawn core. Its values come from
+a numerical synthesis against the pair's simulated input impedance at tt, which gives a
+flat response within 0.28 dB and 32 ps of group delay to 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 15 45
+
+   * - Element
+     - Between
+     - Value
+     - Note
+   * - L1, Cb1
+     - in and n1
+     - 18.4 nH, 85 fF
+     - bridged coil, photodiode end (m = 0.83), attenuation pole at 4.0 GHz
+   * - C1
+     - n1 and vss
+     - 51 fF
+     - MIM
+   * - L2
+     - n1 and n2
+     - 4.8 nH
+     - middle section
+   * - C2
+     - n2 and vss
+     - 112 fF
+     - MIM
+   * - L3, Cb3
+     - n2 and tia_in
+     - 14.5 nH, 43 fF
+     - bridged coil, TIA end (m = 0.94), attenuation pole at 6.4 GHz
+   * - C3
+     - tia_in and vss
+     - 23 fF
+     - MIM, trims the TIA end
+
+Every coil is designed as a lumped spiral with a Q of 8 at 1 GHz and 10 fF of winding
+capacitance at each end, and the model and every bench assume exactly that. A coil of
+lower Q adds thermal noise (the coils give 29 nA of the model's 177 nA at ss_hot) and
+damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
+line capacitor is drawn in the core.
+
+Curves
+------
+
+Each curve is drawn by ``doc/plots.py`` from the runs of ``make plots`` (``signoff sim``,
+one bench at one corner at a time, with the drawn pair extracted, on the work tree of
+6d95b06 with the model bench printing one more figure).
+
+.. image:: datasheet_zt.png
+
+Transimpedance against frequency at the five corners: transistors with the extracted pair
+(solid) and the model at the same corner (dashed).
+
+.. image:: datasheet_noise.png
+
+Input-referred noise current density at ss_hot, noise bench on transistors (solid) and
+model (dashed). Above 30 MHz the two agree within 1 %. Below about 1 MHz the model's
+density falls well under the bench's, because the model holds no noise of the offset
+loop's error amplifier and takes the sink's noise in place, after the loop has acted on
+it. Both matter only near and below the low cutoff, where the transimpedance falls away,
+and the integrated figures differ by 0.7 %.
+
+.. image:: datasheet_eye.png
+
+PRBS7 eye at 1.25 Gb/s and tt, 20 uA peak to peak about 10 uA.
+
+.. image:: datasheet_wakeup.png
+
+Wake-up at tt after pd falls, with 10 uA of average photocurrent.
+
+.. image:: datasheet_zin.png
+
+Input impedance of the TIA pair with the driver as its load, the tia_pair bench.
+
+.. image:: tia_pair_layout.png
+
+The drawn core, 78.4 x 60.2 um.

@@ -37,8 +37,10 @@ signoff's table marks each receiver row "met on the schematic", because it label
 | Phase margin, replica TIA | >= 45 deg | 96.2 deg | 94.7 deg (ff_cold) | extracted pair |
 | Phase margin, offset loop | >= 45 deg | 87.1 deg | 86.5 deg (ff_cold) | extracted pair |
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
-| Model bandwidth agreement | <= 10 % | not built | | pending |
+| Model bandwidth agreement | <= 10 % | 0.46 % | 1.48 % (ss_hot) | model against the extracted pair (1) |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 97.1 % | | extracted pair |
+
+(1) The model rows are from the model bench run alone at each corner (`signoff sim signoff/receiver.toml model --corner C`, one corner at a time, on the work tree of commit 6d95b06). The bench runs the whole receiver's ac deck itself, and its transistor figures equal those of the sign-off run above.
 
 The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.5 mW; the locked row of 29 mW is met.
 
@@ -54,8 +56,24 @@ The project's own rows in the same run:
 | Low cutoff at 0 and 25 uA | <= 1000 kHz | 734 kHz (ff_cold, 25 uA) | extracted pair |
 | Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 3.9 mV (ss_cold, 25 uA) | extracted pair |
 | Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
+| Model transimpedance | >= 63 dBohm | 64.6 dBohm (ss_hot_poly_low) | model (1) |
 
 The noise bench splits its total by source. At ss_hot (same run, `build/signoff/receiver/spec/noise/ss_hot/post.log`) the shares are: TIA pair 150 nA, sinks 63 nA, driver 54 nA, coils 29 nA, offset loop 19 nA, bias 18 nA, bench source resistance 11 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group now. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+
+### Model
+
+`model/receiver.py` is the receiver as equations: the photodiode and the line as a cascade of ABCD matrices, the TIA pair as its two-port closed by Rf and Cf into Z_in(f) and the transimpedance, the driver as a gain with two poles, the offset loop as the high-pass that its integrating transconductance sets, noise by source, offset from the matched pairs, and the sensitivity at 1.25 Gb/s for a BER of 1e-12 (Q = 7.03). The model bench `model/bench.py` (bench `model`, a command bench) simulates the blocks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `benches/model/`), fits the parameter record (`model_record.json` in its run folder), runs the whole receiver's ac deck in its own folder and prints `bw_error_pct` with the model's own figures. The datasheet, `doc/datasheet.rst`, sets the model's figures beside the transistors' at every corner.
+
+| Corner | Bandwidth, transistors | Bandwidth, model | Zt, transistors | Zt, model | Noise, model | Sensitivity, model |
+|---|---|---|---|---|---|---|
+| tt | 1966 MHz | 1975 MHz | 69.36 dBohm | 69.17 dBohm | 170 nA | 2.39 uA OMA |
+| ss_hot | 1818 MHz | 1845 MHz | 69.46 dBohm | 69.13 dBohm | 177 nA | 2.49 uA OMA |
+| ss_cold | 1903 MHz | 1914 MHz | 71.32 dBohm | 71.11 dBohm | 142 nA | 2.00 uA OMA |
+| ff_hot | 2027 MHz | 2031 MHz | 66.63 dBohm | 66.49 dBohm | 196 nA | 2.76 uA OMA |
+| ff_cold | 2065 MHz | 2066 MHz | 68.24 dBohm | 68.15 dBohm | 159 nA | 2.23 uA OMA |
+| ss_hot_poly_low | 2000 MHz | 2011 MHz | 64.95 dBohm | 64.63 dBohm | 207 nA | 2.91 uA OMA |
+
+Figures from the model bench run alone at each corner on the work tree of 6d95b06, with the extracted pair. The noise bench gives 176 nA at ss_hot (sign-off run of 62a22ee) and 169 nA at tt (single run). The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.2 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. `make records` passes 2^20 bits of PRBS31 through the model: the pattern's baseline wander costs 1.9 dB of sensitivity at tt and ss_hot (3.72 and 3.88 uA OMA), as the datasheet sets out.
 
 ### Drawn core
 
@@ -83,7 +101,7 @@ About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic rep
 
 ### Planted faults
 
-Each is a patch applied to a copy by signoff, and every one was caught in the same CI run.
+Each is a patch applied to a copy by signoff. The first four were caught in the same CI run of 62a22ee; the last entry came with the model.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -91,6 +109,9 @@ Each is a patch applied to a copy by signoff, and every one was caught in the sa
 | Start-up enable switch gated by vss instead of en_b, so it stays on in power-down | tests/faults/startup_enable_on.patch | sleep_current, 11.7 uA at ff_hot |
 | Replica Rf drawn one square short in the layout script | tests/faults/replica_rf_short.patch | lvs of tia_pair (L 6.09 against 7.5 um) |
 | Start-up injector gate tied to vdd | tests/faults/startup_gate_tied.patch | startup and wakeup (read as never started) |
+| Driver pre-stage loads at half their length, seen by the model | tests/faults/driver_load_half.patch | model_transimpedance, 61.1 dBohm at ss_hot_poly_low (2) |
+
+(2) Model bench run alone at ss_hot_poly_low on a patched copy of the work tree of 6d95b06. The same patch leaves the model's transimpedance at 63.4 dBohm at ff_hot, so the crossing corner is the one that catches it, as it is for the transistors.
 
 ### Crossings of the ranges
 
@@ -179,6 +200,8 @@ Longer runs are make targets outside CI, with their last results above:
 | `make wiring` | the pair's extraction and the capacitance of tia_in, tia_out, rep_in and rep_out |
 | `make layout-plot` | `doc/tia_pair_layout.png` from the GDS |
 | `make line` | the line synthesis against the pair's Z_in at tt |
+| `make records` | PRBS31 sensitivity, bathtub and baseline wander through the model at tt and ss_hot, and the model against the noise bench at ss_hot |
+| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py` |
 
 ## Layout of the tree
 
@@ -187,8 +210,9 @@ Longer runs are make targets outside CI, with their last results above:
 | blocks/ | one subcircuit a file; `receiver.spice` wires the leaf blocks |
 | benches/ | ngspice decks of the sign-off rows and of the project's own rows |
 | tools/ | measurements read by the benches' post steps (eye and errors, settling, loop gain, noise by source) and the line synthesis |
+| model/ | the receiver model (`receiver.py`), its bench (`bench.py`) and the long records (`records.py`) |
 | tables/ | gm/ID and delay tables and off currents, generated by `tables/gmid.py` at five corners (tt 27 C, ss at 85 and -40 C, ff at -40 and 85 C; L from 0.15 to 4 um; hvt pfet included) |
 | layout/ | the gdstk script of the pair, its picture and its wiring report |
 | signoff/ | `receiver.toml`, `tia_pair.toml`, their locked limits, the crossings' configuration and `pending` |
 | tests/ | pytest tests of the tools, and planted faults in `tests/faults/` |
-| doc/ | design review table, design failures and the layout picture |
+| doc/ | the datasheet and its curves (drawn by `doc/plots.py`), design review table, design failures and the layout picture |
