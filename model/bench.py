@@ -13,7 +13,9 @@ import numpy as np
 from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import receiver  # noqa: E402
+from wrdata import read_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -72,12 +74,16 @@ def read_printed(path):
     return values
 
 
+def table(path):
+    try:
+        return read_table(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+
+
 def read_complex(path, count):
     """wrdata of count complex vectors: columns f re im, repeated."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
+    data = table(path)
     if data.shape[1] != 3 * count or len(data) < 10 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected {3 * count} finite columns")
     freq = data[:, 0]
@@ -85,10 +91,7 @@ def read_complex(path, count):
 
 
 def read_real(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
+    data = table(path)
     if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected 2 finite columns")
     return data[:, 0], data[:, 1]

@@ -343,12 +343,16 @@ class Receiver:
         if noise_na is None:
             noise_na = self.noise()["total"]
         q = q_for_ber(BER_TARGET)
-        oma_a = 2 * q * noise_na * 1e-9
-        oma_w = oma_a / RESPONSIVITY_A_W
-        ratio = 10 ** (EXTINCTION_RATIO_DB / 10)
-        average_w = oma_w / 2 * (ratio + 1) / (ratio - 1)
-        return {"q": q, "oma_ua": oma_a * 1e6, "oma_dbm": 10 * math.log10(oma_w / 1e-3),
-                "average_dbm": 10 * math.log10(average_w / 1e-3)}
+        return {"q": q} | optical(2 * q * noise_na * 1e-9)
+
+
+def optical(oma_a):
+    """A peak-to-peak photocurrent as OMA in uA and dBm, and as average power for the extinction ratio."""
+    oma_w = oma_a / RESPONSIVITY_A_W
+    ratio = 10 ** (EXTINCTION_RATIO_DB / 10)
+    average_w = oma_w / 2 * (ratio + 1) / (ratio - 1)
+    return {"oma_ua": oma_a * 1e6, "oma_dbm": 10 * math.log10(oma_w / 1e-3),
+            "average_dbm": 10 * math.log10(average_w / 1e-3)}
 
 
 def q_for_ber(ber):

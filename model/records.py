@@ -167,14 +167,6 @@ def format_ber(log10_value):
 
 
 # SENSITIVITY
-def optical(oma_a):
-    oma_w = oma_a / receiver.RESPONSIVITY_A_W
-    ratio = 10 ** (receiver.EXTINCTION_RATIO_DB / 10)
-    average_w = oma_w / 2 * (ratio + 1) / (ratio - 1)
-    return {"oma_ua": oma_a * 1e6, "oma_dbm": 10 * math.log10(oma_w / 1e-3),
-            "average_dbm": 10 * math.log10(average_w / 1e-3)}
-
-
 def threshold(distances, sigma, target, high):
     """Amplitude at which one open phase reaches the target log BER, below a passing high."""
     low = high / 2
@@ -307,10 +299,10 @@ def measure(model, figures, bits=BITS, samples_per_ui=SAMPLES_PER_UI, amplitude_
     half = samples_per_ui // 2
     window = np.arange(centre - half, centre + half + 1)
     unit = [sign * sampled(output, offset) for offset in window]
-    noise_only = optical(2 * receiver.q_for_ber(receiver.BER_TARGET) * noise_a)
+    noise_only = receiver.optical(2 * receiver.q_for_ber(receiver.BER_TARGET) * noise_a)
     figures["sens_noise_only_oma_ua"] = noise_only["oma_ua"]
     smallest, phase = smallest_amplitude(unit, sigma, receiver.BER_TARGET)
-    oma = optical(smallest)
+    oma = receiver.optical(smallest)
     figures["sens_oma_ua"] = oma["oma_ua"]
     figures["sens_oma_dbm"] = oma["oma_dbm"]
     figures["sens_average_dbm"] = oma["average_dbm"]

@@ -169,6 +169,14 @@ def test_sensitivity_of_100_na():
     assert result["average_dbm"] < result["oma_dbm"]
 
 
+def test_optical_power_of_2_ua():
+    # 2 uA at 0.85 A/W is 2.353 uW of OMA; a 9 dB extinction ratio puts the average at 1.288 OMA / 2
+    result = receiver.optical(2e-6)
+    assert result["oma_ua"] == pytest.approx(2.0)
+    assert result["oma_dbm"] == pytest.approx(-26.284, abs=0.002)
+    assert result["average_dbm"] == pytest.approx(-28.194, abs=0.002)
+
+
 # THE -3 DB CROSSING
 def test_crossing_interpolates_in_log_frequency():
     freq = np.array([1e8, 1e9, 1e10])

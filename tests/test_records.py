@@ -253,7 +253,7 @@ def test_closed_eye_has_no_sensitivity():
 
 def test_optical_figures_match_the_model():
     expected = receiver.Receiver(record()).sensitivity(100.0)
-    result = records.optical(2 * receiver.q_for_ber(1e-12) * 100e-9)
+    result = receiver.optical(2 * receiver.q_for_ber(1e-12) * 100e-9)
     for name in ("oma_ua", "oma_dbm", "average_dbm"):
         assert result[name] == pytest.approx(expected[name], rel=1e-9)
 
