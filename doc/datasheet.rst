@@ -265,7 +265,8 @@ intersymbol interference, baseline wander or offset; those are in the long recor
 
 Over the specification's ranges, slow devices at 85 C with poly and MIM at their low corner
 (ss_hot_poly_low, a crossing that every sign-off run also covers) give the lowest
-transimpedance, 64.9 dBohm (extracted, same run), and the highest model noise, 207 nA.
+transimpedance, 64.9 dBohm (extracted, same run), and the highest model noise, 207 nA
+(model bench at that corner on the work tree of 6d95b06).
 
 Model against the transistors
 -----------------------------
@@ -370,7 +371,7 @@ Noise and offset, model against the transistor benches:
      - 3.0 mV
      - same
 
-The model's noise at ss_hot splits into the replica TIA (its Rf, amplifier and the
+The model's noise at ss_hot (model bench run of 6d95b06) splits into the replica TIA (its Rf, amplifier and the
 pedestal, 119 nA), the main amplifier (85 nA), the main Rf (71 nA), the driver (55 nA), the
 sink (33 nA) and the coils (29 nA). Its offset is the error amplifier's input pair, folding
 PMOS and mirror, each from the kit's mismatch coefficient over the root of its gate area
@@ -436,7 +437,9 @@ rms noise at the output.
 PRBS31 costs about 1.9 dB against the noise-only sensitivity at both corners, and nearly
 all of it comes from the baseline wander of the 300 to 490 kHz low cutoff. About 300 bits
 near bit 262,700 of the sequence, a stretch of 650 bits that is 83 % zeros, carry 90 % of
-the error rate at tt; over the first 2^17 bits alone the wander is 14.7 %. Line codes with
+the error rate at tt (read from the per-bit terms of that run while the tool was written,
+not printed by it). Over the first 2^17 bits alone, ``model/records.py --bits 131072`` on
+the same tt record gives 14.1 % of wander and 2.53 uA OMA. Line codes with
 bounded running disparity (8b/10b) see far less wander, and the PRBS7 eye at tt is 97 %
 open on transistors. A lower cutoff would need a larger integrator capacitor and would
 lengthen the wake-up, which the specification bounds at 10 us. The specification judges
@@ -450,12 +453,12 @@ string are opened by hvt PMOS headers, both TIA inputs and both gain nodes are c
 vss one buffer after the headers open, the driver's tails and pre-stage have footers, the
 offset loop's integrator is shorted to vss (zero correction), and the bias core and its
 start-up branch are off. Photocurrent that arrives in power-down flows into the input
-clamp. The supply current is 0.004 uA at ff_hot (extracted).
+clamp. The supply current is 0.004 uA at ff_hot (extracted, sign-off run of a967795).
 
 When pd falls the bias restarts, the TIAs and driver come up, and the offset loop
 integrates from zero correction to the average photocurrent. The wake-up time runs from the release of pd with 10 uA of average photocurrent until the
-output offset stays within 10 mV of its final value: 2.0 us at tt and 2.9 us at ss_cold,
-against the specification's 10 us.
+output offset stays within 10 mV of its final value: 2.0 us at tt and 2.9 us at ss_cold
+(extracted, sign-off run of a967795), against the specification's 10 us.
 
 Connecting the photodiode and the line
 --------------------------------------
@@ -463,7 +466,8 @@ Connecting the photodiode and the line
 The photodiode's cathode goes to vdd and its anode to in. The line between in and tia_in
 is part of the macro's netlist and is placed beside the drawn core. Its values come from
 a numerical synthesis against the pair's simulated input impedance at tt, which gives a
-flat response within 0.28 dB and 32 ps of group delay to 1 GHz.
+flat response within 0.28 dB and 32 ps of group delay to 1 GHz (``make line``, the
+synthesis's own figure against the schematic pair's Z_in, as recorded in the line's netlist).
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +504,8 @@ flat response within 0.28 dB and 32 ps of group delay to 1 GHz.
 
 Every coil is designed as a lumped spiral with a Q of 8 at 1 GHz and 10 fF of winding
 capacitance at each end, and the model and every bench assume exactly that. A coil of
-lower Q adds thermal noise (the coils give 29 nA of the model's 177 nA at ss_hot) and
+lower Q adds thermal noise (the coils give 29 nA of the model's 177 nA at ss_hot, model
+bench run of 6d95b06) and
 damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
 line capacitor is drawn in the core.
 
@@ -519,11 +524,11 @@ Transimpedance against frequency at the five corners: transistors with the extra
 .. image:: datasheet_noise.png
 
 Input-referred noise current density at ss_hot, noise bench on transistors (solid) and
-model (dashed). Above 30 MHz the two agree within 1 %. Below about 1 MHz the model's
+model (dashed), from the ``make plots`` runs. Above 30 MHz the two agree within 1 %. Below about 1 MHz the model's
 density falls well under the bench's, because the model holds no noise of the offset
 loop's error amplifier and takes the sink's noise in place, after the loop has acted on
 it. Both matter only near and below the low cutoff, where the transimpedance falls away,
-and the integrated figures differ by 0.7 %.
+and the integrated figures differ by 0.7 % (``make records``).
 
 .. image:: datasheet_eye.png
 

@@ -73,7 +73,7 @@ The noise bench splits its total by source. At ss_hot (same run, `build/signoff/
 | ff_cold | 2065 MHz | 2066 MHz | 68.24 dBohm | 68.15 dBohm | 159 nA | 2.23 uA OMA |
 | ss_hot_poly_low | 2000 MHz | 2011 MHz | 64.95 dBohm | 64.63 dBohm | 207 nA | 2.91 uA OMA |
 
-Figures from the model bench run alone at each corner on the work tree of 6d95b06, with the extracted pair. The noise bench gives 176 nA at ss_hot (sign-off run of 62a22ee) and 169 nA at tt (single run). The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.2 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. `make records` passes 2^20 bits of PRBS31 through the model: the pattern's baseline wander costs 1.9 dB of sensitivity at tt and ss_hot (3.72 and 3.88 uA OMA), as the datasheet sets out.
+Figures from the model bench run alone at each corner on the work tree of 6d95b06, with the extracted pair. The noise bench gives 176 nA at ss_hot (sign-off run of 62a22ee) and 169 nA at tt (single run). The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.2 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row (extracted, sign-off run of a967795). `make records` (work tree of 6d95b06 with the model bench printing one more figure) passes 2^20 bits of PRBS31 through the model: the pattern's baseline wander costs 1.9 dB of sensitivity at tt and ss_hot (3.72 and 3.88 uA OMA), as the datasheet sets out.
 
 ### Drawn core
 
