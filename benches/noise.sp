@@ -3,11 +3,12 @@ Receiver input-referred noise
 
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
-Ipd vdd in dc 10u ac 1
-Cpd in vdd 0.3p
+Ipd pdbias in dc 10u ac 1
+Cpd in pdbias 0.3p
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
-Xdut in pd outp outn vdd 0 receiver
+Xdut in pd outp outn pdbias rssi vdd 0 receiver
+Rrssi rssi 0 1k
 Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f

@@ -4,11 +4,12 @@ Receiver supply power with data
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
 * 1010 data at 1.25 Gb/s, 20 uA peak-to-peak about 10 uA, 100 ps edges
-Ipd vdd in pulse(0 20u 0.4n 100p 100p 700p 1.6n)
-Cpd in vdd 0.3p
+Ipd pdbias in pulse(0 20u 0.4n 100p 100p 700p 1.6n)
+Cpd in pdbias 0.3p
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
-Xdut in pd outp outn vdd 0 receiver
+Xdut in pd outp outn pdbias rssi vdd 0 receiver
+Rrssi rssi 0 1k
 Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f

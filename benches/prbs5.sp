@@ -3,10 +3,11 @@ Receiver bit errors on PRBS5
 
 * SUPPLY, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
-Cpd in vdd 0.3p
+Cpd in pdbias 0.3p
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
-Xdut in pd outp outn vdd 0 receiver
+Xdut in pd outp outn pdbias rssi vdd 0 receiver
+Rrssi rssi 0 1k
 Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f
@@ -14,7 +15,7 @@ Cloadn outn 0 50f
 * PHOTOCURRENT
 * 20 uA peak-to-peak about 10 uA, 800 ps bits, 100 ps edges, 8-bit 1010 preamble;
 * the PWL below is the output of: python3 tools/prbs.py pwl --order 5 --repeat 2
-Ipd vdd in PWL
+Ipd pdbias in PWL
 + 0 1e-05 7.5e-10 1e-05 8.5e-10 2e-05 1.55e-09 2e-05 1.65e-09 0 2.35e-09 0 2.45e-09 2e-05 3.15e-09 2e-05
 + 3.25e-09 0 3.95e-09 0 4.05e-09 2e-05 4.75e-09 2e-05 4.85e-09 0 5.55e-09 0 5.65e-09 2e-05 6.35e-09 2e-05
 + 6.45e-09 0 9.55e-09 0 9.65e-09 2e-05 1.115e-08 2e-05 1.125e-08 0 1.195e-08 0 1.205e-08 2e-05 1.435e-08 2e-05

@@ -5,8 +5,8 @@ Loop gains of the TIA loops and the offset loop by Tian's method
 
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
-Ipd vdd in dc 10u
-Cpd in vdd 0.3p
+Ipd pdbias in dc 10u
+Cpd in pdbias 0.3p
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
 Rload outp outn 100
@@ -15,10 +15,12 @@ Cloadn outn 0 50f
 
 * RECEIVER WITH THE LOOPS OPENED FOR PROBES
 Xline in tia_in 0 line
-Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out en en_b vdd 0 tia_pair
+Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out high pdbias en en_b vdd 0 tia_pair
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
-Xloop outp outn loop_sink rep_in ib_loop en en_b vdd 0 offset_loop
-Xbias pd en en_b ib_drv ib_loop vdd 0 bias
+Xloop outp outn loop_sink rep_in high ib_loop en en_b vdd 0 offset_loop
+Xsupply pdbias rssi ib_pds en en_b vdd 0 pd_supply
+Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
+Rrssi rssi 0 1k
 
 * PROBES
 Vp_tia tia_fb tia_in dc 0 ac 0

@@ -1,9 +1,10 @@
 Bias start-up after a supply ramp
 
 * BIAS AND RECEIVER LOADS
-xbias pd en en_b ib_drv ib_loop vdd 0 bias
+xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
 xload_drv ib_drv ib_drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_loop ib_loop ib_loop 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_pds ib_pds ib_pds 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cen en 0 1p
 Cen_b en_b 0 1p
 

@@ -6,8 +6,10 @@ Vpair vdd_pair 0 {vdd}
 Vrest vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb en_b 0 0
+Vhigh high 0 0
+Vpdbias pdbias 0 {vdd-0.2}
 Iin 0 tia_in dc 0 ac 1
-Xdut tia_in tia_in rep_in rep_in tia_out rep_out en en_b vdd_pair 0 tia_pair
+Xdut tia_in tia_in rep_in rep_in tia_out rep_out high pdbias en en_b vdd_pair 0 tia_pair
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
 Iib vdd ib_drv 100u
 Rload outp outn 100

@@ -3,12 +3,13 @@ Receiver wake-up from power-down
 
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
-Ipd vdd in dc 10u
-Cpd in vdd 0.3p
+Ipd pdbias in dc 10u
+Cpd in pdbias 0.3p
 * pd released at 1 us
 Vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_drive pd 1k
-Xdut in pd outp outn vdd 0 receiver
+Xdut in pd outp outn pdbias rssi vdd 0 receiver
+Rrssi rssi 0 1k
 Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f

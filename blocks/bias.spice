@@ -1,4 +1,4 @@
-.subckt bias pd en en_b ib_drv ib_loop vdd vss
+.subckt bias pd en en_b ib_drv ib_loop ib_pds vdd vss
 
 * ENABLE BUFFERS
 * Every PMOS here is drawn at L 0.25 because pfet_01v8 at L 0.15 leaks about 36 nA/um at ff, 85 C with the gate off.
@@ -22,6 +22,7 @@ Cw_pg pg vss 10f
 * OUTPUT MIRRORS
 xmp_drv ib_drv pg vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 mult=20 m=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 20 units for 100 uA, gm/gds 317 at L 1
 xmp_loop ib_loop pg vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 mult=2 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2 units for 10 uA, gm/gds 317 at L 1
+xmp_pds ib_pds pg vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 mult=2 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2 units for 10 uA
 
 * START-UP
 * sense stays low while pg sits at vdd, so xmp_kick pushes current into ng until the mirror pulls sense up.

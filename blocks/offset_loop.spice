@@ -1,4 +1,4 @@
-.subckt offset_loop outp outn tia_in rep_in ib_loop en en_b vdd vss
+.subckt offset_loop outp outn tia_in rep_in high ib_loop en en_b vdd vss
 
 * BIAS
 XMB0 ib_loop ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA per copy, gm/ID 10 point at L=1 (4.83 uA/um) scaled to L=4
@@ -47,5 +47,8 @@ XMCL2 vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.
 XMDIS integ en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage when open
 * The input pair stays on with its gates at vdd, so this one clamp also defines both folding nodes.
 XMCL3 tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* RANGE FLAG (interim: held in the low mode)
+Xhigh_hold high vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -14,8 +14,9 @@ Cloadn outn 0 50f
 Vdrive tia_out 0 dc {tia_out_dc} ac 1
 Vhold rep_out 0 dc {tia_out_dc}
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
-Xbias pd en en_b ib_drv ib_loop vdd 0 bias
+Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
 Vloop_bias ib_loop 0 dc 0.5
+Vpds_bias ib_pds 0 dc 0.5
 
 .control
 op

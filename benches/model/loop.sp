@@ -4,8 +4,8 @@ Offset loop in place: its transconductance, port admittances and port noise
 
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
-Ipd vdd in dc 10u ac 0
-Cpd in vdd 0.3p
+Ipd pdbias in dc 10u ac 0
+Cpd in pdbias 0.3p
 Irep 0 rep_in dc 0 ac 0
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
@@ -15,10 +15,12 @@ Cloadn outn 0 50f
 
 * RECEIVER WITH SENSED LOOP PORTS
 Xline in tia_in 0 line
-Xtia tia_in tia_in rep_in rep_in tia_out rep_out en en_b vdd 0 tia_pair
+Xtia tia_in tia_in rep_in rep_in tia_out rep_out high pdbias en en_b vdd 0 tia_pair
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
-Xloop outp outn sink_port ped_port ib_loop en en_b vdd 0 offset_loop
-Xbias pd en en_b ib_drv ib_loop vdd 0 bias
+Xloop outp outn sink_port ped_port high ib_loop en en_b vdd 0 offset_loop
+Xsupply pdbias rssi ib_pds en en_b vdd 0 pd_supply
+Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
+Rrssi rssi 0 1k
 Vsink tia_in sink_port dc 0
 Vped rep_in ped_port dc 0
 

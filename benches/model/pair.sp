@@ -7,6 +7,8 @@ Two-port of the TIA pair with both loops opened at AC
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
 Ven_b en_b 0 0
+Vhigh high 0 0
+Vpdbias pdbias 0 {vdd-0.2}
 
 * MAIN COPY
 Vin tia_in in_dc dc 0 ac 0
@@ -26,7 +28,7 @@ Crfb_dc rfb_dc 0 1
 Vrout rep_out rout_dc dc 0
 Crout_dc rout_dc 0 1
 
-Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out en en_b vdd 0 tia_pair
+Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out high pdbias en en_b vdd 0 tia_pair
 
 * Short-circuit output current as a voltage, for .noise
 Hamp amp_sense 0 Vout 1
