@@ -257,12 +257,17 @@ def white_and_flicker_fit(freq, density):
     return float(white), float(max(flicker, 0.0) / white)
 
 
-def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep):
-    g_in, c_in = conductance_and_capacitance(freq, y11, TWO_PORT_BAND)
+def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
+    # shunt capacitance at each feedback pin, beyond the feedback network itself
+    _, c_fb = conductance_and_capacitance(freq, y_fb - yf, TWO_PORT_BAND)
+    _, c_fb_rep = conductance_and_capacitance(freq, y_fb_rep - yf_rep, TWO_PORT_BAND)
+    g_in, c_gate = conductance_and_capacitance(freq, y11, TWO_PORT_BAND)
+    _, c_rep_gate = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
     _, c_io = conductance_and_capacitance(freq, -y12, TWO_PORT_BAND)
     g_f, c_f = conductance_and_capacitance(freq, yf, TWO_PORT_BAND)
     g_load, c_out = conductance_and_capacitance(freq, y22 - yf, TWO_PORT_BAND)
-    _, c_rep = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
+    c_in = c_gate + c_fb
+    c_rep = c_rep_gate + c_fb_rep
 
     def transconductance(values, f):
         gm, pole = values
@@ -272,7 +277,7 @@ def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep):
     (gm, pole), error = complex_fit(transconductance, [abs(y21[0]), 20e9], freq, y21, TWO_PORT_BAND)
     return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
             "g_in_s": g_in, "c_in_f": c_in, "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
-            "c_in_replica_f": c_rep, "fit_error_y21": error}
+            "c_in_replica_f": c_rep, "c_fb_f": c_fb, "c_fb_replica_f": c_fb_rep, "fit_error_y21": error}
 
 
 def fit_driver(freq, gain, admittance):
@@ -320,8 +325,8 @@ def block_record(folder, header, netlist, corner, temp_c):
     # TIA pair
     run_deck("pair", folder, header, netlist)
     operating = read_printed(folder / "pair_op.txt")
-    freq, (y11, y21, y12, y22, yf, y11_rep) = read_complex(folder / "pair_y.txt", 6)
-    tia = fit_tia(freq, y11, y21, y12, y22, yf, y11_rep)
+    freq, columns = read_complex(folder / "pair_y.txt", 9)
+    tia = fit_tia(freq, *columns)
     white, corner_hz = noise_fit(folder / "pair_noise.txt")
     # the short-circuit current holds Rf's noise too, which the model adds on its own
     four_kt = 4 * receiver.BOLTZMANN * (temp_c + 273.15)

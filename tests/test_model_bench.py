@@ -61,13 +61,14 @@ def test_noise_without_a_floor_fails():
         bench.white_and_flicker_fit(FREQ, 1e-20 * (1e6 / FREQ) ** 2)
 
 
-def tia_data(gm=0.03, pole=20e9, load=300.0, c_out=80e-15, c_in=150e-15, c_io=2e-15, rf=2000.0, cf=20e-15):
+def tia_data(gm=0.03, pole=20e9, load=300.0, c_out=80e-15, c_in=150e-15, c_io=2e-15, rf=2000.0, cf=20e-15,
+             c_fb=30e-15, c_fb_rep=10e-15):
     feedback = 1 / rf + S * cf
     y11 = S * c_in
     y12 = -S * c_io
     y21 = gm / (1 + S / (2 * math.pi * pole)) - S * c_io
     y22 = 1 / load + S * c_out + feedback
-    return y11, y21, y12, y22, feedback, S * 0.46e-12
+    return y11, y21, y12, y22, feedback, S * 0.46e-12, feedback + S * c_fb, feedback + S * c_fb_rep, feedback
 
 
 def test_tia_fit_recovers_the_two_port():
@@ -76,10 +77,11 @@ def test_tia_fit_recovers_the_two_port():
     assert fitted["f_cascode_hz"] == pytest.approx(20e9, rel=1e-3)
     assert fitted["r_load_ohm"] == pytest.approx(300.0, rel=1e-6)
     assert fitted["c_out_f"] == pytest.approx(80e-15, rel=1e-6)
-    assert fitted["c_in_f"] == pytest.approx(150e-15, rel=1e-6)
+    assert fitted["c_in_f"] == pytest.approx(180e-15, rel=1e-6, abs=0)
+    assert fitted["c_fb_f"] == pytest.approx(30e-15, rel=1e-6, abs=0)
     assert fitted["r_f_ohm"] == pytest.approx(2000.0, rel=1e-6)
     assert fitted["c_f_f"] == pytest.approx(20e-15, rel=1e-6)
-    assert fitted["c_in_replica_f"] == pytest.approx(0.46e-12, rel=1e-6)
+    assert fitted["c_in_replica_f"] == pytest.approx(0.47e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(3e9, 25e9), (25e9, 3e9)])

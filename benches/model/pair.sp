@@ -55,6 +55,15 @@ alter vrin acmag=1
 ac dec 20 1meg 20G
 alter vrin acmag=0
 
+* Feedback pins driven, gates and gain nodes shorted. In the receiver each feedback pin
+* is its input, so what hangs from it beside Rf and Cf (the open gain-step switch) adds
+* to the input capacitance.
+alter vfb acmag=1
+alter vrfb acmag=1
+ac dec 20 1meg 20G
+alter vfb acmag=0
+alter vrfb acmag=0
+
 * Currents into the pair: a source's branch current flows out of the pair at its positive end
 let y11 = -ac1.vin#branch
 let y21 = -ac1.vout#branch
@@ -62,7 +71,10 @@ let y12 = -ac2.vin#branch
 let y22 = -ac2.vout#branch
 let yf = ac2.vfb#branch
 let y11_rep = -ac3.vrin#branch
-wrdata pair_y.txt y11 y21 y12 y22 yf y11_rep
+let y_fb = -ac4.vfb#branch
+let y_fb_rep = -ac4.vrfb#branch
+let yf_rep = ac4.vrout#branch
+wrdata pair_y.txt y11 y21 y12 y22 yf y11_rep y_fb y_fb_rep yf_rep
 
 * Short-circuit noise current of the gain node, gate shorted
 noise v(amp_sense) vin dec 20 1meg 1G
