@@ -17,7 +17,7 @@ bias are schematic.
 
 ::
 
-   vdd
+   pdbias
     |        line: coils and MIM capacitors (beside the core)
    PD ==in== L1||Cb1 --+-- L2 --+-- L3||Cb3 ==tia_in==+
    0.3 pF              C1       C2                C3  |         tia_pair (drawn)
@@ -40,14 +40,24 @@ Pins
      - Function
    * - in
      - analog input
-     - photodiode anode; the cathode goes to vdd, so photocurrent flows into the pin
+     - photodiode anode; the cathode goes to pdbias, so photocurrent flows into the pin
+   * - pdbias
+     - analog output
+     - photodiode cathode supply, near vdd - 0.2 V and filtered on chip; pulled to vdd in
+       power-down
+   * - rssi
+     - analog output
+     - copy of the photodiode's average current (gain 1), sourced into a resistor to vss
+       with 0 to 1.0 V of compliance at 1.71 V
    * - pd
      - digital input
      - power-down, active high, 1.8 V CMOS, static; high opens every supply path
    * - outp, outn
      - analog output
      - differential output, 50 ohm back-terminated to vdd on each side, common mode near
-       vdd - 0.15 V; outp rises with photocurrent
+       vdd - 0.15 V; outp rises with photocurrent. Drive AC-coupled loads or a CML input
+       terminated to vdd: in power-down both outputs sit at vdd, and a load terminated
+       lower draws current through the 50 ohm back-termination
    * - vdd
      - supply
      - 1.71 to 1.89 V

@@ -3,17 +3,44 @@
 cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a hard macro. It turns the current of a 0.3 pF photodiode into a 100 ohm differential output at 63 dBohm or more, runs from 1.71 to 1.89 V over -40 to 85 C, and has an active-high power-down pin with a defined wake-up. Its input is an artificial transmission line of lumped coils with m-derived (bridged-coil) end sections, ended by the input of a shunt-feedback TIA and never by a resistor.
 
 ```
- vdd                     line (coils and MIM capacitors, outside the core)
+ pd_supply: vdd --> pass device --> pdbias (100 pF), copy --> rssi
+                            |
+  pdbias                    line (coils and MIM capacitors, outside the core)
   |      +--------+     +--------+     +--------+
  PD ==in=| L1||Cb1|--+--|   L2   |--+--| L3||Cb3|==tia_in==+
  0.3 pF  +--------+  C1 +--------+  C2 +--------+    C3    |            tia_pair (core)
                                                            +-- main TIA -----> tia_out --+
-                                            rep_in (C_rep) --- replica TIA --> rep_out --+
-                                                                                          |
-   pd --> bias (constant-gm, start-up, en/en_b) --> ib_drv, ib_loop                  driver
+                                  rep_in (C_rep to pdbias) --- replica TIA --> rep_out --+
+                                        gain step in both copies <-- high                 |
+   pd --> bias (constant-gm, start-up, en/en_b) --> ib_drv, ib_loop, ib_pds          driver
                                                                                     outp  outn --> 100 ohm
-          offset_loop <-- senses outp/outn, sinks current at tia_in, pedestal at rep_in
+          offset_loop <-- senses outp/outn, fine and coarse sinks at tia_in, pedestal at rep_in, range flag (high)
 ```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | analog input | 0.4 to 0.9 V DC | photodiode anode, first node of the line; photocurrent flows into the pin |
+| pdbias | analog output | near vdd - 0.2 V, filtered on chip | photodiode cathode supply; vdd in power-down |
+| rssi | analog output | current into a resistor to vss, 0 to 1.0 V compliance at 1.71 V | copy of the photodiode's average current, gain 1 |
+| pd | digital input | 1.8 V CMOS, static | power-down, active high; high opens every supply path |
+| outp, outn | analog output | common mode near vdd - 0.15 V | differential data, 50 ohm back-terminated to vdd on each side; outp rises with photocurrent |
+| vdd | supply | 1.71 to 1.89 V | |
+| vss | ground | 0 V | ground and substrate |
+
+The photodiode's cathode must go to pdbias and not to vdd. The replica's C_rep returns to pdbias too, so supply noise that reaches pdbias enters both TIA inputs alike.
+
+The outputs take AC coupling or a CML input terminated to vdd. In power-down both outputs sit at vdd through their 50 ohm loads, so a load terminated below vdd draws current through the back-termination, outside the macro's power-down figure.
+
+## Modes
+
+| Mode | Entered | Left | Coarse sink | Gain step | Transimpedance |
+|---|---|---|---|---|---|
+| low (normal) | power-up, and whenever the range flag clears | | held at zero | open | as in the results below |
+| high | the fine sink's drive passes its upper threshold | the coarse sink's drive falls below its lower threshold | integrates | closed | about 12 dB lower |
+
+Power-down returns the receiver to the low mode. Every row of the specification is judged in the low mode at 10 uA of average photocurrent. The range, overload and burst benches show the high mode.
 
 ## Results
 
