@@ -148,3 +148,29 @@ Driver zero fitted out of reach
   let the fit wander.
 - Fix: the model holds the driver as its DC gain and two poles (4.8 and 29 GHz at tt, with
   a worst error of 1.8 % to 10 GHz, model bench at tt on the work tree of 6d95b06).
+
+Photodiode return with no AC ground
+-----------------------------------
+
+- Symptom: once the photodiode's cathode and C_rep moved from vdd to pdbias, the schematic's
+  bandwidth at tt fell from 1968 to 1396 MHz, and to 876 MHz with C_rep still on vss
+  (single ac runs on the schematic at tt, with pdbias fed by a plain 20 um PMOS header and
+  no capacitor).
+- Cause: the photodiode's own 0.3 pF closes the signal loop through pdbias. With only the
+  header's resistance from pdbias to vdd, part of the signal current circulates through the
+  photodiode's capacitance instead of reaching the TIA, and C_rep no longer holds the
+  replica's input at AC ground.
+- Fix: pdbias carries at least 100 pF on chip (1.6 ohm at 1 GHz). With the capacitor in
+  place the bandwidth at tt is back to 1968 MHz, and the gain-step switch costs almost
+  nothing.
+
+The model bench missed the gain-step switch
+-------------------------------------------
+
+- Symptom: with the gain step's switch in the pair the model's input capacitance did not
+  change, because the pair deck holds each feedback pin at AC ground.
+- Cause: the open switch hangs from the feedback pin, which is the input only in the
+  receiver, where tia_fb joins tia_in.
+- Fix: the pair deck also drives both feedback pins with gates and gain nodes shorted, and
+  the bench adds the shunt capacitance found there (26.5 fF on each copy at tt, first-cut
+  switch, model bench on the schematic) to each input.
