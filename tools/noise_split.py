@@ -22,6 +22,7 @@ GROUPS = [
     ("offset_loop", r"\.xloop\."),
     ("coils", r"\.xline\."),
     ("driver", r"\.xdriver\."),
+    ("pd_supply", r"\.xsupply\."),
     ("bias", r"\.xbias\."),
     ("bench", r"^onoise_total_r[a-z0-9_]*$"),
 ]
