@@ -18,7 +18,7 @@ Xline in tia_in 0 line
 Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out high pdbias en en_b vdd 0 tia_pair
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
 Xloop outp outn loop_sink rep_in high ib_loop en en_b vdd 0 offset_loop
-Xsupply pdbias rssi ib_pds en en_b vdd 0 pd_supply
+Xsupply pdbias pdbias rssi ib_pds en en_b vdd 0 pd_supply
 Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
 Rrssi rssi 0 1k
 
