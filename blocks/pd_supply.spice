@@ -64,7 +64,8 @@ Cw_cascode_gate cascode_gate vss 10f
 * pdbias goes to vdd so the photodiode stays reverse-biased, and every bias gate goes to its off rail.
 xmp_hold pdbias en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the photocurrent in power-down
 xmp_gate_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_cascode_off cascode_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cascode gate goes to vss, not vdd: from vdd the lvt pair of the cascode amplifier would leak 0.5 uA at ff, 85 C.
+xmn_cascode_off cascode_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_pbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_unit_off ib_pds en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sink_off sink_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
