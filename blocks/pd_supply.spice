@@ -9,8 +9,8 @@ Cw_ib_pds ib_pds vss 10f
 Cw_pbias pbias vss 10f
 
 * REFERENCE
-* pdbias equals ref near 300 uA. The capacitor keeps supply ripple off the amplifier input above 5 MHz.
-xr_ref vdd ref vss sky130_fd_pr__res_high_po w=0.69 l=55 mult=1 m=1 $ 16 kohm, 0.16 V at 10 uA
+* The loop holds pdbias 0.07 to 0.17 V above ref (tt, 500 to 2 uA). The capacitor keeps supply ripple off the amplifier input above 3 MHz.
+xr_ref vdd ref vss sky130_fd_pr__res_high_po w=0.69 l=55 mult=1 m=1 $ 26 kohm, 0.28 V at 10 uA
 xmn_ref_sink ref ib_pds vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
 xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1 $ 2 pF
 Cw_ref ref vss 5f
@@ -35,14 +35,14 @@ Cw_tail tail vss 5f
 Cw_sink_gate sink_gate vss 5f
 
 * GATE LOAD
-* A resistor sets the gain at low light and a 1:8.9 diode copy of the pass device takes over at high light.
+* A resistor sets the gain at low light and a 1:20 diode copy of the pass device takes over at high light.
 * The load thus falls as the pass device's gm rises, which keeps the gate pole clear of crossover at every current.
-xr_gate vdd gate vss sky130_fd_pr__res_high_po w=0.69 l=43 mult=1 m=1 $ 10 kohm
-xmp_gate_diode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 9 of the pass device's 80 fingers
+xr_gate vdd gate vss sky130_fd_pr__res_high_po w=0.69 l=43 mult=1 m=1 $ 21 kohm
+xmp_gate_diode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 of the pass device's 80 fingers
 Cw_gate gate vss 40f
 
 * PASS DEVICE AND COPY
-* Equal devices on one gate, 240 um2 each, for about 1.3 % sigma of the copy at 10 uA.
+* Equal devices on one gate, 240 um2 each, for about 0.8 % sigma of the copy at 10 uA.
 xmp_pass pdbias gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 mult=80 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 uA/um at 500 uA, VDSAT under 0.15 V
 xmp_copy copy gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 mult=80 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xmp_pass
 xc_filter pdbias vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 mult=22 m=22 $ 101 pF
