@@ -29,10 +29,11 @@ Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 m
 Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
 Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ Cf 20 fF, loop phase margin
-* gain step: the high mode puts Rf/3 across Rf, 12 dB less transimpedance
-Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=4.5 mult=1 m=1 $ first cut, about 560 ohm
-Xmain_sw main_step high tia_fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 mult=8 m=8
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ first cut, about 100 ohm on
+* gain step: in the high mode Rstep and the switch, about Rf/3, sit across Rf for 11.2 to 12.5 dB less Zt.
+* The switch is on the input side, because at the gain node it cost 13 to 19 deg of high-mode margin.
+Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ 600 ohm at tt, 660 ohm at ss_cold
+Xmain_sw main_step high tia_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
++ ad=1.21 as=0.99 pd=7.9 ps=6.33 $ 160 ohm on at ss_cold and 1.71 V (0.16 V overdrive), 100 ohm at tt; tia_fb on the four inner strips
 * hvt headers: a plain pfet at L 0.15 leaks 36 nA/um at ff_hot, the hvt one 5 pA/um
 Xmain_head main_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 23 ohm on, counted in the load
@@ -49,9 +50,9 @@ Xrep_cas rep_out cas_g rep_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mul
 Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ copy of the main load
 Xrep_rf rep_out rep_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ copy of the main Rf
 Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ copy of the main Cf
-Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=4.5 mult=1 m=1 $ copy of the main gain step
-Xrep_sw rep_step high rep_fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 mult=8 m=8
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the main switch
+Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ copy of the main gain step
+Xrep_sw rep_step high rep_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
++ ad=1.21 as=0.99 pd=7.9 ps=6.33 $ copy of the main switch
 Xrep_cin rep_in pdbias sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1 $ C_rep 0.3 pF, replica loop margin; returns to pdbias like the photodiode
 Xrep_head rep_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the main header

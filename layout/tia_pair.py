@@ -28,7 +28,7 @@ GATE_GAP = 0.2       # gate bar to diffusion
 BAR = 0.33           # gate bar height
 HEAD = 2.08          # res_high_po head beyond the 66/13 marker
 SLOT_PITCH = 0.71
-SLOTS = {0.69: 1, 1.41: 2, 5.73: 8}
+SLOTS = {0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
 
 def snap(value):
@@ -90,7 +90,7 @@ def contact_column(sheet, x, y0, y1, margin, metal=None):
     sheet.rect("met1", x - 0.115, low, x + 0.115, high)
 
 
-def mos(sheet, x, y, width, fingers, gate_side, pad_offset=None, metal=None):
+def mos(sheet, x, y, width, fingers, gate_side, pad_offset=None, metal=None, length=0.15):
     """Fingers of one MOS in a diffusion from y to y + width; x is the first contact column.
 
     The gate bar joins the fingers on gate_side, with its contact in the middle, or pad_offset from the
@@ -98,7 +98,8 @@ def mos(sheet, x, y, width, fingers, gate_side, pad_offset=None, metal=None):
     columns and the gate pad (met1). metal gives each column's met1 span where it is not the whole
     column. Implants, wells and Vt layers are drawn by the caller.
     """
-    columns = [snap(x + COLUMN * index) for index in range(fingers + 1)]
+    pitch = COLUMN - 0.15 + length
+    columns = [snap(x + pitch * index) for index in range(fingers + 1)]
     top = y + width
     sheet.rect("diff", columns[0] - 0.145, y, columns[-1] + 0.145, top)
     margin = 0.2 if width >= 1 else snap((width - 0.17) / 2)
@@ -113,7 +114,7 @@ def mos(sheet, x, y, width, fingers, gate_side, pad_offset=None, metal=None):
         bar = (top + GATE_GAP, top + GATE_GAP + BAR)
         poly_span = (y - 0.13, bar[1])
     for column in columns[:-1]:
-        sheet.rect("poly", column + 0.165, poly_span[0], column + 0.315, poly_span[1])
+        sheet.rect("poly", column + 0.165, poly_span[0], column + 0.165 + length, poly_span[1])
     centre = snap((columns[0] + columns[-1]) / 2 + (pad_offset or 0))
     left = min(columns[0] + 0.165, centre - 0.165)
     right = max(columns[-1] - 0.165, centre + 0.165)
@@ -203,20 +204,33 @@ LOAD_W, LOAD_L, RF_W, RF_L = 5.73, 4.0, 1.41, 7.5
 BIAS_W, BIAS_X, BIAS_PITCH = 0.69, 15.9, 1.19
 R1_SEGMENTS, R1_L, R2_SEGMENTS, R2_L = 5, 9.0, 4, 6.75
 
+# gain step: Rstep outside each dummy, switches in their own ring above the resistor row
+STEP_W, STEP_L = 2.85, 4.0
+SWITCH_RING = (34.2, 43.41)
+SWITCH_HALF = 15.0                # ring from -15 to 15 um
+SWITCH_Y, SWITCH_W, SWITCH_L, SWITCH_FINGERS = 35.9, 6.0, 0.5, 8
+SWITCH_X = -14.0                  # first contact column of the main switch, mirrored for the replica
+STEP_RISER = (-13.9, -13.5)       # met2 from the top head of Rstep to the switch
+STEP_NODE_BAR = (35.1, 35.5)      # met1, joins the outer strips
+FB_BAR = (38.6, 39.2)             # met2, joins the inner strips
+HIGH_LINE = (SWITCH_Y + SWITCH_W + GATE_GAP, SWITCH_Y + SWITCH_W + GATE_GAP + BAR)
+
 # PMOS row
-PMOS_RING = (35.5, 51.91)
-REP_TOP_BUS = (36.3, 37.8)
-MAIN_TOP_BUS = (38.2, 39.7)
-HEAD_Y, PMOS_W = 40.2, 10.0
+LIFT = 9.5                        # room for the switch row
+PMOS_RING = (35.5 + LIFT, 51.91 + LIFT)
+REP_TOP_BUS = (36.3 + LIFT, 37.8 + LIFT)
+MAIN_TOP_BUS = (38.2 + LIFT, 39.7 + LIFT)
+HEAD_Y, PMOS_W = 40.2 + LIFT, 10.0
 EN_B_BUS = (HEAD_Y + PMOS_W + GATE_GAP, HEAD_Y + PMOS_W + GATE_GAP + BAR)
-VDD_BUS = (51.91, 54.7)
+VDD_BUS = (51.91 + LIFT, 54.7 + LIFT)
 
 # capacitors
 CF = 3.0
 CF_X, CF_Y = -14.5, RES_Y + 2.0
 CREP_X, CREP_Y, CREP = 30.0, -1.0, 12.0
 CDEC_X, CDEC_Y, CDEC = 30.0, 14.0, 30.0
-PLATE = (29.8, -5.5, 60.2, 44.2)    # shared vss bottom plate of both MIMs
+PDBIAS_TAB = (34.0, -2.6, 38.0, -1.0)   # met3 tab on C_rep's bottom plate for the pin
+DEC_PLATE = [(29.8, 12.4, 60.2, 44.2), (43.4, -5.5, 60.2, 12.4)]   # vss bottom plate of the decoupling MIM
 EXIT = (27.0, 28.0)                 # rep_in and cas_g rise to met4 here, clear of the plate
 
 
@@ -263,6 +277,9 @@ def nmos_block(sheet):
         node = MAIN_X_BUS if main else REP_X_BUS
         sheet.rect("met1", centre - 0.115, IN_Y + NMOS_W, centre + 0.115, node[1])
         via_pad(sheet, centre, node)
+        # The drain meets the cascode sources on met1, so the unit's current crosses no via;
+        # the met2 bus only ties the units together.
+        sheet.rect("met1", first - 0.115, node[0], last + 0.115, node[1])
 
         # cascode: sources down to the same node, gate on cas_g, drain up to the output bus
         for column in (first, last):
@@ -324,7 +341,7 @@ def nmos_block(sheet):
 
     # ring and ground
     tap_ring(sheet, LEFT, NMOS_RING[0], RIGHT, NMOS_RING[1], RING, "p")
-    sheet.rect("met1", LEFT, VSS_BUS[0], PLATE[2], VSS_BUS[1])
+    sheet.rect("met1", LEFT, VSS_BUS[0], DEC_PLATE[0][2], VSS_BUS[1])
 
 
 # RESISTOR ROW
@@ -333,11 +350,13 @@ def tia_resistors(sheet):
     load = (-half - LOAD_W, -half)
     rf = (load[0] - RES_GAP - RF_W, load[0] - RES_GAP)
     dummy = (rf[0] - RES_GAP - RF_W, rf[0] - RES_GAP)
+    step = (dummy[0] - RES_GAP - STEP_W, dummy[0] - RES_GAP)
     for copy in "AB":
         sign = 1 if copy == "A" else -1
         resistor(sheet, sign * (load[0] + load[1]) / 2, RES_Y, LOAD_W, LOAD_L)
         resistor(sheet, sign * (rf[0] + rf[1]) / 2, RES_Y, RF_W, RF_L)
         dummy_heads = resistor(sheet, sign * (dummy[0] + dummy[1]) / 2, RES_Y, RF_W, RF_L)
+        step_heads = resistor(sheet, sign * (step[0] + step[1]) / 2, RES_Y, STEP_W, STEP_L)
 
         # gain node: Rf and load bottom heads, trunk from the output bus
         sheet.rect("met1", *side(copy, (rf[1], RES_Y - 1.9, load[0], RES_Y - 0.3)))
@@ -368,10 +387,58 @@ def tia_resistors(sheet):
         sheet.rect("met4", *side(copy, (CF_X + 1.8, RES_Y - 1.7, -1.4, RES_Y - 0.9)))
         sheet.stack(*side(copy, (-3.4, RES_Y - 1.7, -1.4, RES_Y - 0.9)), "met3", "met4")
 
-    extent = dummy[0] - 0.2
+        # Rstep: bottom head up to Cf's gain-node strap, top head on to the switch
+        sheet.stack(*side(copy, (CF_X + 1.8, RES_Y - 1.7, CF_X + 2.8, RES_Y - 0.9)), "met1", "met4")
+        riser = side(copy, (STEP_RISER[0], 0, STEP_RISER[1], 0))
+        sheet.stack(riser[0], step_heads[1][1] + 0.3, riser[2], step_heads[1][3] - 0.3, "met1", "met2")
+        sheet.rect("met2", riser[0], step_heads[1][1] + 0.3, riser[2], STEP_NODE_BAR[1])
+
+        # dummy top head tied to the switch ring
+        sheet.rect("met1", *side(copy, (dummy[0], dummy_heads[1][1], dummy[1], SWITCH_RING[0] + RING)))
+
+    extent = step[0] - 0.2
     sheet.rect("rpm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
     sheet.rect("psdm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
     sheet.rect("npc", extent + 0.105, RES_Y - HEAD - 0.095, -extent - 0.105, RES_Y + RF_L + HEAD + 0.095)
+
+
+# GAIN STEP SWITCHES
+def gain_step(sheet):
+    """Both switches in one substrate ring: outer strips to Rstep on met1, inner strips to tia_fb on met2."""
+    rf_right = -(RES_GAP / 2 + LOAD_W + RES_GAP)
+    rf_head = (rf_right - RF_W, RES_Y + RF_L + 0.1, rf_right, RES_Y + RF_L + 1.1)
+    pads = []
+    for copy in "AB":
+        first = SWITCH_X if copy == "A" else -SWITCH_X - SWITCH_FINGERS * (COLUMN - 0.15 + SWITCH_L)
+        device = mos(sheet, first, SWITCH_Y, SWITCH_W, SWITCH_FINGERS, "top", length=SWITCH_L)
+        columns = device["columns"]
+        x0, y0, x1, y1 = device["diff"]
+        sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        gx0, gy0, gx1, gy1 = device["gates"]
+        sheet.rect("lvtn", gx0 - 0.18, gy0 - 0.18, gx1 + 0.18, gy1 + 0.18)
+
+        # outer strips (main_step, rep_step) down to their bar, which meets the Rstep riser
+        for column in columns[::2]:
+            sheet.rect("met1", column - 0.115, STEP_NODE_BAR[0], column + 0.115, SWITCH_Y)
+        hbar(sheet, "met1", (columns[0] - 0.115, columns[-1] + 0.115), STEP_NODE_BAR)
+        riser = side(copy, (STEP_RISER[0], 0, STEP_RISER[1], 0))
+        sheet.stack(riser[0], STEP_NODE_BAR[0], riser[2], STEP_NODE_BAR[1], "met1", "met2")
+
+        # inner strips to the feedback pin: met2 bar, met3 down to the top head of Rf
+        for column in columns[1::2]:
+            via_pad(sheet, column, FB_BAR)
+        drop = side(copy, (rf_head[2] - 0.9, 0, rf_head[2] - 0.1, 0))
+        hbar(sheet, "met2", (columns[1] - 0.16, columns[-2] + 0.16, drop[0], drop[2]), FB_BAR)
+        sheet.stack(drop[0], FB_BAR[0], drop[2], FB_BAR[1], "met2", "met3")
+        sheet.rect("met3", drop[0], rf_head[1], drop[2], FB_BAR[1])
+
+        # gate pad onto the high line
+        pad = device["pad"]
+        sheet.stack(pad[0], pad[1], pad[2], pad[3], "met1", "met2")
+        pads += [pad[0], pad[2]]
+
+    hbar(sheet, "met2", pads, HIGH_LINE)
+    tap_ring(sheet, -SWITCH_HALF, SWITCH_RING[0], SWITCH_HALF, SWITCH_RING[1], RING, "p")
 
 
 def bias_resistors(sheet):
@@ -508,9 +575,13 @@ def shared(sheet, strips):
 
 # DECOUPLING AND REPLICA INPUT CAPACITORS
 def capacitors(sheet):
-    sheet.rect("met3", *PLATE)
-    sheet.stack(PLATE[0] + 0.5, VSS_BUS[0] + 0.2, PLATE[2] - 0.5, VSS_BUS[1] - 0.2, "met1", "met3")
+    # C_rep returns to pdbias on its own plate; only the decoupling MIM sits on vss
+    for box in DEC_PLATE:
+        sheet.rect("met3", *box)
+    low = DEC_PLATE[1]
+    sheet.stack(low[0] + 0.5, VSS_BUS[0] + 0.2, low[2] - 0.5, VSS_BUS[1] - 0.2, "met1", "met3")
     rep = mim(sheet, CREP_X, CREP_Y, CREP, CREP)
+    sheet.rect("met3", *PDBIAS_TAB)
     dec = mim(sheet, CDEC_X, CDEC_Y, CDEC, CDEC)
 
     # top plates from the met2 buses
@@ -533,12 +604,15 @@ def ports(sheet, en_x):
     sheet.label("met2", 15.0, sum(EN_B_BUS) / 2, "en_b")
     sheet.label("met1", 0.0, sum(VDD_BUS) / 2, "vdd")
     sheet.label("met1", 0.0, sum(VSS_BUS) / 2, "vss")
+    sheet.label("met2", 0.0, sum(HIGH_LINE) / 2, "high")
+    sheet.label("met3", (PDBIAS_TAB[0] + PDBIAS_TAB[2]) / 2, (PDBIAS_TAB[1] + PDBIAS_TAB[3]) / 2, "pdbias")
 
 
 def build():
     sheet = Sheet("tia_pair")
     nmos_block(sheet)
     tia_resistors(sheet)
+    gain_step(sheet)
     strips = bias_resistors(sheet)
     pmos_block(sheet)
     en_x = shared(sheet, strips)
