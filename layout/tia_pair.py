@@ -608,6 +608,47 @@ def ports(sheet, en_x):
     sheet.label("met3", (PDBIAS_TAB[0] + PDBIAS_TAB[2]) / 2, (PDBIAS_TAB[1] + PDBIAS_TAB[3]) / 2, "pdbias")
 
 
+# CURRENT PATHS
+def current_paths(copy):
+    """Cut arrays that carry a branch's DC current, for the wiring report.
+
+    Each entry names the cut layer, the box in which its cuts are counted, the branch (one unit of
+    the matched rows, or the whole copy through its load) and the share of that branch's current
+    that passes. The unit drawn first for the copy stands for all of them. An input drain meets its
+    cascode's sources on met1, so that current crosses no cut and has no entry.
+    """
+    centre = CENTRES[UNITS.index(copy)]
+    first = centre - COLUMN
+    out_bus = TIA_OUT_BUS if copy == "A" else REP_OUT_BUS
+    top_bus = MAIN_TOP_BUS if copy == "A" else REP_TOP_BUS
+    load_x = -(RES_GAP / 2 + LOAD_W / 2) if copy == "A" else RES_GAP / 2 + LOAD_W / 2
+    load_box = (load_x - LOAD_W / 2, load_x + LOAD_W / 2)
+    gain_trunk = side(copy, (-3.4, 0, -1.4, 0))
+    top_trunk = side(copy, (-2.4, 0, -0.4, 0))
+
+    def column(x, y0, y1):
+        return (x - 0.2, y0, x + 0.2, y1)
+
+    return [
+        ("input drain contacts", "mcon", column(centre, IN_Y, IN_Y + NMOS_W), "unit", 1.0),
+        ("input source contacts", "mcon", column(first, IN_Y, IN_Y + NMOS_W), "unit", 0.5),
+        ("cascode source contacts", "mcon", column(first, CAS_Y, CAS_Y + NMOS_W), "unit", 0.5),
+        ("cascode drain contacts", "mcon", column(centre, CAS_Y, CAS_Y + NMOS_W), "unit", 1.0),
+        ("cascode drain to output bus", "via", column(centre, *out_bus), "unit", 1.0),
+        ("output bus to gain-node trunk", "via2", (gain_trunk[0], out_bus[0], gain_trunk[2], out_bus[1]), "copy", 1.0),
+        ("gain-node trunk, met2 to met3", "via2", (gain_trunk[0], RES_Y - 1.9, gain_trunk[2], RES_Y - 0.3), "copy", 1.0),
+        ("gain-node trunk, met1 to met2", "via", (gain_trunk[0], RES_Y - 1.9, gain_trunk[2], RES_Y - 0.3), "copy", 1.0),
+        ("load bottom head", "mcon", (load_box[0], RES_Y - HEAD, load_box[1], RES_Y + 0.08), "copy", 1.0),
+        ("load top head", "mcon", (load_box[0], RES_Y + LOAD_L - 0.08, load_box[1], RES_Y + LOAD_L + HEAD), "copy", 1.0),
+        ("load top trunk, met1 to met2", "via", (top_trunk[0], RES_Y + LOAD_L - 0.1, top_trunk[2], RES_Y + LOAD_L + 1.7), "copy", 1.0),
+        ("load top trunk, met2 to met3", "via2", (top_trunk[0], RES_Y + LOAD_L - 0.1, top_trunk[2], RES_Y + LOAD_L + 1.7), "copy", 1.0),
+        ("header bus to load top trunk", "via2", (top_trunk[0], top_bus[0], top_trunk[2], top_bus[1]), "copy", 1.0),
+        ("header drain to header bus", "via", column(centre, *top_bus), "unit", 1.0),
+        ("header drain contacts", "mcon", column(centre, HEAD_Y, HEAD_Y + PMOS_W), "unit", 1.0),
+        ("header source contacts", "mcon", column(first, HEAD_Y, HEAD_Y + PMOS_W), "unit", 0.5),
+    ]
+
+
 def build():
     sheet = Sheet("tia_pair")
     nmos_block(sheet)
