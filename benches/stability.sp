@@ -18,7 +18,7 @@ Xline in tia_in 0 line
 Xtia tia_in tia_fb rep_in rep_fb tia_out rep_out high pdbias en en_b vdd 0 tia_pair
 Xdriver tia_out rep_out outp outn ib_drv en en_b vdd 0 driver
 Xloop outp outn loop_sink rep_in high ib_loop en en_b vdd 0 offset_loop
-Xsupply pdbias pdbias rssi ib_pds en en_b vdd 0 pd_supply
+Xsupply pdbias pdbias_fb rssi ib_pds en en_b vdd 0 pd_supply
 Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
 Rrssi rssi 0 1k
 
@@ -29,6 +29,8 @@ Vp_rep rep_fb rep_in dc 0 ac 0
 Ip_rep 0 rep_fb dc 0 ac 0
 Vp_loop loop_sink tia_in dc 0 ac 0
 Ip_loop 0 loop_sink dc 0 ac 0
+Vp_pds pdbias_fb pdbias dc 0 ac 0
+Ip_pds 0 pdbias_fb dc 0 ac 0
 
 .control
 op
@@ -72,5 +74,26 @@ let i1 = ac5.vp_loop#branch
 let v2 = ac6.v(loop_sink)
 let i2 = ac6.vp_loop#branch
 wrdata offset.txt v1 i1 v2 i2
+
+* PHOTODIODE SUPPLY LOOP
+* Its pole at pdbias moves with the photocurrent, so the loop is probed at five currents.
+alter ip_loop acmag=0
+foreach microamps 2 10 100 500 1000
+  let photocurrent = $microamps * 1e-6
+  alter ipd dc=$&photocurrent
+  op
+  alter vp_pds acmag=1
+  ac dec 40 100 10G
+  set voltage_plot = $curplot
+  alter vp_pds acmag=0
+  alter ip_pds acmag=1
+  ac dec 40 100 10G
+  alter ip_pds acmag=0
+  let v1 = {$voltage_plot}.v(pdbias_fb)
+  let i1 = {$voltage_plot}.vp_pds#branch
+  let v2 = v(pdbias_fb)
+  let i2 = vp_pds#branch
+  wrdata pds_{$microamps}ua.txt v1 i1 v2 i2
+end
 .endc
 .end

@@ -258,3 +258,25 @@ def test_cli_rejects_loop_without_crossing(tmp_path):
     result = run_cli(tmp_path, "loop.txt", "--name", "pm_tia_deg")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("first, second", [(-120, -150), (-150, -120)], ids=["worst last", "worst first"])
+def test_cli_prints_the_smallest_margin_of_several_records(tmp_path, first, second):
+    freq = np.logspace(6, 10, 4001)
+    for name, phase in (("a.txt", first), ("b.txt", second)):
+        _, T = synthetic_loop((1e8,), [phase], freq=freq)
+        write_probe_record(tmp_path / name, probe_rows(freq, T))
+    result = run_cli(tmp_path, "a.txt", "b.txt", "--name", "pm_pdsupply_deg")
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "pm_pdsupply_deg"
+    assert float(value) == pytest.approx(30, abs=0.01)
+
+
+def test_cli_fails_when_any_record_is_missing(tmp_path):
+    freq = np.logspace(6, 10, 4001)
+    _, T = synthetic_loop((1e8,), [-120], freq=freq)
+    write_probe_record(tmp_path / "a.txt", probe_rows(freq, T))
+    result = run_cli(tmp_path, "a.txt", "absent.txt", "--name", "pm_pdsupply_deg")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -111,27 +111,34 @@ def read_probe_record(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin from a Tian loop probe.")
-    parser.add_argument("file", help="wrdata file with f, v1, i1, v2, i2 as real and imaginary parts")
+    parser.add_argument("files", nargs="+", metavar="file",
+                        help="wrdata file with f, v1, i1, v2, i2 as real and imaginary parts; "
+                             "with several, the smallest margin is printed")
     parser.add_argument("--name", required=True, help="figure name, for example pm_tia_deg")
     parser.add_argument("--fmax-ghz", type=float, default=10.0, help="highest crossing frequency taken")
     args = parser.parse_args(argv)
 
-    path = run_file(args.file)
-    try:
-        if not args.name.isidentifier():
-            raise ValueError(f"figure name {args.name!r} is not a plain identifier")
-        freq, (v1, i1, v2, i2) = read_probe_record(path)
-        T = tian(v1, i1, v2, i2)
-        margin, crossings = phase_margin(freq, T, fmax=args.fmax_ghz * 1e9)
-    except ValueError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
+    if not args.name.isidentifier():
+        print(f"loopgain: figure name {args.name!r} is not a plain identifier", file=sys.stderr)
         return 1
-    top = min(args.fmax_ghz * 1e9, freq[-1])
-    if np.interp(np.log10(top), np.log10(freq), np.abs(T)) > 1:
-        print(f"loopgain: warning, |T| is above 1 at {top / 1e9:.4g} GHz, the top of the checked range",
-              file=sys.stderr)
-    print("crossings_ghz = " + ",".join(f"{crossing / 1e9:.4g}" for crossing in crossings), file=sys.stderr)
-    print(f"{args.name} = {margin:.3f}")
+    margins = []
+    for file in args.files:
+        path = run_file(file)
+        try:
+            freq, (v1, i1, v2, i2) = read_probe_record(path)
+            T = tian(v1, i1, v2, i2)
+            margin, crossings = phase_margin(freq, T, fmax=args.fmax_ghz * 1e9)
+        except ValueError as error:
+            print(f"loopgain: {error}", file=sys.stderr)
+            return 1
+        top = min(args.fmax_ghz * 1e9, freq[-1])
+        if np.interp(np.log10(top), np.log10(freq), np.abs(T)) > 1:
+            print(f"loopgain: warning, |T| is above 1 at {top / 1e9:.4g} GHz in {file}, the top of the checked "
+                  "range", file=sys.stderr)
+        print(f"{file}: margin {margin:.3f} deg, crossings_ghz = "
+              + ",".join(f"{crossing / 1e9:.4g}" for crossing in crossings), file=sys.stderr)
+        margins.append(margin)
+    print(f"{args.name} = {min(margins):.3f}")
     return 0
 
 
