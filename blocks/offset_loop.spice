@@ -5,11 +5,11 @@ XMB0 ib_loop ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=
 XMT tail ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail
 XMB1 vbp ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into XMPB
 XMB2 vcp ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA into XMPC
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP1 and XMP2
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP1 and XMP2, 0.31 uA/um for every mirror below
 XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 5 point at L=1, VSG about 0.35 V above XMC1
 Cw_ib_loop ib_loop vss 10f
 
-* ERROR AMPLIFIER
+* FINE ERROR AMPLIFIER
 * NMOS-input folded cascode, so the pair takes the output common mode (up to vdd - 0.15 V) without a divider
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
@@ -24,20 +24,111 @@ XMC2 integ vcp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 mult=1 m=1 
 XMN1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, gm/ID 8 point at L=1 (7.52 uA/um) scaled to L=12 for 48 um2
 XMN2 integ mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, gm/ID 8 point at L=1 (7.52 uA/um) scaled to L=12 for 48 um2
 
-* INTEGRATOR
-XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, unity-gain frequency 250 to 700 kHz over the corners and 0 to 25 uA
+* FINE INTEGRATOR
+XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF, scaled with the sink's transconductance to keep the low cutoff of the 4.6 pF and 7 kohm design
 
-* SINKS
-XMS sink_d integ sink_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 point at L=0.3 at 27 uA, short L keeps the degeneration working up to 1 GHz
-XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kohm, reaches 45 uA at ss_cold for the pedestal, 25 uA and the worst offset
-XRSER sink_d tia_in vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm isolates the sink drain from the line
+* FINE SINK
+XMS sink_d integ sink_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 14 point at L=0.3 at 60 uA, short L keeps the degeneration working up to 1 GHz
+XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ 4.5 kohm, keeps 0.18 V of VDS at 102 uA (the set threshold at ff_hot)
+XRSER sink_d tia_in vss sky130_fd_pr__res_high_po w=1 l=1.9 $ 1 kohm isolates the sink drain from the line
 Cw_tia_in tia_in vss 10f
 
 * The pedestal pulls a fixed current out of rep_in, so offsets of either sign can be nulled at zero photocurrent.
 * The pedestal must exceed the dark correction of the worst mismatch: 1.8 to 2 uA sigma.
 XMPED ped_d ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of XMB0, 10 uA at tt and 6.8 uA at ss_cold
-XRPED ped_d rep_in vss sky130_fd_pr__res_high_po w=1 l=5 $ same as XRSER
+XRPED ped_d rep_in vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm
 Cw_rep_in rep_in vss 10f
+
+* HIGH-MODE PEDESTAL
+* 60 uA more out of rep_in in the high mode lifts the coarse sink by as much, so it never works below 80 uA,
+* where its transconductance is still half of that at the top of the range. This keeps the loop's speed
+* near the clear threshold without a faster loop at 500 uA.
+XMPEDH pedh_d ib_loop pedh_f vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=24 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 copies of an XMB0 finger, 60 uA at tt
+XMFPED pedh_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 mV at 60 uA, 1 % on the mirror ratio
+XRPEDH pedh_d rep_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ same as XRSERC
+
+* FINE PIN
+* In the high mode the fine integrator is tied through 12 kohm to the gate voltage that gives a 22 uA fine sink.
+* Two integrators on one error have no defined split, and the range flag clears on the coarse sink alone, so
+* the fine sink must hold a known current there. 22 uA is the fine drive at 10 uA of light, so the loop hardly
+* moves when the flag clears there. The pin also keeps the fine integrator near 22 uA while the coarse loop slews.
+XMPP pin_ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=6 nf=1 mult=8 m=8 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 22 uA
+XMSP pin_ref pin_ref pin_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMS, full size so the pin stays within 7 kohm of its level
+XRSP pin_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ copy of XRS
+XRPIN pin_ref pin_r vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 12 kohm, 80 ns with the fine integrator
+XMPINN pin_r high integ vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in series with 12 kohm
+XMPINP pin_r high_b integ vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the top of the fine range
+
+* COARSE ERROR AMPLIFIER
+* A copy of the fine one with a degenerated pair: 3.3 times less gm at the same 5 uA of slew current.
+XMTC1 tailc_p ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
+XMTC2 tailc_n ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
+XRDC tailc_p tailc_n vss sky130_fd_pr__res_high_po w=0.35 l=85 $ 80 kohm, gm 62 uS down to 18 uS
+XMC3 foldc_p sense_p tailc_p vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM1
+XMC4 foldc_n sense_n tailc_n vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM2
+XMP3 foldc_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP1
+XMP4 foldc_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP2
+XMC5 mirror_c vcp foldc_p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMC1
+XMC6 coarse vcp foldc_n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMC2
+* The coarse integrator swings 0.6 V more than the fine one, so its mirror is cascoded (wide-swing, gates at
+* the pin level): a plain one gave 12 mV of output offset at 500 uA at ss_hot.
+XMK3 mirror_c pin_ref mirror_cs vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 V VGS leaves 0.2 V on XMN3 at every corner
+XMK4 coarse pin_ref coarse_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMK3
+XMN3 mirror_cs mirror_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMN1
+XMN4 coarse_s mirror_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMN2
+
+* COARSE INTEGRATOR
+XCCO coarse vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, sets the high mode's loop gain equal to the low mode's
+
+* COARSE SINK
+* The footer opens in the low mode, so the sink carries no current and adds only its drain capacitance.
+XMSC sinkc_d coarse sinkc_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 5 point at L=0.5 at 500 uA, 20 fF at the drain
+XRSC sinkc_s sinkc_f vss sky130_fd_pr__res_high_po w=2.85 l=3.53 $ 450 ohm, halves the spread of the sink's transconductance from 80 to 560 uA
+XMFC sinkc_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 15 ohm on at 1.71 V
+XRSERC sinkc_d tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.14 V at 560 uA
+Cw_sinkc_d sinkc_d vss 5f
+
+* COARSE START
+* In the low mode the coarse integrator waits at the gate voltage that gives 105 uA, set by an eighth copy
+* of the sink, so it starts above the clear threshold when the flag sets.
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=6 nf=1 mult=3 m=3 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 13.1 uA, an eighth of 105 uA
+XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
+XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=9.9 $ 3.6 kohm, eight times XRSC
+* The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
+XMHOLD coarse high_b start vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 kohm on against the amplifier's 5 uA
+XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over above 0.8 V
+
+* RANGE FLAG
+* Set: a quarter copy of the fine sink against 17.5 uA, so the flag sets at 70 uA of fine drive.
+XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=7 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 17.5 uA
+XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
+XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
+* Clear: an eighth copy of the coarse sink against 11.25 uA, so the flag clears below 90 uA of coarse drive,
+* 30 uA beyond the high mode's pedestal.
+XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=6 nf=1 mult=4 m=4 ad=2.61 as=2.61 pd=20.58 ps=20.58 $ 11.25 uA
+XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
+XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=9.9 $ 3.6 kohm, eight times XRSC
+* Both comparator nodes float while vbp settles after wake-up, and the Cgd of their PMOS sources would pull
+* them down with it and set the flag. 200 fF to vdd holds each within 0.15 V.
+XCSET set_n vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+XCCLR clr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+* NAND latch, set-dominant: set_n low forces q high, clr high forces q low only while set_n is high.
+XMNCI clr_n clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPCI clr_n clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNQ1 q set_n nq1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNQ2 nq1 q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPQ1 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPQ2 q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNB1 q_b clr_n nb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNB2 nb1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPB1 q_b clr_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPB2 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+* Output: high_b for the local switches, high for the gain-step gates of both TIA copies (about 0.4 pF)
+XMNHB high_b q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 2 um stage below
+XMPHB high_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 2 um stage below
+XMNH high high_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 pF in about 2 ns
+XMPH high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 mult=1 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.4 pF in about 2 ns
+Cw_high high vss 20f
 
 * POWER-DOWN
 * The integrator is shorted to vss, which turns the sink off and needs no bias to hold.
@@ -45,10 +136,13 @@ XMCL0 ib_loop en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 XMCL1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCL2 vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMDIS integ en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage when open
+XMDISC coarse en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage when open
 * The input pair stays on with its gates at vdd, so this one clamp also defines both folding nodes.
 XMCL3 tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-
-* RANGE FLAG (interim: held in the low mode)
-Xhigh_hold high vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCL4 tailc_p en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL5 tailc_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* Both comparator nodes lose their bias, so they are pulled up: no set, and a held clear.
+XMCL6 set_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL7 clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 
 .ends
