@@ -1,0 +1,62 @@
+Offset, low cutoff and mode across the input range
+.include $ROOT/blocks/receiver.spice
+
+* SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
+Vsupply vdd 0 {vdd}
+Ipd pdbias in dc {iph_ua*1u} ac 1
+Cpd in pdbias 0.3p
+* pd is low for the operating point and the ac run; the transient check holds it high from 10 ns to 0.2 us
+Vpd pd_drive 0 pwl(0 0 10n 0 11n {vdd} 0.2u {vdd} 0.201u 0)
+Rpd pd_drive pd 1k
+Xdut in pd outp outn pdbias rssi vdd 0 receiver
+Rrssi rssi 0 1k
+Rload outp outn 100
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+* The range flag is a latch, and with the loop around it the operating point can also settle
+* half-way, with the flag between the rails. The nodeset steers it towards the mode expected at
+* this current, with the fine integrator near its pin level in the high mode, and the control
+* section checks that guess against a start from power-down.
+.nodeset v(xdut.xloop.q)={iph_ua > 60 ? vdd : 0} v(xdut.xloop.q_b)={iph_ua > 60 ? 0 : vdd}
++ v(xdut.xloop.integ)={iph_ua > 60 ? 0.85 : 0.8}
+
+.control
+save outp outn vdd xdut.high
+op
+let vos = (v(outp)-v(outn))*1e3
+let mode_op = v(xdut.high) gt v(vdd)/2
+let railed = (v(xdut.high) lt 0.1*v(vdd)) or (v(xdut.high) gt 0.9*v(vdd))
+set railed = "$&railed"
+set vos_mv = "$&vos"
+set mode_op = "$&mode_op"
+
+ac dec 40 1k 1G
+let zt = mag(v(outp)-v(outn))
+meas ac zt_mid find zt at=50e6
+let edge = zt_mid/sqrt(2)
+meas ac f_low when zt=edge rise=1 to=50e6
+let f_low_khz = f_low/1e3
+set f_low_khz = "$&f_low_khz"
+
+* MODE FROM POWER-UP
+* The transient passes through power-down, where the flag is cleared, and the figures stand only
+* if the flag ends in the operating point's mode and sat at a rail there.
+tran 5n 12u 0 20n
+meas tran high_end avg v(xdut.high) from=11u to=12u
+meas tran vdd_end avg v(vdd) from=11u to=12u
+let mode_tran = high_end gt vdd_end/2
+set mode_tran = "$&mode_tran"
+if $railed = 0
+  echo "range: the flag sits between the rails at the operating point"
+else
+if $mode_tran = $mode_op
+  echo "vos_mv = $vos_mv"
+  echo "f_low_khz = $f_low_khz"
+  echo "mode = $mode_op"
+else
+  echo "range: the operating point is in mode $mode_op, but the receiver reaches mode $mode_tran from power-up"
+end
+end
+.endc
+.end
