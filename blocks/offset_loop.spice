@@ -56,8 +56,8 @@ XMPP pin_ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=6 nf=1 mult=8 m=8 ad=2.
 XMSP pin_ref pin_ref pin_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMS, full size so the pin stays within 7 kohm of its level
 XRSP pin_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ copy of XRS
 XRPIN pin_ref pin_r vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 12 kohm, 80 ns with the fine integrator
-XMPINN pin_r high integ vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in series with 12 kohm
-XMPINP pin_r high_b integ vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the top of the fine range
+XMPINN pin_r high integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMPINP under 2 kohm from 0.6 to 1.2 V at ss_hot
+XMPINP pin_r high_b integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the top of the fine range
 
 * COARSE ERROR AMPLIFIER
 * A copy of the fine one with a degenerated pair: 3.3 times less gm at the same 5 uA of slew current.
@@ -82,18 +82,18 @@ XCCO coarse vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, sets the high mod
 
 * COARSE SINK
 * The footer opens in the low mode, so the sink carries no current and adds only its drain capacitance.
-XMSC sinkc_d coarse sinkc_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 5 point at L=0.5 at 500 uA, 20 fF at the drain
-XRSC sinkc_s sinkc_f vss sky130_fd_pr__res_high_po w=2.85 l=3.53 $ 450 ohm, halves the spread of the sink's transconductance from 80 to 560 uA
+XMSC sinkc_d coarse sinkc_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=12 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 6 point at L=0.5 at 560 uA, keeps the gate under 1.3 V at ss_hot, 30 fF at the drain
+XRSC sinkc_s sinkc_f vss sky130_fd_pr__res_high_po w=2.85 l=2.66 $ 350 ohm, halves the spread of the sink's transconductance from 80 to 560 uA
 XMFC sinkc_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 15 ohm on at 1.71 V
 XRSERC sinkc_d tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.14 V at 560 uA
 Cw_sinkc_d sinkc_d vss 5f
 
 * COARSE START
-* In the low mode the coarse integrator waits at the gate voltage that gives 105 uA, set by an eighth copy
+* In the low mode the coarse integrator waits at the gate voltage that gives 105 uA, set by a twelfth copy
 * of the sink, so it starts above the clear threshold when the flag sets.
-XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=6 nf=1 mult=3 m=3 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 13.1 uA, an eighth of 105 uA
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=6 nf=1 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 8.75 uA, a twelfth of 105 uA
 XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
-XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=9.9 $ 3.6 kohm, eight times XRSC
+XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
 XMHOLD coarse high_b start vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 kohm on against the amplifier's 5 uA
 XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over above 0.8 V
@@ -103,11 +103,11 @@ XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
 XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=7 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 17.5 uA
 XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
-* Clear: an eighth copy of the coarse sink against 11.25 uA, so the flag clears below 90 uA of coarse drive,
+* Clear: a twelfth copy of the coarse sink against 7.5 uA, so the flag clears below 90 uA of coarse drive,
 * 30 uA beyond the high mode's pedestal.
-XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=6 nf=1 mult=4 m=4 ad=2.61 as=2.61 pd=20.58 ps=20.58 $ 11.25 uA
+XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA
 XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
-XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=9.9 $ 3.6 kohm, eight times XRSC
+XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * Both comparator nodes float while vbp settles after wake-up, and the Cgd of their PMOS sources would pull
 * them down with it and set the flag. 200 fF to vdd holds each within 0.15 V.
 XCSET set_n vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
