@@ -17,7 +17,7 @@ Cloadn outn 0 50f
 
 .control
 save outp outn vdd xdut.high
-tran 2n 16u 0 5n
+tran 2n 18u 0 5n
 let vdiff = v(outp)-v(outn)
 let high = v(xdut.high)
 wrdata burst.txt vdiff high v(vdd)

@@ -13,9 +13,10 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 
 * The operating point is taken at the 500 uA average, which the receiver reaches in its high mode from
-* power-up (range bench). The nodeset steers the range flag there, and the control section checks
-* that the flag sits at vdd throughout the record.
-.nodeset v(xdut.xloop.q)={vdd} v(xdut.xloop.q_b)=0
+* power-up (range bench). The latch's two nodes are held in that state for the operating point only,
+* the loops settle around it, and the control section checks that the flag stays at vdd throughout
+* the record. A nodeset alone let gmin stepping drop the flag at the ss corners.
+.ic v(xdut.xloop.q)={vdd} v(xdut.xloop.q_b)=0
 
 * PHOTOCURRENT
 * 0 to 1 mA, 800 ps bits, 100 ps edges, 8-bit 1010 preamble;

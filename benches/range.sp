@@ -24,12 +24,12 @@ Cloadn outn 0 50f
 .control
 save outp outn vdd xdut.high
 op
-let vos = (v(outp)-v(outn))*1e3
 let mode_op = v(xdut.high) gt v(vdd)/2
 let railed = (v(xdut.high) lt 0.1*v(vdd)) or (v(xdut.high) gt 0.9*v(vdd))
 set railed = "$&railed"
-set vos_mv = "$&vos"
 set mode_op = "$&mode_op"
+let vos_op = (v(outp)-v(outn))*1e3
+set vos_op = "$&vos_op"
 
 ac dec 40 1k 1G
 let zt = mag(v(outp)-v(outn))
@@ -39,16 +39,27 @@ meas ac f_low when zt=edge rise=1 to=50e6
 let f_low_khz = f_low/1e3
 set f_low_khz = "$&f_low_khz"
 
-* MODE FROM POWER-UP
+* MODE AND OFFSET FROM POWER-UP
 * The transient passes through power-down, where the flag is cleared, and the figures stand only
-* if the flag ends in the operating point's mode and sat at a rail there.
-tran 5n 12u 0 20n
-meas tran high_end avg v(xdut.high) from=11u to=12u
-meas tran vdd_end avg v(vdd) from=11u to=12u
+* if the flag ends in the operating point's mode and sat at a rail there, and the output's mean
+* over the last microsecond is within 2 mV of the operating point's. That mean is the offset,
+* since two integrators leave the operating point's own offset poorly conditioned.
+tran 5n 15u 0 20n
+let vdiff = v(outp)-v(outn)
+meas tran vos_end avg vdiff from=14u to=15u
+meas tran high_end avg v(xdut.high) from=14u to=15u
+meas tran vdd_end avg v(vdd) from=14u to=15u
+let vos = vos_end*1e3
+set vos_mv = "$&vos"
 let mode_tran = high_end gt vdd_end/2
 set mode_tran = "$&mode_tran"
+let agree = abs(vos - $vos_op) lt 2
+set agree = "$&agree"
 if $railed = 0
   echo "range: the flag sits between the rails at the operating point"
+else
+if $agree = 0
+  echo "range: the operating point's offset $vos_op mV is not the settled $vos_mv mV"
 else
 if $mode_tran = $mode_op
   echo "vos_mv = $vos_mv"
@@ -56,6 +67,7 @@ if $mode_tran = $mode_op
   echo "mode = $mode_op"
 else
   echo "range: the operating point is in mode $mode_op, but the receiver reaches mode $mode_tran from power-up"
+end
 end
 end
 .endc

@@ -11,11 +11,11 @@ import burst  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 DROP = 11e-6
-END = 16e-6
+END = 18e-6
 
 
 def record(tau=0.5e-6, start_offset=-0.1, set_at=6.5e-6, clear_at=12e-6, glitches=()):
-    t = np.linspace(0, END, 16001)
+    t = np.linspace(0, END, 18001)
     vdiff = np.where(t >= DROP, start_offset * np.exp(-(t - DROP) / tau), 0.0)
     high = np.where((t >= set_at) & (t < clear_at), VDD, 0.0)
     for start, stop in glitches:
