@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability model tia_pair offset_range offset_ends
+BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability stability_high model tia_pair offset_range offset_ends \
+	rssi psrr ripple range burst overload
 RAMPS := 1 100
 
 .PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots

@@ -95,5 +95,6 @@ foreach microamps 2 10 100 500 1000
   let i2 = vp_pds#branch
   wrdata pds_{$microamps}ua.txt v1 i1 v2 i2
 end
+
 .endc
 .end
