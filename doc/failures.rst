@@ -174,3 +174,116 @@ The model bench missed the gain-step switch
 - Fix: the pair deck also drives both feedback pins with gates and gain nodes shorted, and
   the bench adds the shunt capacitance found there (26.5 fF on each copy at tt, first-cut
   switch, model bench on the schematic) to each input.
+
+Follower on the pass device's gate could not throttle it
+--------------------------------------------------------
+
+- Symptom: with an lvt NMOS follower driving the pass device's gate, pdbias sat at vdd (VDS of
+  0 to 50 mV) from 0 to 10 uA of photocurrent (schematic, tt, while designing).
+- Cause: the follower's VGS of about 0.7 V with body effect kept the gate below vdd - 0.7 V,
+  so the pass device could not be turned down below about 10 uA.
+- Fix: the error amplifier drives a current into a gate load of a resistor beside a diode
+  copy of the pass device, which reaches vdd.
+
+RSSI cascode out of range at low light
+--------------------------------------
+
+- Symptom: at 2 uA the copy's drain sat 30 mV away from pdbias, and the rssi error grew with it.
+- Cause: a wide lvt cascode needed its gate only 0.15 V below the copy's drain, so the
+  amplifier that holds the copy's drain ran into its rail.
+- Fix: a regular-threshold cascode, with a PMOS-input amplifier on level-shifted inputs.
+
+Load regulation of the photodiode supply
+----------------------------------------
+
+- Symptom: the pass device's VDS reached 0.24 V at 500 uA and 0.41 V at 1 mA at tt, eating the
+  photodiode's reverse bias.
+- Cause: the diode copy in the gate load was a ninth of the pass device, which set too low a
+  gain at high light.
+- Fix: a twentieth copy, 21 kohm beside it and a 0.28 V reference drop. VDS at 500 uA is now
+  0.20 to 0.22 V at every corner (schematic, single rssi runs).
+
+RSSI cascode leaked in power-down
+---------------------------------
+
+- Symptom: the photodiode supply drew 0.52 uA in power-down at ff_hot.
+- Cause: the cascode's gate was pulled to vdd, which forward-drove the lvt pair of its holding
+  amplifier.
+- Fix: the cascode gate is pulled to vss in power-down. The block now draws 0.75 nA there.
+
+Gain-step switch on the gain node cost loop margin
+--------------------------------------------------
+
+- Symptom: with the switch between the second resistor and tia_out, the main loop's margin in
+  the high mode fell to 51.9 deg at ff_cold.
+- Cause: the switch's and the resistor's capacitance sat on the gain node and added phase lag
+  inside the loop.
+- Fix: the switch sits on the feedback-pin side. The margin in the high mode is at least 67.9 deg
+  at every corner (scratch deck with the gain step closed, extracted pair).
+
+Bandwidth at ss_hot hangs on a flat stretch
+-------------------------------------------
+
+- Symptom: with the gain step drawn, the bandwidth at ss_hot read between 925 and 1171 MHz
+  from one small change to the next, against 1818 MHz before.
+- Cause: from 1 to 1.8 GHz the response at ss_hot lies within about 0.3 dB of -3 dB, so 0.1 to
+  0.2 dB of added droop near 1.2 GHz moves the crossing by hundreds of MHz.
+- Fix: the switch's input terminal on the smaller strips and the line synthesized again against
+  the extracted pair with its gain step. The reading is a fragile figure and is left as such:
+  it stays well above the 600 MHz of the row.
+
+Range flag glitched at wake-up
+------------------------------
+
+- Symptom: the flag set and then cleared 0.8 us after power-down was released.
+- Cause: both comparator nodes float while the PMOS bias settles, and the Cgd of their PMOS
+  sources pulls them down.
+- Fix: 200 fF of MIM to vdd on each comparator node.
+
+The coarse loop crawled through its clear level
+-----------------------------------------------
+
+- Symptom: after the 500 uA burst the output took about 3 us at tt to come back within 10 mV.
+- Cause: near its clear level the coarse sink ran in weak inversion, so the loop around it was
+  slow just where it had to unwind.
+- Fix: a 60 uA pedestal at rep_in in the high mode keeps the coarse sink above 80 uA, and the
+  clear level was raised to match.
+
+The coarse integrator started from zero at ss_cold
+--------------------------------------------------
+
+- Symptom: at ss_cold the flag cleared 0.6 us after it set.
+- Cause: the NMOS switch that holds the coarse integrator at its start level could not pass the
+  0.9 V start level there, so the coarse path started near zero and fell below its clear level.
+- Fix: a PMOS beside the hold switch, and the set level raised from 60 to 70 uA of fine drive.
+
+Two integrators on one error drifted apart
+------------------------------------------
+
+- Symptom: in the high mode the split between the fine and the coarse sink wandered, and the
+  clear threshold, which watches the coarse sink alone, no longer meant a light level.
+- Cause: two integrators driven by one error have no defined split in steady state.
+- Fix: in the high mode the fine integrator is tied through 12 kohm to the level of a 22 uA fine
+  sink, the fine drive at 10 uA of light, so the loop hardly moves when the flag clears.
+
+High-mode offset at 500 uA
+--------------------------
+
+- Symptom: 11 to 12 mV of output offset at 500 uA at ss_hot (limit 10 mV).
+- Cause: the minimum-size switch that pins the fine integrator barely conducted near 1 V, so
+  the fine integrator ran off to 1.16 V, and the coarse integrator at 1.37 V pushed its mirror
+  into triode.
+- Fix: wider pin switches, a coarse sink of 36 um with 350 ohm of degeneration and a cascoded
+  coarse mirror. The offset there is now 2.6 mV (schematic, range bench while designing).
+
+Operating points of a latch
+---------------------------
+
+- Symptom: the range bench's operating point at 500 uA had the flag at 1.56 V, between the
+  rails, and the overload bench found the low mode at the ss corners (46 errors, tia_in at 2.3 V).
+- Cause: the latch and the loop around it allow operating points that the circuit never reaches
+  from power-up, and gmin stepping can land on them.
+- Fix: the range bench steers the latch with a nodeset, checks the flag against the rails and
+  against a transient from power-down, and prints nothing when they disagree. The overload bench
+  holds the latch with .ic for its operating point only and checks that the flag stays set
+  through the record. The high-mode stability deck writes its records only if the flag is at vdd.
