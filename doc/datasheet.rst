@@ -473,11 +473,13 @@ output offset stays within 10 mV of its final value: 2.0 us at tt and 2.9 us at 
 Connecting the photodiode and the line
 --------------------------------------
 
-The photodiode's cathode goes to vdd and its anode to in. The line between in and tia_in
+The photodiode's cathode goes to pdbias and its anode to in. The line between in and tia_in
 is part of the macro's netlist and is placed beside the drawn core. Its values come from
-a numerical synthesis against the pair's simulated input impedance at tt, which gives a
-flat response within 0.28 dB and 32 ps of group delay to 1 GHz (``make line``, the
-synthesis's own figure against the schematic pair's Z_in, as recorded in the line's netlist).
+a numerical synthesis against the extracted pair's input impedance with its gain step at
+tt, which gives a flat response within 0.41 dB and 38 ps of group delay to 1 GHz (``make
+line``, the synthesis's own figure, as recorded in the line's netlist). The synthesis holds
+both end sections to m of 0.9 or less against the line's bandwidth, so that each bridge puts
+a real attenuation pole above the band.
 
 .. list-table::
    :header-rows: 1
@@ -489,27 +491,27 @@ synthesis's own figure against the schematic pair's Z_in, as recorded in the lin
      - Note
    * - L1, Cb1
      - in and n1
-     - 18.4 nH, 85 fF
-     - bridged coil, photodiode end (m = 0.83), attenuation pole at 4.0 GHz
+     - 17.9 nH, 115 fF
+     - bridged coil, photodiode end (m = 0.82), attenuation pole at 3.5 GHz
    * - C1
      - n1 and vss
-     - 51 fF
+     - 85 fF
      - MIM
    * - L2
      - n1 and n2
-     - 4.8 nH
+     - 5.0 nH
      - middle section
    * - C2
      - n2 and vss
-     - 112 fF
+     - 96 fF
      - MIM
    * - L3, Cb3
      - n2 and tia_in
-     - 14.5 nH, 43 fF
-     - bridged coil, TIA end (m = 0.94), attenuation pole at 6.4 GHz
+     - 17.9 nH, 89 fF
+     - bridged coil, TIA end (m = 0.87), attenuation pole at 4.0 GHz
    * - C3
      - tia_in and vss
-     - 23 fF
+     - 6 fF
      - MIM, trims the TIA end
 
 Every coil is designed as a lumped spiral with a Q of 8 at 1 GHz and 10 fF of winding

@@ -307,3 +307,115 @@ and changes no block, so the architecture did not change. Its own cases:
      - none against the specification, which judges PRBS7 and no sensitivity
      - none; a lower cutoff needs a larger integrator and a longer wake-up
      - ``make records`` outside CI, figures in the datasheet
+
+Second phase: signal strength, input range and photodiode supply
+----------------------------------------------------------------
+
+The second phase adds the photodiode supply with its rssi copy, the offset loop's coarse
+range with its range flag, and the pair's gain step. Its plan was reviewed before design
+work by a reviewer with no part in it (findings 25 to 29), and the same cases were worked
+again on the receiver as landed before the second phase (findings 30 to 35). Figures of the
+design are {{RUNS}}.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A slow regulator on pdbias has almost no phase margin
+     - ss_hot: the photodiode is a current source, so the pdbias pole is the pass device's
+       output conductance against 100 pF, from 230 kHz at 500 uA down to 0.5 kHz at 2 uA;
+       with the amplifier's pole dominant the margin is 1 to 18 deg
+     - breaks the rssi row and the supply loop's stability
+     - loop compensated at pdbias (101 pF); a wideband error amplifier whose gate load is a
+       resistor beside a diode copy of the pass device, so its gain falls from about 10 at low
+       light to about 1 at 1 mA and its pole stays clear of crossover
+     - row stability_pdsupply ({{PDS_PM}})
+   * - 26
+     - One integrator cannot drive both sinks
+     - tt and ff_cold: on the fine sink's window the high mode's loop gain is 2.2 times the low
+       mode's and the low cutoff reaches 1.06 to 1.64 MHz
+     - breaks the range row or the no-chatter rule
+     - the coarse sink has its own integrator (3.2 pF) and error amplifier, scaled so that the
+       high mode's loop gain is near the low mode's; it waits at its start level in the low mode
+     - rows range_low_cutoff and range_offset at 0, 25, 100 and 500 uA ({{RANGE}})
+   * - 27
+     - The gain step moves the differential offset
+     - tt, 3 sigma: the dark correction is a current whose effect scales with Rf, so a mode
+       change moves the loop state by about 17 uA
+     - eats the burst and hysteresis margins
+     - set at 70 uA of fine drive, clear below 90 uA of coarse drive with a 60 uA high-mode
+       pedestal at rep_in; in the high mode the fine integrator is tied to the level of a
+       22 uA fine sink
+     - rows burst_mode_changes (exactly two) and burst_recovery at every corner and over 30
+       samples at tt ({{BURST}}); fault flag_no_hysteresis
+   * - 28
+     - 5 fF at tia_in cannot be met
+     - ss_cold: an lvt switch at L 0.5 needs 25 to 60 um, and a 500 uA sink adds 24 to 40 fF
+     - minor for the specification's rows
+     - 80 fF budget; the switch is 48 um at L 0.5 on the feedback-pin side (about 24 fF), the
+       coarse sink sits behind 250 ohm and a footer that opens in the low mode, and the line
+       was synthesized again against the extracted pair with its gain step
+     - row bandwidth at every corner ({{BW}}); the model bench counts the switch's
+       capacitance at the feedback pin
+   * - 29
+     - A decap cannot help the ripple bench and can resonate at its tone
+     - with 1 nH of supply inductance, 200 pF resonates at 356 MHz and raises 400 MHz ripple on
+       the die 1.8 to 2.8 times
+     - minor
+     - no decap in this phase; decoupling belongs to the macro's assembly, damped, with the
+       supply impedance stated
+     - rows ripple_data and ripple_eye, with the ripple in series with an ideal supply
+   * - 30
+     - Supply noise enters the input through the photodiode
+     - tt: with the cathode on vdd and C_rep on vss, 20 mV pp at 400 MHz on vdd drops the
+       PRBS9 eye from 97 % to 31 %, and the rejection is 6 dB at 100 MHz
+     - breaks a link on a noisy switch-chip supply
+     - the cathode goes to pdbias, which the pass device and 101 pF hold quiet, and C_rep
+       returns to pdbias, so what remains enters both inputs alike
+     - row supply_rejection ({{PSRR}}); rows ripple_data and ripple_eye ({{RIPPLE}})
+   * - 31
+     - Strong light drives the TIA input past the devices' rating
+     - 1 mA pp PRBS7: tia_in reaches 1.9 V at tt and 2.3 V at ss_hot, beyond 1.95 V, and the
+       output rails with under 1 mV pp of data
+     - breaks reliability and data
+     - the coarse sink takes up to 500 uA and the gain step cuts Zt by about 12 dB
+     - rows overload_errors, overload_tia_in and overload_reverse_bias ({{OVERLOAD}})
+   * - 32
+     - The offset loop winds up
+     - tt: after 5 us at 500 uA the output needs about 1.25 us to come back within 10 mV
+     - eats the burst row
+     - the fine integrator is pinned in the high mode and the coarse integrator waits at its
+       start level in the low mode, so neither runs to a rail
+     - rows burst_recovery and burst_recovery_mismatch
+   * - 33
+     - Each input unit's drain current passes one via
+     - 0.39 mA at tt and 0.51 mA at ff_cold through a single cut, against 0.29 mA per via cut
+       at 90 C in the kit's technology LEF
+     - breaks electromigration life
+     - each input unit's drain meets its cascode's source on met1, so that current crosses no
+       cut; every other path has cuts for its current
+     - ``make wiring`` prints the worst current per cut ({{VIA}}); not in CI, since signoff
+       checks no current density
+   * - 34
+     - An output DC-coupled to a load terminated below vdd draws current in power-down
+     - pd high: both outputs sit at vdd through 50 ohm, so a load terminated at, for example,
+       vdd - 0.4 V draws several mA through the back-termination
+     - breaks the system's power-down, not the macro's row
+     - the datasheet and README state the loads the outputs take: AC coupling, or a CML
+       input terminated to vdd
+     - none in CI; the sleep bench has no DC load
+   * - 35
+     - The coils are ideal
+     - the specification sets lumped coils with Q 8 at 1 GHz, and the line uses them; the kit
+       ships three spiral models (ind_03_90, ind_05_125 and ind_05_220) with up to 224 fF to
+       substrate at each port
+     - unknown: no line built from the kit's spirals has been simulated
+     - none; the specification puts the coils outside the core as lumped elements
+     - none

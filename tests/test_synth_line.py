@@ -59,3 +59,28 @@ def test_garbled_input_fails(tmp_path, content):
 def test_missing_input_fails(tmp_path):
     with pytest.raises(ValueError):
         synth_line.read_tia(tmp_path / "none.txt")
+
+
+def test_end_m_against_a_cutoff():
+    # pole at twice the cutoff gives m = sqrt(3)/2
+    inductance, cutoff = 10e-9, 2e9
+    bridge = 1 / ((2 * math.pi * 2 * cutoff) ** 2 * inductance)
+    assert synth_line.end_m(inductance, bridge, cutoff) == pytest.approx(math.sqrt(3) / 2, rel=1e-9, abs=0)
+    assert synth_line.end_m(inductance, 0.0, cutoff) == 1.0
+
+
+def test_plain_end_costs_more_than_an_m_derived_one():
+    freq = np.logspace(6, 10, 401)
+    z_in = 250.0 + 0 * freq
+    z_t = 2000.0 + 0 * freq
+    values = [10e-9, 0.0, 0.3e-12, 10e-9, 0.3e-12, 10e-9, 0.0, 0.05e-12]
+    cutoff = synth_line.figures(values, freq, z_in, z_t)["bw_hz"]
+    plain = synth_line.cost(values, freq, z_in, z_t)
+    bridge = 1 / ((2 * math.pi * 2 * cutoff) ** 2 * 10e-9)
+    derived = list(values)
+    derived[1] = derived[6] = bridge
+    base = -synth_line.figures(values, freq, z_in, z_t)["bw_hz"] / 1e9
+    with_bridges = -synth_line.figures(derived, freq, z_in, z_t)["bw_hz"] / 1e9
+    # each plain end is charged 10 x (1 - 0.9) = 1, which no bridge change of the bandwidth outweighs here
+    assert plain - base > 1.99
+    assert synth_line.cost(derived, freq, z_in, z_t) - with_bridges < plain - base

@@ -19,6 +19,10 @@ SEED = 7
 Z0_RANGE = (150.0, 260.0)
 MIN_CUTOFF_HZ = 2e9
 MAX_RIPPLE_DB = 0.5
+# An end section with m near 1 is a plain coil, so the bridge must put its attenuation pole
+# within 2.3 times the line's bandwidth. The middle section's own image cutoff is no reference,
+# since the photodiode and the end coils set where the whole ladder cuts off.
+M_RANGE = (0.6, 0.9)
 
 # BOUNDS: L1, Cb1, C1, L2, C2, L3, Cb3, C3 (H and F)
 BOUNDS = [(2e-9, 20e-9), (0.0, 0.2e-12), (0.05e-12, 1.2e-12), (4e-9, 40e-9),
@@ -119,6 +123,9 @@ def cost(values, freq, z_in, z_t):
     z0, cutoff = image_figures(values)
     penalty += 0.1 * max(0.0, Z0_RANGE[0] - z0, z0 - Z0_RANGE[1])
     penalty += 10 * max(0.0, MIN_CUTOFF_HZ - cutoff) / 1e9
+    for inductance, bridge in ((values[0], values[1]), (values[5], values[6])):
+        m = end_m(inductance, bridge, result["bw_hz"])
+        penalty += 10 * max(0.0, M_RANGE[0] - m, m - M_RANGE[1])
     return -result["bw_hz"] / 1e9 + penalty
 
 
@@ -138,6 +145,13 @@ def m_factor(inductance, bridge, cutoff):
     """m of a bridged-coil end section from its attenuation pole."""
     pole = 1 / (2 * math.pi * math.sqrt(inductance * bridge))
     return math.sqrt(max(0.0, 1 - (cutoff / pole) ** 2)), pole
+
+
+def end_m(inductance, bridge, cutoff):
+    """m of an end section against a cutoff; a coil with no bridge has m = 1."""
+    if bridge <= 0:
+        return 1.0
+    return m_factor(inductance, bridge, cutoff)[0]
 
 
 def main():
@@ -170,6 +184,8 @@ def main():
         if bridge > 0:
             m, pole = m_factor(inductance, bridge, result["bw_hz"])
             print(f"{name} = {m:.2f} (pole at {pole / 1e9:.2f} GHz)")
+        else:
+            print(f"{name} = 1 (no bridge)")
 
 
 if __name__ == "__main__":
