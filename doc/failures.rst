@@ -287,3 +287,15 @@ Operating points of a latch
   against a transient from power-down, and prints nothing when they disagree. The overload bench
   holds the latch with .ic for its operating point only and checks that the flag stays set
   through the record. The high-mode stability deck writes its records only if the flag is at vdd.
+
+The line lost its m-derived ends
+--------------------------------
+
+- Symptom: synthesized again against the extracted pair with its gain step, the line came back
+  with bridges of 11 and 3 fF across its end coils (m of 0.98 and 0.99), plain coils in effect.
+- Cause: the synthesis's cost rewarded bandwidth alone, and at tt a bridge costs a little of it.
+- Fix: the cost now charges any end section whose m against the line's bandwidth lies outside
+  0.6 to 0.9. The line has m of 0.82 and 0.87 again (bridges of 115 and 89 fF). Against the
+  plain-ended line the worst bandwidth fell from 1112 to 993 MHz at ss_hot and the PRBS7 eye at
+  tt from 97.7 to 94.9 % (single ac and prbs7 runs on the extracted pair), both far inside their
+  rows.
