@@ -15,15 +15,21 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 
 * The range flag is a latch, and with the loop around it the operating point can also settle
-* half-way, with the flag between the rails. The nodeset steers it towards the mode expected at
-* this current, with the fine integrator near its pin level in the high mode, and the control
-* section checks that guess against a start from power-down.
-.nodeset v(xdut.xloop.q)={iph_ua > 60 ? vdd : 0} v(xdut.xloop.q_b)={iph_ua > 60 ? 0 : vdd}
-+ v(xdut.xloop.integ)={iph_ua > 60 ? 0.85 : 0.8}
+* half-way, with the flag between the rails and the fine integrator off its pin. For the
+* operating point and the ac run, 1 kohm holds q at the mode expected at this current. It only
+* selects one of the latch's states: the control section requires the hold's current to be
+* negligible, so the operating point is a solution of the receiver alone, and checks that mode
+* against a start from power-down, for which the hold is opened.
+Vhold hold 0 {iph_ua > 60 ? vdd : 0}
+Rhold hold xdut.xloop.q 1k
 
 .control
-save outp outn vdd xdut.high
+save outp outn vdd xdut.high i(vhold)
 op
+let hold_na = abs(i(vhold))*1e9
+let held = hold_na lt 10
+set held = "$&held"
+set hold_na = "$&hold_na"
 let mode_op = v(xdut.high) gt v(vdd)/2
 let railed = (v(xdut.high) lt 0.1*v(vdd)) or (v(xdut.high) gt 0.9*v(vdd))
 set railed = "$&railed"
@@ -44,6 +50,7 @@ set f_low_khz = "$&f_low_khz"
 * if the flag ends in the operating point's mode and sat at a rail there, and the output's mean
 * over the last microsecond is within 2 mV of the operating point's. That mean is the offset,
 * since two integrators leave the operating point's own offset poorly conditioned.
+alter rhold 1e12
 tran 5n 15u 0 20n
 let vdiff = v(outp)-v(outn)
 meas tran vos_end avg vdiff from=14u to=15u
@@ -55,6 +62,9 @@ let mode_tran = high_end gt vdd_end/2
 set mode_tran = "$&mode_tran"
 let agree = abs(vos - $vos_op) lt 2
 set agree = "$&agree"
+if $held = 0
+  echo "range: the hold carries $hold_na nA at the operating point"
+else
 if $railed = 0
   echo "range: the flag sits between the rails at the operating point"
 else
@@ -67,6 +77,7 @@ if $mode_tran = $mode_op
   echo "mode = $mode_op"
 else
   echo "range: the operating point is in mode $mode_op, but the receiver reaches mode $mode_tran from power-up"
+end
 end
 end
 end
