@@ -43,7 +43,7 @@ Cw_rep_in rep_in vss 10f
 * 60 uA more out of rep_in in the high mode lifts the coarse sink by as much, so it never works below 80 uA,
 * where its transconductance is still half of that at the top of the range. This keeps the loop's speed
 * near the clear threshold without a faster loop at 500 uA.
-XMPEDH pedh_d ib_loop pedh_f vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=24 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 copies of an XMB0 finger, 60 uA at tt
+XMPEDH pedh_d ib_loop pedh_f vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=45 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 copies of an XMB0 finger, 60 uA at tt
 XMFPED pedh_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 mV at 60 uA, 1 % on the mirror ratio
 XRPEDH pedh_d rep_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ same as XRSERC
 
@@ -91,12 +91,30 @@ Cw_sinkc_d sinkc_d vss 5f
 * COARSE START
 * In the low mode the coarse integrator waits at the gate voltage that gives 105 uA, set by a twelfth copy
 * of the sink, so it starts above the clear threshold when the flag sets.
-XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=6 nf=1 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 8.75 uA, a twelfth of 105 uA
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=6 nf=1 mult=2 m=2 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ 8.75 uA, a twelfth of 105 uA
 XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
 XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
 XMHOLD coarse high_b start vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 kohm on against the amplifier's 5 uA
 XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over above 0.8 V
+
+* COARSE UNWIND
+* When the light falls far below what the coarse sink takes, the driver clips near -0.1 V and the coarse
+* amplifier alone unwinds the integrator at about 0.35 V/us. A pair of its own pulls 5 uA more out of the
+* integrator while outp - outn stays below about -50 mV. Data never trips it: its node integrates the
+* pair's current against 8 uA, and the mean of the pair's current on data is near half its tail.
+XMTU tailu ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+XMU1 unw sense_n tailu vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 80 % of the tail at about 50 mV
+XMU2 vdd sense_p tailu vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMU1
+XMPU unw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=6 nf=1 mult=4 m=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 uA
+XCU unw vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a run of 7 bits moves the node under 0.1 V
+* The node falls only to the pair's source, near 0.8 V, so it drives an lvt PMOS against a 5 uA sink:
+* a plain PMOS passes under 0.1 uA at 0.9 V of VSG at ss_cold.
+XMPUI unw_b unw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 15 uA at 0.9 V at ss_cold, 4 uA at 0.3 V at ff_hot
+XMNUI unw_b ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+XMUD coarse unw_b unwd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low leakage into the integrator
+XMUH unwd high unws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
+XMUS unws ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, 1.6 V/us on XCCO
 
 * RANGE FLAG
 * Set: a quarter copy of the fine sink against 17.5 uA, so the flag sets at 70 uA of fine drive.
@@ -105,7 +123,7 @@ XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 a
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
 * Clear: a twelfth copy of the coarse sink against 7.5 uA, so the flag clears below 90 uA of coarse drive,
 * 30 uA beyond the high mode's pedestal.
-XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA
+XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA
 XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
 XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * Both comparator nodes float while vbp settles after wake-up, and the Cgd of their PMOS sources would pull
@@ -141,8 +159,10 @@ XMDISC coarse en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 
 XMCL3 tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCL4 tailc_p en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCL5 tailc_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* Both comparator nodes lose their bias, so they are pulled up: no set, and a held clear.
+* The comparator nodes lose their bias, so they are pulled up: no set, a held clear, no unwind.
 XMCL6 set_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 XMCL7 clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL8 unw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL9 unw_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends
