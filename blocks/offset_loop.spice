@@ -40,11 +40,11 @@ XRPED ped_d rep_in vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm
 Cw_rep_in rep_in vss 10f
 
 * HIGH-MODE PEDESTAL
-* 60 uA more out of rep_in in the high mode lifts the coarse sink by as much, so it never works below 80 uA,
-* where its transconductance is still half of that at the top of the range. This keeps the loop's speed
-* near the clear threshold without a faster loop at 500 uA.
-XMPEDH pedh_d ib_loop pedh_f vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=45 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 copies of an XMB0 finger, 60 uA at tt
-XMFPED pedh_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 mV at 60 uA, 1 % on the mirror ratio
+* 112.5 uA more out of rep_in in the high mode lifts the coarse sink by as much, so it works from about
+* 140 to 610 uA and never in its slow low end. The loop then stays fast near the clear threshold without
+* a faster loop at 500 uA.
+XMPEDH pedh_d ib_loop pedh_f vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=45 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 copies of an XMB0 finger, 112.5 uA at tt
+XMFPED pedh_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 mV at 112.5 uA, 2 % on the mirror ratio
 XRPEDH pedh_d rep_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ same as XRSERC
 
 * FINE PIN
@@ -89,9 +89,9 @@ XRSERC sinkc_d tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.1
 Cw_sinkc_d sinkc_d vss 5f
 
 * COARSE START
-* In the low mode the coarse integrator waits at the gate voltage that gives 105 uA, set by a twelfth copy
+* In the low mode the coarse integrator waits at the gate voltage that gives 161 uA, set by a twelfth copy
 * of the sink, so it starts above the clear threshold when the flag sets.
-XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=6 nf=1 mult=2 m=2 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ 8.75 uA, a twelfth of 105 uA
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=6 nf=1 mult=2 m=2 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ 13.4 uA, a twelfth of 161 uA
 XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
 XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
@@ -121,9 +121,9 @@ XMUS unws ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.5
 XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=7 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 17.5 uA
 XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
-* Clear: a twelfth copy of the coarse sink against 7.5 uA, so the flag clears below 90 uA of coarse drive,
-* 30 uA beyond the high mode's pedestal.
-XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA
+* Clear: a twelfth copy of the coarse sink against 12.5 uA, so the flag clears below 150 uA of coarse drive,
+* 37.5 uA beyond the high mode's pedestal.
+XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA
 XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
 XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * Both comparator nodes float while vbp settles after wake-up, and the Cgd of their PMOS sources would pull

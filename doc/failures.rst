@@ -174,3 +174,38 @@ The model bench missed the gain-step switch
 - Fix: the pair deck also drives both feedback pins with gates and gain nodes shorted, and
   the bench adds the shunt capacitance found there (26.5 fF on each copy at tt, first-cut
   switch, model bench on the schematic) to each input.
+
+Range bench's operating point off the settled state
+---------------------------------------------------
+
+- Symptom: with the extracted pair the range bench printed no figure at tt, ss_hot, ff_cold
+  and ss_hot_poly_low at 500 uA and at ss_hot and ss_hot_poly_low at 100 uA, and gave a low
+  cutoff of 10978 kHz at ss_cold at 500 uA with the mode and offset agreeing.
+- Cause: the nodesets on the latch were lost in gmin stepping. The operating point settled
+  with the flag between the rails (1.42 V at tt), the fine pin switch half open and the fine
+  integrator at 1.14 V instead of its 0.81 V pin level, a state that the transient never
+  reaches.
+- Fix: the bench holds q through 1 kohm for the operating point and the ac run and takes
+  its figures only if the hold carries under 10 nA, so the held state is a solution of the
+  receiver itself. The hold carries about 4 pA, and the operating point's integrator levels
+  match the transient's within 0.1 mV at tt, ss_cold and ff_cold at 500 uA.
+
+Slow unwind of the coarse integrator after a burst
+--------------------------------------------------
+
+- Symptom: after 5 us of 500 uA the output needed 2.33 us at ss_cold and 2.07 us at ss_hot
+  to come back within 10 mV.
+- Cause: the driver clips the error near -0.1 V at ss_cold, so the degenerated coarse
+  amplifier unwound its integrator at about 0.35 V/us for 0.85 us. The approach to the clear
+  threshold then ran where the coarse sink's transconductance is lowest.
+- Fix: an unwind pair pulls 5 uA more out of the coarse integrator in the high mode while
+  the output stays below about -50 mV, and the high-mode pedestal moves up to 112.5 uA with
+  the clear threshold and the start level. Recovery is 1.12 us at ss_cold.
+
+Unwind detector dead at ss_cold
+-------------------------------
+
+- Symptom: the first unwind detector did nothing at ss_cold although its node fell to 0.81 V.
+- Cause: the node cannot fall below the pair's source, and a plain pfet_01v8 at L 0.25 passes
+  0.07 uA at 0.9 V of VSG at ss_cold (3.5 uA at tt).
+- Fix: an lvt PMOS at L 0.35 against a 5 uA sink, about 15 uA at 0.9 V at ss_cold.
