@@ -81,12 +81,15 @@ XMN4 coarse_s mirror_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 
 XCCO coarse vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, sets the high mode's loop gain equal to the low mode's
 
 * COARSE SINK
-* The footer opens in the low mode, so the sink carries no current and adds only its drain capacitance.
-XMSC sinkc_d coarse sinkc_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=12 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 6 point at L=0.5 at 560 uA, keeps the gate under 1.3 V at ss_hot, 30 fF at the drain
-XRSC sinkc_s sinkc_f vss sky130_fd_pr__res_high_po w=2.85 l=2.66 $ 350 ohm, halves the spread of the sink's transconductance from 80 to 560 uA
-XMFC sinkc_f high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 15 ohm on at 1.71 V
-XRSERC sinkc_d tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.14 V at 560 uA
-Cw_sinkc_d sinkc_d vss 5f
+* The switch sits on the drain side and opens in the low mode, so tia_in sees only its small
+* junction. With the switch at the source, the sink's gate sits at the start level in the low
+* mode and its channel put the source node's capacitance on tia_in: the bandwidth at ss_hot
+* fell from 1514 to 993 MHz.
+XMSC sinkc_d coarse sinkc_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=12 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 6 point at L=0.5 at 560 uA, keeps the gate under 1.3 V at ss_hot
+XRSC sinkc_s vss vss sky130_fd_pr__res_high_po w=2.85 l=2.66 $ 350 ohm, halves the spread of the sink's transconductance from 80 to 560 uA
+XMFC sinkc_d high sinkc_r vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 45 ohm on at 1.71 V, 27 mV at 610 uA
+XRSERC sinkc_r tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.15 V at 610 uA
+Cw_sinkc_r sinkc_r vss 5f
 
 * COARSE START
 * In the low mode the coarse integrator waits at the gate voltage that gives 161 uA, set by a twelfth copy
