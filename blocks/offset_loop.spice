@@ -166,6 +166,8 @@ XMCL5 tailc_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 XMCL6 set_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 XMCL7 clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 XMCL8 unw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
-XMCL9 unw_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* unw_b is pulled up rather than down: pulled down, the lvt PMOS above it leaked 0.38 uA at ff_hot.
+* The unwind switch it then closes is in series with one gated by high, which is low here.
+XMCL9 unw_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 
 .ends

@@ -334,3 +334,33 @@ Unwind detector dead at ss_cold
 - Cause: the node cannot fall below the pair's source, and a plain pfet_01v8 at L 0.25 passes
   0.07 uA at 0.9 V of VSG at ss_cold (3.5 uA at tt).
 - Fix: an lvt PMOS at L 0.35 against a 5 uA sink, about 15 uA at 0.9 V at ss_cold.
+
+The coarse sink's footer loaded tia_in
+--------------------------------------
+
+- Symptom: with the coarse range merged, the receiver's bandwidth at ss_hot read 993 MHz on
+  the extracted pair, against 1482 MHz with the coarse sink's branch disconnected (single ac
+  runs), and the model read 1640 MHz there, 65 % off.
+- Cause: in the low mode the coarse integrator waits at its start level, so the sink's channel
+  is on while its footer below it is open. The drain then carried the source node's
+  capacitance and the 30 um footer's drain onto tia_in through only 250 ohm. At ss_hot the
+  response runs within a few tenths of a dB of -3 dB from 1 to 1.6 GHz, so that capacitance
+  moved the crossing by 500 MHz.
+- Fix: the switch moves to the drain side and shrinks to 10 um (27 mV at 610 uA). tia_in now
+  sees only its small junction, the sinks' port capacitance falls from 54 to about 30 fF, and
+  the bandwidth at ss_hot reads 1524 MHz. A 20 um switch read 1057 MHz, which shows how close
+  to the shelf ss_hot still sits; the worst offset in the high mode went from 3.5 to 5.7 mV
+  (ss_hot, 500 uA) with the smaller switch.
+- Tried and dropped: a line synthesized for the worst of tt, ss_hot and ff_cold with the sinks
+  in place gave 1049 to 1093 MHz at ss_hot. The pair bench that the synthesis reads runs the
+  driver from an ideal 100 uA, which makes ss_hot look about 0.5 dB better at 1 GHz than the
+  receiver is.
+
+Unwind detector leaked in power-down
+------------------------------------
+
+- Symptom: power-down current at ff_hot rose from 0.005 to 0.387 uA with the unwind pair.
+- Cause: the detector's output was clamped to vss in power-down, which put vdd across the lvt
+  PMOS above it. An off lvt PMOS leaks far more than the regular one at ff_hot.
+- Fix: the output is pulled to vdd instead. The switch it closes is in series with one gated
+  by high, which is low in power-down. The receiver draws 0.0053 uA there again.
