@@ -23,11 +23,13 @@ Xbias pd en en_b ib_drv ib_loop ib_pds vdd 0 bias
 Rrssi rssi 0 1k
 
 * RANGE FLAG
-* At 500 uA the fine sink cannot hold the light, so the only settled state has the range flag
-* set and the gain step closed. The latch and its loop also allow an operating point with the
-* flag between the rails, so the nodeset steers the latch, and the records are written only if
-* the flag sits at vdd.
-.nodeset v(xloop.q)={vdd} v(xloop.q_b)=0
+* At 500 uA the fine sink cannot hold the light, so the settled state has the range flag set
+* and the gain step closed. The latch and its loop also allow an operating point with the flag
+* between the rails, which gmin stepping can land on. 1 kohm therefore holds q at vdd, as in the
+* range bench, and the records are written only if the hold carries under 10 nA (the operating
+* point is then the receiver's own) and the flag sits at vdd.
+Vhold hold 0 {vdd}
+Rhold hold xloop.q 1k
 
 * PROBES
 Vp_tia tia_fb tia_in dc 0 ac 0
@@ -42,8 +44,10 @@ Ip_pds 0 pdbias_fb dc 0 ac 0
 .control
 op
 let high_v = v(high)
+let hold_na = abs(i(vhold))*1e9
 echo "high_v = $&high_v"
-if high_v > 0.9*v(vdd)
+echo "hold_na = $&hold_na"
+if high_v > 0.9*v(vdd) and hold_na < 10
   alter vp_tia acmag=1
   ac dec 40 1k 20G
   set voltage_plot = $curplot
@@ -69,7 +73,7 @@ if high_v > 0.9*v(vdd)
   let i2 = vp_rep#branch
   wrdata replica_high.txt v1 i1 v2 i2
 else
-  echo "stability_high: the range flag is not set at 500 uA, so no high-mode record is written"
+  echo "stability_high: the range flag is not held at vdd by the receiver itself, so no record is written"
 end
 .endc
 .end
