@@ -116,6 +116,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
+The tables and curves below were made before the photodiode supply, the coarse range and the
+gain step were added, from the runs named beside them, and have not been made again since.
+The figures of the receiver as it now stands, with every new row, are in the README's results,
+from single-bench runs on the work tree of commit ad98987.
+
 Minimum and maximum are over the five corners of the specification: tt (1.8 V, 27 C),
 ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold
 (1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for

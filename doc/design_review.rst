@@ -315,7 +315,7 @@ The second phase adds the photodiode supply with its rssi copy, the offset loop'
 range with its range flag, and the pair's gain step. Its plan was reviewed before design
 work by a reviewer with no part in it (findings 25 to 29), and the same cases were worked
 again on the receiver as landed before the second phase (findings 30 to 35). Figures of the
-design are {{RUNS}}.
+design are from single-bench runs of every corner on the work tree of commit ad98987 (extracted pair, the new blocks as schematic) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ design are {{RUNS}}.
      - loop compensated at pdbias (101 pF); a wideband error amplifier whose gate load is a
        resistor beside a diode copy of the pass device, so its gain falls from about 10 at low
        light to about 1 at 1 mA and its pole stays clear of crossover
-     - row stability_pdsupply ({{PDS_PM}})
+     - row stability_pdsupply (at least 53.4 deg, ff_cold at 100 uA)
    * - 26
      - One integrator cannot drive both sinks
      - tt and ff_cold: on the fine sink's window the high mode's loop gain is 2.2 times the low
@@ -344,25 +344,28 @@ design are {{RUNS}}.
      - breaks the range row or the no-chatter rule
      - the coarse sink has its own integrator (3.2 pF) and error amplifier, scaled so that the
        high mode's loop gain is near the low mode's; it waits at its start level in the low mode
-     - rows range_low_cutoff and range_offset at 0, 25, 100 and 500 uA ({{RANGE}})
+     - rows range_low_cutoff and range_offset at 0, 25, 100 and 500 uA (worst 5.7 mV at ss_hot and 790 kHz at ff_cold, both at 500 uA)
    * - 27
      - The gain step moves the differential offset
      - tt, 3 sigma: the dark correction is a current whose effect scales with Rf, so a mode
        change moves the loop state by about 17 uA
      - eats the burst and hysteresis margins
-     - set at 70 uA of fine drive, clear below 90 uA of coarse drive with a 60 uA high-mode
-       pedestal at rep_in; in the high mode the fine integrator is tied to the level of a
-       22 uA fine sink
+     - set at 70 uA of fine drive, clear below 150 uA of coarse drive with a 112.5 uA
+       high-mode pedestal at rep_in (37.5 uA of net sink); in the high mode the fine
+       integrator is tied to the level of a 22 uA fine sink
      - rows burst_mode_changes (exactly two) and burst_recovery at every corner and over 30
-       samples at tt ({{BURST}}); fault flag_no_hysteresis
+       samples at tt (worst recovery 1.06 us at ss_cold, 0.32 to 0.84 us over the 30 samples, two changes everywhere); fault flag_no_hysteresis
    * - 28
      - 5 fF at tia_in cannot be met
      - ss_cold: an lvt switch at L 0.5 needs 25 to 60 um, and a 500 uA sink adds 24 to 40 fF
      - minor for the specification's rows
-     - 80 fF budget; the switch is 48 um at L 0.5 on the feedback-pin side (about 24 fF), the
-       coarse sink sits behind 250 ohm and a footer that opens in the low mode, and the line
-       was synthesized again against the extracted pair with its gain step
-     - row bandwidth at every corner ({{BW}}); the model bench counts the switch's
+     - 80 fF budget; the switch is 48 um at L 0.5 on the feedback-pin side (about 24 fF at
+       its terminal), the coarse sink sits behind 250 ohm and a 10 um switch on its drain side
+       that opens in the low mode (the sinks' port is about 30 fF), and the line was
+       synthesized again against the extracted pair with its gain step, end sections held to m
+       of 0.9 or less. At ss_hot the response runs within a few tenths of a dB of -3 dB from 1 to
+       1.6 GHz, so the bandwidth figure there moves by hundreds of MHz for a few fF
+     - row bandwidth at every corner (worst 1524 MHz at ss_hot); the model bench counts the switch's
        capacitance at the feedback pin
    * - 29
      - A decap cannot help the ripple bench and can resonate at its tone
@@ -379,20 +382,21 @@ design are {{RUNS}}.
      - breaks a link on a noisy switch-chip supply
      - the cathode goes to pdbias, which the pass device and 101 pF hold quiet, and C_rep
        returns to pdbias, so what remains enters both inputs alike
-     - row supply_rejection ({{PSRR}}); rows ripple_data and ripple_eye ({{RIPPLE}})
+     - row supply_rejection (at least 27.1 dB at 100 MHz); rows ripple_data and ripple_eye (no errors, worst eye 88.7 % at ff_cold)
    * - 31
      - Strong light drives the TIA input past the devices' rating
      - 1 mA pp PRBS7: tia_in reaches 1.9 V at tt and 2.3 V at ss_hot, beyond 1.95 V, and the
        output rails with under 1 mV pp of data
      - breaks reliability and data
      - the coarse sink takes up to 500 uA and the gain step cuts Zt by about 12 dB
-     - rows overload_errors, overload_tia_in and overload_reverse_bias ({{OVERLOAD}})
+     - rows overload_errors, overload_tia_in and overload_reverse_bias (no errors, tia_in at most 0.92 V, pdbias - in at least 0.40 V)
    * - 32
      - The offset loop winds up
      - tt: after 5 us at 500 uA the output needs about 1.25 us to come back within 10 mV
      - eats the burst row
      - the fine integrator is pinned in the high mode and the coarse integrator waits at its
-       start level in the low mode, so neither runs to a rail
+       start level in the low mode, so neither runs to a rail; an unwind pair pulls 5 uA more
+       out of the coarse integrator while the output stays below about -50 mV in the high mode
      - rows burst_recovery and burst_recovery_mismatch
    * - 33
      - Each input unit's drain current passes one via
@@ -401,12 +405,12 @@ design are {{RUNS}}.
      - breaks electromigration life
      - each input unit's drain meets its cascode's source on met1, so that current crosses no
        cut; every other path has cuts for its current
-     - ``make wiring`` prints the worst current per cut ({{VIA}}); not in CI, since signoff
+     - ``make wiring`` prints the worst current per cut (worst 0.274 mA per via2 cut against 0.48 mA on the work tree of ad98987); not in CI, since signoff
        checks no current density
    * - 34
      - An output DC-coupled to a load terminated below vdd draws current in power-down
-     - pd high: both outputs sit at vdd through 50 ohm, so a load terminated at, for example,
-       vdd - 0.4 V draws several mA through the back-termination
+     - pd high: both outputs sit at vdd through 50 ohm, so a 50 ohm load terminated to 1.2 V
+       draws (1.8 - 1.2) / 100 ohm = 6 mA from each output through the back-termination
      - breaks the system's power-down, not the macro's row
      - the datasheet and README state the loads the outputs take: AC coupling, or a CML
        input terminated to vdd

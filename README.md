@@ -44,91 +44,120 @@ Power-down returns the receiver to the low mode. Every row of the specification 
 
 ## Results
 
-The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop and bias as schematic, as the specification asks. Every figure below is from the whole sign-off run that `.ci/run` made on a clean clone of commit 62a22ee with an empty HOME (`signoff run signoff/receiver.toml`, table in `build/signoff/receiver/spec/table.md`). Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`signoff sim signoff/receiver.toml BENCH --corner ...`, every corner of each bench, mismatch samples where the row has them) on the work tree of commit ad98987, called the runs of ad98987 below. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
-signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note in the same run names those blocks (line, driver, offset_loop, bias), and the run decks under `build/signoff/receiver/spec/` hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
+signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note names those blocks (line, driver, offset_loop, pd_supply, bias), and the run decks hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
+
+Every row of the specification is judged in the low mode at 10 uA, with the photodiode's cathode on pdbias and rssi loaded by 1 kohm.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | Transimpedance | >= 63 dBohm | 69.4 dBohm | 64.9 dBohm (ss_hot_poly_low), 66.6 dBohm (ff_hot) | extracted pair |
-| -3 dB bandwidth | >= 600 MHz | 1966 MHz | 1818 MHz (ss_hot) | extracted pair |
-| Low cutoff | <= 1000 kHz | 472 kHz | 669 kHz (ff_cold) | extracted pair |
-| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 176 nA (ss_hot) | extracted pair |
-| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.6 mV (ss_cold) | extracted pair, mismatch on every device |
-| Supply power | <= 29 mW | 26.5 mW | | extracted pair |
-| Power-down current | <= 5 uA | | 0.004 uA (ff_hot) | extracted pair |
-| Wake-up | <= 10 us | 2.0 us | 2.9 us (ss_cold) | extracted pair |
+| -3 dB bandwidth | >= 600 MHz | 1749 MHz | 1524 MHz (ss_hot) | extracted pair |
+| Low cutoff | <= 1000 kHz | 470 kHz | 666 kHz (ff_cold) | extracted pair |
+| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 177 nA (ss_hot) | extracted pair |
+| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.3 mV (ss_cold) | extracted pair, mismatch on every device |
+| Supply power | <= 29 mW | 26.8 mW | | extracted pair |
+| Power-down current | <= 5 uA | | 0.005 uA (ff_hot) | extracted pair |
+| Wake-up | <= 10 us | 3.8 us | 5.6 us (ss_cold) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
 | PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
-| Phase margin, main TIA with line | >= 45 deg | 98.4 deg | 97.0 deg (ff_cold) | extracted pair |
-| Phase margin, replica TIA | >= 45 deg | 96.2 deg | 94.7 deg (ff_cold) | extracted pair |
-| Phase margin, offset loop | >= 45 deg | 87.1 deg | 86.5 deg (ff_cold) | extracted pair |
+| Phase margin, main TIA with line | >= 45 deg | 98.8 deg | 98.8 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA | >= 45 deg | 97.5 deg | 96.5 deg (ff_cold) | extracted pair |
+| Phase margin, offset loop | >= 45 deg | 86.9 deg | 86.2 deg (ff_cold) | extracted pair |
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
-| Model bandwidth agreement | <= 10 % | 0.46 % | 1.48 % (ss_hot) | model against the extracted pair (1) |
-| Eye opening, PRBS7 (stretch) | >= 60 % | 97.1 % | | extracted pair |
+| Model bandwidth agreement | <= 10 % | 1.4 % | 6.2 % (ss_hot) | model against the extracted pair |
+| Eye opening, PRBS7 (stretch) | >= 60 % | 96.6 % | | extracted pair |
 
-(1) The model rows are from the model bench run alone at each corner (`signoff sim signoff/receiver.toml model --corner C`, one corner at a time, on the work tree of commit 6d95b06). The bench runs the whole receiver's ac deck itself, and its transistor figures equal those of the sign-off run above.
+The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.6 GHz, so a few fF at tia_in move the crossing by hundreds of MHz (1057 MHz with a 20 um coarse-sink switch in place of the 10 um one, single ac runs while designing), and the model's 6.2 % comes from the same shelf. The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.8 mW; the locked row of 29 mW is met.
 
-The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.5 mW; the locked row of 29 mW is met.
-
-The project's own rows in the same run:
+The project's own rows of the first phase, in the same runs:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | vdd less the TIA gain node | >= 250 mV | 884 mV (ss_cold) | extracted pair |
 | VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 88 mV (ss_hot_poly_low) | extracted pair |
-| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 7.6 % (ss_hot) | extracted pair |
+| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 9.6 % (ss_hot) | extracted pair |
 | Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | extracted pair |
-| Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.48 mV (ss_cold, 25 uA) | extracted pair |
-| Low cutoff at 0 and 25 uA | <= 1000 kHz | 734 kHz (ff_cold, 25 uA) | extracted pair |
-| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 3.9 mV (ss_cold, 25 uA) | extracted pair |
+| Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.28 mV (ss_cold, 25 uA) | extracted pair |
+| Low cutoff at 0 and 25 uA | <= 1000 kHz | 752 kHz (ff_cold, 25 uA) | extracted pair |
+| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 3.5 mV (ss_cold, 25 uA) | extracted pair |
 | Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
-| Model transimpedance | >= 63 dBohm | 64.6 dBohm (ss_hot_poly_low) | model (1) |
+| Model transimpedance | >= 63 dBohm | 64.5 dBohm (ss_hot_poly_low) | model |
 
-The noise bench splits its total by source. At ss_hot (same run, `build/signoff/receiver/spec/noise/ss_hot/post.log`) the shares are: TIA pair 150 nA, sinks 63 nA, driver 54 nA, coils 29 nA, offset loop 19 nA, bias 18 nA, bench source resistance 11 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group now. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+The noise bench splits its total by source. At ss_hot (runs of ad98987, `post.log` of the noise run) the shares are: TIA pair 150 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bias 14 nA, bench source resistance 11 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints zero for the groups of the schematic pair's own device names. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+
+### Second phase
+
+The rows of the photodiode supply, the signal strength and the input range, in the same runs. They are the project's own and sit in `signoff/receiver.toml`.
+
+| Row | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| rssi error at 0, 2, 10, 100, 500 uA, share of 5 % of reading plus 0.2 uA | <= 100 % | 6.5 % (500 uA) | 20.9 % (ff_hot, 2 uA) | schematic supply, extracted pair |
+| rssi error at 10 uA, 3 sigma of 30 samples | within 0.7 uA | -0.25 to 0.31 uA | | schematic supply, extracted pair |
+| Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 27.8 dB | 27.1 dB (ss_cold) | extracted pair |
+| PRBS5 errors with 20 mV pp at 400 MHz on vdd | 0 | 0 | 0 at every corner | extracted pair |
+| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 93.3 % | 88.7 % (ff_cold) | extracted pair |
+| Phase margin, photodiode supply loop, 2 uA to 1 mA | >= 45 deg | 57.9 deg | 53.4 deg (ff_cold) | schematic supply |
+| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 79.3 deg | 75.4 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 80.6 deg | 78.3 deg (ss_cold) | extracted pair |
+| Offset at 0, 25, 100, 500 uA, mode reached from power-up | within 10 mV | 1.6 mV (500 uA) | 5.7 mV (ss_hot, 500 uA) | extracted pair |
+| Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 532 kHz (25 uA) | 790 kHz (ff_cold, 500 uA) | extracted pair |
+| Mode at 0 and 25 uA | low | low | low at every corner | extracted pair |
+| Mode at 100 and 500 uA | high | high | high at every corner | extracted pair |
+| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.47 us | 1.06 us (ss_cold) | extracted pair |
+| Mode changes in that record | exactly 2 | 2 | 2 at every corner | extracted pair |
+| The same over 30 samples at tt | <= 2 us, exactly 2 | 0.32 to 0.84 us, 2 changes in every sample | | extracted pair, mismatch on every device |
+| PRBS7 errors, 0 to 1 mA | 0 | 0 | 0 at every corner | extracted pair |
+| Highest tia_in on that record | <= 1.2 V | 0.87 V | 0.92 V (ss_hot_poly_low) | extracted pair |
+| Smallest pdbias - in on that record | >= 0 V | 0.54 V | 0.40 V (ss_cold) | extracted pair |
+
+Supply rejection at the other frequencies (psrr bench, same runs): 46 to 48 dB at 1 MHz, 38 to 41 dB at 10 MHz and 15 to 18 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. At a steady 500 uA the photodiode keeps 0.66 V of reverse bias at ss_cold and 0.70 V at ss_hot (rssi bench's operating point), against the 0.45 V the plan asks; the 0.40 V in the overload row is the least during 1 mA bits.
 
 ### Model
 
-`model/receiver.py` is the receiver as equations: the photodiode and the line as a cascade of ABCD matrices, the TIA pair as its two-port closed by Rf and Cf into Z_in(f) and the transimpedance, the driver as a gain with two poles, the offset loop as the high-pass that its integrating transconductance sets, noise by source, offset from the matched pairs, and the sensitivity at 1.25 Gb/s for a BER of 1e-12 (Q = 7.03). The model bench `model/bench.py` (bench `model`, a command bench) simulates the blocks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `benches/model/`), fits the parameter record (`model_record.json` in its run folder), runs the whole receiver's ac deck in its own folder and prints `bw_error_pct` with the model's own figures. The datasheet, `doc/datasheet.rst`, sets the model's figures beside the transistors' at every corner.
+`model/receiver.py` is the receiver as equations: the photodiode and the line as a cascade of ABCD matrices, the TIA pair as its two-port closed by Rf and Cf into Z_in(f) and the transimpedance, the driver as a gain with two poles, the offset loop as the high-pass that its integrating transconductance sets, noise by source, offset from the matched pairs, and the sensitivity at 1.25 Gb/s for a BER of 1e-12 (Q = 7.03). The model bench `model/bench.py` (bench `model`, a command bench) simulates the blocks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `benches/model/`), fits the parameter record (`model_record.json` in its run folder), runs the whole receiver's ac deck in its own folder and prints `bw_error_pct` with the model's own figures. It is judged in the low mode: the pair deck holds the gain step open and returns C_rep to a quiet pdbias, and it counts the open gain-step switch's capacitance at each feedback pin as input capacitance. The second phase (high mode, rssi, supply path) is not in the model yet. The datasheet, `doc/datasheet.rst`, sets the model's figures beside the transistors' at every corner.
 
 | Corner | Bandwidth, transistors | Bandwidth, model | Zt, transistors | Zt, model | Noise, model | Sensitivity, model |
 |---|---|---|---|---|---|---|
-| tt | 1966 MHz | 1975 MHz | 69.36 dBohm | 69.17 dBohm | 170 nA | 2.39 uA OMA |
-| ss_hot | 1818 MHz | 1845 MHz | 69.46 dBohm | 69.13 dBohm | 177 nA | 2.49 uA OMA |
-| ss_cold | 1903 MHz | 1914 MHz | 71.32 dBohm | 71.11 dBohm | 142 nA | 2.00 uA OMA |
-| ff_hot | 2027 MHz | 2031 MHz | 66.63 dBohm | 66.49 dBohm | 196 nA | 2.76 uA OMA |
-| ff_cold | 2065 MHz | 2066 MHz | 68.24 dBohm | 68.15 dBohm | 159 nA | 2.23 uA OMA |
-| ss_hot_poly_low | 2000 MHz | 2011 MHz | 64.95 dBohm | 64.63 dBohm | 207 nA | 2.91 uA OMA |
+| tt | 1749 MHz | 1773 MHz | 69.35 dBohm | 69.09 dBohm | 172 nA | 2.42 uA OMA |
+| ss_hot | 1524 MHz | 1618 MHz | 69.45 dBohm | 69.04 dBohm | 179 nA | 2.52 uA OMA |
+| ss_cold | 1678 MHz | 1707 MHz | 71.32 dBohm | 71.02 dBohm | 144 nA | 2.02 uA OMA |
+| ff_hot | 1820 MHz | 1837 MHz | 66.63 dBohm | 66.41 dBohm | 198 nA | 2.79 uA OMA |
+| ff_cold | 1858 MHz | 1869 MHz | 68.23 dBohm | 68.08 dBohm | 160 nA | 2.26 uA OMA |
+| ss_hot_poly_low | 1790 MHz | 1818 MHz | 64.94 dBohm | 64.55 dBohm | 209 nA | 2.94 uA OMA |
 
-Figures from the model bench run alone at each corner on the work tree of 6d95b06, with the extracted pair. The noise bench gives 176 nA at ss_hot (sign-off run of 62a22ee) and 169 nA at tt (single run). The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.2 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row (extracted, sign-off run of a967795). `make records` (work tree of 6d95b06 with the model bench printing one more figure) passes 2^20 bits of PRBS31 through the model: the pattern's baseline wander costs 1.9 dB of sensitivity at tt and ss_hot (3.72 and 3.88 uA OMA), as the datasheet sets out.
+Figures from the model bench in the runs of ad98987, with the extracted pair. The noise bench gives 177 nA at ss_hot and 171 nA at tt in the same runs. The model's offset is 2.8 to 3.0 mV at 3 sigma against 2.9 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. `make records` was last run on the work tree of 6d95b06, before the second phase: 2^20 bits of PRBS31 through the model there cost 1.9 dB of sensitivity at tt and ss_hot for the pattern's baseline wander (3.72 and 3.88 uA OMA), as the datasheet sets out. It has not been run since.
 
 ### Drawn core
 
-`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 78.4 x 60.2 um (4718.5 um2). In the same CI run `signoff run signoff/tia_pair.toml` ended SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, LVS matched (25 devices and 10 ports after merging parallel devices and series resistors), extraction found 441.8 fF of wiring, and the Z_in spread row (tia_pair bench with the driver as its load) was met at the five corners on the extracted netlist, worst 7.6 % at ss_hot.
+`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 78.4 x 69.7 um (5463 um2), with the gain step of both copies and C_rep on a plate of its own that returns to the pdbias pin. `signoff run signoff/tia_pair.toml`, which CI runs, holds it to zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match and the Z_in spread row at the five corners on its extracted netlist (worst 9.6 % at ss_hot in the runs of ad98987), and applies the layout fault.
 
 ![tia_pair layout](doc/tia_pair_layout.png)
 
 The picture is written by `layout/plot.py` from the GDS (`make layout-plot`).
 
 - The input devices of main and replica sit in one row of 16 two-finger units of 6 um in the order ABBA four times, so both centroids fall on the row's middle, with a shorted dummy at each end. The cascodes and the hvt headers follow the same order in their own rows.
-- The Rf, load and a shorted dummy strip of each copy sit in one resistor row, mirrored about the middle, with Cf above each Rf. The replica's routing mirrors the main copy's except where rep_out's trunk crosses the tia_out bus.
-- A substrate tap ring surrounds the NMOS rows and an n-well tap ring the headers. The 1.9 pF cascode decoupling MIM and the 0.3 pF C_rep sit beside the core on one vss bottom plate.
-- The cascode drain strips carry met1 only over the upper half of each finger and the source strips only over the lower half, which halved the drain-to-source coupling of the cascodes.
+- The Rf, load and a shorted dummy strip of each copy sit in one resistor row, mirrored about the middle, with Cf above each Rf. Each copy's gain-step resistor sits outside its dummy in the same row, and both gain-step switches (8 fingers of 6 x 0.5 um) share a substrate ring above the row, with `high` on met2. The replica's routing mirrors the main copy's except where rep_out's trunk crosses the tia_out bus.
+- A substrate tap ring surrounds the NMOS rows and an n-well tap ring the headers. The 1.9 pF cascode decoupling MIM sits beside the core on a vss bottom plate, and the 0.3 pF C_rep on its own plate with a pdbias tab.
+- Each input unit's drain meets its cascode's source on met1, so the branch current crosses no cut there. Every other current path has cuts for its current.
 
-Extracted capacitance of the four critical nets against the schematic's former wire estimates (`make wiring`, on the extraction of 62a22ee):
+`make wiring` extracts the pair and prints the four critical nets and the current per cut. On the work tree of ad98987:
 
-| Net | Estimate | Extracted |
+| Net | Former estimate | Extracted |
 |---|---|---|
 | tia_in | 10 fF | 12.8 fF |
-| tia_out | 15 fF | 23.8 fF |
-| rep_in | 10 fF | 32.0 fF |
-| rep_out | 15 fF | 21.8 fF |
+| tia_out | 15 fF | 24.8 fF |
+| rep_in | 10 fF | 31.2 fF |
+| rep_out | 15 fF | 22.9 fF |
 
-About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic reports as wiring beside the MIM device although the MIM model may already hold it. rep_in carries the 0.3 pF C_rep, so this moves nothing. Of tia_out's 23.8 fF, 8.7 fF is to vss, 7.2 fF to main_x and 5.1 fF to rep_out. The extraction cost no row its margin. Against the schematic with its estimates (sign-off run of e072554) the worst bandwidth went from 1797 to 1818 MHz (ss_hot), the worst Z_in spread from 5.5 to 7.6 % (ss_hot) and the worst main-loop phase margin from 95.0 to 97.0 deg (ff_cold). Antenna rules are not run by signoff and were not checked.
+The currents are the pair's largest supply current over the five corners in the tia_pair bench (8.21 mA at ff_cold, 0.513 mA a unit), spread over the cuts that the script counts in the drawn boxes of each path. The worst path is the output bus to the gain-node trunk, 0.274 mA per via2 cut against 0.48 mA in the kit's technology LEF at 90 C (57 %). Each input unit's drain contacts carry 0.032 mA per mcon, and the cascode drain to the output bus 0.128 mA per via cut against 0.29 mA. signoff checks no current density, so this table is the project's own check and does not gate CI. Antenna rules are not run by signoff and were not checked.
+
+About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic reports as wiring beside the MIM device although the MIM model may already hold it. rep_in carries the 0.3 pF C_rep, so this moves nothing.
 
 ### Planted faults
 
-Each is a patch applied to a copy by signoff. The first four were caught in the same CI run of 62a22ee; the last entry came with the model.
+Each is a patch applied to a copy by signoff. The first four were caught in the CI run of 62a22ee, the fifth came with the model, and the last two with the second phase.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -138,11 +167,16 @@ Each is a patch applied to a copy by signoff. The first four were caught in the 
 | Start-up injector gate tied to vdd | tests/faults/startup_gate_tied.patch | startup and wakeup (read as never started) |
 | Driver pre-stage loads at half their length, seen by the model | tests/faults/driver_load_half.patch | model_transimpedance, 61.1 dBohm at ss_hot_poly_low (2) |
 
+| rssi copy drawn at half the pass device's width | tests/faults/rssi_copy_half.patch | rssi_accuracy, 712 % of the allowance at 10 uA at tt (3) |
+| Range flag's hysteresis removed: the latch's feedback input is tied to vdd, so the flag follows the set comparator | tests/faults/flag_no_hysteresis.patch | burst_mode_changes, 20 changes at tt (3) |
+
+(3) Single runs at tt on a patched copy of the work tree while designing; the sign-off run applies each patch at every corner of its row.
+
 (2) Model bench run alone at ss_hot_poly_low on a patched copy of the work tree of 6d95b06. The same patch leaves the model's transimpedance at 63.4 dBohm at ff_hot, so the crossing corner is the one that catches it, as it is for the transistors.
 
 ### Crossings of the ranges
 
-`make crossings` runs every bench at ss_cold and at three crossings that no corner of the specification covers: ff_hot_low_vdd (ff, 1.71 V, 85 C, poly and MIM low), ff_hot_poly_high (ff, 1.71 V, 85 C, poly and MIM high) and ff_cold_poly_high (ff, 1.89 V, -40 C, poly and MIM high). The figures below are from `make crossings` on the work tree of 62a22ee, with the extracted pair. Every row that the specification or the project judges was met at every crossing. The power row is judged at tt only, and the crossings print it for reference.
+`make crossings` runs every bench at ss_cold and at three crossings that no corner of the specification covers: ff_hot_low_vdd (ff, 1.71 V, 85 C, poly and MIM low), ff_hot_poly_high (ff, 1.71 V, 85 C, poly and MIM high) and ff_cold_poly_high (ff, 1.89 V, -40 C, poly and MIM high). The figures below are from `make crossings` on the work tree of 62a22ee, with the extracted pair, before the second phase. The target was not run again after it, so neither its blocks nor its benches are in the table. Every row that the specification or the project judges was met at every crossing. The power row is judged at tt only, and the crossings print it for reference.
 
 | Row | ss_cold | ff_hot_low_vdd | ff_hot_poly_high | ff_cold_poly_high |
 |---|---|---|---|---|
@@ -168,7 +202,7 @@ The same target was first run on the schematic of commit 1477004, with its estim
 
 ### Mismatch beyond the row
 
-`make mismatch` runs the offset bench with 200 fixed-seed samples at tt and ss_cold (work tree of 62a22ee, extracted pair, mismatch on every device):
+`make mismatch` runs the offset bench with 200 fixed-seed samples at tt and ss_cold (work tree of 62a22ee before the second phase, extracted pair, mismatch on every device; not run since):
 
 | Corner | Sigma | 3 sigma about the mean | Worst sample |
 |---|---|---|---|
@@ -179,24 +213,27 @@ No sample came near the 10 mV of the offset row.
 
 ## Blocks
 
-Block currents at tt: the pair's is from the tia_pair bench on the extracted pair in the sign-off run of 62a22ee, the total from the ac bench's operating point in the same run, and the others from each block's own scratch deck on the schematic while designing.
+Block currents at tt: the pair's is from the tia_pair bench on the extracted pair and the total from the ac bench's operating point, both in the runs of ad98987. The photodiode supply's is from its own scratch deck on the schematic while designing, and the driver's and bias's from their scratch decks before the second phase. The offset loop's was not measured alone since the coarse range was added.
 
 | Block | File | Function | Current at tt |
 |---|---|---|---|
 | coil | blocks/coil.spice | L with series R for Q = 8 at 1 GHz, 10 fF winding capacitance at each end | 0 |
-| line | blocks/line.spice | three coils (two bridged), three MIM shunt capacitors | 0 |
-| tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, hvt headers, input and gain-node clamps | 6.3 mA |
+| line | blocks/line.spice | three coils (two bridged, m of 0.82 and 0.87), three MIM shunt capacitors | 0 |
+| tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, gain step (600 ohm behind a 48 um lvt switch) across each Rf, hvt headers, input and gain-node clamps; C_rep to pdbias | 6.3 mA |
 | driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.1) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
-| offset_loop | blocks/offset_loop.spice | NMOS-input folded-cascode error amplifier, 4.6 pF gm-C integrator, degenerated sink at tia_in (up to 45 uA), 10 uA pedestal at rep_in | 0.03 mA |
-| bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA) and ib_loop (10 uA) | 0.16 mA |
-| receiver | blocks/receiver.spice | top level | 14.7 mA |
+| offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold (70 uA of fine drive at tt), 10 uA pedestal at rep_in; coarse path: its own folded cascode and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, unwind pair; range flag (set-dominant latch, set on the fine drive, clear on the coarse drive) | not measured alone |
+| pd_supply | blocks/pd_supply.spice | 800/0.3 um PMOS pass device into pdbias with 101 pF, error amplifier on level-shifted inputs with a resistor-and-diode gate load, equal PMOS copy into rssi through a regulated cascode, pdbias pulled to vdd in power-down | 0.19 mA plus the rssi copy |
+| bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA), ib_loop (10 uA) and ib_pds (10 uA) | 0.16 mA plus ib_pds |
+| receiver | blocks/receiver.spice | top level | 15.0 mA |
 
 Notes on the architecture as built:
 
 - The TIA sets its own current through its load resistor (about 3 mA a copy, 6.3 mA for the pair in the tia_pair bench at tt), and its cascode bias string is internal and gated. The bias block therefore has no ib_tia output.
 - The TIA outputs sit at one lvt VGS (0.78 V at tt, schematic, offset_range bench in `make tt`). The driver's pre-stage is two lvt common-source devices whose gates sit at that level, so each carries a fixed fraction of the TIA input device's current, and their joined sources reach ground through the power-down footer. A PMOS-input pre-stage was dropped because pfet_01v8_lvt at its minimum L of 0.35 um has an fT near 3 GHz at gm/ID 10 (tables/gmid.md).
 - The error amplifier is an NMOS-input folded cascode whose input range reaches vdd, so no resistor divider hangs from the outputs.
-- The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`). Z_in is 252 ohm in parallel with about 130 fF at tt, flat within 3 % to 1 GHz (schematic, tia_pair bench in the sign-off run of e072554; the 130 fF from a scratch run of the pair while designing), so the line's middle section sits at 244 ohm rather than in the 150 to 200 ohm range first aimed at.
+- The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`), now the extracted pair with its gain step. Its middle section sits at 234 ohm rather than in the 150 to 200 ohm range first aimed at, because Z_in is near 250 ohm at tt. The synthesis holds both end sections to m of 0.9 or less, so each bridge puts a real attenuation pole above the band.
+- pd_supply has a sense pin, pdbias_fb, which the top level joins to pdbias, so that the stability bench can open the supply loop there, as with tia_fb.
+- The range flag drives the gain step through `high`. In the high mode the fine integrator is tied through 12 kohm to the level of a 22 uA fine sink, because two integrators on one error have no defined split, and the coarse integrator waits at its start level in the low mode.
 - The power-down clamps of the pair close on a local copy of en's complement, one buffer after en_b has opened the headers.
 - `tia_fb` and `rep_fb` are the pair's feedback pins. The top level joins each to its input, and the stability bench opens the loops there.
 
@@ -224,9 +261,9 @@ Longer runs are make targets outside CI, with their last results above:
 |---|---|
 | `make crossings` | every bench at ss_cold and the three crossings of `signoff/crossings/receiver.toml` |
 | `make mismatch` | the offset bench with 200 fixed-seed samples at tt and ss_cold |
-| `make wiring` | the pair's extraction and the capacitance of tia_in, tia_out, rep_in and rep_out |
+| `make wiring` | the pair's extraction, the capacitance of tia_in, tia_out, rep_in and rep_out, and the current per cut of every current path |
 | `make layout-plot` | `doc/tia_pair_layout.png` from the GDS |
-| `make line` | the line synthesis against the pair's Z_in at tt |
+| `make line` | the line synthesis against the extracted pair's Z_in at tt, end sections held to m of 0.9 or less |
 | `make records` | PRBS31 sensitivity, bathtub and baseline wander through the model at tt and ss_hot, and the model against the noise bench at ss_hot |
 | `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py` |
 
