@@ -118,7 +118,7 @@ Electrical characteristics
 
 The tables and curves below were made before the photodiode supply, the coarse range and the
 gain step were added, from the runs named beside them, and have not been made again since.
-The figures of the receiver as it now stands, with every new row, are in the README's results,
+The figures of the receiver as it now stands, with every new row, are in the section Results of the project's overview,
 from single-bench runs on the work tree of commit ad98987.
 
 Minimum and maximum are over the five corners of the specification: tt (1.8 V, 27 C),
