@@ -325,7 +325,8 @@ Slow unwind of the coarse integrator after a burst
   threshold then ran where the coarse sink's transconductance is lowest.
 - Fix: an unwind pair pulls 5 uA more out of the coarse integrator in the high mode while
   the output stays below about -50 mV, and the high-mode pedestal moves up to 112.5 uA with
-  the clear threshold and the start level. Recovery is 1.12 us at ss_cold.
+  the clear threshold and the start level. Recovery was 1.12 us at ss_cold in a single burst run
+  while designing, and is 1.06 us in the runs of ad98987 (extracted pair).
 
 Unwind detector dead at ss_cold
 -------------------------------
