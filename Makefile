@@ -62,13 +62,19 @@ mismatch: layout
 
 # DATASHEET FIGURES FROM NAMED RUNS
 DATASHEET_RUNS := model:tt model:ss_hot model:ss_cold model:ff_hot model:ff_cold \
-	noise:ss_hot prbs7:tt wakeup:tt tia_pair:tt tia_pair:ss_hot tia_pair:ff_cold
+	noise:ss_hot prbs7:tt wakeup:tt tia_pair:tt tia_pair:ss_hot tia_pair:ff_cold overload:tt \
+	psrr:tt psrr:ss_hot psrr:ss_cold psrr:ff_hot psrr:ff_cold
+DATASHEET_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+RSSI_CURRENTS := 0,1,2,5,10,20,50,100,200,500
 
 plots: layout
-	@for run in $(DATASHEET_RUNS); do \
-	  bench=$${run%%:*}; corner=$${run#*:}; \
-	  signoff sim signoff/receiver.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner || exit 1; \
+	@printf '%s\n' $(DATASHEET_RUNS) | xargs -P 4 -I RUN sh -c 'bench=$${0%%:*}; corner=$${0#*:}; \
+	  signoff sim signoff/receiver.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner > /dev/null' RUN
+	@for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim -j 8 signoff/receiver.toml rssi --corner $$corner --samples 0 --at iph_ua=$(RSSI_CURRENTS) \
+	    --out build/datasheet/rssi_$$corner || exit 1; \
 	done
+	signoff sim signoff/datasheet/receiver.toml ramp --corner tt --out build/datasheet/ramp_tt
 	$(PYTHON) doc/plots.py build/datasheet
 
 # LONG PRBS31 RECORDS THROUGH THE MODEL, OUTSIDE CI

@@ -18,6 +18,7 @@ save v(outp) v(outn) v(vdd)
 op
 ac dec 40 100k 1G
 let rejection_db = -20*log10(mag(v(outp)-v(outn))/mag(v(vdd)))
+wrdata psrr_curve.txt rejection_db
 let at_1mhz = 1e30
 let at_10mhz = 1e30
 let at_100mhz = 1e30

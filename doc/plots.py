@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -32,6 +33,10 @@ PRBS_ORDER = 7
 LEAD_BITS = 8
 EYE_POINTS_PER_UI = 80
 MIN_ROWS = 10
+RSSI_CURRENTS_UA = [0, 1, 2, 5, 10, 20, 50, 100, 200, 500]
+PSRR_BAND_HZ = (100e3, 1e9)
+RAMP_CORNER = "tt"
+RAMP_START_S = 6e-6
 SIZE_IN = (6, 3.6)
 DPI = 100
 
@@ -117,8 +122,8 @@ def load_noise(root):
     return freq, density, referred
 
 
-def load_eye(root):
-    path = run_file(root, "prbs7", "tt", "prbs7.txt")
+def eye_traces(root, bench, name):
+    path = run_file(root, bench, "tt", name)
     t, v = eye.read_record(path)
     if len(t) < MIN_ROWS:
         raise PlotError(f"{path}: only {len(t)} rows")
@@ -144,6 +149,66 @@ def load_eye(root):
     offsets = np.linspace(0, 2 * UI_S, 2 * EYE_POINTS_PER_UI + 1)
     edges = start + delay + (np.arange(1, len(bits) - 1) - 0.5) * UI_S
     return offsets, np.interp(edges[:, None] + offsets[None, :], t, v)
+
+
+def load_eye(root):
+    return eye_traces(root, "prbs7", "prbs7.txt")
+
+
+def load_overload(root):
+    return eye_traces(root, "overload", "overload.txt")
+
+
+def printed(path, name):
+    """The last 'name = value' line of a run log."""
+    matches = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", path.read_text(), re.MULTILINE)
+    if not matches:
+        raise PlotError(f"{path}: no {name} printed")
+    return float(matches[-1])
+
+
+def load_rssi(root):
+    """rssi and its error against the photocurrent, from runs of the rssi bench with iph_ua set."""
+    curves = {}
+    for corner in CORNERS:
+        errors = []
+        for current in RSSI_CURRENTS_UA:
+            folder = root / f"rssi_{corner}" / "spec" / "rssi" / f"{corner}_iph_ua_{float(current)}"
+            path = folder / "run.log"
+            if not path.is_file():
+                raise PlotError(f"{path} is missing")
+            errors.append(printed(path, "rssi_error_ua"))
+        current = np.array(RSSI_CURRENTS_UA, dtype=float)
+        curves[corner] = (current, current + np.array(errors), np.array(errors))
+    return curves
+
+
+def load_psrr(root):
+    curves = {}
+    for corner in CORNERS:
+        path = run_file(root, "psrr", corner, "psrr_curve.txt")
+        data = table(path, 2)
+        freq = frequency(path, data, [0])
+        chosen = (freq >= PSRR_BAND_HZ[0] * 0.999) & (freq <= PSRR_BAND_HZ[1] * 1.001)
+        curves[corner] = (freq[chosen], data[chosen, 1])
+    return curves
+
+
+def load_ramp(root):
+    path = run_file(root, "ramp", RAMP_CORNER, "ramp.txt")
+    t, vdiff, high, iph = read_columns(path, 3)
+    if len(t) < MIN_ROWS:
+        raise PlotError(f"{path}: only {len(t)} rows")
+    if not np.all(np.isfinite(np.array([t, vdiff, high, iph]))):
+        raise PlotError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise PlotError(f"{path}: time does not rise")
+    # the ramp starts once the wake-up at 20 uA has settled
+    kept = t >= RAMP_START_S
+    t, vdiff, high, iph = t[kept], vdiff[kept], high[kept], iph[kept]
+    log = path.parent / "run.log"
+    thresholds = (printed(log, "set_ua"), printed(log, "clear_ua"))
+    return t, iph, high, vdiff, thresholds
 
 
 def load_wakeup(root):
@@ -219,7 +284,7 @@ def draw_noise(curves, path):
     save(fig, path)
 
 
-def draw_eye(curves, path):
+def draw_eye(curves, path, title="PRBS7 eye at 1.25 Gb/s, tt"):
     offsets, traces = curves
     fig, (axis,) = figure()
     segments = np.stack([np.broadcast_to(offsets * 1e12, traces.shape), traces * 1e3], axis=-1)
@@ -229,7 +294,7 @@ def draw_eye(curves, path):
     axis.set_ylim(traces.min() * 1e3 - margin, traces.max() * 1e3 + margin)
     axis.set_xlabel("Time (ps)")
     axis.set_ylabel("v(outp) - v(outn) (mV)")
-    axis.set_title("PRBS7 eye at 1.25 Gb/s, tt")
+    axis.set_title(title)
     axis.grid(True, linewidth=0.3)
     fig.tight_layout()
     save(fig, path)
@@ -265,12 +330,77 @@ def draw_zin(curves, path):
     save(fig, path)
 
 
+def draw_overload(curves, path):
+    draw_eye(curves, path, "PRBS7 eye from 0 to 1 mA in the high mode, tt")
+
+
+def draw_rssi(curves, path):
+    fig, axes = figure(2)
+    for corner, (current, rssi, error) in curves.items():
+        axes[0].plot(current, rssi, color=COLOURS[corner], linewidth=1.0, marker=".", label=corner)
+        allowance = 0.05 * current + 0.2
+        axes[1].semilogx(np.maximum(current, 0.5), 100 * error / allowance, color=COLOURS[corner],
+                         linewidth=1.0, marker=".")
+    axes[0].set_xscale("symlog", linthresh=1)
+    axes[0].set_yscale("symlog", linthresh=1)
+    axes[0].set_ylabel("rssi (uA)", fontsize=9)
+    axes[0].set_title("rssi against the photocurrent, 1 kohm to vss", fontsize=11)
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[1].axhline(100, color="grey", linewidth=0.8, linestyle=":")
+    axes[1].axhline(-100, color="grey", linewidth=0.8, linestyle=":")
+    axes[1].set_ylabel("error, % of allowance", fontsize=9)
+    axes[1].set_xlabel("Photocurrent (uA; 0 drawn at 0.5)", fontsize=9)
+    for axis in axes:
+        axis.tick_params(labelsize=8)
+        axis.grid(True, which="major", linewidth=0.3)
+    fig.tight_layout(h_pad=0.3)
+    save(fig, path)
+
+
+def draw_psrr(curves, path):
+    fig, (axis,) = figure()
+    for corner, (freq, rejection) in curves.items():
+        axis.semilogx(freq, rejection, color=COLOURS[corner], linewidth=1.2, label=corner)
+    axis.set_xlim(*PSRR_BAND_HZ)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("vdd to outp - outn (dB)")
+    axis.set_title("Supply rejection, photodiode on pdbias at 10 uA")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="major", linewidth=0.3)
+    fig.tight_layout()
+    save(fig, path)
+
+
+def draw_ramp(curves, path):
+    t, iph, high, vdiff, (set_ua, clear_ua) = curves
+    fig, axes = figure(2)
+    rising = t <= t[np.argmax(iph)]
+    for axis, value, label in zip(axes, [high, vdiff * 1e3], ["range flag (V)", "vdiff (mV)"]):
+        axis.plot(iph[rising], value[rising], color="tab:red", linewidth=1.0, label="rising")
+        axis.plot(iph[~rising], value[~rising], color="tab:blue", linewidth=1.0, label="falling")
+        axis.set_ylabel(label, fontsize=9)
+        axis.tick_params(labelsize=8)
+        axis.grid(True, linewidth=0.3)
+    for level in (set_ua, clear_ua):
+        axes[0].axvline(level, color="grey", linewidth=0.8, linestyle=":")
+    axes[0].set_title(f"Mode on a slow ramp, {RAMP_CORNER}: sets at {set_ua:.0f} uA, clears at {clear_ua:.0f} uA",
+                      fontsize=10)
+    axes[0].legend(fontsize=7)
+    axes[-1].set_xlabel("Photocurrent (uA)", fontsize=9)
+    fig.tight_layout(h_pad=0.3)
+    save(fig, path)
+
+
 FIGURES = {
     "zt": (load_zt, draw_zt),
     "noise": (load_noise, draw_noise),
     "eye": (load_eye, draw_eye),
     "wakeup": (load_wakeup, draw_wakeup),
     "zin": (load_zin, draw_zin),
+    "overload": (load_overload, draw_overload),
+    "rssi": (load_rssi, draw_rssi),
+    "psrr": (load_psrr, draw_psrr),
+    "ramp": (load_ramp, draw_ramp),
 }
 
 

@@ -85,3 +85,70 @@ def test_truncated_file_fails(tmp_path):
     result = run(tmp_path / "runs", tmp_path / "out", "wakeup")
     assert result.returncode != 0
     assert "wakeup.txt" in result.stderr
+
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+RSSI_CURRENTS_UA = [0, 1, 2, 5, 10, 20, 50, 100, 200, 500]
+
+
+def write_psrr(root):
+    freq = np.logspace(5, 9, 161)
+    rejection = 48 - 20 * np.log10(1 + freq / 30e6)
+    for corner in CORNERS:
+        np.savetxt(run_folder(root, "psrr", corner) / "psrr_curve.txt", np.column_stack([freq, rejection]))
+
+
+def write_rssi(root, skip=None):
+    for corner in CORNERS:
+        for current in RSSI_CURRENTS_UA:
+            if (corner, current) == skip:
+                continue
+            folder = root / f"rssi_{corner}" / "spec" / "rssi" / f"{corner}_iph_ua_{float(current)}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"rssi_drift_ua = 0\nrssi_error_ua = {0.01 * current + 0.02:.6g}\n")
+
+
+def write_ramp(root, log="set_ua = 61\nclear_ua = 38\n"):
+    t = np.linspace(0, 88e-6, 8801)
+    iph = np.interp(t, [0, 6e-6, 46e-6, 48e-6, 88e-6], [20, 20, 150, 150, 20])
+    rising = t <= 47e-6
+    high = np.where((rising & (iph > 61)) | (~rising & (iph > 38)), 1.8, 0.0)
+    vdiff = np.zeros_like(t)
+    folder = run_folder(root, "ramp", "tt")
+    np.savetxt(folder / "ramp.txt", np.column_stack([t, vdiff, t, high, t, iph]))
+    (folder / "run.log").write_text(log)
+
+
+def test_writes_second_phase_pngs(tmp_path):
+    write_psrr(tmp_path / "runs")
+    write_rssi(tmp_path / "runs")
+    write_ramp(tmp_path / "runs")
+    result = run(tmp_path / "runs", tmp_path / "out", "psrr", "rssi", "ramp")
+    assert result.returncode == 0, result.stderr
+    for name in ("psrr", "rssi", "ramp"):
+        png = (tmp_path / "out" / f"datasheet_{name}.png").read_bytes()
+        assert png.startswith(b"\x89PNG")
+        assert 5e3 < len(png) < 100e3
+
+
+def test_missing_rssi_current_fails(tmp_path):
+    write_rssi(tmp_path / "runs", skip=("ff_hot", 200))
+    result = run(tmp_path / "runs", tmp_path / "out", "rssi")
+    assert result.returncode != 0
+    assert "ff_hot_iph_ua_200.0" in result.stderr
+
+
+def test_rssi_log_without_figure_fails(tmp_path):
+    write_rssi(tmp_path / "runs")
+    log = tmp_path / "runs" / "rssi_tt" / "spec" / "rssi" / "tt_iph_ua_10.0" / "run.log"
+    log.write_text("rssi: not settled, rssi moved 0.1 uA between the last two windows\n")
+    result = run(tmp_path / "runs", tmp_path / "out", "rssi")
+    assert result.returncode != 0
+    assert "no rssi_error_ua" in result.stderr
+
+
+def test_ramp_that_never_set_fails(tmp_path):
+    write_ramp(tmp_path / "runs", log="ramp: the flag did not both set and clear on the ramp\n")
+    result = run(tmp_path / "runs", tmp_path / "out", "ramp")
+    assert result.returncode != 0
+    assert "no set_ua" in result.stderr
