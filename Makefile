@@ -66,6 +66,8 @@ DATASHEET_RUNS := model:tt model:ss_hot model:ss_cold model:ff_hot model:ff_cold
 	psrr:tt psrr:ss_hot psrr:ss_cold psrr:ff_hot psrr:ff_cold
 DATASHEET_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 RSSI_CURRENTS := 0,1,2,5,10,20,50,100,200,500
+comma := ,
+space := $(empty) $(empty)
 
 plots: layout
 	@printf '%s\n' $(DATASHEET_RUNS) | xargs -P 4 -I RUN sh -c 'bench=$${0%%:*}; corner=$${0#*:}; \
@@ -75,6 +77,8 @@ plots: layout
 	    --out build/datasheet/rssi_$$corner || exit 1; \
 	done
 	signoff sim signoff/datasheet/receiver.toml ramp --corner tt --out build/datasheet/ramp_tt
+	signoff sim -j 5 signoff/datasheet/receiver.toml rssi_compliance --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) \
+	  --at iph_ua=500 --out build/datasheet/rssi_compliance
 	$(PYTHON) doc/plots.py build/datasheet
 
 # LONG PRBS31 RECORDS THROUGH THE MODEL, OUTSIDE CI
