@@ -11,22 +11,27 @@ with bridged-coil (m-derived) end sections. The line is ended by the input imped
 shunt-feedback TIA and never by a resistor, so the photodiode's capacitance is carried
 away from the amplifier input without adding noise. A replica TIA gives the differential
 reference, a CML driver with 50 ohm back-termination drives the load, and a slow loop
-removes the offset and the average photocurrent by sinking current at the TIA input. The
-main and replica TIAs are one drawn core (tia_pair); the line, driver, offset loop and
-bias are schematic.
+removes the offset and the average photocurrent by sinking current at the TIA input. A
+regulated supply feeds the photodiode's cathode (pdbias) and copies the photocurrent to the
+signal-strength output (rssi). Above about 60 uA of average light the receiver enters a high
+mode, in which a coarse sink takes the average current and a gain step lowers the
+transimpedance by about 12 dB. The main and replica TIAs are one drawn core (tia_pair); the
+line, driver, offset loop, photodiode supply and bias are schematic.
 
 ::
 
-   pdbias
-    |        line: coils and MIM capacitors (beside the core)
+   vdd --> pd_supply: pass device --> pdbias (100 pF), copy --> rssi
+             |
+   pdbias    |   line: coils and MIM capacitors (beside the core)
    PD ==in== L1||Cb1 --+-- L2 --+-- L3||Cb3 ==tia_in==+
    0.3 pF              C1       C2                C3  |         tia_pair (drawn)
                                                       +--> main TIA ----> tia_out --+
                                    rep_in (C_rep) -------> replica TIA -> rep_out --+
                                                                                     |
-   pd --> bias (constant-gm, start-up, en/en_b) --> ib_drv, ib_loop            driver
+   pd --> bias (constant-gm, start-up, en/en_b) --> ib_drv, ib_loop, ib_pds     driver
                                                                               outp  outn --> 100 ohm
-          offset_loop: senses outp/outn, sinks current at tia_in, pedestal at rep_in
+          offset_loop: senses outp/outn, fine and coarse sinks at tia_in, pedestal at rep_in,
+                       range flag driving the gain step of both TIAs (high)
 
 Pins
 ----
@@ -47,8 +52,8 @@ Pins
        power-down
    * - rssi
      - analog output
-     - copy of the photodiode's average current (gain 1), sourced into a resistor to vss
-       with 0 to 1.0 V of compliance at 1.71 V
+     - copy of the photodiode's average current (gain 1), sourced into a resistor to vss;
+       see Signal strength for the resistor's range
    * - pd
      - digital input
      - power-down, active high, 1.8 V CMOS, static; high opens every supply path
@@ -64,6 +69,46 @@ Pins
    * - vss
      - ground
      - ground and substrate
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 13 13
+
+   * - Mode
+     - Entered
+     - Left
+     - Coarse sink
+     - Gain step
+   * - low
+     - power-up, and whenever the range flag clears
+     - the fine sink's drive passes its upper threshold
+     - held at zero
+     - open
+   * - high
+     - the fine sink's drive passes its upper threshold
+     - the coarse sink's drive falls below its lower threshold
+     - integrates
+     - closed
+
+Every figure of the specification is judged in the low mode at 10 uA of average
+photocurrent. Power-down returns the receiver to the low mode. The thresholds act on the
+two sinks' drives rather than on the light itself, so the flag sets near 60 uA and clears
+near 40 uA of average light (see Input range) and the hysteresis covers the shift of the
+dark correction at a mode change. In the high mode the gain step (a resistor and switch
+across Rf in both TIAs) lowers the transimpedance by about 12 dB, so a 1 mA peak-to-peak
+signal stays within the driver's range.
+
+Output loads
+------------
+
+Each output is back-terminated by 50 ohm to vdd and carries the CML stage's current. The
+outputs take AC coupling or a CML input terminated to vdd. In power-down both outputs sit
+at vdd through their 50 ohm loads, so a load terminated below vdd draws current through the
+back-termination, which the power-down figure does not include. Every bench loads the
+outputs with 100 ohm between them and 50 fF on each side.
 
 Operating conditions
 --------------------
@@ -92,11 +137,26 @@ Operating conditions
      - 0.3
      -
      - pF
-   * - Average photocurrent (offset correction range)
+   * - Average photocurrent, low mode (fine correction range)
      - 0
      - 10
      - 25
      - uA
+   * - Average photocurrent, whole range (high mode from about 60 uA)
+     - 0
+     -
+     - 500
+     - uA
+   * - Peak photocurrent on data
+     -
+     -
+     - 1
+     - mA
+   * - rssi load resistor to vss, at 500 uA
+     -
+     - 1
+     - 2
+     - kohm
    * - Signal photocurrent, peak to peak, at 10 uA average
      -
      - 20
@@ -116,172 +176,72 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The tables and curves below were made before the photodiode supply, the coarse range and the
-gain step were added, from the runs named beside them, and have not been made again since.
-The figures of the receiver as it now stands, with every new row, are in the section Results of the project's overview,
-from single-bench runs on the work tree of commit ad98987.
-
 Minimum and maximum are over the five corners of the specification: tt (1.8 V, 27 C),
 ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold
 (1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for
-ff. Source says where each figure comes from:
+ff. Every figure is from transistors with the drawn pair extracted (capacitance only) and
+the other blocks as schematic, in RUN. A row judged at one corner names it. The rows from
+the rssi error down are judged across the input range with the light named in each.
 
-- *extracted*: transistors with the drawn pair extracted (capacitance only) and the other
-  blocks as schematic, from the sign-off run that ``.ci/run`` made on a clean clone of
-  commit a967795. The circuit and the benches' figures are unchanged since then.
-- *model*: model/receiver.py with parameters fitted at the same corner by the model bench
-  (``signoff sim signoff/receiver.toml model --corner C``, one corner at a time, on the
-  work tree of commit 6d95b06).
+.. generated by doc/tables.py: characteristics
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 8 8 8 8 16
+.. end of generated table
 
-   * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Source
-   * - Transimpedance, 50 MHz
-     - into 100 ohm differential
-     - 66.6
-     - 69.4
-     - 71.3
-     - dBohm
-     - extracted
-   * - -3 dB bandwidth
-     - 0.3 pF photodiode
-     - 1818
-     - 1966
-     - 2064
-     - MHz
-     - extracted
-   * - Low cutoff (offset loop)
-     - 10 uA average
-     - 304
-     - 472
-     - 669
-     - kHz
-     - extracted
-   * - Input-referred noise current
-     - 10 kHz to 1 GHz, ss_hot
-     -
-     -
-     - 176
-     - nA rms
-     - extracted
-   * - Input-referred noise current
-     - 10 kHz to 1 GHz, tt
-     -
-     - 169
-     -
-     - nA rms
-     - extracted (1)
-   * - Output offset after cancellation
-     - 3 sigma about the mean, 30 samples
-     - -2.9
-     -
-     - 3.6
-     - mV
-     - extracted
-   * - Supply power
-     - tt
-     -
-     - 26.5
-     -
-     - mW
-     - extracted
-   * - Supply current in power-down
-     - ff_hot, pd high
-     -
-     -
-     - 0.004
-     - uA
-     - extracted
-   * - Wake-up time
-     - pd release to offset within 10 mV of final
-     - 1.5
-     - 2.0
-     - 2.9
-     - us
-     - extracted
-   * - TIA input impedance, 50 MHz
-     - pair with its loads
-     - 203
-     - 251
-     - 317
-     - ohm
-     - model
-   * - Phase margin, main TIA loop with the line
-     -
-     - 97.0
-     - 98.4
-     - 99.4
-     - deg
-     - extracted
-   * - Phase margin, replica TIA loop
-     -
-     - 94.7
-     - 96.2
-     - 98.1
-     - deg
-     - extracted
-   * - Phase margin, offset loop
-     -
-     - 86.5
-     - 87.1
-     - 88.0
-     - deg
-     - extracted
-   * - Vertical eye opening
-     - PRBS7 at 1.25 Gb/s, 20 uA peak to peak, tt
-     -
-     - 97.1
-     -
-     - %
-     - extracted
-   * - Bit errors
-     - PRBS7 at tt, PRBS5 at every corner
-     -
-     - 0
-     -
-     -
-     - extracted
-   * - Sensitivity, OMA
-     - BER 1e-12, Q = 7.03, noise to 1 GHz
-     - 2.0
-     - 2.4
-     - 2.8
-     - uA
-     - model
-   * - Sensitivity, OMA
-     - 0.85 A/W
-     - -26.3
-     - -25.5
-     - -24.9
-     - dBm
-     - model
-   * - Sensitivity, average power
-     - 0.85 A/W, extinction ratio 9 dB
-     - -28.2
-     - -27.4
-     - -26.8
-     - dBm
-     - model
+SSHOTPOLYLOW
 
-(1) Single run of the noise bench at tt, ``signoff sim signoff/receiver.toml noise --corner
-tt`` on the work tree of 6d95b06. The specification judges noise at ss_hot alone.
+Signal strength
+---------------
 
-The sensitivity is the optical modulation amplitude that gives a BER of 1e-12 with
-Gaussian noise of the model's rms current on both levels, 2 Q i_n. It counts no
-intersymbol interference, baseline wander or offset; those are in the long records below.
+The photodiode supply regulates pdbias a little under vdd through a PMOS pass device, and
+an equal PMOS copy, held at the pass device's drain voltage by a regulated cascode, sources
+the same current into rssi. rssi is therefore the photodiode's average current (gain 1)
+plus the supply's own error, and it needs a resistor (or a current input) to vss. The rssi
+rows allow 5 % of the reading plus 0.2 uA.
 
-Over the specification's ranges, slow devices at 85 C with poly and MIM at their low corner
-(ss_hot_poly_low, a crossing that every sign-off run also covers) give the lowest
-transimpedance, 64.9 dBohm (extracted, same run), and the highest model noise, 207 nA
-(model bench at that corner on the work tree of 6d95b06).
+.. image:: datasheet_rssi.png
+
+rssi against the photocurrent into 1 kohm at the five corners (top), and its error as a
+share of the allowance (bottom), from RSSIRUN.
+
+The copy holds its allowance at 500 uA while rssi stays below the compliance voltage in the
+table, swept on the pin by the rssi_compliance deck at 500 uA (COMPLIANCERUN). A resistor
+of up to 2 kohm therefore serves the whole 500 uA range at every corner, and a larger one a
+smaller range, as long as the current times the resistor stays under the figure below.
+
+.. generated by doc/tables.py: compliance
+
+.. end of generated table
+
+Supply rejection
+----------------
+
+The photodiode's cathode and C_rep both return to pdbias, so supply noise that passes the
+photodiode supply reaches the main and replica inputs alike and largely cancels in the
+differential output. The 100 pF on pdbias filters the rest above a few MHz.
+
+.. image:: datasheet_psrr.png
+
+Rejection of vdd at the differential output with 10 uA on the photodiode, psrr bench at the
+five corners, from PSRRRUN.
+
+Input range and overload
+------------------------
+
+Up to 25 uA the fine sink alone cancels the average light in the low mode. Above its upper
+threshold the range flag sets, the coarse sink takes the average current and the gain step
+closes. The flag clears once the coarse drive falls below its lower threshold.
+
+.. image:: datasheet_ramp.png
+
+The range flag (top) and the differential output (bottom) as the light ramps from 20 to
+150 uA and back at 3.25 uA/us, with no data, at tt, from RAMPRUN. The set and clear
+currents include the offset loop's lag on this ramp. Each mode change moves the output for
+a few hundred nanoseconds while the loop settles again.
+
+.. image:: datasheet_overload.png
+
+PRBS7 eye from 0 to 1 mA at tt, overload bench, from OVERLOADRUN. The bench starts in the
+high mode, so it shows the steady state and not the approach to it.
 
 Model against the transistors
 -----------------------------

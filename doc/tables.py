@@ -151,7 +151,16 @@ def model(spec, values):
     return list_table(["Corner"] + [label for label, _, _ in MODEL_COLUMNS], rows, [16] + [11] * len(MODEL_COLUMNS))
 
 
-TABLES = {"characteristics": characteristics, "model": model}
+def compliance(spec, values):
+    """Highest rssi pin voltage that keeps the allowance at 500 uA, from the rssi_compliance runs."""
+    row = [number(printed(spec, "rssi_compliance", f"{corner}_iph_ua_500.0", "compliance_v"), 2)
+           for corner in CORNERS]
+    return list_table(["Figure"] + CORNERS, [["rssi compliance at 500 uA, V"] + row], [30] + [10] * len(CORNERS))
+
+
+TABLES = {"characteristics": characteristics, "model": model, "compliance": compliance}
+# tables read from the datasheet's own runs rather than from the sign-off run
+PLOT_RUNS = {"compliance": "rssi_compliance/spec"}
 
 
 def fill(text, name, lines):
@@ -167,13 +176,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet tables from the spec folder of a signoff run.")
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of the run (values.csv and BENCH/CORNER/run.log)")
     parser.add_argument("--datasheet", type=pathlib.Path, default=ROOT / "doc" / "datasheet.rst")
+    parser.add_argument("--plots", type=pathlib.Path, default=ROOT / "build" / "datasheet",
+                        help="folder of the make plots runs")
     parser.add_argument("--only", nargs="+", choices=list(TABLES), default=list(TABLES))
     args = parser.parse_args(argv)
     try:
         values = read_values(args.spec)
         text = args.datasheet.read_text()
         for name in args.only:
-            text = fill(text, name, TABLES[name](args.spec, values))
+            spec = args.plots / PLOT_RUNS[name] if name in PLOT_RUNS else args.spec
+            text = fill(text, name, TABLES[name](spec, values))
     except (TableError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

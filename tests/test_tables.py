@@ -133,3 +133,17 @@ def test_datasheet_without_its_region_fails(tmp_path):
                                            ("ff_cold, 3sigma of 30 samples", "ff_cold")])
 def test_corner_of(where, corner):
     assert tables.corner_of(where) == corner
+
+
+def test_compliance_from_the_plot_runs(tmp_path):
+    write_values(tmp_path / "spec", every_row())
+    for index, corner in enumerate(tables.CORNERS):
+        folder = tmp_path / "plots" / "rssi_compliance" / "spec" / "rssi_compliance" / f"{corner}_iph_ua_500.0"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"compliance_v = {1.5 + index / 100}\n")
+    sheet = datasheet(tmp_path / "sheet.rst", ("compliance",))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "spec"), "--datasheet", str(sheet),
+                             "--plots", str(tmp_path / "plots"), "--only", "compliance"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert cells(sheet.read_text(), "rssi compliance at 500 uA, V") == ["1.50", "1.51", "1.52", "1.53", "1.54"]
