@@ -29,6 +29,9 @@ DRIVER_BAND = (1e6, 10e9)
 INTEGRATOR_BAND = (100.0, 1e6)
 PORT_BAND = (100e6, 5e9)
 
+# The model's bandwidth is held to 10 % of the transistors', so no fitted response may miss by half that
+FIT_ERROR_LIMIT = 0.05
+
 
 class BenchError(Exception):
     pass
@@ -223,14 +226,23 @@ def band(freq, limits):
 
 
 def conductance_and_capacitance(freq, admittance, limits):
-    """Least-squares G + sC on a band, real and imaginary parts weighted by |Y|."""
+    """Least-squares G + sC on a band, real and imaginary parts weighted by |Y|.
+
+    G is held at zero or more. A gate's conductance is far below what the band
+    resolves against its susceptance, and a free fit leaves it a few nS negative.
+    C is left free, so a negative capacitance reaches the record and is refused there.
+    """
     chosen = band(freq, limits)
     s = 2j * math.pi * freq[chosen]
     basis = np.array([np.ones_like(s), s]).T / np.abs(admittance[chosen])[:, None]
     target = admittance[chosen] / np.abs(admittance[chosen])
     matrix = np.vstack([basis.real, basis.imag])
     vector = np.concatenate([target.real, target.imag])
-    (conductance, capacitance), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    scale = np.abs(matrix).max(axis=0)
+    result = optimize.lsq_linear(matrix / scale, vector, bounds=([0, -np.inf], [np.inf, np.inf]), method="bvls")
+    if not result.success:
+        raise BenchError(f"G + sC fit did not converge: {result.message}")
+    conductance, capacitance = result.x / scale
     return float(conductance), float(capacitance)
 
 
@@ -295,16 +307,49 @@ def fit_driver(freq, gain, admittance):
 
 
 def fit_loop(freq, k, y_sink, y_ped):
-    def integrator(values, f):
-        magnitude, pole = values
-        return sign * magnitude / (1 + 2j * math.pi * f / (2 * math.pi * pole))
+    """K = k / ((1 + s / w_i) (1 + s / w_2)), started from a linear fit of 1 / K = a0 + a1 s + a2 s^2."""
+    chosen = band(freq, INTEGRATOR_BAND)
+    s = 2j * math.pi * freq[chosen]
+    inverse = 1 / k[chosen]
+    basis = np.array([np.ones_like(s), s, s * s]).T / np.abs(inverse)[:, None]
+    target = inverse / np.abs(inverse)
+    (a0, a1, a2), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+    if not (a1 / a0 > 0 and a2 / a0 > 0 and a1 ** 2 > 4 * a0 * a2):
+        raise BenchError("offset loop's transconductance has no two real poles in its band")
+    start = sorted(-np.roots([a2, a1, a0]).real / (2 * math.pi))
 
-    sign = float(np.sign(k[0].real))
-    (magnitude, pole), error = complex_fit(integrator, [abs(k[0]), 10.0], freq, k, INTEGRATOR_BAND)
+    def integrator(values, f):
+        magnitude, pole1, pole2 = values
+        s = 2j * math.pi * f
+        return sign * magnitude / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+    sign = float(np.sign(a0))
+    (magnitude, pole1, pole2), error = complex_fit(integrator, [abs(1 / a0), *start], freq, k, INTEGRATOR_BAND)
     g_sink, c_sink = conductance_and_capacitance(freq, y_sink, PORT_BAND)
     g_ped, c_ped = conductance_and_capacitance(freq, y_ped, PORT_BAND)
-    return {"k_s": sign * magnitude, "f_integrator_hz": pole, "g_sink_s": g_sink, "c_sink_f": c_sink,
-            "g_pedestal_s": g_ped, "c_pedestal_f": c_ped, "fit_error_k": error}
+    return {"k_s": sign * float(magnitude), "f_integrator_hz": float(min(pole1, pole2)),
+            "f_second_pole_hz": float(max(pole1, pole2)),
+            "g_sink_s": g_sink, "c_sink_f": c_sink, "g_pedestal_s": g_ped, "c_pedestal_f": c_ped,
+            "fit_error_k": error}
+
+
+def amplifier_noise(white, corner_hz, r_f_ohm, temp_c):
+    """The pair's short-circuit noise less its Rf's 4kT/Rf, which the model adds on its own."""
+    thermal = 4 * receiver.BOLTZMANN * (temp_c + 273.15) / r_f_ohm
+    amplifier = white - thermal
+    if not amplifier > 0:
+        raise BenchError(f"pair noise {white:.4g} A^2/Hz is no more than its Rf's {thermal:.4g}")
+    return amplifier, corner_hz * white / amplifier
+
+
+def check_fits(record):
+    """Refuse a record whose fitted responses miss their data by more than the limit."""
+    for group in ("tia", "driver", "loop"):
+        for key, value in record[group].items():
+            if key.startswith("fit_error_") and not value <= FIT_ERROR_LIMIT:
+                raise BenchError(f"{group} fit {key[10:]} misses its data by {100 * value:.3g} %, "
+                                 f"more than {100 * FIT_ERROR_LIMIT:.3g} %")
 
 
 def noise_fit(path):
@@ -328,10 +373,7 @@ def block_record(folder, header, netlist, corner, temp_c):
     freq, columns = read_complex(folder / "pair_y.txt", 9)
     tia = fit_tia(freq, *columns)
     white, corner_hz = noise_fit(folder / "pair_noise.txt")
-    # the short-circuit current holds Rf's noise too, which the model adds on its own
-    four_kt = 4 * receiver.BOLTZMANN * (temp_c + 273.15)
-    tia["noise_amp_a2_hz"] = white - four_kt / tia["r_f_ohm"]
-    tia["noise_amp_corner_hz"] = corner_hz * white / tia["noise_amp_a2_hz"]
+    tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"] = amplifier_noise(white, corner_hz, tia["r_f_ohm"], temp_c)
     tia["tia_out_dc_v"] = operating["tia_out_dc"]
 
     # driver
@@ -367,7 +409,7 @@ def block_record(folder, header, netlist, corner, temp_c):
     pairs.append({"block": "tia_pair", "device": "input", "path": "forward", "model": model, "area_um2": area,
                   "avt_v_um": avt[model], "gain_to_output": drive})
 
-    return {
+    record = {
         "corner": {"name": corner, "temp_c": temp_c},
         "photodiode": {"c_f": PHOTODIODE_F},
         "line": line,
@@ -376,6 +418,8 @@ def block_record(folder, header, netlist, corner, temp_c):
         "loop": loop,
         "offset": {"pairs": pairs},
     }
+    check_fits(record)
+    return record
 
 
 def transistor_figures(folder, header, netlist):
@@ -411,10 +455,11 @@ def main():
         model = receiver.Receiver(receiver.read_record(folder / "model_record.json"))
         figures = model.figures()
         noise = model.noise()
+        filtered = model.filtered_noise()
         offset = model.offset()
-        sensitivity = model.sensitivity(noise["total"])
+        sensitivity = model.sensitivity(filtered["total"])
     except (BenchError, ValueError, KeyError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"model: {error}", file=sys.stderr)
         return 1
 
     # COMPARISON
@@ -430,6 +475,7 @@ def main():
     print(f"model_open_loop_gain = {figures['open_loop_gain']:.6g}")
     for name, value in noise.items():
         print(f"model_noise_{name}_na = {value:.6g}")
+    print(f"model_noise_filtered_na = {filtered['total']:.6g}")
     print(f"model_offset_3sigma_mv = {offset['total']:.6g}")
     print(f"model_offset_loop_gain_dc = {offset['loop_gain_dc']:.6g}")
     print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")

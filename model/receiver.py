@@ -7,7 +7,7 @@ import math
 import sys
 
 import numpy as np
-from scipy import integrate, special
+from scipy import integrate, signal, special
 
 BOLTZMANN = 1.380649e-23
 ZT_REFERENCE_HZ = 50e6
@@ -17,6 +17,9 @@ BIT_RATE = 1.25e9
 BER_TARGET = 1e-12
 RESPONSIVITY_A_W = 0.85  # InGaAs photodiode at 1310 nm
 EXTINCTION_RATIO_DB = 9.0
+DECISION_FILTER_ORDER = 4
+DECISION_EDGE_RATIO = 0.75  # Bessel -3 dB edge as a share of the bit rate
+FILTERED_NOISE_BAND_HZ = (1e3, 20e9)
 
 # Every key the model reads, by group; a record missing one is refused
 RECORD = {
@@ -27,14 +30,91 @@ RECORD = {
             "r_f_ohm", "c_f_f", "c_in_replica_f", "noise_amp_a2_hz", "noise_amp_corner_hz"],
     "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f",
                "noise_v2_hz", "noise_corner_hz"],
-    "loop": ["k_s", "f_integrator_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
+    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
              "noise_sink_a2_hz", "noise_sink_corner_hz", "noise_pedestal_a2_hz", "noise_pedestal_corner_hz"],
     "offset": ["pairs"],
 }
 
 
+TEXT_KEYS = ("name", "nodes", "shunt_f", "links", "pairs")
+PAIR_PATHS = ("forward", "error_amplifier")
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def bounded(value, where, positive=False):
+    """A finite number that is not negative, or positive where zero has no meaning."""
+    value = number(value, where)
+    if value < 0 or (positive and value == 0):
+        raise ValueError(f"{where} must be {'positive' if positive else 'zero or more'}, not {value:.6g}")
+    return value
+
+
+def check_value(group, key, value):
+    where = f"{group}.{key}"
+    if key.startswith("r_") or (key.startswith("f_") and key.endswith("_hz")):
+        bounded(value, where, positive=True)
+    elif key.endswith("_f") or (key.startswith("g_") and key.endswith("_s")) or key.startswith("noise_"):
+        bounded(value, where)
+    elif key == "gm_s":
+        bounded(value, where, positive=True)
+    else:
+        number(value, where)
+
+
+def check_line(line):
+    nodes, shunt_f, links = line["nodes"], line["shunt_f"], line["links"]
+    if not isinstance(nodes, list) or len(nodes) < 2 or not all(isinstance(node, str) for node in nodes):
+        raise ValueError("line.nodes is not a list of two or more node names")
+    if not isinstance(shunt_f, dict):
+        raise ValueError("line.shunt_f is not a table of node capacitances")
+    for node, capacitance in shunt_f.items():
+        bounded(capacitance, f"line.shunt_f.{node}")
+    if not isinstance(links, list) or not links:
+        raise ValueError("line.links is not a list of links")
+    for link in links:
+        if not isinstance(link, dict):
+            raise ValueError("line link is not a table")
+        for key in ("from", "to", "coils", "bridge_f"):
+            if key not in link:
+                raise ValueError(f"line link has no {key}")
+        bounded(link["bridge_f"], f"line link {link['from']}-{link['to']} bridge_f")
+        if not isinstance(link["coils"], list) or not link["coils"]:
+            raise ValueError(f"line link {link['from']}-{link['to']} has no coils")
+        for coil in link["coils"]:
+            if not isinstance(coil, dict):
+                raise ValueError("line coil is not a table")
+            for key in ("l_h", "r_ohm", "c_wind_f"):
+                if key not in coil:
+                    raise ValueError(f"line coil has no {key}")
+            where = f"coil {coil.get('name', '?')}"
+            bounded(coil["l_h"], f"{where} l_h", positive=True)
+            bounded(coil["r_ohm"], f"{where} r_ohm")
+            bounded(coil["c_wind_f"], f"{where} c_wind_f")
+
+
+def check_pairs(pairs):
+    if not isinstance(pairs, list) or not pairs:
+        raise ValueError("offset.pairs holds no matched pair")
+    for index, pair in enumerate(pairs):
+        if not isinstance(pair, dict):
+            raise ValueError(f"offset pair {index} is not a table")
+        for key in ("path", "area_um2", "avt_v_um", "gain_to_output"):
+            if key not in pair:
+                raise ValueError(f"offset pair {index} has no {key}")
+        if pair["path"] not in PAIR_PATHS:
+            raise ValueError(f"offset pair {index} has an unknown path {pair['path']!r}")
+        bounded(pair["area_um2"], f"offset pair {index} area_um2", positive=True)
+        bounded(pair["avt_v_um"], f"offset pair {index} avt_v_um")
+        number(pair["gain_to_output"], f"offset pair {index} gain_to_output")
+
+
 def check_record(record):
-    """Refuse a record with a missing group or key, or a value that is not a finite number."""
+    """Refuse a record with a missing group or key, or a value that is malformed or out of its range."""
     if not isinstance(record, dict):
         raise ValueError("parameter record is not a table")
     for group, keys in RECORD.items():
@@ -43,15 +123,10 @@ def check_record(record):
         for key in keys:
             if key not in record[group]:
                 raise ValueError(f"parameter record has no {group}.{key}")
-            value = record[group][key]
-            if key in ("name", "nodes", "shunt_f", "links", "pairs"):
-                continue
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{group}.{key} is not a finite number: {value!r}")
-    for link in record["line"]["links"]:
-        for key in ("from", "to", "coils", "bridge_f"):
-            if key not in link:
-                raise ValueError(f"line link has no {key}")
+            if key not in TEXT_KEYS:
+                check_value(group, key, record[group][key])
+    check_line(record["line"])
+    check_pairs(record["offset"]["pairs"])
     return record
 
 
@@ -169,14 +244,29 @@ def driver_admittance(s, driver):
 
 
 def loop_transconductance(s, loop):
-    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain."""
-    return loop["k_s"] / (1 + s / (2 * math.pi * loop["f_integrator_hz"]))
+    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain and a second pole."""
+    return loop["k_s"] / ((1 + s / (2 * math.pi * loop["f_integrator_hz"]))
+                          * (1 + s / (2 * math.pi * loop["f_second_pole_hz"])))
+
+
+def decision_filter(freq):
+    """Fourth-order Bessel low-pass with its -3 dB edge at 0.75 times the bit rate."""
+    edge = 2 * math.pi * DECISION_EDGE_RATIO * BIT_RATE
+    b, a = signal.bessel(DECISION_FILTER_ORDER, edge, btype="low", analog=True, norm="mag")
+    _, response = signal.freqs(b, a, worN=2 * math.pi * np.asarray(freq, dtype=float))
+    return response
 
 
 # WHOLE RECEIVER
 class Receiver:
+    decision_filter = staticmethod(decision_filter)
+
     def __init__(self, record):
         self.record = check_record(record)
+        # T at 1 mHz stands for T(0), where a lossless coil divides by zero
+        self.loop_gain_dc = float(self.loop_gain(np.array([1e-3]))[0].real)
+        if not self.loop_gain_dc > 0:
+            raise ValueError(f"offset loop has positive feedback: Re T(0) = {self.loop_gain_dc:.4g}")
 
     def network(self, freq):
         """Node admittances of the closed main TIA with the line and its loads at every frequency."""
@@ -318,6 +408,16 @@ class Receiver:
         result["total"] = math.sqrt(total) / reference * 1e9
         return result
 
+    def filtered_noise(self):
+        """Output noise through the decision filter over the whole band, and referred to the filtered 50 MHz gain."""
+        freq = frequencies(*FILTERED_NOISE_BAND_HZ)
+        shaping = np.abs(self.decision_filter(freq)) ** 2
+        power = sum(float(integrate.trapezoid(density * shaping, freq))
+                    for density in self.noise_sources(freq).values())
+        reference_hz = np.array([ZT_REFERENCE_HZ])
+        reference = float(np.abs(self.transimpedance(reference_hz) * self.decision_filter(reference_hz))[0])
+        return {"output_v": math.sqrt(power), "reference_ohm": reference, "total": math.sqrt(power) / reference * 1e9}
+
     # OFFSET
     def offset(self):
         """3-sigma output offset after cancellation, mV.
@@ -326,7 +426,7 @@ class Receiver:
         output through its gain. The loop leaves the forward pairs divided by 1 + T(0)
         and the error amplifier's own input offset in full.
         """
-        loop_gain = float(np.abs(self.loop_gain(np.array([1.0])))[0])
+        loop_gain = self.loop_gain_dc
         squares = {"forward": 0.0, "error_amplifier": 0.0}
         for pair in self.record["offset"]["pairs"]:
             sigma = math.sqrt(2) * pair["avt_v_um"] / math.sqrt(pair["area_um2"])
@@ -339,9 +439,12 @@ class Receiver:
 
     # SENSITIVITY
     def sensitivity(self, noise_na=None):
-        """Optical modulation amplitude for the BER target with Gaussian noise on both levels."""
+        """Optical modulation amplitude for the BER target with Gaussian noise on both levels.
+
+        Without a figure of its own it takes the noise behind the decision filter.
+        """
         if noise_na is None:
-            noise_na = self.noise()["total"]
+            noise_na = self.filtered_noise()["total"]
         q = q_for_ber(BER_TARGET)
         return {"q": q} | optical(2 * q * noise_na * 1e-9)
 
@@ -381,8 +484,9 @@ def main(argv=None):
         receiver = Receiver(read_record(args.record))
         figures = receiver.figures()
         noise = receiver.noise()
+        filtered = receiver.filtered_noise()
         offset = receiver.offset()
-        sensitivity = receiver.sensitivity(noise["total"])
+        sensitivity = receiver.sensitivity(filtered["total"])
     except ValueError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -390,6 +494,7 @@ def main(argv=None):
         print(f"model_{name} = {value:.6g}")
     for name, value in noise.items():
         print(f"model_noise_{name}_na = {value:.6g}")
+    print(f"model_noise_filtered_na = {filtered['total']:.6g}")
     print(f"model_offset_3sigma_mv = {offset['total']:.6g}")
     print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")
     print(f"model_sens_oma_dbm = {sensitivity['oma_dbm']:.6g}")

@@ -103,9 +103,9 @@ def filter_wave(wave, sample_s, responses):
 
 
 def receiver_responses(model):
-    """Output, and the baseline the offset loop takes out of it, per ampere of photocurrent."""
+    """Output behind the decision filter, and the baseline the offset loop takes out of it, per ampere."""
     def responses(freq):
-        forward = model.forward(freq)
+        forward = model.forward(freq) * model.decision_filter(freq)
         high_pass = model.high_pass(freq)
         return forward * high_pass, forward * (high_pass - 1)
     return responses
@@ -253,9 +253,10 @@ def measure(model, figures, bits=BITS, samples_per_ui=SAMPLES_PER_UI, amplitude_
     """
     target_log10 = math.log10(receiver.BER_TARGET)
     summary = model.figures()
-    noise_a = model.noise()["total"] * 1e-9
-    midband = float(np.abs(model.transimpedance(np.array([receiver.ZT_REFERENCE_HZ])))[0])
-    sigma = noise_a * midband
+    noise = model.filtered_noise()
+    noise_a = noise["total"] * 1e-9
+    midband = noise["reference_ohm"]
+    sigma = noise["output_v"]
     f_low_hz = summary["f_low_khz"] * 1e3
 
     # The first bits let the offset loop settle, because the FFT takes the record as periodic.
@@ -269,6 +270,7 @@ def measure(model, figures, bits=BITS, samples_per_ui=SAMPLES_PER_UI, amplitude_
     figures["samples_per_ui"] = samples_per_ui
     figures["longest_run_bits"] = longest_run(measured)
     figures["zt_midband_ohm"] = midband
+    figures["noise_filtered_na"] = noise["total"]
     figures["noise_out_mv"] = sigma * 1e3
 
     wave = photocurrent(pattern, samples_per_ui, EDGE_S / UI)

@@ -7,10 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import bench  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+# The mutation test points this at a patched copy of the tree
+SOURCE = Path(os.environ.get("MODEL_UNDER_TEST", ROOT))
+sys.path.insert(0, str(SOURCE / "model"))
+import bench  # noqa: E402
+import receiver  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
 FREQ = np.logspace(6, 10, 81)
 S = 2j * math.pi * FREQ
 
@@ -40,8 +44,20 @@ PARTS = {"c_small": 25 * 2e-15 + 20 * 0.15e-15, "c_large": 400 * 2e-15 + 80 * 0.
 @pytest.mark.parametrize("conductance, capacitance", [(1e-3, 20e-15), (2e-6, 150e-15)])
 def test_conductance_and_capacitance(conductance, capacitance):
     fitted = bench.conductance_and_capacitance(FREQ, conductance + S * capacitance, (10e6, 5e9))
-    assert fitted[0] == pytest.approx(conductance, rel=1e-6)
-    assert fitted[1] == pytest.approx(capacitance, rel=1e-6)
+    assert fitted[0] == pytest.approx(conductance, rel=1e-6, abs=0)
+    assert fitted[1] == pytest.approx(capacitance, rel=1e-6, abs=0)
+
+
+def test_unresolved_negative_conductance_is_held_at_zero():
+    # 1 nS under 150 fF is below what 10 MHz to 5 GHz resolves; the capacitance must stay exact
+    fitted = bench.conductance_and_capacitance(FREQ, -1e-9 + S * 150e-15, (10e6, 5e9))
+    assert fitted[0] == 0
+    assert fitted[1] == pytest.approx(150e-15, rel=1e-6, abs=0)
+
+
+def test_negative_capacitance_is_kept_for_the_record_to_refuse():
+    fitted = bench.conductance_and_capacitance(FREQ, 1e-3 - S * 20e-15, (10e6, 5e9))
+    assert fitted[1] == pytest.approx(-20e-15, rel=1e-6, abs=0)
 
 
 def test_narrow_band_fails():
@@ -52,7 +68,7 @@ def test_narrow_band_fails():
 def test_white_and_flicker():
     density = 4e-22 * (1 + 2e6 / FREQ)
     white, corner = bench.white_and_flicker_fit(FREQ, density)
-    assert white == pytest.approx(4e-22, rel=1e-6)
+    assert white == pytest.approx(4e-22, rel=1e-6, abs=0)
     assert corner == pytest.approx(2e6, rel=1e-6)
 
 
@@ -76,12 +92,25 @@ def test_tia_fit_recovers_the_two_port():
     assert fitted["gm_s"] == pytest.approx(0.03, rel=1e-4)
     assert fitted["f_cascode_hz"] == pytest.approx(20e9, rel=1e-3)
     assert fitted["r_load_ohm"] == pytest.approx(300.0, rel=1e-6)
-    assert fitted["c_out_f"] == pytest.approx(80e-15, rel=1e-6)
+    assert fitted["c_out_f"] == pytest.approx(80e-15, rel=1e-6, abs=0)
+    assert fitted["g_in_s"] == 0
+    assert fitted["c_io_f"] == pytest.approx(2e-15, rel=1e-6, abs=0)
+    # gate and feedback pin together
     assert fitted["c_in_f"] == pytest.approx(180e-15, rel=1e-6, abs=0)
     assert fitted["c_fb_f"] == pytest.approx(30e-15, rel=1e-6, abs=0)
     assert fitted["r_f_ohm"] == pytest.approx(2000.0, rel=1e-6)
-    assert fitted["c_f_f"] == pytest.approx(20e-15, rel=1e-6)
+    assert fitted["c_f_f"] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    # replica gate of 460 fF and its pin's 10 fF
+    assert fitted["c_fb_replica_f"] == pytest.approx(10e-15, rel=1e-6, abs=0)
     assert fitted["c_in_replica_f"] == pytest.approx(0.47e-12, rel=1e-6, abs=0)
+    assert fitted["fit_error_y21"] < 1e-6
+
+
+@pytest.mark.parametrize("cf, c_fb", [(20e-15, 30e-15), (45e-15, 5e-15)])
+def test_tia_fit_keeps_cf_apart_from_the_pin(cf, c_fb):
+    fitted = bench.fit_tia(FREQ, *tia_data(cf=cf, c_fb=c_fb))
+    assert fitted["c_f_f"] == pytest.approx(cf, rel=1e-6, abs=0)
+    assert fitted["c_in_f"] == pytest.approx(150e-15 + c_fb, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(3e9, 25e9), (25e9, 3e9)])
@@ -91,18 +120,71 @@ def test_driver_fit_orders_its_poles_and_keeps_the_sign(first, second):
     assert fitted["gain"] == pytest.approx(-1.6, rel=1e-4)
     assert fitted["f_pole1_hz"] == pytest.approx(3e9, rel=1e-3)
     assert fitted["f_pole2_hz"] == pytest.approx(25e9, rel=1e-3)
-    assert fitted["c_in_f"] == pytest.approx(40e-15, rel=1e-6)
+    assert fitted["c_in_f"] == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert fitted["g_in_s"] == 0
+    assert fitted["fit_error_gain"] < 1e-6
 
 
-def test_loop_fit_recovers_the_integrator():
+@pytest.mark.parametrize("k, first, second", [(0.07, 2500.0, 8e6), (-0.07, 2500.0, 8e6), (0.05, 1300.0, 20e6)])
+def test_loop_fit_recovers_the_integrator_and_its_second_pole(k, first, second):
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
-    k = 0.07 / (1 + s / (2 * math.pi * 2500.0))
-    fitted = bench.fit_loop(freq, k, s * 17e-15, s * 16e-15)
-    assert fitted["k_s"] == pytest.approx(0.07, rel=1e-4)
-    assert fitted["f_integrator_hz"] == pytest.approx(2500.0, rel=1e-3)
-    assert fitted["c_sink_f"] == pytest.approx(17e-15, rel=1e-6)
-    assert fitted["c_pedestal_f"] == pytest.approx(16e-15, rel=1e-6)
+    transconductance = k / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+    fitted = bench.fit_loop(freq, transconductance, 2e-6 + s * 17e-15, s * 16e-15)
+    assert fitted["k_s"] == pytest.approx(k, rel=1e-4)
+    assert fitted["f_integrator_hz"] == pytest.approx(first, rel=1e-3)
+    assert fitted["f_second_pole_hz"] == pytest.approx(second, rel=1e-3)
+    assert fitted["fit_error_k"] < 1e-6
+    assert fitted["g_sink_s"] == pytest.approx(2e-6, rel=1e-6, abs=0)
+    assert fitted["c_sink_f"] == pytest.approx(17e-15, rel=1e-6, abs=0)
+    assert fitted["g_pedestal_s"] == 0
+    assert fitted["c_pedestal_f"] == pytest.approx(16e-15, rel=1e-6, abs=0)
+
+
+def test_loop_fit_of_one_pole_reports_its_misfit():
+    # a second pole at 3 MHz bends K inside the band; a fit with it far away would miss by tens of %
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    fitted = bench.fit_loop(freq, 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 3e6))),
+                            s * 17e-15, s * 16e-15)
+    assert fitted["f_second_pole_hz"] == pytest.approx(3e6, rel=1e-3)
+
+
+# NOISE
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_amplifier_noise_leaves_out_four_kt_over_rf(temp_c):
+    thermal = 4 * BOLTZMANN * (temp_c + 273.15) / 2000.0
+    amplifier, corner = bench.amplifier_noise(7e-22 + thermal, 2e6, 2000.0, temp_c)
+    assert amplifier == pytest.approx(7e-22, rel=1e-9, abs=0)
+    # the flicker part is the pair's own, so its corner grows as the white floor shrinks
+    assert corner == pytest.approx(2e6 * (7e-22 + thermal) / 7e-22, rel=1e-9)
+
+
+def test_pair_noise_below_its_rf_fails():
+    with pytest.raises(bench.BenchError, match="no more than its Rf"):
+        bench.amplifier_noise(1e-24, 2e6, 2000.0, 27.0)
+
+
+# FIT ERRORS
+def fitted_record(tia=0.0, driver=0.0, loop=0.0):
+    return {"tia": {"fit_error_y21": tia}, "driver": {"fit_error_gain": driver}, "loop": {"fit_error_k": loop}}
+
+
+@pytest.mark.parametrize("errors, name", [((0.08, 0.01, 0.0), "y21"), ((0.01, 0.08, 0.0), "gain"),
+                                          ((0.0, 0.01, 0.08), "k")])
+def test_fit_beyond_its_limit_fails(errors, name):
+    with pytest.raises(bench.BenchError, match=f"fit {name} misses"):
+        bench.check_fits(fitted_record(*errors))
+
+
+def test_fits_inside_the_limit_pass():
+    limit = bench.FIT_ERROR_LIMIT
+    assert limit == 0.05
+    bench.check_fits(fitted_record(limit, limit / 2, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.check_fits(fitted_record(limit * 1.001, 0.0, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.check_fits(fitted_record(float("nan"), 0.0, 0.0))
 
 
 # NETLIST
@@ -111,15 +193,15 @@ def test_line_record_orders_the_ladder_and_values_its_parts(tmp_path):
     path.write_text(LINE)
     line = bench.line_record(bench.subcircuits(path), PARTS)
     assert line["nodes"] == ["in", "n1", "out"]
-    assert line["shunt_f"]["n1"] == pytest.approx(25 * 2e-15 + 20 * 0.15e-15, rel=1e-6)
-    assert line["shunt_f"]["out"] == pytest.approx(2 * (100 * 2e-15 + 40 * 0.15e-15), rel=1e-6)
+    assert line["shunt_f"]["n1"] == pytest.approx(25 * 2e-15 + 20 * 0.15e-15, rel=1e-6, abs=0)
+    assert line["shunt_f"]["out"] == pytest.approx(2 * (100 * 2e-15 + 40 * 0.15e-15), rel=1e-6, abs=0)
     first, second = line["links"]
-    assert first["bridge_f"] == pytest.approx(36 * 2e-15 + 24 * 0.15e-15, rel=1e-6)
+    assert first["bridge_f"] == pytest.approx(36 * 2e-15 + 24 * 0.15e-15, rel=1e-6, abs=0)
     assert second["bridge_f"] == 0
     coil = first["coils"][0]
-    assert coil["l_h"] == pytest.approx(18.4e-9)
+    assert coil["l_h"] == pytest.approx(18.4e-9, rel=1e-9, abs=0)
     assert coil["r_ohm"] == pytest.approx(2 * math.pi * 1e9 * 18.4e-9 / 8, rel=1e-6)
-    assert coil["c_wind_f"] == pytest.approx(10e-15)
+    assert coil["c_wind_f"] == pytest.approx(10e-15, rel=1e-9, abs=0)
 
 
 def test_unknown_line_element_fails(tmp_path):
@@ -147,8 +229,8 @@ def test_mos_area_by_name_and_by_gate(tmp_path):
 
 
 def test_si_numbers():
-    assert bench.si_number("18.4n") == pytest.approx(18.4e-9)
-    assert bench.si_number("2meg") == pytest.approx(2e6)
+    assert bench.si_number("18.4n") == pytest.approx(18.4e-9, rel=1e-12, abs=0)
+    assert bench.si_number("2meg") == pytest.approx(2e6, rel=1e-12)
     with pytest.raises(bench.BenchError):
         bench.si_number("4.8x")
 
@@ -180,7 +262,57 @@ def test_failing_simulation_raises(tmp_path):
 
 def test_bench_outside_signoff_exits_non_zero():
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env, capture_output=True,
+    result = subprocess.run([sys.executable, str(SOURCE / "model" / "bench.py")], env=env, capture_output=True,
                             text=True)
     assert result.returncode != 0
-    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert result.stderr.startswith("model: SIGNOFF_DIR is not set")
+
+
+def good_record():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import test_model
+    return test_model.record()
+
+
+@pytest.mark.parametrize("group, key, value, message", [
+    ("tia", "c_in_f", -1e-15, "tia.c_in_f"),
+    ("driver", "c_in_f", -1e-15, "driver.c_in_f"),
+    ("tia", "r_f_ohm", -2000.0, "tia.r_f_ohm"),
+    ("loop", "g_sink_s", -1e-6, "loop.g_sink_s"),
+    ("offset", "pairs", [], "no matched pair"),
+    ("offset", "pairs", [{"path": "sideways", "area_um2": 1.0, "avt_v_um": 5e-3, "gain_to_output": 1.0}],
+     "unknown path"),
+    ("loop", "k_s", "0.1", "loop.k_s"),
+    ("line", "links", None, "line.links"),
+    ("loop", "k_s", -0.1, "positive feedback"),
+])
+def test_bench_refuses_a_bad_record_with_a_message(tmp_path, monkeypatch, capsys, group, key, value, message):
+    record = good_record()
+    record[group][key] = value
+    monkeypatch.setattr(bench, "block_record", lambda *args: record)
+    monkeypatch.setattr(bench, "transistor_figures", lambda *args: {"zt_dbohm": 69.0, "bw_mhz": 1700.0,
+                                                                    "f_low_khz": 500.0})
+    for name, setting in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                          ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27")]:
+        monkeypatch.setenv(name, setting)
+    assert bench.main() == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith("model: ")
+    assert message in printed.err
+    assert printed.out == ""
+
+
+def test_bench_prints_the_filtered_figures(tmp_path, monkeypatch, capsys):
+    record = good_record()
+    monkeypatch.setattr(bench, "block_record", lambda *args: record)
+    monkeypatch.setattr(bench, "transistor_figures", lambda *args: {"zt_dbohm": 69.0, "bw_mhz": 1700.0,
+                                                                    "f_low_khz": 500.0})
+    for name, setting in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                          ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27")]:
+        monkeypatch.setenv(name, setting)
+    assert bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    model = receiver.Receiver(record)
+    filtered = model.filtered_noise()["total"]
+    assert float(printed["model_noise_filtered_na"]) == pytest.approx(filtered, rel=1e-5)
+    assert float(printed["model_sens_oma_ua"]) == pytest.approx(model.sensitivity(filtered)["oma_ua"], rel=1e-5)

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,8 +10,10 @@ import pytest
 from scipy import optimize, special
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "tools"))
+# The mutation test points this at a patched copy of the tree
+SOURCE = Path(os.environ.get("MODEL_UNDER_TEST", ROOT))
+sys.path.insert(0, str(SOURCE / "model"))
+sys.path.insert(0, str(SOURCE / "tools"))
 import prbs  # noqa: E402
 import receiver  # noqa: E402
 import records  # noqa: E402
@@ -34,15 +37,16 @@ def record():
                 "noise_amp_a2_hz": 0.0, "noise_amp_corner_hz": 0.0},
         "driver": {"gain": -1.0, "f_pole1_hz": 1.5e9, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
                    "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
-        "loop": {"k_s": 1.0, "f_integrator_hz": 1000.0, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
+        "loop": {"k_s": 1.0, "f_integrator_hz": 1000.0, "f_second_pole_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
                  "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
                  "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0},
-        "offset": {"pairs": []},
+        "offset": {"pairs": [{"block": "tia_pair", "device": "input", "path": "forward", "model": "nfet",
+                              "area_um2": 10.0, "avt_v_um": 5e-3, "gain_to_output": 2.0}]},
     }
 
 
 class Flat:
-    """A receiver of flat transimpedance and no offset loop, for answers known by hand."""
+    """A receiver of flat transimpedance, no offset loop and no decision filter, for answers known by hand."""
 
     record = {"corner": {"name": "flat"}}
 
@@ -54,6 +58,13 @@ class Flat:
 
     def noise(self):
         return {"total": self.noise_na}
+
+    def filtered_noise(self):
+        return {"total": self.noise_na, "output_v": self.noise_na * 1e-9 * self.ohm, "reference_ohm": self.ohm}
+
+    @staticmethod
+    def decision_filter(freq):
+        return np.ones(np.shape(freq), dtype=complex)
 
     def transimpedance(self, freq):
         return np.full(np.shape(freq), self.ohm, dtype=complex)
@@ -139,6 +150,25 @@ def test_phase_lag_delays_the_output():
     step = 1e-10
     (output,) = records.filter_wave(wave, step, lambda freq: (np.exp(-2j * np.pi * freq * 3 * step),))
     assert output == pytest.approx(np.roll(wave - wave.mean(), 3), abs=1e-9)
+
+
+def test_records_see_the_decision_filter():
+    model = receiver.Receiver(record())
+    freq = np.array([1e6, 937.5e6, 3e9])
+    output, baseline = records.receiver_responses(model)(freq)
+    bessel = receiver.decision_filter(freq)
+    assert abs(bessel[1]) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert output == pytest.approx(model.transimpedance(freq) * bessel, rel=1e-9, abs=0)
+    assert baseline == pytest.approx(model.forward(freq) * (model.high_pass(freq) - 1) * bessel, rel=1e-9, abs=0)
+
+
+def test_record_noise_is_the_filtered_noise():
+    model = receiver.Receiver(record())
+    figures = records.measure(model, {}, bits=2048, samples_per_ui=16)
+    filtered = model.filtered_noise()
+    assert figures["noise_filtered_na"] == pytest.approx(filtered["total"], rel=1e-12)
+    assert figures["noise_out_mv"] == pytest.approx(filtered["output_v"] * 1e3, rel=1e-12)
+    assert figures["sens_noise_only_oma_ua"] == pytest.approx(2 * Q_1E12 * filtered["total"] * 1e-3, rel=1e-5)
 
 
 def test_single_pole_high_pass_droops_as_the_formula():

@@ -28,6 +28,7 @@ GROUPS = [
 ]
 # device-level totals only: a MOS ends in its model name, a resistor in rbody, rhead or its own name
 DEVICE = re.compile(r"^onoise_total(\.m\..*\.msky130_fd_pr__[a-z0-9_]+|_r\.\S+\.(rbody|rhead|rloss)|_r[a-z0-9_]+)$")
+PAIR_GROUPS = ("rf_main", "rf_replica", "loads", "amp_main", "amp_replica", "tia_bias")
 TOTAL = "onoise_total"
 REFERENCE = "zt_ref"
 
@@ -48,28 +49,47 @@ def parse(text):
 
 
 def split(values):
-    """Input-referred rms noise in nA for each group and in total."""
+    """Input-referred rms noise in nA of each group that holds a device, and in total.
+
+    Returns the figures and a note for every group without a device, which gets no figure.
+    """
     for key in (TOTAL, REFERENCE):
         if key not in values:
             raise ValueError(f"no {key} in the record")
     reference = values[REFERENCE]
     if not reference > 0:
         raise ValueError("transimpedance must be positive")
-    squares = {name: 0.0 for name, _ in GROUPS}
-    squares["other"] = 0.0
+    names = [name for name, _ in GROUPS] + ["other"]
+    squares = dict.fromkeys(names, 0.0)
+    devices = dict.fromkeys(names, 0)
     for name, value in values.items():
         if not DEVICE.match(name):
             continue
         group = next((label for label, pattern in GROUPS if re.search(pattern, name)), "other")
         squares[group] += value ** 2
+        devices[group] += 1
+    if not any(devices.values()):
+        raise ValueError("the record holds no device noise")
     total_nA = values[TOTAL] / reference * 1e9
     listed = math.sqrt(sum(squares.values())) / reference * 1e9
     # the groups must account for the total, else a source was missed or counted twice
     if not math.isclose(listed, total_nA, rel_tol=0.02):
         raise ValueError(f"sources sum to {listed:.2f} nA against a total of {total_nA:.2f} nA")
-    figures = {f"in_{name}_na": math.sqrt(square) / reference * 1e9 for name, square in squares.items()}
+    figures = {f"in_{name}_na": math.sqrt(squares[name]) / reference * 1e9 for name in names if devices[name]}
     figures["in_sum_na"] = listed
-    return figures
+    notes = [f"noise split: no device in group {name} ({why_empty(name, devices)})" for name in names
+             if not devices[name]]
+    return figures, notes
+
+
+def why_empty(group, devices):
+    if group in PAIR_GROUPS and devices["tia_pair"]:
+        return "the extracted pair numbers its devices"
+    if group == "tia_pair":
+        return "every device of the pair has a named group"
+    if group == "other":
+        return "every device falls in a named group"
+    return "no device name matches it"
 
 
 def main(argv=None):
@@ -78,12 +98,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = run_file(args.file)
     try:
-        figures = split(parse(path.read_text()))
+        figures, notes = split(parse(path.read_text()))
     except (OSError, ValueError) as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    for note in notes:
+        print(note)
     return 0
 
 
