@@ -203,7 +203,7 @@ def test_ber_of_a_rectangular_nrz_against_erfc(one, zero):
     distances = levels * np.where(bits == 1, 1, -1)
     by_hand = (3 * 0.5 * math.erfc(one / (sigma * math.sqrt(2)))
                + 2 * 0.5 * math.erfc(zero / (sigma * math.sqrt(2)))) / 5
-    assert math.exp(records.log_ber(distances, sigma)) == pytest.approx(by_hand, rel=1e-9)
+    assert math.exp(records.log_ber(distances, sigma)) == pytest.approx(by_hand, rel=1e-9, abs=0)
 
 
 def test_bit_on_the_wrong_side_is_an_error():
@@ -249,7 +249,7 @@ def test_closed_bathtub_and_a_span_at_the_end():
 def test_clean_eye_needs_the_noise_only_amplitude():
     sigma = 1e-7
     amplitude, phase = records.smallest_amplitude([np.full(100, 0.5)], sigma, 1e-12)
-    assert amplitude == pytest.approx(2 * Q_1E12 * sigma, rel=1e-3)
+    assert amplitude == pytest.approx(2 * Q_1E12 * sigma, rel=1e-3, abs=0)
     assert phase == 0
 
 
@@ -259,7 +259,7 @@ def test_sensitivity_takes_the_better_phase_in_both_orders(rows, best):
     unit = [np.full(100, value) for value in rows]
     amplitude, phase = records.smallest_amplitude(unit, sigma, 1e-12)
     assert phase == best
-    assert amplitude == pytest.approx(2 * Q_1E12 * sigma, rel=1e-3)
+    assert amplitude == pytest.approx(2 * Q_1E12 * sigma, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -272,7 +272,7 @@ def test_rare_close_bits_outweigh_a_good_mean(flip):
     unit = [rare, even] if not flip else [even, rare]
     amplitude, phase = records.smallest_amplitude(unit, sigma, 1e-12)
     assert phase == (0 if flip else 1)
-    assert amplitude == pytest.approx(Q_1E12 * sigma / 0.45, rel=1e-3)
+    assert amplitude == pytest.approx(Q_1E12 * sigma / 0.45, rel=1e-3, abs=0)
 
 
 def test_closed_eye_has_no_sensitivity():
