@@ -363,7 +363,7 @@ def draw_psrr(curves, path):
         axis.semilogx(freq, rejection, color=COLOURS[corner], linewidth=1.2, label=corner)
     axis.set_xlim(*PSRR_BAND_HZ)
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("vdd to outp - outn (dB)")
+    axis.set_ylabel("Rejection of vdd at outp - outn (dB)")
     axis.set_title("Supply rejection, photodiode on pdbias at 10 uA")
     axis.legend(fontsize=8)
     axis.grid(True, which="major", linewidth=0.3)
