@@ -44,6 +44,8 @@ let edge = zt_mid/sqrt(2)
 meas ac f_low when zt=edge rise=1 to=50e6
 let f_low_khz = f_low/1e3
 set f_low_khz = "$&f_low_khz"
+let zt_dbohm = 20*log10(zt_mid)
+set zt_dbohm = "$&zt_dbohm"
 
 * MODE AND OFFSET FROM POWER-UP
 * The transient passes through power-down, where the flag is cleared, and the figures stand only
@@ -74,6 +76,7 @@ else
 if $mode_tran = $mode_op
   echo "vos_mv = $vos_mv"
   echo "f_low_khz = $f_low_khz"
+  echo "zt_dbohm = $zt_dbohm"
   echo "mode = $mode_op"
 else
   echo "range: the operating point is in mode $mode_op, but the receiver reaches mode $mode_tran from power-up"

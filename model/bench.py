@@ -14,6 +14,8 @@ from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import agreement  # noqa: E402
+import modes  # noqa: E402
 import receiver  # noqa: E402
 from wrdata import read_table  # noqa: E402
 
@@ -390,6 +392,81 @@ def transistor_figures(folder, header, netlist):
     return figures
 
 
+# SECOND PHASE
+# The range flag's hold must carry no more than this for the held operating point to be the receiver's own
+HOLD_LIMIT_NA = 10.0
+RSSI_CURRENTS_UA = (0, 2, 10, 100, 500)
+
+
+def high_mode_record(folder, header, netlist, temp_c):
+    """The pair with the gain step closed, and the offset loop in place at each high-mode current."""
+    run_deck("pair_high", folder, header, netlist)
+    freq, columns = read_complex(folder / "pair_high_y.txt", 9)
+    tia = fit_tia(freq, *columns)
+    white, corner_hz = noise_fit(folder / "pair_high_noise.txt")
+    four_kt = 4 * receiver.BOLTZMANN * (temp_c + 273.15)
+    tia["noise_amp_a2_hz"] = white - four_kt / tia["r_f_ohm"]
+    tia["noise_amp_corner_hz"] = corner_hz * white / tia["noise_amp_a2_hz"]
+    tia["tia_out_dc_v"] = read_printed(folder / "pair_high_op.txt")["tia_out_dc"]
+
+    loops = {}
+    for current in modes.HIGH_CURRENTS_UA:
+        # one deck at several currents: each run's files are renamed before the next
+        name = f"loop_high_{current}ua"
+        run_deck(name, folder, header, netlist, {"iph_ua": float(current)}, source=DECKS / "loop_high.sp")
+        for kind in ("op", "ac", "sink_noise", "ped_noise"):
+            try:
+                (folder / f"loop_high_{kind}.txt").replace(folder / f"{name}_{kind}.txt")
+            except OSError as error:
+                raise BenchError(f"{name}: {error}") from error
+        operating = read_printed(folder / f"{name}_op.txt")
+        if not operating.get("hold_na", math.inf) < HOLD_LIMIT_NA:
+            raise BenchError(f"{name}: the range flag's hold carries {operating.get('hold_na')} nA")
+        if not operating.get("high_v", 0.0) > 0.9 * operating.get("vdd_v", math.inf):
+            raise BenchError(f"{name}: the range flag is not set ({operating.get('high_v')} V on high)")
+        freq, (k, y_sink, y_ped) = read_complex(folder / f"{name}_ac.txt", 3)
+        loop = fit_loop(freq, k, y_sink, y_ped)
+        loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"] = noise_fit(folder / f"{name}_sink_noise.txt")
+        loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"] = noise_fit(folder / f"{name}_ped_noise.txt")
+        loop["sink_ua"], loop["pedestal_ua"] = operating["sink_ua"], operating["ped_ua"]
+        loops[current] = loop
+    return {"tia": tia, "loops": loops}
+
+
+def supply_record(folder, header, netlist):
+    """rssi of the supply block alone, vdd to pdbias, and what vdd and pdbias drive into the receiver's nodes."""
+    run_deck("supply", folder, header, netlist)
+    printed = read_printed(folder / "supply_rssi.txt")
+    missing = [f"rssi_{current}ua" for current in RSSI_CURRENTS_UA if f"rssi_{current}ua" not in printed]
+    if missing:
+        raise BenchError(f"supply printed no {', '.join(missing)}")
+    rssi = {"iph_ua": list(RSSI_CURRENTS_UA), "rssi_ua": [printed[f"rssi_{current}ua"] for current in RSSI_CURRENTS_UA]}
+    freq, (pdbias,) = read_complex(folder / "supply_ac.txt", 1)
+
+    run_deck("pair_supply", folder, header, netlist)
+    pair_freq, pair = read_complex(folder / "pair_supply.txt", 8)
+    run_deck("loop_supply", folder, header, netlist)
+    loop_freq, loop = read_complex(folder / "loop_supply.txt", 2)
+    for other in (pair_freq, loop_freq):
+        if len(other) != len(freq) or not np.allclose(other, freq, rtol=1e-9):
+            raise BenchError("the supply decks sweep different frequencies")
+    pins = modes.PAIR_PINS
+    return {"rssi": rssi,
+            "supply": {"freq_hz": freq.tolist(), "pdbias_per_vdd": modes.stored_curve(pdbias),
+                       "pair_vdd": dict(zip(pins, map(modes.stored_curve, pair[:4]))),
+                       "pair_pdbias": dict(zip(pins, map(modes.stored_curve, pair[4:]))),
+                       "loop_vdd": dict(zip(modes.LOOP_PINS, map(modes.stored_curve, loop)))}}
+
+
+def noise_figure(folder, header, netlist):
+    """The whole receiver's noise bench, run here in its own folder."""
+    log = run_deck("receiver_noise", folder, header, netlist, source=ROOT / "benches" / "noise.sp")
+    try:
+        return agreement.echoed(log, "in_rms_na")
+    except ValueError as error:
+        raise BenchError(f"receiver noise: {error}") from error
+
+
 def environment():
     values = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
@@ -406,6 +483,8 @@ def main():
         (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         record = block_record(folder, header, netlist, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]))
+        record["high"] = high_mode_record(folder, header, netlist, float(env["SIGNOFF_TEMP"]))
+        record |= supply_record(folder, header, netlist)
         (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")
         transistors = transistor_figures(folder, header, netlist)
         model = receiver.Receiver(receiver.read_record(folder / "model_record.json"))
@@ -413,6 +492,14 @@ def main():
         noise = model.noise()
         offset = model.offset()
         sensitivity = model.sensitivity(noise["total"])
+
+        # agreement beyond the bandwidth: the ac deck's curve, its low cutoff, the noise deck
+        curve_freq, curve_zt = agreement.read_curve(folder / "zt_curve.txt")
+        curve_db, curve_hz = agreement.largest_difference_db(curve_freq, model.transimpedance(curve_freq), curve_zt)
+        f_low_error = agreement.error_pct(figures["f_low_khz"], transistors["f_low_khz"])
+        transistor_noise = noise_figure(folder, header, netlist)
+        noise_error = agreement.error_pct(noise["total"], transistor_noise)
+        second_phase = modes.figures(modes.read_record(folder / "model_record.json"))
     except (BenchError, ValueError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -435,6 +522,15 @@ def main():
     print(f"model_sens_oma_ua = {sensitivity['oma_ua']:.6g}")
     print(f"model_sens_oma_dbm = {sensitivity['oma_dbm']:.6g}")
     print(f"model_sens_average_dbm = {sensitivity['average_dbm']:.6g}")
+
+    print(f"zt_curve_error_db = {abs(curve_db):.4g}")
+    print(f"zt_curve_worst_db = {curve_db:.4g}")
+    print(f"zt_curve_worst_mhz = {curve_hz / 1e6:.4g}")
+    print(f"f_low_error_pct = {f_low_error:.4g}")
+    print(f"transistor_noise_na = {transistor_noise:.6g}")
+    print(f"noise_error_pct = {noise_error:.4g}")
+    for name, value in second_phase.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

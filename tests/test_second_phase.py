@@ -1,0 +1,285 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import bench  # noqa: E402
+import modes  # noqa: E402
+import receiver  # noqa: E402
+
+PHOTODIODE_F = 0.3e-12
+TABLE_HZ = [1e5, 1e6, 10e6, 100e6, 400e6, 1e9]
+IPH_UA = [0, 2, 10, 100, 500]
+
+
+def constant(value):
+    return modes.stored_curve(np.full(len(TABLE_HZ), value, dtype=complex))
+
+
+def capacitor(farads):
+    return modes.stored_curve(2j * math.pi * np.array(TABLE_HZ) * farads)
+
+
+def tia(r_f_ohm=2000.0, c_in_f=0.2e-12):
+    return {"gm_s": 0.1, "f_cascode_hz": 1e15, "r_load_ohm": 1000.0, "c_out_f": 0.0, "g_in_s": 0.0,
+            "c_in_f": c_in_f, "c_io_f": 0.0, "r_f_ohm": r_f_ohm, "c_f_f": 0.0, "c_in_replica_f": c_in_f + PHOTODIODE_F,
+            "noise_amp_a2_hz": 0.0, "noise_amp_corner_hz": 0.0}
+
+
+def loop(k_s=1.0):
+    return {"k_s": k_s, "f_integrator_hz": 10.0, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
+            "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
+            "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0}
+
+
+def record():
+    """A short lossless line, a flat amplifier, a driver of gain -1 with one pole at 5 GHz, and a replica whose gate carries
+    exactly the photodiode's capacitance more than the main gate, so that both copies are alike."""
+    return {
+        "corner": {"name": "test", "temp_c": 27.0},
+        "photodiode": {"c_f": PHOTODIODE_F},
+        "line": {"nodes": ["in", "out"], "shunt_f": {},
+                 "links": [{"from": "in", "to": "out", "bridge_f": 0.0,
+                            "coils": [{"name": "l1", "l_h": 1e-15, "r_ohm": 0.0, "c_wind_f": 0.0}]}]},
+        "tia": tia(),
+        "driver": {"gain": -1.0, "f_pole1_hz": 5e9, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
+                   "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
+        "loop": loop(),
+        "offset": {"pairs": []},
+        "high": {"tia": tia(r_f_ohm=500.0), "loops": {"100": loop(2.0), "500": loop(1.0)}},
+        "rssi": {"iph_ua": list(IPH_UA), "rssi_ua": list(IPH_UA)},
+        "supply": {"freq_hz": list(TABLE_HZ), "pdbias_per_vdd": constant(0.1),
+                   "pair_vdd": {pin: constant(0.0) for pin in modes.PAIR_PINS},
+                   "pair_pdbias": {pin: constant(0.0) for pin in modes.PAIR_PINS},
+                   "loop_vdd": {pin: constant(0.0) for pin in modes.LOOP_PINS}},
+    }
+
+
+PSRR_HZ = np.array(modes.PSRR_FREQUENCIES_HZ)
+
+
+# HIGH MODE
+def test_fit_of_a_gain_step_across_rf_gives_the_parallel_value():
+    r_f, r_step, c_f, c_in, c_rep, c_io = 2000.0, 600.0, 20e-15, 150e-15, 450e-15, 5e-15
+    freq = np.logspace(6, 10, 81)
+    s = 2j * math.pi * freq
+    feedback = 1 / r_f + 1 / r_step + s * c_f
+    y21 = 0.03 / (1 + s / (2 * math.pi * 30e9)) - s * c_io
+    fitted = bench.fit_tia(freq, s * c_in, y21, -s * c_io, feedback + 1 / 300.0, feedback,
+                           s * c_rep, feedback + s * 10e-15, feedback + s * 10e-15, feedback)
+    assert fitted["r_f_ohm"] == pytest.approx(r_f * r_step / (r_f + r_step), rel=1e-6, abs=0)
+    assert fitted["c_f_f"] == pytest.approx(c_f, rel=1e-6, abs=0)
+    assert fitted["r_load_ohm"] == pytest.approx(300.0, rel=1e-6, abs=0)
+    assert fitted["c_in_f"] == pytest.approx(c_in + 10e-15, rel=1e-6, abs=0)
+
+
+def test_high_mode_transimpedance_follows_its_own_feedback():
+    gm, load = 0.1, 1e-3
+    for r_f, figures in [(2000.0, receiver.Receiver(record()).figures()),
+                         (500.0, modes.high_figures(record())["100"])]:
+        feedback = 1 / r_f
+        zt = (gm - feedback) / (feedback * (load + gm))
+        assert 10 ** (figures["zt_dbohm"] / 20) == pytest.approx(zt, rel=1e-3, abs=0)
+
+
+def test_high_mode_takes_the_loop_of_its_current():
+    # the low cutoff follows k Zt f_i, so halving k halves it
+    high = modes.high_figures(record())
+    assert high["100"]["f_low_khz"] / high["500"]["f_low_khz"] == pytest.approx(2.0, rel=0.02, abs=0)
+
+
+# RSSI
+def test_perfect_copy_has_no_error():
+    assert all(error == 0 for error in modes.rssi_errors(record()).values())
+
+
+def test_half_copy_loses_half_the_current():
+    changed = record()
+    changed["rssi"]["rssi_ua"] = [current / 2 for current in IPH_UA]
+    errors = modes.rssi_errors(changed)
+    assert [errors[current] for current in IPH_UA] == pytest.approx([-current / 2 for current in IPH_UA],
+                                                                    rel=1e-12, abs=0)
+
+
+def test_rssi_figures_are_named_by_current():
+    changed = record()
+    changed["rssi"]["rssi_ua"] = [current + 0.1 * index for index, current in enumerate(IPH_UA)]
+    printed = modes.figures(changed)
+    assert printed["model_rssi_error_ua_0ua"] == 0
+    assert printed["model_rssi_error_ua_500ua"] == pytest.approx(0.4, rel=1e-9, abs=0)
+
+
+# SUPPLY PATH
+def test_pdbias_through_the_photodiode_acts_as_a_photocurrent():
+    model = receiver.Receiver(record())
+    expected = model.transimpedance(PSRR_HZ) * 0.1 * 2j * math.pi * PSRR_HZ * PHOTODIODE_F
+    output = modes.supply_output(record(), PSRR_HZ)
+    assert np.abs(output / expected - 1).max() < 1e-9
+
+
+def test_twice_the_pdbias_ripple_is_six_db_less_rejection():
+    changed = record()
+    changed["supply"]["pdbias_per_vdd"] = constant(0.2)
+    before, after = modes.supply_rejection(record()), modes.supply_rejection(changed)
+    for freq in before:
+        assert before[freq] - after[freq] == pytest.approx(20 * math.log10(2), rel=1e-9, abs=0)
+
+
+def test_equal_paths_into_main_and_replica_reject_the_supply():
+    alone = modes.supply_rejection(record())
+    equal = record()
+    equal["supply"]["pair_pdbias"]["rep_in"] = capacitor(PHOTODIODE_F)
+    for pin in modes.PAIR_PINS:
+        equal["supply"]["pair_vdd"][pin] = constant(1e-3 if pin.endswith("in") else 2e-3)
+    rejected = modes.supply_rejection(equal)
+    for freq in alone:
+        assert rejected[freq] - alone[freq] > 120
+
+
+def test_replica_path_alone_has_the_opposite_sign():
+    main, replica = record(), record()
+    main["supply"]["pair_vdd"]["out"] = constant(1e-3)
+    replica["supply"]["pair_vdd"]["rep_out"] = constant(1e-3)
+    main["supply"]["pdbias_per_vdd"] = replica["supply"]["pdbias_per_vdd"] = constant(0.0)
+    ratio = modes.supply_output(replica, PSRR_HZ) / modes.supply_output(main, PSRR_HZ)
+    assert np.abs(ratio + 1).max() < 1e-6
+
+
+def test_loop_currents_enter_at_the_gates():
+    through_pair, through_loop = record(), record()
+    through_pair["supply"]["pair_vdd"]["in"] = constant(1e-6)
+    through_loop["supply"]["loop_vdd"]["in"] = constant(1e-6)
+    assert np.allclose(modes.supply_output(through_loop, PSRR_HZ), modes.supply_output(through_pair, PSRR_HZ),
+                       rtol=1e-12, atol=0)
+    through_loop["supply"]["loop_vdd"]["rep_in"] = constant(1e-6)
+    through_loop["supply"]["pair_pdbias"]["rep_in"] = capacitor(PHOTODIODE_F)
+    assert modes.supply_rejection(through_loop)[1e6] > modes.supply_rejection(through_pair)[1e6] + 60
+
+
+def test_supply_block_rejection_is_read_from_its_curve():
+    assert modes.pdbias_rejection(record())[100e6] == pytest.approx(20.0, rel=1e-12, abs=0)
+
+
+def test_frequency_outside_the_curves_fails():
+    with pytest.raises(ValueError, match="span"):
+        modes.supply_output(record(), np.array([2e9]))
+
+
+# RECORD
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.pop("rssi"), "no group rssi"),
+    (lambda r: r.pop("supply"), "no group supply"),
+    (lambda r: r["high"]["loops"].pop("500"), "no loop at 500 uA"),
+    (lambda r: r["high"]["tia"].pop("gm_s"), "high mode at 100 uA: .*tia.gm_s"),
+    (lambda r: r["high"]["loops"]["100"].update(k_s="fast"), "high mode at 100 uA: .*loop.k_s"),
+    (lambda r: r["rssi"].update(rssi_ua=[1.0, 2.0]), "rssi.rssi_ua"),
+    (lambda r: r["rssi"].update(rssi_ua=[0, 2, "10", 100, 500]), "rssi.rssi_ua"),
+    (lambda r: r["rssi"].update(iph_ua=[0, -2, 10, 100, 500]), "negative"),
+    (lambda r: r["supply"].update(freq_hz=TABLE_HZ[::-1]), "must rise"),
+    (lambda r: r["supply"].update(pdbias_per_vdd=constant(0.1)[:-1]), "supply.pdbias_per_vdd"),
+    (lambda r: r["supply"]["pair_vdd"].pop("rep_out"), "supply.pair_vdd.rep_out"),
+    (lambda r: r["supply"]["pair_pdbias"]["in"][2].append(0.0), "supply.pair_pdbias.in"),
+    (lambda r: r["supply"]["loop_vdd"]["rep_in"].__setitem__(0, [float("nan"), 0.0]), "loop_vdd.rep_in"),
+    (lambda r: r["supply"].pop("loop_vdd"), "no loop_vdd"),
+])
+def test_garbled_record_fails(change, message):
+    changed = copy.deepcopy(record())
+    change(changed)
+    with pytest.raises(ValueError, match=message):
+        modes.check_record(changed)
+
+
+def test_whole_record_passes():
+    assert modes.check_record(record())
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = tmp_path / "model_record.json"
+    path.write_text(json.dumps(record()))
+    assert modes.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) >= {"model_high_zt_dbohm_100ua", "model_high_bw_mhz_500ua", "model_rssi_error_ua_2ua",
+                            "model_psrr_400mhz_db", "model_pdbias_rejection_1mhz_db"}
+
+
+@pytest.mark.parametrize("text", ['{"corner": ', json.dumps({k: v for k, v in record().items() if k != "high"})])
+def test_command_refuses_a_garbled_record(tmp_path, capsys, text):
+    path = tmp_path / "model_record.json"
+    path.write_text(text)
+    assert modes.main([str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("model: ")
+    assert "Traceback" not in error
+
+
+def test_command_refuses_a_missing_record(tmp_path, capsys):
+    assert modes.main([str(tmp_path / "none.json")]) == 1
+    assert capsys.readouterr().err.startswith("model: cannot read parameter record")
+
+
+# BENCH STEPS
+def fake_decks(monkeypatch, files):
+    """run_deck that writes the given files in place of ngspice."""
+    def run_deck(name, folder, header, netlist, params=None, source=None):
+        for file, text in files.get(name, {}).items():
+            (folder / file).write_text(text)
+        return ""
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+
+
+def curve_text(count):
+    return "\n".join(" ".join(f"{value:.6e}" for value in [f, 1e-3, 1e-4] * count) for f in np.logspace(5, 9, 20))
+
+
+def test_bench_refuses_an_rssi_current_not_printed(tmp_path, monkeypatch):
+    fake_decks(monkeypatch, {"supply": {"supply_rssi.txt": "rssi_0ua = 0\nrssi_2ua = 2\nrssi_10ua = 10\n"
+                                                           "rssi_100ua = 100\n", "supply_ac.txt": curve_text(1)}})
+    with pytest.raises(bench.BenchError, match="supply printed no rssi_500ua"):
+        bench.supply_record(tmp_path, "header", "netlist")
+
+
+def test_bench_refuses_supply_decks_on_different_sweeps(tmp_path, monkeypatch):
+    rssi = "\n".join(f"rssi_{current}ua = {current}" for current in IPH_UA)
+    fake_decks(monkeypatch, {"supply": {"supply_rssi.txt": rssi, "supply_ac.txt": curve_text(1)},
+                             "pair_supply": {"pair_supply.txt": curve_text(8)},
+                             "loop_supply": {"loop_supply.txt": curve_text(2).replace("1.000000e+09", "2.000000e+09")}})
+    with pytest.raises(bench.BenchError, match="different frequencies"):
+        bench.supply_record(tmp_path, "header", "netlist")
+
+
+def test_bench_record_of_the_supply_passes_the_model_check(tmp_path, monkeypatch):
+    rssi = "\n".join(f"rssi_{current}ua = {current}" for current in IPH_UA)
+    fake_decks(monkeypatch, {"supply": {"supply_rssi.txt": rssi, "supply_ac.txt": curve_text(1)},
+                             "pair_supply": {"pair_supply.txt": curve_text(8)},
+                             "loop_supply": {"loop_supply.txt": curve_text(2)}})
+    changed = record() | bench.supply_record(tmp_path, "header", "netlist")
+    assert modes.check_record(json.loads(json.dumps(changed)))
+
+
+@pytest.mark.parametrize("operating, message", [
+    ("sink_ua = 210\nped_ua = 113\nhold_na = 25\nhigh_v = 1.8\nvdd_v = 1.8\n", "hold carries 25"),
+    ("sink_ua = 210\nped_ua = 113\nhold_na = 0.01\nhigh_v = 0.9\nvdd_v = 1.8\n", "not set"),
+    ("sink_ua = 210\nped_ua = 113\nhigh_v = 1.8\nvdd_v = 1.8\n", "hold carries None"),
+])
+def test_bench_refuses_a_high_mode_loop_off_its_mode(tmp_path, monkeypatch, operating, message):
+    freq = np.logspace(6, 10, 81)
+    s = 2j * math.pi * freq
+    feedback = 1 / 500.0 + s * 20e-15
+    pair_y = np.column_stack([part for column in (
+        s * 150e-15, 0.03 / (1 + s / 2e11) - s * 5e-15, -s * 5e-15, feedback + 1 / 300.0, feedback, s * 450e-15,
+        feedback + s * 10e-15, feedback + s * 10e-15, feedback) for part in (freq, column.real, column.imag)])
+    noise = "\n".join(f"{f:.6e} {3e-11:.6e}" for f in np.logspace(6, 9, 31))
+    files = {"pair_high": {"pair_high_y.txt": "\n".join(" ".join(f"{v:.9e}" for v in row) for row in pair_y),
+                           "pair_high_noise.txt": noise,
+                           "pair_high_op.txt": "tia_in_dc = 0.78\ntia_out_dc = 0.78\nrep_out_dc = 0.78\n"}}
+    files |= {f"loop_high_{current}ua": {"loop_high_op.txt": operating, "loop_high_ac.txt": curve_text(3),
+                                         "loop_high_sink_noise.txt": noise, "loop_high_ped_noise.txt": noise}
+              for current in modes.HIGH_CURRENTS_UA}
+    fake_decks(monkeypatch, files)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.high_mode_record(tmp_path, "header", "netlist", 27.0)
