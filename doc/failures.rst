@@ -365,3 +365,21 @@ Unwind detector leaked in power-down
   PMOS above it. An off lvt PMOS leaks far more than the regular one at ff_hot.
 - Fix: the output is pulled to vdd instead. The switch it closes is in series with one gated
   by high, which is low in power-down. The receiver draws 0.0053 uA there again.
+
+The model's supply path missed the bias block
+---------------------------------------------
+
+- Symptom: the first cut of the model's supply rejection read 58.8 dB at 1 MHz and 48.6 dB at
+  10 MHz at tt, against 46.9 and 38.3 dB from the psrr bench. At 100 and 400 MHz the two
+  agreed within 1 dB (model bench and psrr bench at tt on the work tree of 2476b34 with the
+  model's first supply decks).
+- Cause: that cut took vdd into the receiver only through the photodiode supply and the pair.
+  A scratch deck at tt that gave each block its own vdd showed the bias block's path alone at
+  46 dB at 1 MHz and 40 dB at 10 MHz, with the pair's at 70 and 50 dB. The bias block's
+  output mirrors move ib_loop with vdd, so the pedestal pulls a rippling current out of
+  rep_in (1.7 uA per volt at 1 MHz, six times what reaches tia_in), and nothing in the main
+  copy matches it.
+- Fix: a further deck of the model bench runs the bias block and the offset loop from their
+  own vdd, with the loop opened at AC, and records the currents driven into tia_in and
+  rep_in. The model adds them at the gates and reads 45.2 and 37.8 dB at tt (model bench at
+  tt on the work tree of 9a81050).
