@@ -32,7 +32,7 @@ def tia(r_f_ohm=2000.0, c_in_f=0.2e-12):
 
 
 def loop(k_s=1.0):
-    return {"k_s": k_s, "f_integrator_hz": 10.0, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
+    return {"k_s": k_s, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
             "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
             "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0}
 
@@ -50,7 +50,8 @@ def record():
         "driver": {"gain": -1.0, "f_pole1_hz": 5e9, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
                    "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
         "loop": loop(),
-        "offset": {"pairs": []},
+        "offset": {"pairs": [{"block": "tia_pair", "device": "input", "path": "forward", "model": "nfet",
+                               "area_um2": 10.0, "avt_v_um": 5e-3, "gain_to_output": 2.0}]},
         "high": {"tia": tia(r_f_ohm=500.0), "loops": {"100": loop(2.0), "500": loop(1.0)}},
         "rssi": {"iph_ua": list(IPH_UA), "rssi_ua": list(IPH_UA)},
         "supply": {"freq_hz": list(TABLE_HZ), "pdbias_per_vdd": constant(0.1),
@@ -259,6 +260,20 @@ def test_bench_record_of_the_supply_passes_the_model_check(tmp_path, monkeypatch
                              "loop_supply": {"loop_supply.txt": curve_text(2)}})
     changed = record() | bench.supply_record(tmp_path, "header", "netlist")
     assert modes.check_record(json.loads(json.dumps(changed)))
+
+
+@pytest.mark.parametrize("log, message", [
+    ("in_rms_na = 170.6\n", None),
+    ("noise: no such plot\n", "receiver noise: the log prints in_rms_na 0 times"),
+    ("in_rms_na = 170.6\nin_rms_na = 171.0\n", "2 times"),
+])
+def test_bench_reads_the_noise_deck_once(tmp_path, monkeypatch, log, message):
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **keywords: log)
+    if message is None:
+        assert bench.noise_figure(tmp_path, "header", "netlist") == pytest.approx(170.6, rel=1e-12, abs=0)
+    else:
+        with pytest.raises(bench.BenchError, match=message):
+            bench.noise_figure(tmp_path, "header", "netlist")
 
 
 @pytest.mark.parametrize("operating, message", [
