@@ -369,7 +369,7 @@ def block_record(folder, header, netlist, corner, temp_c):
     pairs.append({"block": "tia_pair", "device": "input", "path": "forward", "model": model, "area_um2": area,
                   "avt_v_um": avt[model], "gain_to_output": drive})
 
-    return {
+    record = {
         "corner": {"name": corner, "temp_c": temp_c},
         "photodiode": {"c_f": PHOTODIODE_F},
         "line": line,
@@ -378,6 +378,9 @@ def block_record(folder, header, netlist, corner, temp_c):
         "loop": loop,
         "offset": {"pairs": pairs},
     }
+    record["high"] = high_mode_record(folder, header, netlist, temp_c)
+    record |= supply_record(folder, header, netlist)
+    return record
 
 
 def transistor_figures(folder, header, netlist):
@@ -483,8 +486,6 @@ def main():
         (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         record = block_record(folder, header, netlist, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]))
-        record["high"] = high_mode_record(folder, header, netlist, float(env["SIGNOFF_TEMP"]))
-        record |= supply_record(folder, header, netlist)
         (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")
         transistors = transistor_figures(folder, header, netlist)
         model = receiver.Receiver(receiver.read_record(folder / "model_record.json"))
