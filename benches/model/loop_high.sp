@@ -1,7 +1,7 @@
 Offset loop in place in the high mode: its transconductance, port admittances and port noise
 * As loop.sp, at iph_ua of light with the range flag set. The flag is a latch, so 1 kohm from vdd
 * holds q high for the operating point, and the bench refuses the record unless the hold carries
-* under 10 nA there (the operating point is then the receiver's own) and high sits at vdd.
+* under 10 nA there (the operating point is then the receiver's own) and high is above 90 % of vdd.
 
 * SUPPLY, PHOTODIODE, POWER-DOWN, LOAD
 Vsupply vdd 0 {vdd}
