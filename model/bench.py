@@ -308,30 +308,77 @@ def fit_driver(freq, gain, admittance):
             "g_in_s": g_in, "c_in_f": c_in, "fit_error_gain": error}
 
 
+def loop_starts(x, data, scale):
+    """Starting points (k, pole 1, pole 2, zero) for the loop fit, from linear fits and from the phase.
+
+    A linear fit with the zero can place its poles off the real axis where the second pole lies far
+    above the band, so the fit also starts from two poles alone and from the -45 deg point.
+    """
+    starts = []
+    weights = np.abs(data)[:, None]
+    target = data / np.abs(data)
+    rows = np.array([np.ones_like(x), x, -data * x, -data * x * x]).T / weights
+    (b0, b1, a1, a2), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
+                                           np.concatenate([target.real, target.imag]), rcond=None)
+    rows = np.array([np.ones_like(x), x, x * x]).T * (data / np.abs(data))[:, None]
+    (c0, c1, c2), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
+                                       np.concatenate([np.ones(len(x)), np.zeros(len(x))]), rcond=None)
+    for gain, first, second, zero in ((b0, a1, a2, b1), (1 / c0, c1 / c0, c2 / c0, 0.0)):
+        gain, first, second, zero = (float(np.real(value)) for value in (gain, first, second, zero))
+        if gain != 0 and first > 0 and second > 0 and first ** 2 > 4 * second:
+            poles = sorted(-np.roots([second, first, 1]).real * scale / (2 * math.pi))
+            starts.append((gain, *poles, zero / gain))
+    phase = np.unwrap(np.angle(data * np.sign(data[0].real)))
+    crossing = np.nonzero(phase < -math.pi / 4)[0]
+    if crossing.size:
+        frequency = float(np.abs(x[crossing[0]])) * scale / (2 * math.pi)
+        starts.append((float(np.abs(data[0])) * np.sign(data[0].real), frequency,
+                       100 * float(np.abs(x[-1])) * scale / (2 * math.pi), 0.0))
+    return starts
+
+
 def fit_loop(freq, k, y_sink, y_ped):
-    """K = k / ((1 + s / w_i) (1 + s / w_2)), started from a linear fit of 1 / K = a0 + a1 s + a2 s^2."""
+    """K = k (1 + s t_z) / ((1 + s / w_1) (1 + s / w_2)), the best of several starts.
+
+    The zero is the high mode's second path: the pinned fine integrator beside the coarse one.
+    In the low mode the fit leaves t_z near zero.
+    """
     chosen = band(freq, INTEGRATOR_BAND)
-    s = 2j * math.pi * freq[chosen]
-    inverse = 1 / k[chosen]
-    basis = np.array([np.ones_like(s), s, s * s]).T / np.abs(inverse)[:, None]
-    target = inverse / np.abs(inverse)
-    (a0, a1, a2), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
-                                       np.concatenate([target.real, target.imag]), rcond=None)
-    if not (a1 / a0 > 0 and a2 / a0 > 0 and a1 ** 2 > 4 * a0 * a2):
-        raise BenchError("offset loop's transconductance has no two real poles in its band")
-    start = sorted(-np.roots([a2, a1, a0]).real / (2 * math.pi))
+    scale = 2 * math.pi * math.sqrt(INTEGRATOR_BAND[0] * INTEGRATOR_BAND[1])
+    x = 2j * math.pi * freq[chosen] / scale
+    data = k[chosen]
 
-    def integrator(values, f):
-        magnitude, pole1, pole2 = values
+    def response(values, sign, f):
+        log_k, log_pole1, log_pole2, zero = values
         s = 2j * math.pi * f
-        return sign * magnitude / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+        return (sign * np.exp(log_k) * (1 + s * zero / scale)
+                / ((1 + s / (2 * math.pi * np.exp(log_pole1))) * (1 + s / (2 * math.pi * np.exp(log_pole2)))))
 
-    sign = float(np.sign(a0))
-    (magnitude, pole1, pole2), error = complex_fit(integrator, [abs(1 / a0), *start], freq, k, INTEGRATOR_BAND)
+    # poles between 1 mHz and 1 THz keep the exponentials finite
+    bounds = ([-60.0, math.log(1e-3), math.log(1e-3), -np.inf], [20.0, math.log(1e12), math.log(1e12), np.inf])
+    best = None
+    for gain, pole1, pole2, zero in loop_starts(x, data, scale):
+        sign = math.copysign(1.0, gain)
+
+        def residual(values):
+            ratio = response(values, sign, freq[chosen]) / data - 1
+            return np.concatenate([ratio.real, ratio.imag])
+
+        begin = np.clip([math.log(abs(gain)), math.log(pole1), math.log(pole2), zero * scale],
+                        np.array(bounds[0]) + 1e-9, np.array(bounds[1]) - 1e-9)
+        result = optimize.least_squares(residual, begin, bounds=bounds, method="trf", x_scale="jac",
+                                        xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+        error = float(np.max(np.abs(residual(result.x))))
+        if result.success and np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
+            best = (error, sign, result.x)
+    if best is None:
+        raise BenchError("offset loop's transconductance fits no integrator in its band")
+    error, sign, (log_k, log_pole1, log_pole2, zero) = best
+    pole1, pole2 = sorted((math.exp(log_pole1), math.exp(log_pole2)))
     g_sink, c_sink = conductance_and_capacitance(freq, y_sink, PORT_BAND)
     g_ped, c_ped = conductance_and_capacitance(freq, y_ped, PORT_BAND)
-    return {"k_s": sign * float(magnitude), "f_integrator_hz": float(min(pole1, pole2)),
-            "f_second_pole_hz": float(max(pole1, pole2)),
+    return {"k_s": sign * math.exp(log_k), "f_integrator_hz": pole1, "f_second_pole_hz": pole2,
+            "t_zero_s": float(zero / scale),
             "g_sink_s": g_sink, "c_sink_f": c_sink, "g_pedestal_s": g_ped, "c_pedestal_f": c_ped,
             "fit_error_k": error}
 

@@ -30,7 +30,7 @@ RECORD = {
             "r_f_ohm", "c_f_f", "c_in_replica_f", "noise_amp_a2_hz", "noise_amp_corner_hz"],
     "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f",
                "noise_v2_hz", "noise_corner_hz"],
-    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
+    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "t_zero_s", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
              "noise_sink_a2_hz", "noise_sink_corner_hz", "noise_pedestal_a2_hz", "noise_pedestal_corner_hz"],
     "offset": ["pairs"],
 }
@@ -244,9 +244,10 @@ def driver_admittance(s, driver):
 
 
 def loop_transconductance(s, loop):
-    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain and a second pole."""
-    return loop["k_s"] / ((1 + s / (2 * math.pi * loop["f_integrator_hz"]))
-                          * (1 + s / (2 * math.pi * loop["f_second_pole_hz"])))
+    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain, a second pole
+    and, in the high mode, the zero of its second path."""
+    return loop["k_s"] * (1 + s * loop["t_zero_s"]) / ((1 + s / (2 * math.pi * loop["f_integrator_hz"]))
+                                                       * (1 + s / (2 * math.pi * loop["f_second_pole_hz"])))
 
 
 def decision_filter(freq):

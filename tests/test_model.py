@@ -44,7 +44,7 @@ def record(**changes):
                 "noise_amp_a2_hz": 0.0, "noise_amp_corner_hz": 0.0},
         "driver": {"gain": -1.0, "f_pole1_hz": 1e15, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
                    "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
-        "loop": {"k_s": 1.0, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0,
+        "loop": {"k_s": 1.0, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "t_zero_s": 0.0, "g_sink_s": 0.0, "c_sink_f": 0.0,
                  "g_pedestal_s": 0.0, "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
                  "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0},
         "offset": {"pairs": [copy.deepcopy(PAIR)]},
@@ -447,3 +447,11 @@ def test_record_is_not_changed_by_the_model():
     kept = copy.deepcopy(original)
     receiver.Receiver(original).figures()
     assert original == kept
+
+
+def test_loop_transconductance_carries_its_zero():
+    loop = record(loop__k_s=0.006, loop__f_integrator_hz=25e3, loop__f_second_pole_hz=1.5e6,
+                  loop__t_zero_s=1 / (2 * math.pi * 300e3))["loop"]
+    s = 2j * math.pi * np.array([300e3])
+    expected = 0.006 * (1 + 1j) / ((1 + 12j) * (1 + 0.2j))
+    assert receiver.loop_transconductance(s, loop)[0] == pytest.approx(expected, rel=1e-12, abs=0)

@@ -141,6 +141,30 @@ def test_loop_fit_recovers_the_integrator_and_its_second_pole(k, first, second):
     assert fitted["c_pedestal_f"] == pytest.approx(16e-15, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("zero_hz", [300e3, -2e6])
+def test_loop_fit_recovers_the_zero_of_a_second_path(zero_hz):
+    # the high mode's K at ss_hot and 500 uA: a pole near 25 kHz, a zero and a second pole
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    zero = 1 / (2 * math.pi * zero_hz)
+    transconductance = 6e-3 * (1 + s * zero) / ((1 + s / (2 * math.pi * 25e3)) * (1 + s / (2 * math.pi * 1.5e6)))
+    fitted = bench.fit_loop(freq, transconductance, s * 17e-15, s * 16e-15)
+    assert fitted["k_s"] == pytest.approx(6e-3, rel=1e-4, abs=0)
+    assert fitted["f_integrator_hz"] == pytest.approx(25e3, rel=1e-3)
+    assert fitted["f_second_pole_hz"] == pytest.approx(1.5e6, rel=1e-3)
+    assert fitted["t_zero_s"] == pytest.approx(zero, rel=1e-3, abs=0)
+    assert fitted["fit_error_k"] < 1e-6
+
+
+def test_loop_fit_of_a_low_mode_integrator_leaves_no_zero():
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    fitted = bench.fit_loop(freq, 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 8e6))),
+                            s * 17e-15, s * 16e-15)
+    # a zero in the band would show at 1 MHz as t_z of about 1.6e-7 s
+    assert abs(fitted["t_zero_s"]) < 1e-11
+
+
 def test_loop_fit_of_one_pole_reports_its_misfit():
     # a second pole at 3 MHz bends K inside the band; a fit with it far away would miss by tens of %
     freq = np.logspace(2, 10, 161)
@@ -304,15 +328,24 @@ def test_bench_refuses_a_bad_record_with_a_message(tmp_path, monkeypatch, capsys
 
 def test_bench_prints_the_filtered_figures(tmp_path, monkeypatch, capsys):
     record = good_record()
+    model = receiver.Receiver(record)
     monkeypatch.setattr(bench, "block_record", lambda *args: record)
     monkeypatch.setattr(bench, "transistor_figures", lambda *args: {"zt_dbohm": 69.0, "bw_mhz": 1700.0,
                                                                     "f_low_khz": 500.0})
+    # the receiver's own curve and noise are the model's, so both agreements read zero
+    freq = np.logspace(3, 10, 281)
+    np.savetxt(tmp_path / "zt_curve.txt", np.column_stack([freq, np.abs(model.transimpedance(freq))]))
+    monkeypatch.setattr(bench, "noise_figure", lambda *args: model.noise()["total"])
+    monkeypatch.setattr(bench.modes, "read_record", lambda path: record)
+    monkeypatch.setattr(bench.modes, "figures", lambda record: {"model_high_zt_dbohm_100ua": 57.0})
     for name, setting in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                           ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27")]:
         monkeypatch.setenv(name, setting)
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    model = receiver.Receiver(record)
     filtered = model.filtered_noise()["total"]
     assert float(printed["model_noise_filtered_na"]) == pytest.approx(filtered, rel=1e-5)
     assert float(printed["model_sens_oma_ua"]) == pytest.approx(model.sensitivity(filtered)["oma_ua"], rel=1e-5)
+    assert float(printed["zt_curve_error_db"]) < 1e-3
+    assert float(printed["noise_error_pct"]) < 1e-3
+    assert printed["model_high_zt_dbohm_100ua"] == "57"
