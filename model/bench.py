@@ -29,8 +29,18 @@ DRIVER_BAND = (1e6, 10e9)
 INTEGRATOR_BAND = (100.0, 1e6)
 PORT_BAND = (100e6, 5e9)
 
-# The model's bandwidth is held to 10 % of the transistors', so no fitted response may miss by half that
+# The model's bandwidth is held to 10 % of the transistors', so no fitted response or admittance may miss by half that
 FIT_ERROR_LIMIT = 0.05
+# The model reads each noise table between its points, so every point must lie this close to its neighbours' line
+NOISE_TABLE_LIMIT = 0.02
+BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
+
+# Every fit of the record by group, each with its error
+FITS = {
+    "tia": ["y21", "input", "replica_input", "reverse", "feedback", "load", "noise"],
+    "driver": ["gain", "input", "noise"],
+    "loop": ["k", "sink", "pedestal", "sink_noise", "pedestal_noise"],
+}
 
 
 class BenchError(Exception):
@@ -260,26 +270,83 @@ def complex_fit(function, start, freq, data, limits):
     return np.exp(result.x), float(np.max(np.abs(residual(result.x))))
 
 
-def white_and_flicker_fit(freq, density):
-    """S(f) = S_w (1 + f_c / f) on a power spectrum, relative error weighted."""
-    basis = np.array([np.ones_like(freq), 1 / freq]).T / density[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(freq), rcond=None)
-    if white <= 0:
-        raise BenchError("noise spectrum has no white floor")
-    return float(white), float(max(flicker, 0.0) / white)
+def point_error(fitted, data, scale=None):
+    """Largest error over the band, relative to each point or, where given, as a share of scale."""
+    reference = np.abs(data if scale is None else scale)
+    return float(np.max(np.abs(fitted - data) / reference))
+
+
+def with_branch(s, g, c, c_branch, tau):
+    return g + s * c + s * c_branch / (1 + s * tau)
+
+
+def branch_fit(freq, admittance, limits):
+    """G + sC + s C_b / (1 + s tau) on a band, relative error weighted: (G, C, C_b, tau).
+
+    For each tau the rest is linear, with G held at zero or more, so tau is searched on a
+    grid and refined. The branch is kept only where it at least halves the misfit of plain
+    G + sC and its tau lies inside the grid; otherwise C_b and tau are zero.
+    """
+    chosen = band(freq, limits)
+    y = admittance[chosen]
+    s = 2j * math.pi * freq[chosen]
+
+    def solve(columns):
+        basis = np.array(columns).T / np.abs(y)[:, None]
+        matrix = np.vstack([basis.real, basis.imag])
+        vector = np.concatenate([(y / np.abs(y)).real, (y / np.abs(y)).imag])
+        scale = np.abs(matrix).max(axis=0)
+        lower = [0.0] + [-np.inf] * (len(columns) - 1)
+        result = optimize.lsq_linear(matrix / scale, vector, bounds=(lower, np.inf), method="bvls", tol=1e-14)
+        if not result.success:
+            raise BenchError(f"admittance fit did not converge: {result.message}")
+        return result.x / scale, result.cost
+
+    def at(log_tau):
+        return solve([np.ones_like(s), s, s / (1 + s * 10 ** log_tau)])
+
+    grid = np.linspace(*np.log10(BRANCH_TAU_S), 81)
+    best = int(np.argmin([at(log_tau)[1] for log_tau in grid]))
+    (g, c), _ = solve([np.ones_like(s), s])
+    plain = (float(g), float(c), 0.0, 0.0)
+    if best in (0, len(grid) - 1):
+        return plain
+    log_tau = optimize.minimize_scalar(lambda value: at(value)[1], bounds=(grid[best - 1], grid[best + 1]),
+                                       method="bounded", options={"xatol": 1e-10}).x
+    (g_b, c_b, c_branch), _ = at(log_tau)
+    fitted = (float(g_b), float(c_b), float(c_branch), float(10 ** log_tau))
+    if point_error(with_branch(s, *fitted), y) < 0.5 * point_error(with_branch(s, *plain), y):
+        return fitted
+    return plain
+
+
+def noise_table(freq, density, floor=0.0):
+    """A simulated density less a floor, as the model's table, and how well its points read between neighbours.
+
+    The error is that of each inner point read from its two neighbours in log-log, which
+    overstates the error of reading the table between adjacent points.
+    """
+    power = density - floor
+    if not np.all(power > 0):
+        raise BenchError(f"noise density falls to {power.min():.4g} against a floor of {floor:.4g}")
+    log_f, log_power = np.log(freq), np.log(power)
+    between = log_power[:-2] + (log_power[2:] - log_power[:-2]) * (log_f[1:-1] - log_f[:-2]) / (log_f[2:] - log_f[:-2])
+    error = float(np.max(np.abs(np.exp(between - log_power[1:-1]) - 1)))
+    return {"f_hz": freq.tolist(), "density": power.tolist()}, error
 
 
 def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
-    # shunt capacitance at each feedback pin, beyond the feedback network itself
-    _, c_fb = conductance_and_capacitance(freq, y_fb - yf, TWO_PORT_BAND)
-    _, c_fb_rep = conductance_and_capacitance(freq, y_fb_rep - yf_rep, TWO_PORT_BAND)
-    g_in, c_gate = conductance_and_capacitance(freq, y11, TWO_PORT_BAND)
-    _, c_rep_gate = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
+    chosen = band(freq, TWO_PORT_BAND)
+    s = 2j * math.pi * freq[chosen]
+
+    # Each input node is fitted whole: gate and feedback pin beside Rf and Cf. The gate's series
+    # resistance and the pin's branch bend G + sC in opposite directions, so their sum is nearly plain.
+    main_in, replica_in = y11 + y_fb - yf, y11_rep + y_fb_rep - yf_rep
+    g_in, c_in = conductance_and_capacitance(freq, main_in, TWO_PORT_BAND)
+    _, c_rep = conductance_and_capacitance(freq, replica_in, TWO_PORT_BAND)
     _, c_io = conductance_and_capacitance(freq, -y12, TWO_PORT_BAND)
-    g_f, c_f = conductance_and_capacitance(freq, yf, TWO_PORT_BAND)
-    g_load, c_out = conductance_and_capacitance(freq, y22 - yf, TWO_PORT_BAND)
-    c_in = c_gate + c_fb
-    c_rep = c_rep_gate + c_fb_rep
+    g_f, c_f, c_f_branch, tau_f = branch_fit(freq, yf, TWO_PORT_BAND)
+    g_load, c_out, c_out_branch, tau_out = branch_fit(freq, y22 - yf, TWO_PORT_BAND)
 
     def transconductance(values, f):
         gm, pole = values
@@ -288,8 +355,17 @@ def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
 
     (gm, pole), error = complex_fit(transconductance, [abs(y21[0]), 20e9], freq, y21, TWO_PORT_BAND)
     return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
+            "c_out_branch_f": c_out_branch, "tau_out_s": tau_out,
             "g_in_s": g_in, "c_in_f": c_in, "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
-            "c_in_replica_f": c_rep, "c_fb_f": c_fb, "c_fb_replica_f": c_fb_rep, "fit_error_y21": error}
+            "c_f_branch_f": c_f_branch, "tau_f_s": tau_f, "c_in_replica_f": c_rep,
+            "fit_error_y21": error,
+            "fit_error_input": point_error(g_in + s * c_in, main_in[chosen]),
+            "fit_error_replica_input": point_error(g_in + s * c_rep, replica_in[chosen]),
+            # c_io is a few fF beside Rf, so it is judged as a share of the closed reverse admittance
+            "fit_error_reverse": point_error(-s * c_io, y12[chosen], scale=(y12 - yf)[chosen]),
+            "fit_error_feedback": point_error(with_branch(s, g_f, c_f, c_f_branch, tau_f), yf[chosen]),
+            "fit_error_load": point_error(with_branch(s, g_load, c_out, c_out_branch, tau_out),
+                                          (y22 - yf)[chosen])}
 
 
 def fit_driver(freq, gain, admittance):
@@ -301,13 +377,22 @@ def fit_driver(freq, gain, admittance):
         return sign * magnitude / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
 
     (magnitude, pole1, pole2), error = complex_fit(response, [abs(gain[0]), 3e9, 20e9], freq, gain, DRIVER_BAND)
-    g_in, c_in = conductance_and_capacitance(freq, admittance, TWO_PORT_BAND)
+    g_in, c_in, c_branch, tau = branch_fit(freq, admittance, TWO_PORT_BAND)
+    chosen = band(freq, TWO_PORT_BAND)
+    s = 2j * math.pi * freq[chosen]
     return {"gain": sign * magnitude, "f_pole1_hz": min(pole1, pole2), "f_pole2_hz": max(pole1, pole2),
-            "g_in_s": g_in, "c_in_f": c_in, "fit_error_gain": error}
+            "g_in_s": g_in, "c_in_f": c_in, "c_in_branch_f": c_branch, "tau_in_s": tau,
+            "fit_error_gain": error,
+            "fit_error_input": point_error(with_branch(s, g_in, c_in, c_branch, tau), admittance[chosen])}
 
 
-def fit_loop(freq, k, y_sink, y_ped):
-    """K = k / ((1 + s / w_i) (1 + s / w_2)), started from a linear fit of 1 / K = a0 + a1 s + a2 s^2."""
+def fit_loop(freq, k, y_sink, y_ped, tia):
+    """K = k / ((1 + s / w_i) (1 + s / w_2)), started from a linear fit of 1 / K = a0 + a1 s + a2 s^2.
+
+    The sink's fit is judged as a share of what tia_in holds on the TIA's side (gate, pin and
+    feedback network, from tia). Below a few hundred MHz the sunk current still carries the loop's
+    own response, which the model holds in K, and there the sink is a small part of that node.
+    """
     chosen = band(freq, INTEGRATOR_BAND)
     s = 2j * math.pi * freq[chosen]
     inverse = 1 / k[chosen]
@@ -326,37 +411,48 @@ def fit_loop(freq, k, y_sink, y_ped):
 
     sign = float(np.sign(a0))
     (magnitude, pole1, pole2), error = complex_fit(integrator, [abs(1 / a0), *start], freq, k, INTEGRATOR_BAND)
-    g_sink, c_sink = conductance_and_capacitance(freq, y_sink, PORT_BAND)
-    g_ped, c_ped = conductance_and_capacitance(freq, y_ped, PORT_BAND)
+    sink = branch_fit(freq, y_sink, PORT_BAND)
+    pedestal = branch_fit(freq, y_ped, PORT_BAND)
+    ports = band(freq, PORT_BAND)
+    s = 2j * math.pi * freq[ports]
+    beside = receiver.tia_admittances(s, tia)[0]
     return {"k_s": sign * float(magnitude), "f_integrator_hz": float(min(pole1, pole2)),
             "f_second_pole_hz": float(max(pole1, pole2)),
-            "g_sink_s": g_sink, "c_sink_f": c_sink, "g_pedestal_s": g_ped, "c_pedestal_f": c_ped,
-            "fit_error_k": error}
+            "g_sink_s": sink[0], "c_sink_f": sink[1], "c_sink_branch_f": sink[2], "tau_sink_s": sink[3],
+            "g_pedestal_s": pedestal[0], "c_pedestal_f": pedestal[1], "c_pedestal_branch_f": pedestal[2],
+            "tau_pedestal_s": pedestal[3],
+            "fit_error_k": error,
+            "fit_error_sink": point_error(with_branch(s, *sink), y_sink[ports], scale=beside + y_sink[ports]),
+            "fit_error_pedestal": point_error(with_branch(s, *pedestal), y_ped[ports])}
 
 
-def amplifier_noise(white, corner_hz, r_f_ohm, temp_c):
+def amplifier_noise(path, r_f_ohm, temp_c):
     """The pair's short-circuit noise less its Rf's 4kT/Rf, which the model adds on its own."""
+    freq, density = read_real(path)
     thermal = 4 * receiver.BOLTZMANN * (temp_c + 273.15) / r_f_ohm
-    amplifier = white - thermal
-    if not amplifier > 0:
-        raise BenchError(f"pair noise {white:.4g} A^2/Hz is no more than its Rf's {thermal:.4g}")
-    return amplifier, corner_hz * white / amplifier
+    try:
+        return noise_table(freq, density ** 2, floor=thermal)
+    except BenchError as error:
+        raise BenchError(f"pair noise is no more than its Rf's 4kT/Rf: {error}") from None
 
 
 def check_fits(record):
-    """Refuse a record whose fitted responses miss their data by more than the limit."""
-    for group in ("tia", "driver", "loop"):
-        for key, value in record[group].items():
-            if key.startswith("fit_error_") and not value <= FIT_ERROR_LIMIT:
-                raise BenchError(f"{group} fit {key[10:]} misses its data by {100 * value:.3g} %, "
-                                 f"more than {100 * FIT_ERROR_LIMIT:.3g} %")
+    """Refuse a record with a fit that records no error or misses its data by more than its limit."""
+    for group, names in FITS.items():
+        for name in names:
+            value = record[group].get(f"fit_error_{name}")
+            if value is None:
+                raise BenchError(f"{group} fit {name} records no error")
+            limit = NOISE_TABLE_LIMIT if name.endswith("noise") else FIT_ERROR_LIMIT
+            if not value <= limit:
+                raise BenchError(f"{group} fit {name} misses its data by {100 * value:.3g} %, "
+                                 f"more than {100 * limit:.3g} %")
 
 
 def noise_fit(path):
-    """White level and corner of a noise density written per root hertz."""
+    """A noise density written per root hertz, as a table of its square."""
     freq, density = read_real(path)
-    white, corner = white_and_flicker_fit(freq, density ** 2)
-    return white, corner
+    return noise_table(freq, density ** 2)
 
 
 # BLOCK SIMULATIONS TO PARAMETER RECORD
@@ -372,8 +468,8 @@ def block_record(folder, header, netlist, corner, temp_c):
     operating = read_printed(folder / "pair_op.txt")
     freq, columns = read_complex(folder / "pair_y.txt", 9)
     tia = fit_tia(freq, *columns)
-    white, corner_hz = noise_fit(folder / "pair_noise.txt")
-    tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"] = amplifier_noise(white, corner_hz, tia["r_f_ohm"], temp_c)
+    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / "pair_noise.txt", tia["r_f_ohm"],
+                                                                     temp_c)
     tia["tia_out_dc_v"] = operating["tia_out_dc"]
 
     # driver
@@ -381,15 +477,15 @@ def block_record(folder, header, netlist, corner, temp_c):
     freq, (gain, admittance, pre) = read_complex(folder / "driver_ac.txt", 3)
     driver = fit_driver(freq, gain, admittance)
     driver["pre_gain"] = float(abs(pre[0]))
-    driver["noise_v2_hz"], driver["noise_corner_hz"] = noise_fit(folder / "driver_noise.txt")
+    driver["noise_table"], driver["fit_error_noise"] = noise_fit(folder / "driver_noise.txt")
 
     # offset loop in place
     run_deck("loop", folder, header, netlist)
     loop_op = read_printed(folder / "loop_op.txt")
     freq, (k, y_sink, y_ped) = read_complex(folder / "loop_ac.txt", 3)
-    loop = fit_loop(freq, k, y_sink, y_ped)
-    loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"] = noise_fit(folder / "loop_sink_noise.txt")
-    loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"] = noise_fit(folder / "loop_ped_noise.txt")
+    loop = fit_loop(freq, k, y_sink, y_ped, tia)
+    loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / "loop_sink_noise.txt")
+    loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / "loop_ped_noise.txt")
     loop["sink_ua"], loop["pedestal_ua"] = loop_op["sink_ua"], loop_op["ped_ua"]
 
     # matched pairs: error amplifier input-referred, forward path to the outputs

@@ -27,12 +27,25 @@ RECORD = {
     "photodiode": ["c_f"],
     "line": ["nodes", "shunt_f", "links"],
     "tia": ["gm_s", "f_cascode_hz", "r_load_ohm", "c_out_f", "g_in_s", "c_in_f", "c_io_f",
-            "r_f_ohm", "c_f_f", "c_in_replica_f", "noise_amp_a2_hz", "noise_amp_corner_hz"],
-    "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f",
-               "noise_v2_hz", "noise_corner_hz"],
-    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f",
-             "noise_sink_a2_hz", "noise_sink_corner_hz", "noise_pedestal_a2_hz", "noise_pedestal_corner_hz"],
+            "r_f_ohm", "c_f_f", "c_in_replica_f"],
+    "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f"],
+    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f"],
     "offset": ["pairs"],
+}
+
+# A capacitance behind a series resistance, as its capacitance and time constant; absent means none
+BRANCHES = {
+    "tia": [("c_f_branch_f", "tau_f_s"), ("c_out_branch_f", "tau_out_s")],
+    "driver": [("c_in_branch_f", "tau_in_s")],
+    "loop": [("c_sink_branch_f", "tau_sink_s"), ("c_pedestal_branch_f", "tau_pedestal_s")],
+}
+
+# Each noise source as a simulated table or as white + 1/f: (table, white level, corner)
+NOISE = {
+    "tia": [("noise_amp_table", "noise_amp_a2_hz", "noise_amp_corner_hz")],
+    "driver": [("noise_table", "noise_v2_hz", "noise_corner_hz")],
+    "loop": [("noise_sink_table", "noise_sink_a2_hz", "noise_sink_corner_hz"),
+             ("noise_pedestal_table", "noise_pedestal_a2_hz", "noise_pedestal_corner_hz")],
 }
 
 
@@ -56,7 +69,12 @@ def bounded(value, where, positive=False):
 
 def check_value(group, key, value):
     where = f"{group}.{key}"
-    if key.startswith("r_") or (key.startswith("f_") and key.endswith("_hz")):
+    if key.endswith("_branch_f"):
+        # a branch found as the difference of two measurements may subtract
+        number(value, where)
+    elif key.startswith("tau_"):
+        bounded(value, where)
+    elif key.startswith("r_") or (key.startswith("f_") and key.endswith("_hz")):
         bounded(value, where, positive=True)
     elif key.endswith("_f") or (key.startswith("g_") and key.endswith("_s")) or key.startswith("noise_"):
         bounded(value, where)
@@ -97,6 +115,32 @@ def check_line(line):
             bounded(coil["c_wind_f"], f"{where} c_wind_f")
 
 
+def check_table(table, where):
+    """A noise density on rising frequencies, every value positive."""
+    if not isinstance(table, dict) or not isinstance(table.get("f_hz"), list) \
+            or not isinstance(table.get("density"), list):
+        raise ValueError(f"{where} is not a table of f_hz and density")
+    freq, density = table["f_hz"], table["density"]
+    if len(freq) < 2 or len(freq) != len(density):
+        raise ValueError(f"{where} needs two or more frequencies, each with its density")
+    for index, (f, value) in enumerate(zip(freq, density)):
+        bounded(f, f"{where}.f_hz[{index}]", positive=True)
+        bounded(value, f"{where}.density[{index}]", positive=True)
+    if not all(b > a for a, b in zip(freq, freq[1:])):
+        raise ValueError(f"{where}.f_hz does not rise")
+
+
+def check_noise(group, entries):
+    for table, white, corner in NOISE[group]:
+        if table in entries:
+            check_table(entries[table], f"{group}.{table}")
+        elif white in entries and corner in entries:
+            check_value(group, white, entries[white])
+            check_value(group, corner, entries[corner])
+        else:
+            raise ValueError(f"parameter record has neither {group}.{table} nor {group}.{white} with its corner")
+
+
 def check_pairs(pairs):
     if not isinstance(pairs, list) or not pairs:
         raise ValueError("offset.pairs holds no matched pair")
@@ -125,6 +169,12 @@ def check_record(record):
                 raise ValueError(f"parameter record has no {group}.{key}")
             if key not in TEXT_KEYS:
                 check_value(group, key, record[group][key])
+        for capacitance, tau in BRANCHES.get(group, []):
+            for key in (capacitance, tau):
+                if key in record[group]:
+                    check_value(group, key, record[group][key])
+        if group in NOISE:
+            check_noise(group, record[group])
     check_line(record["line"])
     check_pairs(record["offset"]["pairs"])
     return record
@@ -146,6 +196,28 @@ def frequencies(start, stop, per_decade=POINTS_PER_DECADE):
 
 def white_and_flicker(density, corner_hz, freq):
     return density * (1 + corner_hz / freq)
+
+
+def tabled(table, freq):
+    """A simulated density, interpolated in log-log; 1/f below the table and flat above it."""
+    known_f, known = np.log(table["f_hz"]), np.log(table["density"])
+    log_f = np.log(freq)
+    inside = np.interp(log_f, known_f, known)
+    below = known[0] - (log_f - known_f[0])
+    return np.exp(np.where(log_f < known_f[0], below, inside))
+
+
+def source_density(entries, source, freq):
+    """Density of one noise source of a group, from its table or its white level and corner."""
+    table, white, corner = source
+    if table in entries:
+        return tabled(entries[table], freq)
+    return white_and_flicker(entries[white], entries[corner], freq)
+
+
+def branch(s, entries, capacitance, tau):
+    """s C / (1 + s tau): a capacitance behind a series resistance, zero where the record has none."""
+    return s * entries.get(capacitance, 0.0) / (1 + s * entries.get(tau, 0.0))
 
 
 # TWO-PORT MATRICES
@@ -221,11 +293,11 @@ def line_sections(s, line):
 # TIA PAIR
 def tia_admittances(s, tia):
     """Two-port of one TIA copy with Rf and Cf closed from the gain node back to the gate."""
-    feedback = 1 / tia["r_f_ohm"] + s * tia["c_f_f"]
+    feedback = 1 / tia["r_f_ohm"] + s * tia["c_f_f"] + branch(s, tia, "c_f_branch_f", "tau_f_s")
     y11 = tia["g_in_s"] + s * tia["c_in_f"]
     y12 = -s * tia["c_io_f"]
     y21 = tia["gm_s"] / (1 + s / (2 * math.pi * tia["f_cascode_hz"])) - s * tia["c_io_f"]
-    y22 = 1 / tia["r_load_ohm"] + s * tia["c_out_f"]
+    y22 = 1 / tia["r_load_ohm"] + s * tia["c_out_f"] + branch(s, tia, "c_out_branch_f", "tau_out_s")
     return y11 + feedback, y12 - feedback, y21 - feedback, y22 + feedback
 
 
@@ -240,7 +312,15 @@ def driver_gain(s, driver):
 
 
 def driver_admittance(s, driver):
-    return driver["g_in_s"] + s * driver["c_in_f"]
+    return driver["g_in_s"] + s * driver["c_in_f"] + branch(s, driver, "c_in_branch_f", "tau_in_s")
+
+
+def sink_admittance(s, loop):
+    return loop["g_sink_s"] + s * loop["c_sink_f"] + branch(s, loop, "c_sink_branch_f", "tau_sink_s")
+
+
+def pedestal_admittance(s, loop):
+    return loop["g_pedestal_s"] + s * loop["c_pedestal_f"] + branch(s, loop, "c_pedestal_branch_f", "tau_pedestal_s")
 
 
 def loop_transconductance(s, loop):
@@ -277,7 +357,7 @@ class Receiver:
         source = s * record["photodiode"]["c_f"]
         current_gain, line_back = norton(line, source)
         y11, y12, y21, y22 = tia_admittances(s, record["tia"])
-        sink = record["loop"]["g_sink_s"] + s * record["loop"]["c_sink_f"]
+        sink = sink_admittance(s, record["loop"])
         load = driver_admittance(s, record["driver"])
         nodes = np.array([[line_back + y11 + sink, y12], [y21, y22 + load]])
         return s, sections, source, current_gain, nodes
@@ -294,7 +374,7 @@ class Receiver:
         """Z_in of the main TIA as the line sees it, with the sink and the driver as loads."""
         s = 2j * math.pi * np.asarray(freq, dtype=float)
         y11, y12, y21, y22 = tia_admittances(s, self.record["tia"])
-        sink = self.record["loop"]["g_sink_s"] + s * self.record["loop"]["c_sink_f"]
+        sink = sink_admittance(s, self.record["loop"])
         load = driver_admittance(s, self.record["driver"])
         return 1 / (y11 + sink - y12 * y21 / (y22 + load))
 
@@ -350,12 +430,11 @@ class Receiver:
 
         # Rf between gain node and gate, the amplifier's current at the gain node
         densities["rf"] = out((one, -one)) * four_kt / tia["r_f_ohm"]
-        densities["amplifier"] = out((zero, one)) * white_and_flicker(
-            tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"], freq)
+        amplifier = source_density(tia, NOISE["tia"][0], freq)
+        densities["amplifier"] = out((zero, one)) * amplifier
 
         # sink current at the gate
-        densities["sink"] = out((one, zero)) * white_and_flicker(
-            loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"], freq)
+        densities["sink"] = out((one, zero)) * source_density(loop, NOISE["loop"][0], freq)
 
         # coil losses: each series voltage as a Norton current at tia_in
         coils = np.zeros_like(freq)
@@ -377,7 +456,7 @@ class Receiver:
 
         # replica copy: its own Rf and amplifier, the pedestal at its gate, C_rep in its gate capacitance
         y11, y12, y21, y22 = tia_admittances(s, tia)
-        pedestal = loop["g_pedestal_s"] + s * loop["c_pedestal_f"]
+        pedestal = pedestal_admittance(s, loop)
         rep_gate = y11 + s * (tia["c_in_replica_f"] - tia["c_in_f"]) + pedestal
         rep_nodes = np.array([[rep_gate, y12], [y21, y22 + driver_admittance(s, record["driver"])]])
 
@@ -386,13 +465,11 @@ class Receiver:
 
         densities["replica"] = (
             replica((one, -one)) * four_kt / tia["r_f_ohm"]
-            + replica((zero, one)) * white_and_flicker(tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"], freq)
-            + replica((one, zero)) * white_and_flicker(
-                loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"], freq))
+            + replica((zero, one)) * amplifier
+            + replica((one, zero)) * source_density(loop, NOISE["loop"][1], freq))
 
         # driver: its input-referred voltage
-        densities["driver"] = np.abs(driver) ** 2 * white_and_flicker(
-            record["driver"]["noise_v2_hz"], record["driver"]["noise_corner_hz"], freq)
+        densities["driver"] = np.abs(driver) ** 2 * source_density(record["driver"], NOISE["driver"][0], freq)
         return densities
 
     def noise(self):

@@ -150,6 +150,105 @@ def test_inverted_driver_reads_as_positive_feedback():
         receiver.Receiver(record(driver__gain=1.0))
 
 
+# SERIES BRANCHES
+def test_branch_at_its_corner_is_half_real():
+    # s C / (1 + s tau) at w tau = 1 is w C (1 + j) / 2
+    tau = 20e-12
+    s = np.array([1j / tau])
+    value = receiver.branch(s, {"c": 5e-15, "t": tau}, "c", "t")[0]
+    assert value == pytest.approx(5e-15 / tau * (1 + 1j) / 2, rel=1e-12, abs=0)
+    assert receiver.branch(s, {}, "c", "t")[0] == 0
+
+
+def test_load_branch_lowers_the_gain_above_its_corner():
+    # a flat TIA with a 40 fF branch behind 25 ps at its gain node, by hand at 2 GHz
+    freq = np.array([2e9])
+    s = 2j * math.pi * freq
+    tia = record(tia__c_out_branch_f=40e-15, tia__tau_out_s=25e-12)["tia"]
+    y22 = receiver.tia_admittances(s, tia)[3]
+    expected = LOAD + FEEDBACK + s * 40e-15 / (1 + s * 25e-12)
+    assert y22[0] == pytest.approx(expected[0], rel=1e-12, abs=0)
+
+
+def test_port_branches_reach_their_nodes():
+    freq = np.array([1e9])
+    s = 2j * math.pi * freq
+    loop = record(loop__c_sink_branch_f=10e-15, loop__tau_sink_s=16e-12,
+                  loop__c_pedestal_branch_f=-7e-15, loop__tau_pedestal_s=23e-12)["loop"]
+    assert receiver.sink_admittance(s, loop)[0] == pytest.approx((s * 10e-15 / (1 + s * 16e-12))[0], rel=1e-12, abs=0)
+    assert receiver.pedestal_admittance(s, loop)[0] == pytest.approx((-s * 7e-15 / (1 + s * 23e-12))[0], rel=1e-12,
+                                                                    abs=0)
+    driver = record(driver__c_in_branch_f=16e-15, driver__tau_in_s=25e-12)["driver"]
+    assert receiver.driver_admittance(s, driver)[0] == pytest.approx((s * 16e-15 / (1 + s * 25e-12))[0], rel=1e-12,
+                                                                    abs=0)
+
+
+def test_driver_branch_lowers_the_bandwidth():
+    plain = receiver.Receiver(record(tia__c_out_f=100e-15)).figures()["bw_mhz"]
+    loaded = receiver.Receiver(record(tia__c_out_f=100e-15, driver__c_in_branch_f=100e-15,
+                                      driver__tau_in_s=1e-12)).figures()["bw_mhz"]
+    assert loaded < 0.9 * plain
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tia__tau_f_s": -1e-12}, "tia.tau_f_s"),
+    ({"loop__tau_pedestal_s": float("nan")}, "loop.tau_pedestal_s"),
+    ({"driver__c_in_branch_f": "16f"}, "driver.c_in_branch_f"),
+])
+def test_garbled_branch_fails(change, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
+        receiver.Receiver(record(**change))
+
+
+def test_negative_branch_is_kept():
+    receiver.Receiver(record(tia__c_f_branch_f=-4.5e-15, tia__tau_f_s=23e-12))
+
+
+# NOISE TABLES
+def test_table_reads_in_log_log_and_extends_as_one_over_f_and_flat():
+    table = {"f_hz": [1e6, 1e8, 1e9], "density": [4e-22, 1e-22, 1e-22]}
+    freq = np.array([1e4, 1e5, 1e6, 1e7, 5e8, 1e9, 1e10])
+    expected = [4e-20, 4e-21, 4e-22, 2e-22, 1e-22, 1e-22, 1e-22]
+    assert receiver.tabled(table, freq) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_table_takes_the_place_of_white_and_flicker():
+    white = receiver.Receiver(record(loop__noise_sink_a2_hz=2e-24, loop__noise_sink_corner_hz=0.0))
+    freq = [1e3, 1e9]
+    tabled = receiver.Receiver(record(loop__noise_sink_table={"f_hz": freq, "density": [2e-24, 2e-24]},
+                                      loop__noise_sink_a2_hz=8e-24))
+    assert tabled.noise()["sink"] == pytest.approx(white.noise()["sink"], rel=1e-9, abs=0)
+    assert input_density(tabled, "sink") == pytest.approx(2e-24, rel=1e-6, abs=0)
+
+
+def test_amplifier_table_counts_in_main_and_replica():
+    table = {"f_hz": [1e3, 1e10], "density": [1e-22, 1e-22]}
+    share, model = replica_share(tia__noise_amp_table=table)
+    assert share == pytest.approx(model.noise_sources(np.array([1e6]))["amplifier"][0], rel=1e-4, abs=0)
+    white = receiver.Receiver(record(tia__noise_amp_a2_hz=1e-22))
+    assert input_density(model, "amplifier") == pytest.approx(input_density(white, "amplifier"), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"f_hz": [1e6, 1e9], "density": [1e-22]}, "each with its density"),
+    ({"f_hz": [1e9, 1e6], "density": [1e-22, 1e-22]}, "does not rise"),
+    ({"f_hz": [1e6, 1e9], "density": [1e-22, -1e-22]}, r"density\[1\]"),
+    ({"f_hz": [0.0, 1e9], "density": [1e-22, 1e-22]}, r"f_hz\[0\]"),
+    ({"f_hz": [1e6], "density": [1e-22]}, "two or more"),
+    ([1e6, 1e-22], "not a table"),
+])
+def test_malformed_noise_table_fails(table, message):
+    with pytest.raises(ValueError, match=message):
+        receiver.Receiver(record(driver__noise_table=table))
+
+
+def test_noise_source_in_neither_form_fails():
+    broken = record()
+    del broken["loop"]["noise_pedestal_corner_hz"]
+    with pytest.raises(ValueError, match="neither loop.noise_pedestal_table nor loop.noise_pedestal_a2_hz"):
+        receiver.Receiver(broken)
+
+
 # NOISE, EACH SOURCE BY HAND AT 1 MHZ
 def test_rf_noise_is_four_kt_over_rf_at_the_input():
     # Rf's current enters the gate and leaves the gain node: (y11 + y21) / y21 = gm / (gm - 1/Rf) at low frequency

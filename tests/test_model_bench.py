@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import pathlib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ import receiver  # noqa: E402
 BOLTZMANN = 1.380649e-23
 FREQ = np.logspace(6, 10, 81)
 S = 2j * math.pi * FREQ
+# what tia_in holds beside the sink: 180 fF of gate and pin, Rf of 2 kohm with 20 fF
+TIA = {"gm_s": 0.03, "f_cascode_hz": 20e9, "r_load_ohm": 300.0, "c_out_f": 80e-15, "g_in_s": 0.0, "c_in_f": 180e-15,
+       "c_io_f": 0.0, "r_f_ohm": 2000.0, "c_f_f": 20e-15}
 
 LINE = """* test line
 .subckt coil a b vss inductance=10n
@@ -65,25 +69,62 @@ def test_narrow_band_fails():
         bench.conductance_and_capacitance(FREQ, S * 1e-15, (1.1e6, 1.2e6))
 
 
-def test_white_and_flicker():
-    density = 4e-22 * (1 + 2e6 / FREQ)
-    white, corner = bench.white_and_flicker_fit(FREQ, density)
-    assert white == pytest.approx(4e-22, rel=1e-6, abs=0)
-    assert corner == pytest.approx(2e6, rel=1e-6)
+def test_point_error_is_relative_or_a_share_of_its_scale():
+    fitted, data = np.array([1.0, 2.0]), np.array([1.25, 2.0])
+    assert bench.point_error(fitted, data) == pytest.approx(0.2, rel=1e-12, abs=0)
+    assert bench.point_error(fitted, data, scale=np.array([10.0, 1.0])) == pytest.approx(0.025, rel=1e-12, abs=0)
+    assert bench.point_error(data, fitted) == pytest.approx(0.25, rel=1e-12, abs=0)
 
 
-def test_noise_without_a_floor_fails():
-    with pytest.raises(bench.BenchError, match="no white floor"):
-        bench.white_and_flicker_fit(FREQ, 1e-20 * (1e6 / FREQ) ** 2)
+@pytest.mark.parametrize("conductance, capacitance, branch, tau", [
+    (2e-6, 150e-15, 30e-15, 5e-12),
+    (0.0, 34e-15, -4.5e-15, 23e-12),
+    (5e-4, 21e-15, 5.4e-15, 23e-12),
+])
+def test_branch_fit_recovers_a_capacitance_behind_a_resistance(conductance, capacitance, branch, tau):
+    data = conductance + S * capacitance + S * branch / (1 + S * tau)
+    fitted = bench.branch_fit(FREQ, data, (10e6, 5e9))
+    assert fitted[0] == pytest.approx(conductance, rel=1e-6, abs=0)
+    assert fitted[1] == pytest.approx(capacitance, rel=1e-6, abs=0)
+    assert fitted[2] == pytest.approx(branch, rel=1e-6, abs=0)
+    assert fitted[3] == pytest.approx(tau, rel=1e-6, abs=0)
+
+
+def test_branch_fit_of_plain_data_keeps_no_branch():
+    fitted = bench.branch_fit(FREQ, 1e-3 + S * 20e-15, (10e6, 5e9))
+    assert fitted[0] == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert fitted[1] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert fitted[2:] == (0.0, 0.0)
+
+
+def test_noise_table_of_a_power_law_reads_exactly_between_its_points():
+    density = 4e-22 * (1e6 / FREQ)
+    table, error = bench.noise_table(FREQ, density)
+    assert table["f_hz"] == FREQ.tolist()
+    assert table["density"] == density.tolist()
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_table_error_of_a_kink():
+    # the middle point read from its neighbours in log-log is 2, against 1
+    table, error = bench.noise_table(np.array([1e6, 2e6, 4e6]), np.array([1.0, 1.0, 4.0]))
+    assert error == pytest.approx(1.0, rel=1e-12, abs=0)
+    _, error = bench.noise_table(np.array([1e6, 2e6, 4e6]), np.array([4.0, 1.0, 1.0]))
+    assert error == pytest.approx(1.0, rel=1e-12, abs=0)
+
+
+def test_noise_table_at_or_below_its_floor_fails():
+    with pytest.raises(bench.BenchError, match="floor"):
+        bench.noise_table(FREQ, np.full_like(FREQ, 1e-22), floor=1e-22)
 
 
 def tia_data(gm=0.03, pole=20e9, load=300.0, c_out=80e-15, c_in=150e-15, c_io=2e-15, rf=2000.0, cf=20e-15,
-             c_fb=30e-15, c_fb_rep=10e-15):
-    feedback = 1 / rf + S * cf
+             c_fb=30e-15, c_fb_rep=10e-15, f_branch=(5.4e-15, 23e-12), out_branch=(36e-15, 22e-12)):
+    feedback = 1 / rf + S * cf + S * f_branch[0] / (1 + S * f_branch[1])
     y11 = S * c_in
     y12 = -S * c_io
     y21 = gm / (1 + S / (2 * math.pi * pole)) - S * c_io
-    y22 = 1 / load + S * c_out + feedback
+    y22 = 1 / load + S * c_out + S * out_branch[0] / (1 + S * out_branch[1]) + feedback
     return y11, y21, y12, y22, feedback, S * 0.46e-12, feedback + S * c_fb, feedback + S * c_fb_rep, feedback
 
 
@@ -93,17 +134,31 @@ def test_tia_fit_recovers_the_two_port():
     assert fitted["f_cascode_hz"] == pytest.approx(20e9, rel=1e-3)
     assert fitted["r_load_ohm"] == pytest.approx(300.0, rel=1e-6)
     assert fitted["c_out_f"] == pytest.approx(80e-15, rel=1e-6, abs=0)
+    assert fitted["c_out_branch_f"] == pytest.approx(36e-15, rel=1e-6, abs=0)
+    assert fitted["tau_out_s"] == pytest.approx(22e-12, rel=1e-6, abs=0)
     assert fitted["g_in_s"] == 0
     assert fitted["c_io_f"] == pytest.approx(2e-15, rel=1e-6, abs=0)
     # gate and feedback pin together
     assert fitted["c_in_f"] == pytest.approx(180e-15, rel=1e-6, abs=0)
-    assert fitted["c_fb_f"] == pytest.approx(30e-15, rel=1e-6, abs=0)
     assert fitted["r_f_ohm"] == pytest.approx(2000.0, rel=1e-6)
     assert fitted["c_f_f"] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert fitted["c_f_branch_f"] == pytest.approx(5.4e-15, rel=1e-6, abs=0)
+    assert fitted["tau_f_s"] == pytest.approx(23e-12, rel=1e-6, abs=0)
     # replica gate of 460 fF and its pin's 10 fF
-    assert fitted["c_fb_replica_f"] == pytest.approx(10e-15, rel=1e-6, abs=0)
     assert fitted["c_in_replica_f"] == pytest.approx(0.47e-12, rel=1e-6, abs=0)
-    assert fitted["fit_error_y21"] < 1e-6
+    for name in bench.FITS["tia"]:
+        if name != "noise":
+            assert fitted[f"fit_error_{name}"] < 1e-6, name
+
+
+def test_tia_fit_reports_the_misfit_of_each_admittance():
+    # a 1 uS conductance at the gate that the fit holds at zero, and a sign-flipped branch in the load
+    y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep = tia_data()
+    fitted = bench.fit_tia(FREQ, y11 - 1e-6, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep)
+    chosen = (FREQ >= 10e6) & (FREQ <= 5e9)
+    worst = np.max(np.abs(1e-6 / (S[chosen] * 180e-15 - 1e-6)))
+    assert fitted["fit_error_input"] == pytest.approx(worst, rel=1e-3)
+    assert fitted["fit_error_load"] < 1e-6
 
 
 @pytest.mark.parametrize("cf, c_fb", [(20e-15, 30e-15), (45e-15, 5e-15)])
@@ -116,13 +171,16 @@ def test_tia_fit_keeps_cf_apart_from_the_pin(cf, c_fb):
 @pytest.mark.parametrize("first, second", [(3e9, 25e9), (25e9, 3e9)])
 def test_driver_fit_orders_its_poles_and_keeps_the_sign(first, second):
     gain = -1.6 / ((1 + S / (2 * math.pi * first)) * (1 + S / (2 * math.pi * second)))
-    fitted = bench.fit_driver(FREQ, gain, S * 40e-15)
+    fitted = bench.fit_driver(FREQ, gain, S * 26e-15 + S * 16e-15 / (1 + S * 25e-12))
     assert fitted["gain"] == pytest.approx(-1.6, rel=1e-4)
     assert fitted["f_pole1_hz"] == pytest.approx(3e9, rel=1e-3)
     assert fitted["f_pole2_hz"] == pytest.approx(25e9, rel=1e-3)
-    assert fitted["c_in_f"] == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert fitted["c_in_f"] == pytest.approx(26e-15, rel=1e-6, abs=0)
+    assert fitted["c_in_branch_f"] == pytest.approx(16e-15, rel=1e-6, abs=0)
+    assert fitted["tau_in_s"] == pytest.approx(25e-12, rel=1e-6, abs=0)
     assert fitted["g_in_s"] == 0
     assert fitted["fit_error_gain"] < 1e-6
+    assert fitted["fit_error_input"] < 1e-6
 
 
 @pytest.mark.parametrize("k, first, second", [(0.07, 2500.0, 8e6), (-0.07, 2500.0, 8e6), (0.05, 1300.0, 20e6)])
@@ -130,15 +188,36 @@ def test_loop_fit_recovers_the_integrator_and_its_second_pole(k, first, second):
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
     transconductance = k / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
-    fitted = bench.fit_loop(freq, transconductance, 2e-6 + s * 17e-15, s * 16e-15)
+    fitted = bench.fit_loop(freq, transconductance, 2e-6 + s * 17e-15, 2e-6 + s * 14e-15 + s * 68e-15 / (1 + s * 23e-12),
+                            TIA)
     assert fitted["k_s"] == pytest.approx(k, rel=1e-4)
     assert fitted["f_integrator_hz"] == pytest.approx(first, rel=1e-3)
     assert fitted["f_second_pole_hz"] == pytest.approx(second, rel=1e-3)
     assert fitted["fit_error_k"] < 1e-6
     assert fitted["g_sink_s"] == pytest.approx(2e-6, rel=1e-6, abs=0)
     assert fitted["c_sink_f"] == pytest.approx(17e-15, rel=1e-6, abs=0)
-    assert fitted["g_pedestal_s"] == 0
-    assert fitted["c_pedestal_f"] == pytest.approx(16e-15, rel=1e-6, abs=0)
+    assert fitted["c_sink_branch_f"] == 0
+    assert fitted["g_pedestal_s"] == pytest.approx(2e-6, rel=1e-6, abs=0)
+    assert fitted["c_pedestal_f"] == pytest.approx(14e-15, rel=1e-6, abs=0)
+    assert fitted["c_pedestal_branch_f"] == pytest.approx(68e-15, rel=1e-6, abs=0)
+    assert fitted["tau_pedestal_s"] == pytest.approx(23e-12, rel=1e-6, abs=0)
+    assert fitted["fit_error_sink"] < 1e-9
+    assert fitted["fit_error_pedestal"] < 1e-6
+
+
+def test_sink_misfit_is_a_share_of_the_node_at_tia_in():
+    # the loop's own response in the sunk current, falling as 1/f^2, which no port form holds
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    sink = s * 33e-15 - 3e-6 * (100e6 / freq) ** 2
+    k = 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 8e6)))
+    fitted = bench.fit_loop(freq, k, sink, s * 16e-15, TIA)
+    chosen = (freq >= 100e6) & (freq <= 5e9)
+    branch = fitted["c_sink_branch_f"] / (1 + s[chosen] * fitted["tau_sink_s"])
+    model = fitted["g_sink_s"] + s[chosen] * (fitted["c_sink_f"] + branch)
+    node = 1 / 2000.0 + s[chosen] * (180e-15 + 20e-15) + sink[chosen]
+    assert fitted["fit_error_sink"] == pytest.approx(np.max(np.abs(model - sink[chosen]) / np.abs(node)), rel=1e-9)
+    assert fitted["fit_error_sink"] < bench.point_error(model, sink[chosen])
 
 
 def test_loop_fit_of_one_pole_reports_its_misfit():
@@ -146,45 +225,82 @@ def test_loop_fit_of_one_pole_reports_its_misfit():
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
     fitted = bench.fit_loop(freq, 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 3e6))),
-                            s * 17e-15, s * 16e-15)
+                            s * 17e-15, s * 16e-15, TIA)
     assert fitted["f_second_pole_hz"] == pytest.approx(3e6, rel=1e-3)
 
 
 # NOISE
+def write_density(path, freq, density):
+    np.savetxt(path, np.column_stack([freq, density]))
+
+
 @pytest.mark.parametrize("temp_c", [27.0, 85.0])
-def test_amplifier_noise_leaves_out_four_kt_over_rf(temp_c):
+def test_amplifier_noise_leaves_out_four_kt_over_rf(tmp_path, temp_c):
     thermal = 4 * BOLTZMANN * (temp_c + 273.15) / 2000.0
-    amplifier, corner = bench.amplifier_noise(7e-22 + thermal, 2e6, 2000.0, temp_c)
-    assert amplifier == pytest.approx(7e-22, rel=1e-9, abs=0)
-    # the flicker part is the pair's own, so its corner grows as the white floor shrinks
-    assert corner == pytest.approx(2e6 * (7e-22 + thermal) / 7e-22, rel=1e-9)
+    amplifier = 7e-22 * (1 + (2e6 / FREQ) ** 2)
+    write_density(tmp_path / "pair_noise.txt", FREQ, np.sqrt(amplifier + thermal))
+    table, _ = bench.amplifier_noise(tmp_path / "pair_noise.txt", 2000.0, temp_c)
+    assert table["f_hz"] == pytest.approx(FREQ, rel=1e-9, abs=0)
+    assert table["density"] == pytest.approx(amplifier, rel=1e-6, abs=0)
 
 
-def test_pair_noise_below_its_rf_fails():
+def test_pair_noise_below_its_rf_fails(tmp_path):
+    write_density(tmp_path / "pair_noise.txt", FREQ, np.full_like(FREQ, 1e-12))
     with pytest.raises(bench.BenchError, match="no more than its Rf"):
-        bench.amplifier_noise(1e-24, 2e6, 2000.0, 27.0)
+        bench.amplifier_noise(tmp_path / "pair_noise.txt", 2000.0, 27.0)
+
+
+def test_noise_fit_squares_the_density(tmp_path):
+    write_density(tmp_path / "driver_noise.txt", FREQ, np.full_like(FREQ, 3e-9))
+    table, error = bench.noise_fit(tmp_path / "driver_noise.txt")
+    assert table["density"] == pytest.approx(np.full_like(FREQ, 9e-18), rel=1e-6, abs=0)
+    assert error == pytest.approx(0.0, abs=1e-12)
 
 
 # FIT ERRORS
-def fitted_record(tia=0.0, driver=0.0, loop=0.0):
-    return {"tia": {"fit_error_y21": tia}, "driver": {"fit_error_gain": driver}, "loop": {"fit_error_k": loop}}
+def fitted_record(**errors):
+    record = {group: {f"fit_error_{name}": 0.0 for name in names} for group, names in bench.FITS.items()}
+    for key, value in errors.items():
+        group, name = key.split("__")
+        record[group][f"fit_error_{name}"] = value
+    return record
 
 
-@pytest.mark.parametrize("errors, name", [((0.08, 0.01, 0.0), "y21"), ((0.01, 0.08, 0.0), "gain"),
-                                          ((0.0, 0.01, 0.08), "k")])
-def test_fit_beyond_its_limit_fails(errors, name):
-    with pytest.raises(bench.BenchError, match=f"fit {name} misses"):
-        bench.check_fits(fitted_record(*errors))
+FIT_KEYS = [f"{group}__{name}" for group, names in bench.FITS.items() for name in names]
+
+
+@pytest.mark.parametrize("key", FIT_KEYS)
+def test_fit_beyond_its_limit_fails(key):
+    group, name = key.split("__")
+    with pytest.raises(bench.BenchError, match=f"{group} fit {name} misses"):
+        bench.check_fits(fitted_record(**{key: 0.08}))
+
+
+@pytest.mark.parametrize("key", FIT_KEYS)
+def test_fit_without_an_error_fails(key):
+    group, name = key.split("__")
+    record = fitted_record()
+    del record[group][f"fit_error_{name}"]
+    with pytest.raises(bench.BenchError, match=f"{group} fit {name} records no error"):
+        bench.check_fits(record)
+
+
+def test_every_fit_of_the_record_is_checked():
+    assert bench.FITS == {"tia": ["y21", "input", "replica_input", "reverse", "feedback", "load", "noise"],
+                          "driver": ["gain", "input", "noise"],
+                          "loop": ["k", "sink", "pedestal", "sink_noise", "pedestal_noise"]}
 
 
 def test_fits_inside_the_limit_pass():
-    limit = bench.FIT_ERROR_LIMIT
-    assert limit == 0.05
-    bench.check_fits(fitted_record(limit, limit / 2, 0.0))
+    assert bench.FIT_ERROR_LIMIT == 0.05
+    assert bench.NOISE_TABLE_LIMIT == 0.02
+    bench.check_fits(fitted_record(tia__y21=0.05, driver__gain=0.03, loop__sink=0.05, tia__noise=0.02))
     with pytest.raises(bench.BenchError):
-        bench.check_fits(fitted_record(limit * 1.001, 0.0, 0.0))
+        bench.check_fits(fitted_record(tia__y21=0.05 * 1.001))
+    with pytest.raises(bench.BenchError, match="noise misses"):
+        bench.check_fits(fitted_record(driver__noise=0.03))
     with pytest.raises(bench.BenchError):
-        bench.check_fits(fitted_record(float("nan"), 0.0, 0.0))
+        bench.check_fits(fitted_record(loop__pedestal=float("nan")))
 
 
 # NETLIST
@@ -316,3 +432,51 @@ def test_bench_prints_the_filtered_figures(tmp_path, monkeypatch, capsys):
     filtered = model.filtered_noise()["total"]
     assert float(printed["model_noise_filtered_na"]) == pytest.approx(filtered, rel=1e-5)
     assert float(printed["model_sens_oma_ua"]) == pytest.approx(model.sensitivity(filtered)["oma_ua"], rel=1e-5)
+
+
+# BLOCK RECORD WITH ITS DECKS STUBBED
+def stub_decks(monkeypatch, pair_noise_error):
+    """Every deck and netlist reader of block_record replaced by clean data, the pair's noise table given its error."""
+    loop_freq = np.logspace(2, 10, 161)
+    loop_s = 2j * math.pi * loop_freq
+    columns = {
+        "pair_y.txt": (FREQ, list(tia_data())),
+        "driver_ac.txt": (FREQ, [-1.6 / ((1 + S / (2 * math.pi * 4e9)) * (1 + S / (2 * math.pi * 25e9))),
+                                 S * 26e-15 + S * 16e-15 / (1 + S * 25e-12), 3.0 + 0 * S]),
+        "loop_ac.txt": (loop_freq, [0.07 / ((1 + loop_s / (2 * math.pi * 2500.0)) * (1 + loop_s / (2 * math.pi * 8e6))),
+                                    loop_s * 33e-15, 2e-6 + loop_s * 80e-15]),
+    }
+    table = {"f_hz": [1e6, 1e9], "density": [1e-22, 1e-22]}
+    printed = {"tia_out_dc": 0.78, "sink_ua": 20.0, "ped_ua": 10.0, "gm_pair": 1e-4, "gm_fold": 1e-4,
+               "gm_mirror": 1e-4}
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench, "subcircuits", lambda path: {})
+    monkeypatch.setattr(bench, "read_printed", lambda path: printed)
+    monkeypatch.setattr(bench, "line_record", lambda blocks, parts: good_record()["line"])
+    monkeypatch.setattr(bench, "read_complex", lambda path, count: columns[pathlib.Path(path).name])
+    monkeypatch.setattr(bench, "amplifier_noise", lambda *args: (table, pair_noise_error))
+    monkeypatch.setattr(bench, "noise_fit", lambda path: (table, 0.0))
+    monkeypatch.setattr(bench, "mismatch_coefficients", lambda header: {"nfet": 5e-3})
+    monkeypatch.setattr(bench, "mos_area", lambda *args, **kwargs: (10.0, "nfet"))
+
+
+def test_block_record_of_clean_data_holds_every_fit_error(tmp_path, monkeypatch):
+    stub_decks(monkeypatch, 0.0)
+    record = bench.block_record(tmp_path, "h", "n", "tt", 27.0)
+    for group, names in bench.FITS.items():
+        for name in names:
+            assert record[group][f"fit_error_{name}"] < 1e-6, f"{group}.{name}"
+    receiver.check_record(record)
+
+
+def test_bench_exits_non_zero_when_a_fit_misses(tmp_path, monkeypatch, capsys):
+    stub_decks(monkeypatch, 0.03)
+    with pytest.raises(bench.BenchError, match="tia fit noise misses its data by 3 %"):
+        bench.block_record(tmp_path, "h", "n", "tt", 27.0)
+    for name, setting in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                          ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27")]:
+        monkeypatch.setenv(name, setting)
+    assert bench.main() == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith("model: tia fit noise misses")
+    assert printed.out == ""
