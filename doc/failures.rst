@@ -365,3 +365,94 @@ Unwind detector leaked in power-down
   PMOS above it. An off lvt PMOS leaks far more than the regular one at ff_hot.
 - Fix: the output is pulled to vdd instead. The switch it closes is in series with one gated
   by high, which is low in power-down. The receiver draws 0.0053 uA there again.
+
+The offset loop's transconductance had a second pole
+----------------------------------------------------
+
+- Symptom: a one-pole fit of the offset loop's transconductance K missed its data by 10.4 %
+  at tt and 12.0 % at ss_hot, and the model's offset-loop margin read 90.2 deg against
+  86.9 deg on the extracted pair (stability bench, runs of ad98987).
+- Cause: K has a second pole near 8 MHz (8.75 MHz at tt), which already turns its phase by
+  6.5 deg at 1 MHz, the top of the fit band. A one-pole form could not hold that phase, and
+  the model's loop lacked the same phase at its crossing.
+- Fix: K carries the second pole (f_second_pole_hz). The fit now misses by 0.22 to 0.28 %
+  over the six corners and the model's margin at tt is 87.0 deg. These figures and the
+  one-pole ones above are the loop deck's data of the model bench on the work tree of
+  458577f (extracted pair, other blocks schematic), fitted with and without the second
+  pole, with the margins taken from the model's loop gain.
+
+The gain-step switch's node bent the pair's fits
+------------------------------------------------
+
+- Symptom: G + sC fits of the pair missed by 9.1 % at tt and 11.3 % at ss_hot on the load,
+  7.6 and 8.1 % on Cf, 7.7 and 8.1 % on the feedback pin and 2.7 and 3.7 % on the gate
+  (model bench on the work tree of 2d9651c, extracted pair). The model's bandwidth was 6.2 %
+  above the transistors' at ss_hot.
+- Cause: the open gain-step switch's node sits behind the 600 ohm step resistor from
+  tia_out. The gain node sees about 36 fF there through 600 ohm (22 ps at tt), and the
+  feedback path picks up the switch's 5.4 fF from that node to tia_fb with the same time
+  constant. Seen from the pin the branch has the opposite sign, because the pin's share is
+  its own admittance less the feedback transfer.
+- Fix: the feedback network and the load each carry a capacitance behind a series
+  resistance (c_f_branch_f with tau_f_s, c_out_branch_f with tau_out_s). Each input node is
+  fitted whole, gate and pin together, where the gate's own series resistance and the pin's
+  negative branch nearly cancel. Over the six corners (model bench on the work tree of
+  458577f) the feedback fit misses by less than 0.01 %, the load by 0.34 to 0.92 %, the
+  input node by 0.67 to 1.82 % and the replica's by 0.25 to 0.65 %. The model's bandwidth
+  at ss_hot is now 0.9 % from the transistors'.
+
+The driver's Miller capacitance falls with its pre-stage gain
+-------------------------------------------------------------
+
+- Symptom: a G + sC fit of the driver's input missed by 24 % at tt and 27.5 % at ss_hot
+  (model bench on the work tree of 2d9651c, schematic driver).
+- Cause: the pre-stage's Miller capacitance follows the pre-stage's gain, which rolls off
+  near the driver's first pole (4.8 GHz at tt). From the input it looks like 16 fF behind
+  26 ps at tt, so the conductance rises as f squared and the capacitance falls by 28 % at
+  10 GHz.
+- Fix: the driver's input carries a capacitance behind a series resistance (c_in_branch_f
+  with tau_in_s). The fit misses by 0.10 to 0.21 % over the six corners (work tree of
+  458577f).
+
+The high-mode pedestal hangs from rep_in through its resistor
+-------------------------------------------------------------
+
+- Symptom: a G + sC fit of the pedestal's port missed by 50 % at tt and 62 % at ss_hot
+  (model bench on the work tree of 2d9651c, schematic offset loop).
+- Cause: the 45 drains of the high-mode pedestal sit behind XRPEDH, so rep_in sees about
+  68 fF through some 330 ohm at tt (23 ps), whose loss rises as f squared.
+- Fix: the pedestal carries a capacitance behind a series resistance (c_pedestal_branch_f
+  with tau_pedestal_s). The fit misses by 0.58 to 1.67 % over the six corners (work tree of
+  458577f).
+
+Sink and reverse capacitance judged where they act
+--------------------------------------------------
+
+- Symptom: the sink's G + sC fit missed by 17.2 % at tt and 17.1 % at ss_hot, and the
+  pair's reverse capacitance c_io by 8.4 and 7.4 % (model bench on the work tree of
+  2d9651c).
+- Cause: from 100 to about 200 MHz the current sunk at tia_in still carries the offset
+  loop's own response, which the model holds in K and no port form can follow. c_io misses
+  at 10 MHz, where y12 is a few nS of the cascode's own feedback.
+- Fix: the sink's error is taken as a share of what tia_in holds on the TIA's side (gate,
+  pin and feedback network), which leaves out the TIA's loop and so overstates the share.
+  c_io's error is taken as a share of the closed reverse admittance y12 - Y_f, since the
+  model never uses y12 without Rf. Over the six corners (work tree of 458577f) the shares
+  are 0.40 to 2.22 % for the sink and 0.15 to 0.61 % for c_io, while their own point errors
+  stay at 7.8 to 34 % and 7.4 to 12.3 %.
+
+Noise spectra that are not white plus 1/f
+-----------------------------------------
+
+- Symptom: white + 1/f fits missed the simulated densities by 20 to 40 % for the pair, 36 to
+  45 % for the driver, 55 to 66 % for the sink and 65 to 70 % for the pedestal over the six
+  corners (model bench on the work tree of 2d9651c).
+- Cause: the sink and pedestal currents carry the offset loop's integrator noise, which
+  the loop's own poles shape into a shoulder from about 100 kHz to 5 MHz. The pair's
+  flicker part falls faster than 1/f above a few MHz, and the driver's as about f^-1.2.
+- Fix: the model carries each simulated density as a table (the pair's less its Rf's
+  4kT/Rf), read in log-log between its points, as 1/f below the table and flat above it
+  (the decks stop at 1 GHz). Each inner point lies within 0.18 to 0.75 % of its
+  neighbours' line. The model's noise at ss_hot is 178.2 nA (179.2 nA before) against
+  177.2 nA from the noise bench, and 171.2 nA at tt against 170.6 nA (model bench and noise
+  bench on the work tree of 458577f, extracted pair).
