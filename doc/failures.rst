@@ -433,7 +433,7 @@ Sink and reverse capacitance judged where they act
   2d9651c).
 - Cause: from 100 to about 200 MHz the current sunk at tia_in still carries the offset
   loop's own response, which the model holds in K and no port form can follow. c_io misses
-  at 10 MHz, where y12 is a few nS of the cascode's own feedback.
+  at 10 MHz, where y12 carries a few nS of conductance beside its 2 fF.
 - Fix: the sink's error is taken as a share of what tia_in holds on the TIA's side (gate,
   pin and feedback network), which leaves out the TIA's loop and so overstates the share.
   c_io's error is taken as a share of the closed reverse admittance y12 - Y_f, since the
