@@ -170,9 +170,11 @@ def check_record(record):
             if key not in TEXT_KEYS:
                 check_value(group, key, record[group][key])
         for capacitance, tau in BRANCHES.get(group, []):
-            for key in (capacitance, tau):
-                if key in record[group]:
-                    check_value(group, key, record[group][key])
+            present = [key for key in (capacitance, tau) if key in record[group]]
+            if len(present) == 1:
+                raise ValueError(f"parameter record has {group}.{present[0]} without its partner")
+            for key in present:
+                check_value(group, key, record[group][key])
         if group in NOISE:
             check_noise(group, record[group])
     check_line(record["line"])

@@ -200,6 +200,13 @@ def test_garbled_branch_fails(change, message):
         receiver.Receiver(record(**change))
 
 
+@pytest.mark.parametrize("change, key", [({"tia__c_out_branch_f": 36e-15}, "tia.c_out_branch_f"),
+                                         ({"loop__tau_sink_s": 16e-12}, "loop.tau_sink_s")])
+def test_branch_without_its_partner_fails(change, key):
+    with pytest.raises(ValueError, match=key.replace(".", r"\.") + " without its partner"):
+        receiver.Receiver(record(**change))
+
+
 def test_negative_branch_is_kept():
     receiver.Receiver(record(tia__c_f_branch_f=-4.5e-15, tia__tau_f_s=23e-12))
 
