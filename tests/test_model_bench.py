@@ -74,6 +74,10 @@ def test_point_error_is_relative_or_a_share_of_its_scale():
     assert bench.point_error(fitted, data) == pytest.approx(0.2, rel=1e-12, abs=0)
     assert bench.point_error(fitted, data, scale=np.array([10.0, 1.0])) == pytest.approx(0.025, rel=1e-12, abs=0)
     assert bench.point_error(data, fitted) == pytest.approx(0.25, rel=1e-12, abs=0)
+    # the worst point last
+    assert bench.point_error(fitted[::-1], data[::-1]) == pytest.approx(0.2, rel=1e-12, abs=0)
+    assert bench.point_error(np.array([2.0, 1.0, 3.0]), np.array([2.0, 1.0, 2.0])) == pytest.approx(0.5, rel=1e-12,
+                                                                                                    abs=0)
 
 
 @pytest.mark.parametrize("conductance, capacitance, branch, tau", [
