@@ -31,8 +31,18 @@ DRIVER_BAND = (1e6, 10e9)
 INTEGRATOR_BAND = (100.0, 1e6)
 PORT_BAND = (100e6, 5e9)
 
-# The model's bandwidth is held to 10 % of the transistors', so no fitted response may miss by half that
+# The model's bandwidth is held to 10 % of the transistors', so no fitted response or admittance may miss by half that
 FIT_ERROR_LIMIT = 0.05
+# The model reads each noise table between its points, so every point must lie this close to its neighbours' line
+NOISE_TABLE_LIMIT = 0.02
+BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
+
+# Every fit of the record by group, each with its error
+FITS = {
+    "tia": ["y21", "input", "replica_input", "reverse", "feedback", "load", "noise"],
+    "driver": ["gain", "input", "noise"],
+    "loop": ["k", "sink", "pedestal", "sink_noise", "pedestal_noise"],
+}
 
 
 class BenchError(Exception):
@@ -262,26 +272,87 @@ def complex_fit(function, start, freq, data, limits):
     return np.exp(result.x), float(np.max(np.abs(residual(result.x))))
 
 
-def white_and_flicker_fit(freq, density):
-    """S(f) = S_w (1 + f_c / f) on a power spectrum, relative error weighted."""
-    basis = np.array([np.ones_like(freq), 1 / freq]).T / density[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(freq), rcond=None)
-    if white <= 0:
-        raise BenchError("noise spectrum has no white floor")
-    return float(white), float(max(flicker, 0.0) / white)
+def point_error(fitted, data, scale=None):
+    """Largest error over the band, relative to each point or, where given, as a share of scale."""
+    reference = np.abs(data if scale is None else scale)
+    return float(np.max(np.abs(fitted - data) / reference))
+
+
+def with_branch(s, g, c, c_branch, tau):
+    return g + s * c + s * c_branch / (1 + s * tau)
+
+
+def branch_fit(freq, admittance, limits, scale=None):
+    """G + sC + s C_b / (1 + s tau) on a band, relative error weighted: (G, C, C_b, tau).
+
+    For each tau the rest is linear, with G and C held at zero or more, so tau is searched on a
+    grid and refined. The branch is kept only where it at least halves the misfit of plain
+    G + sC (judged against scale on the band where given) and its tau lies inside the grid;
+    otherwise C_b and tau are zero.
+    """
+    chosen = band(freq, limits)
+    y = admittance[chosen]
+    s = 2j * math.pi * freq[chosen]
+
+    def solve(columns):
+        basis = np.array(columns).T / np.abs(y)[:, None]
+        matrix = np.vstack([basis.real, basis.imag])
+        vector = np.concatenate([(y / np.abs(y)).real, (y / np.abs(y)).imag])
+        scale = np.abs(matrix).max(axis=0)
+        lower = [0.0, 0.0] + [-np.inf] * (len(columns) - 2)
+        result = optimize.lsq_linear(matrix / scale, vector, bounds=(lower, np.inf), method="bvls", tol=1e-14)
+        if not result.success:
+            raise BenchError(f"admittance fit did not converge: {result.message}")
+        return result.x / scale, result.cost
+
+    def at(log_tau):
+        return solve([np.ones_like(s), s, s / (1 + s * 10 ** log_tau)])
+
+    grid = np.linspace(*np.log10(BRANCH_TAU_S), 81)
+    best = int(np.argmin([at(log_tau)[1] for log_tau in grid]))
+    (g, c), _ = solve([np.ones_like(s), s])
+    plain = (float(g), float(c), 0.0, 0.0)
+    if best in (0, len(grid) - 1):
+        return plain
+    log_tau = optimize.minimize_scalar(lambda value: at(value)[1], bounds=(grid[best - 1], grid[best + 1]),
+                                       method="bounded", options={"xatol": 1e-10}).x
+    (g_b, c_b, c_branch), _ = at(log_tau)
+    fitted = (float(g_b), float(c_b), float(c_branch), float(10 ** log_tau))
+    if point_error(with_branch(s, *fitted), y, scale) < 0.5 * point_error(with_branch(s, *plain), y, scale):
+        return fitted
+    return plain
+
+
+def noise_table(freq, density, floor=0.0):
+    """A simulated density less a floor, as the model's table, and how well its points read between neighbours.
+
+    The error is that of each inner point read from its two neighbours in log-log, which
+    overstates the error of reading the table between adjacent points.
+    """
+    power = density - floor
+    if not np.all(power > 0):
+        raise BenchError(f"noise density falls to {power.min():.4g} against a floor of {floor:.4g}")
+    log_f, log_power = np.log(freq), np.log(power)
+    between = log_power[:-2] + (log_power[2:] - log_power[:-2]) * (log_f[1:-1] - log_f[:-2]) / (log_f[2:] - log_f[:-2])
+    error = float(np.max(np.abs(np.exp(between - log_power[1:-1]) - 1)))
+    return {"f_hz": freq.tolist(), "density": power.tolist()}, error
 
 
 def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
-    # shunt capacitance at each feedback pin, beyond the feedback network itself
-    _, c_fb = conductance_and_capacitance(freq, y_fb - yf, TWO_PORT_BAND)
-    _, c_fb_rep = conductance_and_capacitance(freq, y_fb_rep - yf_rep, TWO_PORT_BAND)
-    g_in, c_gate = conductance_and_capacitance(freq, y11, TWO_PORT_BAND)
-    _, c_rep_gate = conductance_and_capacitance(freq, y11_rep, TWO_PORT_BAND)
+    chosen = band(freq, TWO_PORT_BAND)
+    s = 2j * math.pi * freq[chosen]
+
+    # Each input node is fitted whole: gate and feedback pin beside Rf and Cf. The gate's series
+    # resistance and the pin's branch bend G + sC in opposite directions, so their sum is nearly plain.
+    # In the high mode the closed gain-step switch hangs its channel from the pin behind its own
+    # resistance, so the node takes a branch; the replica has the same switch and shares it.
+    main_in, replica_in = y11 + y_fb - yf, y11_rep + y_fb_rep - yf_rep
+    g_in, c_in, c_in_branch, tau_in = branch_fit(freq, main_in, TWO_PORT_BAND)
+    input_branch = with_branch(2j * math.pi * freq, 0.0, 0.0, c_in_branch, tau_in)
+    _, c_rep = conductance_and_capacitance(freq, replica_in - input_branch, TWO_PORT_BAND)
     _, c_io = conductance_and_capacitance(freq, -y12, TWO_PORT_BAND)
-    g_f, c_f = conductance_and_capacitance(freq, yf, TWO_PORT_BAND)
-    g_load, c_out = conductance_and_capacitance(freq, y22 - yf, TWO_PORT_BAND)
-    c_in = c_gate + c_fb
-    c_rep = c_rep_gate + c_fb_rep
+    g_f, c_f, c_f_branch, tau_f = branch_fit(freq, yf, TWO_PORT_BAND)
+    g_load, c_out, c_out_branch, tau_out = branch_fit(freq, y22 - yf, TWO_PORT_BAND)
 
     def transconductance(values, f):
         gm, pole = values
@@ -290,8 +361,19 @@ def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
 
     (gm, pole), error = complex_fit(transconductance, [abs(y21[0]), 20e9], freq, y21, TWO_PORT_BAND)
     return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
-            "g_in_s": g_in, "c_in_f": c_in, "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
-            "c_in_replica_f": c_rep, "c_fb_f": c_fb, "c_fb_replica_f": c_fb_rep, "fit_error_y21": error}
+            "c_out_branch_f": c_out_branch, "tau_out_s": tau_out,
+            "g_in_s": g_in, "c_in_f": c_in, "c_in_branch_f": c_in_branch, "tau_in_s": tau_in,
+            "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,
+            "c_f_branch_f": c_f_branch, "tau_f_s": tau_f, "c_in_replica_f": c_rep,
+            "fit_error_y21": error,
+            "fit_error_input": point_error(with_branch(s, g_in, c_in, c_in_branch, tau_in), main_in[chosen]),
+            "fit_error_replica_input": point_error(with_branch(s, g_in, c_rep, c_in_branch, tau_in),
+                                                   replica_in[chosen]),
+            # c_io is a few fF beside Rf, so it is judged as a share of the closed reverse admittance
+            "fit_error_reverse": point_error(-s * c_io, y12[chosen], scale=(y12 - yf)[chosen]),
+            "fit_error_feedback": point_error(with_branch(s, g_f, c_f, c_f_branch, tau_f), yf[chosen]),
+            "fit_error_load": point_error(with_branch(s, g_load, c_out, c_out_branch, tau_out),
+                                          (y22 - yf)[chosen])}
 
 
 def fit_driver(freq, gain, admittance):
@@ -303,109 +385,106 @@ def fit_driver(freq, gain, admittance):
         return sign * magnitude / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
 
     (magnitude, pole1, pole2), error = complex_fit(response, [abs(gain[0]), 3e9, 20e9], freq, gain, DRIVER_BAND)
-    g_in, c_in = conductance_and_capacitance(freq, admittance, TWO_PORT_BAND)
+    g_in, c_in, c_branch, tau = branch_fit(freq, admittance, TWO_PORT_BAND)
+    chosen = band(freq, TWO_PORT_BAND)
+    s = 2j * math.pi * freq[chosen]
     return {"gain": sign * magnitude, "f_pole1_hz": min(pole1, pole2), "f_pole2_hz": max(pole1, pole2),
-            "g_in_s": g_in, "c_in_f": c_in, "fit_error_gain": error}
+            "g_in_s": g_in, "c_in_f": c_in, "c_in_branch_f": c_branch, "tau_in_s": tau,
+            "fit_error_gain": error,
+            "fit_error_input": point_error(with_branch(s, g_in, c_in, c_branch, tau), admittance[chosen])}
 
 
-def loop_starts(x, data, scale):
-    """Starting points (k, pole 1, pole 2, zero) for the loop fit, from linear fits and from the phase.
+def fit_loop(freq, k, y_sink, y_ped, tia):
+    """K = k / ((1 + s / w_1) (1 + s / w_2)) + k_f / (1 + s / w_f), the best of several starts.
 
-    A linear fit with the zero can place its poles off the real axis where the second pole lies far
-    above the band, so the fit also starts from two poles alone and from the -45 deg point.
-    """
-    starts = []
-    weights = np.abs(data)[:, None]
-    target = data / np.abs(data)
-    rows = np.array([np.ones_like(x), x, -data * x, -data * x * x]).T / weights
-    (b0, b1, a1, a2), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
-                                           np.concatenate([target.real, target.imag]), rcond=None)
-    rows = np.array([np.ones_like(x), x, x * x]).T * (data / np.abs(data))[:, None]
-    (c0, c1, c2), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
-                                       np.concatenate([np.ones(len(x)), np.zeros(len(x))]), rcond=None)
-    for gain, first, second, zero in ((b0, a1, a2, b1), (1 / c0, c1 / c0, c2 / c0, 0.0)):
-        gain, first, second, zero = (float(np.real(value)) for value in (gain, first, second, zero))
-        if gain != 0 and first > 0 and second > 0 and first ** 2 > 4 * second:
-            poles = sorted(-np.roots([second, first, 1]).real * scale / (2 * math.pi))
-            starts.append((gain, *poles, zero / gain))
-    phase = np.unwrap(np.angle(data * np.sign(data[0].real)))
-    crossing = np.nonzero(phase < -math.pi / 4)[0]
-    if crossing.size:
-        frequency = float(np.abs(x[crossing[0]])) * scale / (2 * math.pi)
-        starts.append((float(np.abs(data[0])) * np.sign(data[0].real), frequency,
-                       100 * float(np.abs(x[-1])) * scale / (2 * math.pi), 0.0))
-    return starts
+    The second term is the integrator's fast path: the error amplifier's output reaches the sink
+    through the integrating capacitor ahead of the integration. It is small in the low mode, and
+    in the high mode it lifts K by several per cent near 1 MHz, where the loop crosses over.
 
-
-def fit_loop(freq, k, y_sink, y_ped):
-    """K = k (1 + s t_z) / ((1 + s / w_1) (1 + s / w_2)), the best of several starts.
-
-    The zero is the high mode's second path: the pinned fine integrator beside the coarse one.
-    In the low mode the fit leaves t_z near zero.
+    The sink's fit is judged as a share of what tia_in holds on the TIA's side (gate, pin and
+    feedback network, from tia), and the pedestal's as a share of rep_in's node. Below a few hundred
+    MHz the sunk current still carries the loop's own response, which the model holds in K, and
+    there the sink is a small part of that node.
     """
     chosen = band(freq, INTEGRATOR_BAND)
-    scale = 2 * math.pi * math.sqrt(INTEGRATOR_BAND[0] * INTEGRATOR_BAND[1])
-    x = 2j * math.pi * freq[chosen] / scale
-    data = k[chosen]
+    f, data = freq[chosen], k[chosen]
+    s = 2j * math.pi * f
 
-    def response(values, sign, f):
-        log_k, log_pole1, log_pole2, zero = values
-        s = 2j * math.pi * f
-        return (sign * np.exp(log_k) * (1 + s * zero / scale)
-                / ((1 + s / (2 * math.pi * np.exp(log_pole1))) * (1 + s / (2 * math.pi * np.exp(log_pole2)))))
+    def response(values):
+        gain, log_pole1, log_pole2, fast, log_fast_pole = values
+        return (gain / ((1 + s / (2 * math.pi * np.exp(log_pole1))) * (1 + s / (2 * math.pi * np.exp(log_pole2))))
+                + fast / (1 + s / (2 * math.pi * np.exp(log_fast_pole))))
 
-    # poles between 1 mHz and 1 THz keep the exponentials finite
-    bounds = ([-60.0, math.log(1e-3), math.log(1e-3), -np.inf], [20.0, math.log(1e12), math.log(1e12), np.inf])
+    def residual(values):
+        ratio = response(values) / data - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    # starts: the integrator's pole at the -45 deg point, the fast path at a few sizes and poles
+    gain = float(data[0].real)
+    phase = np.unwrap(np.angle(data * math.copysign(1.0, gain)))
+    crossing = np.nonzero(phase < -math.pi / 4)[0]
+    if gain == 0 or crossing.size == 0:
+        raise BenchError("offset loop's transconductance shows no integrator in its band")
+    limits = (math.log(1e-3), math.log(1e12))
+    bounds = ([-np.inf, limits[0], limits[0], -np.inf, limits[0]], [np.inf, limits[1], limits[1], np.inf, limits[1]])
     best = None
-    for gain, pole1, pole2, zero in loop_starts(x, data, scale):
-        sign = math.copysign(1.0, gain)
-
-        def residual(values):
-            ratio = response(values, sign, freq[chosen]) / data - 1
-            return np.concatenate([ratio.real, ratio.imag])
-
-        begin = np.clip([math.log(abs(gain)), math.log(pole1), math.log(pole2), zero * scale],
-                        np.array(bounds[0]) + 1e-9, np.array(bounds[1]) - 1e-9)
-        result = optimize.least_squares(residual, begin, bounds=bounds, method="trf", x_scale="jac",
-                                        xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
-        error = float(np.max(np.abs(residual(result.x))))
-        if result.success and np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
-            best = (error, sign, result.x)
-    if best is None:
-        raise BenchError("offset loop's transconductance fits no integrator in its band")
-    error, sign, (log_k, log_pole1, log_pole2, zero) = best
+    for fast_pole in (1e5, 1e6, 1e7):
+        for fast in (1e-4 * gain, 1e-3 * gain, -1e-3 * gain):
+            start = [gain, math.log(f[crossing[0]]), math.log(1e7), fast, math.log(fast_pole)]
+            result = optimize.least_squares(residual, start, bounds=bounds, method="trf", x_scale="jac",
+                                            max_nfev=5000)
+            error = float(np.max(np.abs(residual(result.x))))
+            if np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
+                best = (error, result.x)
+    error, (gain, log_pole1, log_pole2, fast, log_fast_pole) = best
     pole1, pole2 = sorted((math.exp(log_pole1), math.exp(log_pole2)))
-    g_sink, c_sink = conductance_and_capacitance(freq, y_sink, PORT_BAND)
-    g_ped, c_ped = conductance_and_capacitance(freq, y_ped, PORT_BAND)
-    return {"k_s": sign * math.exp(log_k), "f_integrator_hz": pole1, "f_second_pole_hz": pole2,
-            "t_zero_s": float(zero / scale),
-            "g_sink_s": g_sink, "c_sink_f": c_sink, "g_pedestal_s": g_ped, "c_pedestal_f": c_ped,
-            "fit_error_k": error}
+    ports = band(freq, PORT_BAND)
+    s = 2j * math.pi * freq[ports]
+    beside = receiver.tia_admittances(s, tia)[0]
+    replica = beside + s * (tia["c_in_replica_f"] - tia["c_in_f"])
+    sink = branch_fit(freq, y_sink, PORT_BAND, scale=beside + y_sink[ports])
+    pedestal = branch_fit(freq, y_ped, PORT_BAND, scale=replica + y_ped[ports])
+    return {"k_s": float(gain), "f_integrator_hz": pole1, "f_second_pole_hz": pole2,
+            "k_fast_s": float(fast), "f_fast_hz": math.exp(log_fast_pole),
+            "g_sink_s": sink[0], "c_sink_f": sink[1], "c_sink_branch_f": sink[2], "tau_sink_s": sink[3],
+            "g_pedestal_s": pedestal[0], "c_pedestal_f": pedestal[1], "c_pedestal_branch_f": pedestal[2],
+            "tau_pedestal_s": pedestal[3],
+            "fit_error_k": error,
+            "fit_error_sink": point_error(with_branch(s, *sink), y_sink[ports], scale=beside + y_sink[ports]),
+            "fit_error_pedestal": point_error(with_branch(s, *pedestal), y_ped[ports], scale=replica + y_ped[ports])}
 
 
-def amplifier_noise(white, corner_hz, r_f_ohm, temp_c):
+def amplifier_noise(path, r_f_ohm, temp_c):
     """The pair's short-circuit noise less its Rf's 4kT/Rf, which the model adds on its own."""
+    freq, density = read_real(path)
     thermal = 4 * receiver.BOLTZMANN * (temp_c + 273.15) / r_f_ohm
-    amplifier = white - thermal
-    if not amplifier > 0:
-        raise BenchError(f"pair noise {white:.4g} A^2/Hz is no more than its Rf's {thermal:.4g}")
-    return amplifier, corner_hz * white / amplifier
+    try:
+        return noise_table(freq, density ** 2, floor=thermal)
+    except BenchError as error:
+        raise BenchError(f"pair noise is no more than its Rf's 4kT/Rf: {error}") from None
 
 
 def check_fits(record):
-    """Refuse a record whose fitted responses miss their data by more than the limit."""
-    for group in ("tia", "driver", "loop"):
-        for key, value in record[group].items():
-            if key.startswith("fit_error_") and not value <= FIT_ERROR_LIMIT:
-                raise BenchError(f"{group} fit {key[10:]} misses its data by {100 * value:.3g} %, "
-                                 f"more than {100 * FIT_ERROR_LIMIT:.3g} %")
+    """Refuse a record with a fit that records no error or misses its data by more than its limit."""
+    for group in FITS:
+        check_group_fits(group, group, record[group])
+
+
+def check_group_fits(kind, where, group):
+    for name in FITS[kind]:
+        value = group.get(f"fit_error_{name}")
+        if value is None:
+            raise BenchError(f"{where} fit {name} records no error")
+        limit = NOISE_TABLE_LIMIT if name.endswith("noise") else FIT_ERROR_LIMIT
+        if not value <= limit:
+            raise BenchError(f"{where} fit {name} misses its data by {100 * value:.3g} %, "
+                             f"more than {100 * limit:.3g} %")
 
 
 def noise_fit(path):
-    """White level and corner of a noise density written per root hertz."""
+    """A noise density written per root hertz, as a table of its square."""
     freq, density = read_real(path)
-    white, corner = white_and_flicker_fit(freq, density ** 2)
-    return white, corner
+    return noise_table(freq, density ** 2)
 
 
 # BLOCK SIMULATIONS TO PARAMETER RECORD
@@ -421,8 +500,8 @@ def block_record(folder, header, netlist, corner, temp_c):
     operating = read_printed(folder / "pair_op.txt")
     freq, columns = read_complex(folder / "pair_y.txt", 9)
     tia = fit_tia(freq, *columns)
-    white, corner_hz = noise_fit(folder / "pair_noise.txt")
-    tia["noise_amp_a2_hz"], tia["noise_amp_corner_hz"] = amplifier_noise(white, corner_hz, tia["r_f_ohm"], temp_c)
+    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / "pair_noise.txt", tia["r_f_ohm"],
+                                                                     temp_c)
     tia["tia_out_dc_v"] = operating["tia_out_dc"]
 
     # driver
@@ -430,15 +509,15 @@ def block_record(folder, header, netlist, corner, temp_c):
     freq, (gain, admittance, pre) = read_complex(folder / "driver_ac.txt", 3)
     driver = fit_driver(freq, gain, admittance)
     driver["pre_gain"] = float(abs(pre[0]))
-    driver["noise_v2_hz"], driver["noise_corner_hz"] = noise_fit(folder / "driver_noise.txt")
+    driver["noise_table"], driver["fit_error_noise"] = noise_fit(folder / "driver_noise.txt")
 
     # offset loop in place
     run_deck("loop", folder, header, netlist)
     loop_op = read_printed(folder / "loop_op.txt")
     freq, (k, y_sink, y_ped) = read_complex(folder / "loop_ac.txt", 3)
-    loop = fit_loop(freq, k, y_sink, y_ped)
-    loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"] = noise_fit(folder / "loop_sink_noise.txt")
-    loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"] = noise_fit(folder / "loop_ped_noise.txt")
+    loop = fit_loop(freq, k, y_sink, y_ped, tia)
+    loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / "loop_sink_noise.txt")
+    loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / "loop_ped_noise.txt")
     loop["sink_ua"], loop["pedestal_ua"] = loop_op["sink_ua"], loop_op["ped_ua"]
 
     # matched pairs: error amplifier input-referred, forward path to the outputs
@@ -496,11 +575,10 @@ def high_mode_record(folder, header, netlist, temp_c):
     run_deck("pair_high", folder, header, netlist)
     freq, columns = read_complex(folder / "pair_high_y.txt", 9)
     tia = fit_tia(freq, *columns)
-    white, corner_hz = noise_fit(folder / "pair_high_noise.txt")
-    four_kt = 4 * receiver.BOLTZMANN * (temp_c + 273.15)
-    tia["noise_amp_a2_hz"] = white - four_kt / tia["r_f_ohm"]
-    tia["noise_amp_corner_hz"] = corner_hz * white / tia["noise_amp_a2_hz"]
+    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / "pair_high_noise.txt", tia["r_f_ohm"],
+                                                                     temp_c)
     tia["tia_out_dc_v"] = read_printed(folder / "pair_high_op.txt")["tia_out_dc"]
+    check_group_fits("tia", "high-mode tia", tia)
 
     loops = {}
     for current in modes.HIGH_CURRENTS_UA:
@@ -518,10 +596,11 @@ def high_mode_record(folder, header, netlist, temp_c):
         if not operating.get("high_v", 0.0) > 0.9 * operating.get("vdd_v", math.inf):
             raise BenchError(f"{name}: the range flag is not set ({operating.get('high_v')} V on high)")
         freq, (k, y_sink, y_ped) = read_complex(folder / f"{name}_ac.txt", 3)
-        loop = fit_loop(freq, k, y_sink, y_ped)
-        loop["noise_sink_a2_hz"], loop["noise_sink_corner_hz"] = noise_fit(folder / f"{name}_sink_noise.txt")
-        loop["noise_pedestal_a2_hz"], loop["noise_pedestal_corner_hz"] = noise_fit(folder / f"{name}_ped_noise.txt")
+        loop = fit_loop(freq, k, y_sink, y_ped, tia)
+        loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / f"{name}_sink_noise.txt")
+        loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / f"{name}_ped_noise.txt")
         loop["sink_ua"], loop["pedestal_ua"] = operating["sink_ua"], operating["ped_ua"]
+        check_group_fits("loop", f"high-mode loop at {current} uA", loop)
         loops[current] = loop
     return {"tia": tia, "loops": loops}
 
