@@ -474,3 +474,28 @@ Noise spectra that are not white plus 1/f
   neighbours' line. The model's noise at ss_hot is 178.2 nA (179.2 nA before) against
   177.2 nA from the noise bench, and 171.2 nA at tt against 170.6 nA (model bench and noise
   bench on the work tree of 458577f, extracted pair).
+
+The high mode's loop and ports broke the model's fits
+-----------------------------------------------------
+
+- Symptom: once the high mode's decks ran under the fit checks (model bench, six corners, on
+  the work tree of 2d9651c merged with the model's second phase), the bench stopped at
+  ss_hot because the loop's K at 500 uA showed no two real poles, then, with a zero added
+  to K, at every corner: K missed by up to 7.9 % (ss_cold, 100 uA), the sink by 5.3 to
+  6.8 %, the pedestal by 5.2 % (ff_hot), the pair's input node by 12.6 % (tt) and the
+  high-mode feedback came out with Cf of -2.2 fF (ff_hot) and -12.6 fF (ss_hot_poly_low).
+- Cause: in the high mode the loop's K rises above a pure integrator near 1 MHz by several
+  per cent at little phase, which a zero or a third pole cannot follow. The closed gain-step
+  switch hangs its channel from the feedback pin behind its on-resistance, so the input
+  node is not plain G + sC. The sink's and pedestal's branches were judged against their
+  own admittances, which at 100 MHz still carry the loop's response, so the branch was
+  refused. At ss_hot and 500 uA the coarse sink is in triode (VDS 0.14 V against VDSAT
+  0.33 V) and K falls to 6 mS from 218 mS at 100 uA.
+- Fix: K is an integrator with a second pole beside a fast path k_f / (1 + s / w_f), found
+  from several starts. It fits within 0.04 to 0.52 % everywhere but ss_hot at 500 uA,
+  where it fits within 4.85 %. The pair's input node takes a branch, shared by the
+  replica. The sink and the pedestal are fitted and judged as shares of their nodes
+  (tia_in and rep_in), and every branch fit holds G and C at zero or more, so the feedback
+  keeps a positive Cf and the step's channel goes into the branch. The six corners then
+  meet every model row (model bench on the work tree of 3231693). The triode sink is a
+  matter of the offset loop's design and is written down in the overview.
