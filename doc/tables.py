@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet tables from single-bench runs, written between markers in doc/datasheet.rst."""
+"""Datasheet tables from the spec folder of signoff runs, written between markers in doc/datasheet.rst."""
 
 import argparse
 import csv
@@ -59,27 +59,24 @@ class TableError(Exception):
     pass
 
 
-# READING THE RUNS
-def read_values(runs):
-    """Every row's figures from the values.csv of each bench's run, as {row: [(where, value)]}."""
-    paths = sorted(runs.glob("*/spec/values.csv"))
-    if not paths:
-        raise TableError(f"no runs under {runs}")
+# READING A RUN
+def read_values(spec):
+    """Every row's figures from values.csv, as {row: [(where, value)]}."""
+    path = spec / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise TableError(f"{path}: no row, where and value columns")
     values = {}
-    for path in paths:
+    for record in records:
         try:
-            with open(path, newline="") as handle:
-                records = list(csv.DictReader(handle))
-        except OSError as error:
-            raise TableError(f"cannot read {path}: {error}") from None
-        if not records or not {"row", "where", "value"} <= set(records[0]):
-            raise TableError(f"{path}: no row, where and value columns")
-        for record in records:
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}: not a number for {record['row']}: {record['value']!r}") from None
-            values.setdefault(record["row"], []).append((record["where"], value))
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"{path}: not a number for {record['row']}: {record['value']!r}") from None
+        values.setdefault(record["row"], []).append((record["where"], value))
     return values
 
 
@@ -94,9 +91,9 @@ def at_corners(values, row, corners):
     return chosen
 
 
-def printed(runs, bench, folder, name):
-    """The last 'name = value' line that a run of the bench printed."""
-    path = runs / bench / "spec" / bench / folder / "run.log"
+def printed(spec, bench, folder, name):
+    """The last 'name = value' line that a run printed."""
+    path = spec / bench / folder / "run.log"
     try:
         text = path.read_text()
     except OSError as error:
@@ -124,7 +121,7 @@ def number(value, digits):
 
 
 # TABLES
-def characteristics(runs, values):
+def characteristics(spec, values):
     """Least, typical and greatest figure of each row over the five corners.
 
     A row judged at tt alone fills Typ, and a row judged at one other corner fills Max and names
@@ -146,22 +143,24 @@ def characteristics(runs, values):
     return list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit"], rows, [34, 30, 8, 8, 8, 10])
 
 
-def model(runs, values):
+def model(spec, values):
     rows = []
     for corner in ALL_CORNERS:
-        rows.append([corner] + [number(printed(runs, "model", corner, name), digits)
+        rows.append([corner] + [number(printed(spec, "model", corner, name), digits)
                                 for _, name, digits in MODEL_COLUMNS])
     return list_table(["Corner"] + [label for label, _, _ in MODEL_COLUMNS], rows, [16] + [11] * len(MODEL_COLUMNS))
 
 
-def compliance(runs, values):
+def compliance(spec, values):
     """Highest rssi pin voltage that keeps the allowance at 500 uA, from the rssi_compliance runs."""
-    row = [number(printed(runs, "rssi_compliance", f"{corner}_iph_ua_500.0", "compliance_v"), 2)
+    row = [number(printed(spec, "rssi_compliance", f"{corner}_iph_ua_500.0", "compliance_v"), 2)
            for corner in CORNERS]
     return list_table(["Figure"] + CORNERS, [["rssi compliance at 500 uA, V"] + row], [30] + [10] * len(CORNERS))
 
 
 TABLES = {"characteristics": characteristics, "model": model, "compliance": compliance}
+# tables read from the datasheet's own runs rather than from the receiver's
+PLOT_RUNS = {"compliance": "rssi_compliance/spec"}
 
 
 def fill(text, name, lines):
@@ -174,16 +173,20 @@ def fill(text, name, lines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Datasheet tables from single-bench runs.")
-    parser.add_argument("runs", type=pathlib.Path, help="folder of the runs, one BENCH/spec folder a bench")
+    parser = argparse.ArgumentParser(description="Datasheet tables from the spec folder of signoff runs.")
+    parser.add_argument("spec", type=pathlib.Path,
+                        help="spec folder of a run of every bench (values.csv and BENCH/CORNER/run.log)")
     parser.add_argument("--datasheet", type=pathlib.Path, default=ROOT / "doc" / "datasheet.rst")
+    parser.add_argument("--plots", type=pathlib.Path, default=ROOT / "build" / "datasheet",
+                        help="folder of the make plots runs")
     parser.add_argument("--only", nargs="+", choices=list(TABLES), default=list(TABLES))
     args = parser.parse_args(argv)
     try:
-        values = read_values(args.runs)
+        values = read_values(args.spec)
         text = args.datasheet.read_text()
         for name in args.only:
-            text = fill(text, name, TABLES[name](args.runs, values))
+            spec = args.plots / PLOT_RUNS[name] if name in PLOT_RUNS else args.spec
+            text = fill(text, name, TABLES[name](spec, values))
     except (TableError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

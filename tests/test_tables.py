@@ -11,17 +11,11 @@ import tables  # noqa: E402
 SCRIPT = ROOT / "doc" / "tables.py"
 
 
-def write_values(runs, figures):
-    """values.csv of two benches' runs: the wakeup row in its own, every other row in the ac run."""
-    for bench in ("ac", "wakeup"):
-        spec = runs / bench / "spec"
-        spec.mkdir(parents=True, exist_ok=True)
-        chosen = [figure for figure in figures if (figure[0] == "wakeup") == (bench == "wakeup")]
-        if not chosen:
-            continue
-        lines = ["row,where,value,unit,netlist"]
-        lines += [f'{row},"{where}",{value},u,schematic' for row, where, value in chosen]
-        (spec / "values.csv").write_text("\n".join(lines) + "\n")
+def write_values(spec, figures):
+    spec.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'{row},"{where}",{value},u,schematic' for row, where, value in figures]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
 
 
 def every_row(overrides=()):
@@ -55,9 +49,9 @@ def test_least_typical_greatest_over_the_five_corners(tmp_path):
     overrides = [("bandwidth", "tt", 1700.0), ("bandwidth", "ss_hot", 1500.4), ("bandwidth", "ss_cold", 1900.0),
                  ("bandwidth", "ff_hot", 2100.6), ("bandwidth", "ff_cold", 1800.0),
                  ("bandwidth", "ss_hot_poly_low", 900.0)]
-    write_values(tmp_path / "runs", every_row(overrides))
+    write_values(tmp_path / "spec", every_row(overrides))
     sheet = datasheet(tmp_path / "sheet.rst")
-    result = run(tmp_path / "runs", sheet, "characteristics")
+    result = run(tmp_path / "spec", sheet, "characteristics")
     assert result.returncode == 0, result.stderr
     text = sheet.read_text()
     # the crossing corner is not one of the five
@@ -69,75 +63,68 @@ def test_worst_is_found_in_either_order(tmp_path):
     for first, second in ((-2.5, 3.5), (3.5, -2.5)):
         overrides = [("offset", "tt, 3sigma of 30 samples", first), ("offset", "tt, 3sigma of 30 samples", second)]
         overrides += [("offset", f"{corner}, 3sigma of 30 samples", 0.0) for corner in tables.CORNERS[1:]]
-        write_values(tmp_path / "runs", every_row(overrides))
+        write_values(tmp_path / "spec", every_row(overrides))
         sheet = datasheet(tmp_path / "sheet.rst")
-        assert run(tmp_path / "runs", sheet, "characteristics").returncode == 0
+        assert run(tmp_path / "spec", sheet, "characteristics").returncode == 0
         # two figures at tt leave Typ empty
         assert cells(sheet.read_text(), "Output offset after cancellation")[1:4] == ["-2.5", "", "3.5"]
 
 
 def test_row_of_one_corner(tmp_path):
     overrides = [("noise", "ss_hot", 177.4), ("power", "tt", 23.1)]
-    write_values(tmp_path / "runs", every_row(overrides))
+    write_values(tmp_path / "spec", every_row(overrides))
     sheet = datasheet(tmp_path / "sheet.rst")
-    assert run(tmp_path / "runs", sheet, "characteristics").returncode == 0
+    assert run(tmp_path / "spec", sheet, "characteristics").returncode == 0
     text = sheet.read_text()
     assert cells(text, "Input-referred noise current") == ["10 kHz to 1 GHz, ss_hot", "", "", "177", "nA rms"]
     assert cells(text, "Supply power")[1:4] == ["", "23.1", ""]
 
 
 def test_model_table_reads_each_corner_log(tmp_path):
-    write_values(tmp_path / "runs", every_row())
+    write_values(tmp_path / "spec", every_row())
     for index, corner in enumerate(tables.ALL_CORNERS):
-        folder = tmp_path / "runs" / "model" / "spec" / "model" / corner
+        folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("".join(f"{name} = {100 + index}\n" for _, name, _ in tables.MODEL_COLUMNS))
     sheet = datasheet(tmp_path / "sheet.rst", ("model",))
-    result = run(tmp_path / "runs", sheet, "model")
+    result = run(tmp_path / "spec", sheet, "model")
     assert result.returncode == 0, result.stderr
     assert cells(sheet.read_text(), "ff_cold")[0] == "104"
 
 
 def test_missing_row_fails(tmp_path):
-    write_values(tmp_path / "runs", [figure for figure in every_row() if figure[0] != "wakeup"])
+    write_values(tmp_path / "spec", [figure for figure in every_row() if figure[0] != "wakeup"])
     sheet = datasheet(tmp_path / "sheet.rst")
-    result = run(tmp_path / "runs", sheet, "characteristics")
+    result = run(tmp_path / "spec", sheet, "characteristics")
     assert result.returncode != 0
     assert "row wakeup has no figure" in result.stderr
     assert "old" in sheet.read_text()
 
 
 def test_garbled_value_fails(tmp_path):
-    write_values(tmp_path / "runs", every_row([("power", "tt", "2x.1")]))
-    result = run(tmp_path / "runs", datasheet(tmp_path / "sheet.rst"), "characteristics")
+    write_values(tmp_path / "spec", every_row([("power", "tt", "2x.1")]))
+    result = run(tmp_path / "spec", datasheet(tmp_path / "sheet.rst"), "characteristics")
     assert result.returncode != 0
     assert "not a number for power" in result.stderr
 
 
 def test_missing_log_and_missing_figure_fail(tmp_path):
-    write_values(tmp_path / "runs", every_row())
+    write_values(tmp_path / "spec", every_row())
     sheet = datasheet(tmp_path / "sheet.rst", ("model",))
-    result = run(tmp_path / "runs", sheet, "model")
+    result = run(tmp_path / "spec", sheet, "model")
     assert result.returncode != 0 and "cannot read" in result.stderr
-    folder = tmp_path / "runs" / "model" / "spec" / "model" / "tt"
+    folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("model bench: ngspice failed\n")
-    result = run(tmp_path / "runs", sheet, "model")
+    result = run(tmp_path / "spec", sheet, "model")
     assert result.returncode != 0 and "no transistor_bw_mhz printed" in result.stderr
 
 
-def test_no_runs_fails(tmp_path):
-    (tmp_path / "runs").mkdir()
-    result = run(tmp_path / "runs", datasheet(tmp_path / "sheet.rst"), "characteristics")
-    assert result.returncode != 0
-    assert "no runs under" in result.stderr
-
-
 def test_datasheet_without_its_region_fails(tmp_path):
-    write_values(tmp_path / "runs", every_row())
+    write_values(tmp_path / "spec", every_row())
     sheet = tmp_path / "sheet.rst"
     sheet.write_text("no markers\n")
-    result = run(tmp_path / "runs", sheet, "characteristics")
+    result = run(tmp_path / "spec", sheet, "characteristics")
     assert result.returncode != 0
     assert "no single region for characteristics" in result.stderr
 
@@ -149,12 +136,14 @@ def test_corner_of(where, corner):
 
 
 def test_compliance_from_the_plot_runs(tmp_path):
-    write_values(tmp_path / "runs", every_row())
+    write_values(tmp_path / "spec", every_row())
     for index, corner in enumerate(tables.CORNERS):
-        folder = tmp_path / "runs" / "rssi_compliance" / "spec" / "rssi_compliance" / f"{corner}_iph_ua_500.0"
+        folder = tmp_path / "plots" / "rssi_compliance" / "spec" / "rssi_compliance" / f"{corner}_iph_ua_500.0"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"compliance_v = {1.5 + index / 100}\n")
     sheet = datasheet(tmp_path / "sheet.rst", ("compliance",))
-    result = run(tmp_path / "runs", sheet, "compliance")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "spec"), "--datasheet", str(sheet),
+                             "--plots", str(tmp_path / "plots"), "--only", "compliance"],
+                            capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert cells(sheet.read_text(), "rssi compliance at 500 uA, V") == ["1.50", "1.51", "1.52", "1.53", "1.54"]
