@@ -5,7 +5,7 @@ BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability stability_hi
 	rssi psrr ripple range burst overload
 RAMPS := 1 100
 
-.PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots
+.PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots runs
 
 all: ci
 
@@ -80,6 +80,11 @@ plots: layout
 	signoff sim -j 5 signoff/datasheet/receiver.toml rssi_compliance --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) \
 	  --at iph_ua=500 --out build/datasheet/rssi_compliance
 	$(PYTHON) doc/plots.py build/datasheet
+
+# EVERY BENCH AT ITS ROWS' CORNERS, AND THE DATASHEET'S TABLES FROM THOSE RUNS AND THE PLOTS' RUNS, OUTSIDE CI
+runs: layout
+	signoff sim -j 8 signoff/receiver.toml $(BENCHES) startup --out build/runs
+	$(PYTHON) doc/tables.py build/runs/spec --plots build/datasheet
 
 # LONG PRBS31 RECORDS THROUGH THE MODEL, OUTSIDE CI
 # The pipe into tee runs under bash with pipefail, so that a failing records.py fails the target.
