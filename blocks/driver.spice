@@ -3,7 +3,7 @@
 * PRE-STAGE
 XMpm pre_main tia_out pre_src vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the TIA input device at its VGS, gm/ID 8 (lvt tt L 0.15)
 XMpr pre_rep rep_out pre_src vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMpm
-XRpm vdd pre_main vss sky130_fd_pr__res_high_po w=2 l=3.69 mult=2 m=2 $ 400 ohm, stage gain 3.1, keeps 63 dBohm with slow devices and low poly
+XRpm vdd pre_main vss sky130_fd_pr__res_high_po w=2 l=3.69 mult=2 m=2 $ 400 ohm, sets the chain's gain with slow devices and low poly
 XRpr vdd pre_rep vss sky130_fd_pr__res_high_po w=2 l=3.69 mult=2 m=2 $ matches XRpm
 XMpf pre_src en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=40 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ohm on, 20 mV drop
 
