@@ -365,3 +365,29 @@ Unwind detector leaked in power-down
   PMOS above it. An off lvt PMOS leaks far more than the regular one at ff_hot.
 - Fix: the output is pulled to vdd instead. The switch it closes is in series with one gated
   by high, which is low in power-down. The receiver draws 0.0053 uA there again.
+
+Driver power cut moved the ss_hot bandwidth onto its shelf
+----------------------------------------------------------
+
+- Symptom: with the pre-stage cut to three fingers a side, its loads lengthened from 3.69 to
+  6.15 um (about 615 ohm) and the CML tail cut from 6 to 4 mA, the supply current at tt fell
+  from 15.0 to 12.4 mA, but the bandwidth at ss_hot read 905 MHz against 1524 MHz, and the
+  model bench read 1097 MHz there, 21.2 % off against the 10 % of the agreement row (single ac
+  and model runs on the work tree of 2476b34 with that driver, extracted pair).
+- Cause: at ss_hot the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz.
+  The longer load lowered the pre-stage pole, which the load and the CML gate capacitance set,
+  so the response there fell from -2.98 to -3.34 dB at its lowest and the crossing moved to the
+  start of the shelf, about 0.6 GHz lower. The model crossed the shelf at another point.
+- Fix: the pre-stage keeps four fingers and 400 ohm, and only the CML tail falls to 4 mA
+  (mirror 40 x 100 uA). In single runs on the work tree of bd70f71 the shelf sits at -2.96 dB
+  at its lowest, the bandwidth at ss_hot reads 1531 MHz, the model is 6.0 % off there, and the
+  supply power at tt is 23.3 mW.
+- Tried and dropped: scratch copies of the ac bench's decks at tt, ss_hot and ss_hot_poly_low,
+  with the driver swapped and run as signoff runs them, swept the pre-stage width, its load,
+  the CML width and the tail on the work tree of 2476b34. Every change that raised the gain at
+  ss_hot_poly_low lowered the shelf at ss_hot, at about 7 dB of gain for each dB of shelf. A
+  cascode on each pre-stage device gave no gain, because it took VDS and so current from the
+  pre-stage. Triode pfet_01v8 loads at L 0.15, which follow the process rather than the poly,
+  gave 64.7 dBohm at ss_hot_poly_low at 12.8 mA with the shelf at -2.86 dB, but such a load
+  cannot be drawn at half its length for the planted fault of the pre-stage loads, and at
+  L 0.3 their drain capacitance gave the shelf back.

@@ -57,7 +57,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Low cutoff | <= 1000 kHz | 470 kHz | 666 kHz (ff_cold) | extracted pair |
 | Input noise, 10 kHz to 1 GHz | <= 350 nA | | 177 nA (ss_hot) | extracted pair |
 | Output offset, 3 sigma of 30 samples | within 10 mV | | 3.3 mV (ss_cold) | extracted pair, mismatch on every device |
-| Supply power | <= 29 mW | 26.8 mW | | extracted pair |
+| Supply power | <= 29 mW | 23.3 mW (1) | | extracted pair |
 | Power-down current | <= 5 uA | | 0.005 uA (ff_hot) | extracted pair |
 | Wake-up | <= 10 us | 3.8 us | 5.6 us (ss_cold) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
@@ -69,7 +69,9 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Model bandwidth agreement | <= 10 % | 1.4 % | 6.2 % (ss_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 96.6 % | | extracted pair |
 
-The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.6 GHz, so a few fF at tia_in move the crossing by hundreds of MHz (1057 MHz with a 20 um coarse-sink switch in place of the 10 um one, single ac runs while designing), and the model's 6.2 % comes from the same shelf. The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is missed by 1.8 mW; the locked row of 29 mW is met.
+The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.6 GHz, so a few fF at tia_in move the crossing by hundreds of MHz (1057 MHz with a 20 um coarse-sink switch in place of the 10 um one, single ac runs while designing), and the model's 6.2 % comes from the same shelf. The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is met since the driver's CML tail fell from 6 to 4 mA.
+
+(1) Single run at tt on the work tree of bd70f71, after the tail change. The runs of ad98987 read 26.8 mW. The other figures of this table are from the runs of ad98987, before that change.
 
 The project's own rows of the first phase, in the same runs:
 
@@ -213,18 +215,18 @@ No sample came near the 10 mV of the offset row.
 
 ## Blocks
 
-Block currents at tt: the pair's is from the tia_pair bench on the extracted pair and the total from the ac bench's operating point, both in the runs of ad98987. The photodiode supply's is from its own scratch deck on the schematic while designing, and the driver's and bias's from their scratch decks before the second phase. The offset loop's was not measured alone since the coarse range was added.
+Block currents at tt: the pair's is from the tia_pair bench on the extracted pair in the runs of ad98987. The total is the ac bench's operating point, and the driver's is the same operating point with the driver's supply pin read through a 0 V source, both in single runs at tt on the work tree of bd70f71 (8.35 mA for the driver and 15.0 mA in all with the driver of ad98987). The driver's stage gains are from the model bench at tt in the same runs. The photodiode supply's is from its own scratch deck on the schematic while designing, and the bias's from its scratch deck before the second phase. The offset loop's was not measured alone since the coarse range was added.
 
 | Block | File | Function | Current at tt |
 |---|---|---|---|
 | coil | blocks/coil.spice | L with series R for Q = 8 at 1 GHz, 10 fF winding capacitance at each end | 0 |
 | line | blocks/line.spice | three coils (two bridged, m of 0.82 and 0.87), three MIM shunt capacitors | 0 |
 | tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 20 fF, gain step (600 ohm behind a 48 um lvt switch) across each Rf, hvt headers, input and gain-node clamps; C_rep to pdbias | 6.3 mA |
-| driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.1) and CML stage with 50 ohm loads (gain 0.55) | 7.9 mA |
+| driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.0) and CML stage with 50 ohm loads and a 4 mA tail (gain 0.48) | 6.4 mA |
 | offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold (70 uA of fine drive at tt), 10 uA pedestal at rep_in; coarse path: its own folded cascode and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, unwind pair; range flag (set-dominant latch, set on the fine drive, clear on the coarse drive) | not measured alone |
 | pd_supply | blocks/pd_supply.spice | 800/0.3 um PMOS pass device into pdbias with 101 pF, error amplifier on level-shifted inputs with a resistor-and-diode gate load, equal PMOS copy into rssi through a regulated cascode, pdbias pulled to vdd in power-down | 0.19 mA plus the rssi copy |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA), ib_loop (10 uA) and ib_pds (10 uA) | 0.16 mA plus ib_pds |
-| receiver | blocks/receiver.spice | top level | 15.0 mA |
+| receiver | blocks/receiver.spice | top level | 13.0 mA |
 
 Notes on the architecture as built:
 
