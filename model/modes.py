@@ -121,7 +121,7 @@ def replica_nodes(s, record):
     """Node admittances of the replica's gate and gain node, C_rep inside its gate capacitance."""
     tia, loop = record["tia"], record["loop"]
     y11, y12, y21, y22 = receiver.tia_admittances(s, tia)
-    pedestal = loop["g_pedestal_s"] + s * loop["c_pedestal_f"]
+    pedestal = receiver.pedestal_admittance(s, loop)
     gate = y11 + s * (tia["c_in_replica_f"] - tia["c_in_f"]) + pedestal
     return np.array([[gate, y12], [y21, y22 + receiver.driver_admittance(s, record["driver"])]])
 

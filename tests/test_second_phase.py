@@ -298,3 +298,15 @@ def test_bench_refuses_a_high_mode_loop_off_its_mode(tmp_path, monkeypatch, oper
     fake_decks(monkeypatch, files)
     with pytest.raises(bench.BenchError, match=message):
         bench.high_mode_record(tmp_path, "header", "netlist", 27.0)
+
+
+def test_replica_gate_holds_the_pedestal_with_its_branch():
+    base = record()
+    base["loop"] |= {"g_pedestal_s": 2e-6, "c_pedestal_f": 14e-15, "c_pedestal_branch_f": 68e-15,
+                     "tau_pedestal_s": 23e-12}
+    s = 2j * math.pi * np.array([1e9])
+    gate = modes.replica_nodes(s, base)[0, 0]
+    y11 = receiver.tia_admittances(s, base["tia"])[0]
+    expected = (y11 + s * (base["tia"]["c_in_replica_f"] - base["tia"]["c_in_f"])
+                + 2e-6 + s * 14e-15 + s * 68e-15 / (1 + s * 23e-12))
+    assert gate[0] == pytest.approx(expected[0], rel=1e-12, abs=0)
