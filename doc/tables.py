@@ -92,8 +92,10 @@ def at_corners(values, row, corners):
 
 
 def printed(spec, bench, folder, name):
-    """The last 'name = value' line that a run printed."""
+    """The last 'name = value' line that a run printed (run.log of a deck, command.log of a command)."""
     path = spec / bench / folder / "run.log"
+    if not path.exists() and (spec / bench / folder / "command.log").exists():
+        path = spec / bench / folder / "command.log"
     try:
         text = path.read_text()
     except OSError as error:
@@ -151,6 +153,52 @@ def model(spec, values):
     return list_table(["Corner"] + [label for label, _, _ in MODEL_COLUMNS], rows, [16] + [11] * len(MODEL_COLUMNS))
 
 
+def row_at(values, row, where):
+    chosen = [value for place, value in values.get(row, []) if place == where]
+    if len(chosen) != 1:
+        raise TableError(f"row {row} has {len(chosen)} figures at {where}")
+    return chosen[0]
+
+
+def second_phase(spec, values):
+    """The model's rssi, supply rejection and high mode beside the rssi, psrr and range benches."""
+    rows = []
+    for corner in ALL_CORNERS:
+        cells = [corner]
+        for current in (10, 500):
+            cells.append(number(printed(spec, "model", corner, f"model_rssi_error_ua_{current}ua"), 2))
+            cells.append(number(printed(spec, "rssi", f"{corner}_iph_ua_{float(current)}", "rssi_error_ua"), 2))
+        cells.append(number(printed(spec, "model", corner, "model_psrr_100mhz_db"), 1))
+        cells.append(number(row_at(values, "supply_rejection", corner), 1))
+        cells.append(number(printed(spec, "model", corner, "model_psrr_400mhz_db"), 1))
+        cells.append(number(printed(spec, "psrr", corner, "psrr_400mhz_db"), 1))
+        rows.append(cells)
+    header = ["Corner", "rssi error at 10 uA, model, uA", "same, rssi bench", "rssi error at 500 uA, model, uA",
+              "same, rssi bench", "Rejection at 100 MHz, model, dB", "same, psrr bench",
+              "Rejection at 400 MHz, model, dB", "same, psrr bench"]
+    return list_table(header, rows, [14] + [11] * 8)
+
+
+def high_mode(spec, values):
+    """The model's high mode beside the range bench, at 100 and 500 uA."""
+    rows = []
+    for corner in ALL_CORNERS:
+        cells = [corner]
+        for current in (100, 500):
+            where = f"{corner}_iph_ua_{float(current)}"
+            cells.append(number(printed(spec, "model", corner, f"model_high_zt_dbohm_{current}ua"), 1))
+            cells.append(number(printed(spec, "range", where, "zt_dbohm"), 1))
+            cells.append(number(printed(spec, "model", corner, f"model_high_f_low_khz_{current}ua"), 0))
+            cells.append(number(row_at(values, "range_low_cutoff", f"{corner} iph_ua={float(current)}"), 0))
+            cells.append(number(printed(spec, "model", corner, f"model_high_bw_mhz_{current}ua"), 0))
+        rows.append(cells)
+    header = ["Corner"]
+    for current in (100, 500):
+        header += [f"Zt at {current} uA, model, dBohm", "same, range bench", "Low cutoff, model, kHz",
+                   "same, range bench", "Bandwidth, model, MHz"]
+    return list_table(header, rows, [14] + [9] * 10)
+
+
 def compliance(spec, values):
     """Highest rssi pin voltage that keeps the allowance at 500 uA, from the rssi_compliance runs."""
     row = [number(printed(spec, "rssi_compliance", f"{corner}_iph_ua_500.0", "compliance_v"), 2)
@@ -158,7 +206,8 @@ def compliance(spec, values):
     return list_table(["Figure"] + CORNERS, [["rssi compliance at 500 uA, V"] + row], [30] + [10] * len(CORNERS))
 
 
-TABLES = {"characteristics": characteristics, "model": model, "compliance": compliance}
+TABLES = {"characteristics": characteristics, "model": model, "second_phase": second_phase, "high_mode": high_mode,
+          "compliance": compliance}
 # tables read from the datasheet's own runs rather than from the receiver's
 PLOT_RUNS = {"compliance": "rssi_compliance/spec"}
 

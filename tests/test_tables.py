@@ -147,3 +147,51 @@ def test_compliance_from_the_plot_runs(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert cells(sheet.read_text(), "rssi compliance at 500 uA, V") == ["1.50", "1.51", "1.52", "1.53", "1.54"]
+
+
+def write_log(spec, bench, folder, lines, name="run.log"):
+    path = spec / bench / folder
+    path.mkdir(parents=True, exist_ok=True)
+    (path / name).write_text("".join(f"{key} = {value}\n" for key, value in lines.items()))
+
+
+def second_phase_runs(spec):
+    figures = []
+    for index, corner in enumerate(tables.ALL_CORNERS):
+        figures.append(("supply_rejection", corner, 27.0 + index))
+        for current in (100, 500):
+            figures.append(("range_low_cutoff", f"{corner} iph_ua={float(current)}", 400.0 + current + index))
+        model = {f"model_rssi_error_ua_{current}ua": 0.01 * current for current in (10, 500)}
+        model |= {"model_psrr_100mhz_db": 28.0 + index, "model_psrr_400mhz_db": 16.0}
+        model |= {f"model_high_{name}_{current}ua": value + current
+                  for current in (100, 500) for name, value in (("zt_dbohm", 50.0), ("f_low_khz", 300.0),
+                                                                ("bw_mhz", 1900.0))}
+        write_log(spec, "model", corner, model, "command.log")
+        for current in (10, 500):
+            write_log(spec, "rssi", f"{corner}_iph_ua_{float(current)}", {"rssi_error_ua": -0.02 * current})
+        write_log(spec, "psrr", corner, {"psrr_400mhz_db": 15.5})
+        for current in (100, 500):
+            write_log(spec, "range", f"{corner}_iph_ua_{float(current)}", {"zt_dbohm": 51.0 + current})
+    write_values(spec, every_row(figures))
+
+
+def test_second_phase_beside_its_benches(tmp_path):
+    second_phase_runs(tmp_path / "spec")
+    sheet = datasheet(tmp_path / "sheet.rst", ("second_phase", "high_mode"))
+    result = run(tmp_path / "spec", sheet, "second_phase", "high_mode")
+    assert result.returncode == 0, result.stderr
+    text = sheet.read_text()
+    lines = text.splitlines()
+    ff_cold = lines.index("   * - ff_cold")
+    assert [line.split("- ")[1] for line in lines[ff_cold + 1:ff_cold + 9]] == \
+        ["0.10", "-0.20", "5.00", "-10.00", "32.0", "31.0", "16.0", "15.5"]
+    ff_cold = lines.index("   * - ff_cold", ff_cold + 1)
+    assert [line.split("- ")[1] for line in lines[ff_cold + 1:ff_cold + 6]] == ["150.0", "151.0", "400", "504", "2000"]
+
+
+def test_second_phase_without_its_range_run_fails(tmp_path):
+    second_phase_runs(tmp_path / "spec")
+    (tmp_path / "spec" / "range" / "ss_cold_iph_ua_500.0" / "run.log").unlink()
+    result = run(tmp_path / "spec", datasheet(tmp_path / "sheet.rst", ("high_mode",)), "high_mode")
+    assert result.returncode != 0
+    assert "ss_cold_iph_ua_500.0" in result.stderr
