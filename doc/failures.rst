@@ -525,3 +525,16 @@ Driver power cut moved the ss_hot bandwidth onto its shelf
   gave 64.7 dBohm at ss_hot_poly_low at 12.8 mA with the shelf at -2.86 dB, but such a load
   cannot be drawn at half its length for the planted fault of the pre-stage loads, and at
   L 0.3 their drain capacitance gave the shelf back.
+
+The supply path's replica gate lost the pedestal's branch
+---------------------------------------------------------
+
+- Symptom: after the pedestal took a branch in its fit, the model's supply rejection at
+  100 MHz read 26.8 dB at tt against 28.0 dB before, and 25.6 dB on the work tree of
+  3231693 (model bench at tt, with the lower CML tail), while the psrr bench moved by
+  under 1 dB.
+- Cause: model/modes.py built the replica's gate from the pedestal's G and C alone, so the
+  68 fF behind 23 ps that the fit had moved into the branch fell out of rep_in, and the two
+  inputs no longer matched at 100 MHz.
+- Fix: the replica's gate takes the pedestal's whole admittance from the receiver model,
+  with a test that holds the branch there. The same record then reads 29.3 dB at 100 MHz.
