@@ -530,9 +530,9 @@ The supply path's replica gate lost the pedestal's branch
 ---------------------------------------------------------
 
 - Symptom: after the pedestal took a branch in its fit, the model's supply rejection at
-  100 MHz read 26.8 dB at tt against 28.0 dB before, and 25.6 dB on the work tree of
-  3231693 (model bench at tt, with the lower CML tail), while the psrr bench moved by
-  under 1 dB.
+  100 MHz read 25.6 dB at tt on the work tree of 3231693 and 26.8 dB with the lower CML
+  tail (model bench at tt), against 28.0 dB before that fit, when the psrr bench read
+  27.8 dB.
 - Cause: model/modes.py built the replica's gate from the pedestal's G and C alone, so the
   68 fF behind 23 ps that the fit had moved into the branch fell out of rep_in, and the two
   inputs no longer matched at 100 MHz.
