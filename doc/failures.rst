@@ -491,14 +491,17 @@ The high mode's loop and ports broke the model's fits
   own admittances, which at 100 MHz still carry the loop's response, so the branch was
   refused. At ss_hot and 500 uA the coarse sink is in triode (VDS 0.14 V against VDSAT
   0.33 V) and K falls to 6 mS from 218 mS at 100 uA.
-- Fix: K is an integrator with a second pole beside a fast path k_f / (1 + s / w_f), found
-  from several starts. It fits within 0.04 to 0.52 % everywhere but ss_hot at 500 uA,
-  where it fits within 4.85 %. The pair's input node takes a branch, shared by the
-  replica. The sink and the pedestal are fitted and judged as shares of their nodes
+- Fix: K is an integrator with a second pole and a zero, beside a fast path
+  k_f / (1 + s / w_f), found from several starts. The integrator and fast path alone fitted
+  ss_hot at 500 uA within 4.85 %, and within 5.77 % once the CML tail fell to 4 mA, which
+  the zero brings to 0.91 %. Every other loop fit lies within 0.30 % (model bench, six
+  corners, on the work tree of e19c69f with the zero). The pair's input node takes a
+  branch, shared by the replica. The sink and the pedestal are fitted and judged as shares of their nodes
   (tia_in and rep_in), and every branch fit holds G and C at zero or more, so the feedback
-  keeps a positive Cf and the step's channel goes into the branch. The six corners then
-  meet every model row (model bench on the work tree of 3231693). The triode sink is a
-  matter of the offset loop's design and is written down in the overview.
+  keeps a positive Cf and the step's channel goes into the branch. The sink then fits
+  within 0.51 to 1.54 % of its node and the pedestal within 0.13 %, and the six corners
+  meet every model row. The triode sink is a matter of the offset loop's design and is
+  written down in the overview.
 
 Driver power cut moved the ss_hot bandwidth onto its shelf
 ----------------------------------------------------------

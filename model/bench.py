@@ -395,11 +395,13 @@ def fit_driver(freq, gain, admittance):
 
 
 def fit_loop(freq, k, y_sink, y_ped, tia):
-    """K = k / ((1 + s / w_1) (1 + s / w_2)) + k_f / (1 + s / w_f), the best of several starts.
+    """K = k (1 + s t_z) / ((1 + s / w_1) (1 + s / w_2)) + k_f / (1 + s / w_f), the best of several starts.
 
     The second term is the integrator's fast path: the error amplifier's output reaches the sink
     through the integrating capacitor ahead of the integration. It is small in the low mode, and
-    in the high mode it lifts K by several per cent near 1 MHz, where the loop crosses over.
+    in the high mode it lifts K by several per cent near 1 MHz, where the loop crosses over. The
+    zero is the high mode's second path beside the integrator, which shows where the coarse sink
+    leaves saturation (ss_hot at 500 uA); elsewhere t_z stays near zero.
 
     The sink's fit is judged as a share of what tia_in holds on the TIA's side (gate, pin and
     feedback network, from tia), and the pedestal's as a share of rep_in's node. Below a few hundred
@@ -409,34 +411,40 @@ def fit_loop(freq, k, y_sink, y_ped, tia):
     chosen = band(freq, INTEGRATOR_BAND)
     f, data = freq[chosen], k[chosen]
     s = 2j * math.pi * f
+    zero_scale = 2 * math.pi * INTEGRATOR_BAND[1]
 
     def response(values):
-        gain, log_pole1, log_pole2, fast, log_fast_pole = values
-        return (gain / ((1 + s / (2 * math.pi * np.exp(log_pole1))) * (1 + s / (2 * math.pi * np.exp(log_pole2))))
-                + fast / (1 + s / (2 * math.pi * np.exp(log_fast_pole))))
+        gain, log_pole1, log_pole2, zero, fast, log_fast_pole = values
+        integrator = gain * (1 + s * zero / zero_scale) / ((1 + s / (2 * math.pi * np.exp(log_pole1)))
+                                                           * (1 + s / (2 * math.pi * np.exp(log_pole2))))
+        return integrator + fast / (1 + s / (2 * math.pi * np.exp(log_fast_pole)))
 
     def residual(values):
         ratio = response(values) / data - 1
         return np.concatenate([ratio.real, ratio.imag])
 
-    # starts: the integrator's pole at the -45 deg point, the fast path at a few sizes and poles
+    # starts: the integrator's pole at the -45 deg point, the zero and the fast path at a few places
     gain = float(data[0].real)
     phase = np.unwrap(np.angle(data * math.copysign(1.0, gain)))
     crossing = np.nonzero(phase < -math.pi / 4)[0]
     if gain == 0 or crossing.size == 0:
         raise BenchError("offset loop's transconductance shows no integrator in its band")
     limits = (math.log(1e-3), math.log(1e12))
-    bounds = ([-np.inf, limits[0], limits[0], -np.inf, limits[0]], [np.inf, limits[1], limits[1], np.inf, limits[1]])
+    bounds = ([-np.inf, limits[0], limits[0], -np.inf, -np.inf, limits[0]],
+              [np.inf, limits[1], limits[1], np.inf, np.inf, limits[1]])
     best = None
-    for fast_pole in (1e5, 1e6, 1e7):
-        for fast in (1e-4 * gain, 1e-3 * gain, -1e-3 * gain):
-            start = [gain, math.log(f[crossing[0]]), math.log(1e7), fast, math.log(fast_pole)]
-            result = optimize.least_squares(residual, start, bounds=bounds, method="trf", x_scale="jac",
-                                            max_nfev=5000)
-            error = float(np.max(np.abs(residual(result.x))))
-            if np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
-                best = (error, result.x)
-    error, (gain, log_pole1, log_pole2, fast, log_fast_pole) = best
+    for zero_hz in (None, 3e5, 1e6):
+        zero = 0.0 if zero_hz is None else zero_scale / (2 * math.pi * zero_hz)
+        for fast_pole in (1e5, 1e6, 1e7):
+            for fast in (1e-4 * gain, 1e-3 * gain, -1e-3 * gain):
+                start = [gain, math.log(f[crossing[0]]), math.log(1e7 if zero_hz is None else 3 * zero_hz), zero,
+                         fast, math.log(fast_pole)]
+                result = optimize.least_squares(residual, start, bounds=bounds, method="trf", x_scale="jac",
+                                                max_nfev=5000)
+                error = float(np.max(np.abs(residual(result.x))))
+                if np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
+                    best = (error, result.x)
+    error, (gain, log_pole1, log_pole2, zero, fast, log_fast_pole) = best
     pole1, pole2 = sorted((math.exp(log_pole1), math.exp(log_pole2)))
     ports = band(freq, PORT_BAND)
     s = 2j * math.pi * freq[ports]
@@ -445,7 +453,7 @@ def fit_loop(freq, k, y_sink, y_ped, tia):
     sink = branch_fit(freq, y_sink, PORT_BAND, scale=beside + y_sink[ports])
     pedestal = branch_fit(freq, y_ped, PORT_BAND, scale=replica + y_ped[ports])
     return {"k_s": float(gain), "f_integrator_hz": pole1, "f_second_pole_hz": pole2,
-            "k_fast_s": float(fast), "f_fast_hz": math.exp(log_fast_pole),
+            "t_zero_s": float(zero / zero_scale), "k_fast_s": float(fast), "f_fast_hz": math.exp(log_fast_pole),
             "g_sink_s": sink[0], "c_sink_f": sink[1], "c_sink_branch_f": sink[2], "tau_sink_s": sink[3],
             "g_pedestal_s": pedestal[0], "c_pedestal_f": pedestal[1], "c_pedestal_branch_f": pedestal[2],
             "tau_pedestal_s": pedestal[3],

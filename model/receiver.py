@@ -29,7 +29,7 @@ RECORD = {
     "tia": ["gm_s", "f_cascode_hz", "r_load_ohm", "c_out_f", "g_in_s", "c_in_f", "c_io_f",
             "r_f_ohm", "c_f_f", "c_in_replica_f"],
     "driver": ["gain", "f_pole1_hz", "f_pole2_hz", "g_in_s", "c_in_f"],
-    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "k_fast_s", "f_fast_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f"],
+    "loop": ["k_s", "f_integrator_hz", "f_second_pole_hz", "t_zero_s", "k_fast_s", "f_fast_hz", "g_sink_s", "c_sink_f", "g_pedestal_s", "c_pedestal_f"],
     "offset": ["pairs"],
 }
 
@@ -326,10 +326,10 @@ def pedestal_admittance(s, loop):
 
 
 def loop_transconductance(s, loop):
-    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain and a second
-    pole, beside the fast path through its integrating capacitor."""
-    integrator = loop["k_s"] / ((1 + s / (2 * math.pi * loop["f_integrator_hz"]))
-                                * (1 + s / (2 * math.pi * loop["f_second_pole_hz"])))
+    """Current sunk at tia_in per volt across the outputs: an integrator with finite DC gain, a second
+    pole and the zero of a second path, beside the fast path through its integrating capacitor."""
+    integrator = loop["k_s"] * (1 + s * loop["t_zero_s"]) / ((1 + s / (2 * math.pi * loop["f_integrator_hz"]))
+                                                             * (1 + s / (2 * math.pi * loop["f_second_pole_hz"])))
     return integrator + loop["k_fast_s"] / (1 + s / (2 * math.pi * loop["f_fast_hz"]))
 
 

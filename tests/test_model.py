@@ -44,7 +44,7 @@ def record(**changes):
                 "noise_amp_a2_hz": 0.0, "noise_amp_corner_hz": 0.0},
         "driver": {"gain": -1.0, "f_pole1_hz": 1e15, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
                    "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
-        "loop": {"k_s": 1.0, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0,
+        "loop": {"k_s": 1.0, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "t_zero_s": 0.0, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0,
                  "g_pedestal_s": 0.0, "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
                  "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0},
         "offset": {"pairs": [copy.deepcopy(PAIR)]},
@@ -555,9 +555,9 @@ def test_record_is_not_changed_by_the_model():
     assert original == kept
 
 
-def test_loop_transconductance_adds_its_fast_path():
+def test_loop_transconductance_adds_its_zero_and_fast_path():
     loop = record(loop__k_s=0.006, loop__f_integrator_hz=25e3, loop__f_second_pole_hz=1.5e6,
-                  loop__k_fast_s=2e-4, loop__f_fast_hz=300e3)["loop"]
+                  loop__t_zero_s=1 / (2 * math.pi * 600e3), loop__k_fast_s=2e-4, loop__f_fast_hz=300e3)["loop"]
     s = 2j * math.pi * np.array([300e3])
-    expected = 0.006 / ((1 + 12j) * (1 + 0.2j)) + 2e-4 / (1 + 1j)
+    expected = 0.006 * (1 + 0.5j) / ((1 + 12j) * (1 + 0.2j)) + 2e-4 / (1 + 1j)
     assert receiver.loop_transconductance(s, loop)[0] == pytest.approx(expected, rel=1e-12, abs=0)

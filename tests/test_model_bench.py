@@ -240,6 +240,25 @@ def test_loop_fit_recovers_the_fast_path(fast):
     assert fitted["fit_error_k"] < 1e-5
 
 
+def test_loop_fit_recovers_the_zero_of_a_second_path():
+    # the high mode's K at ss_hot and 500 uA, where the coarse sink leaves saturation
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    zero = 1 / (2 * math.pi * 440e3)
+    transconductance = (6.5e-3 * (1 + s * zero) / ((1 + s / (2 * math.pi * 28e3)) * (1 + s / (2 * math.pi * 600e3)))
+                        + 4e-5 / (1 + s / (2 * math.pi * 30e6)))
+    fitted = bench.fit_loop(freq, transconductance, s * 17e-15, s * 16e-15, TIA)
+    # the fast path and the second pole may trade places, which leaves the same K
+    assert fitted["f_integrator_hz"] == pytest.approx(28e3, rel=1e-6)
+    assert fitted["k_s"] + fitted["k_fast_s"] == pytest.approx(6.54e-3, rel=1e-6, abs=0)
+    assert fitted["fit_error_k"] < 1e-9
+    check = np.array([1e3, 440e3, 10e6])
+    exact = 6.5e-3 * (1 + 2j * math.pi * check * zero) / ((1 + 1j * check / 28e3) * (1 + 1j * check / 600e3)) \
+        + 4e-5 / (1 + 1j * check / 30e6)
+    fitted_k = receiver.loop_transconductance(2j * math.pi * check, fitted)
+    assert np.max(np.abs(fitted_k / exact - 1)) < 1e-6
+
+
 def test_loop_fit_of_a_low_mode_integrator_leaves_the_fast_path_negligible():
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq

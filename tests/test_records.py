@@ -37,7 +37,7 @@ def record():
                 "noise_amp_a2_hz": 0.0, "noise_amp_corner_hz": 0.0},
         "driver": {"gain": -1.0, "f_pole1_hz": 1.5e9, "f_pole2_hz": 1e16, "g_in_s": 0.0, "c_in_f": 0.0,
                    "noise_v2_hz": 0.0, "noise_corner_hz": 0.0},
-        "loop": {"k_s": 1.0, "f_integrator_hz": 1000.0, "f_second_pole_hz": 1e15, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
+        "loop": {"k_s": 1.0, "f_integrator_hz": 1000.0, "f_second_pole_hz": 1e15, "t_zero_s": 0.0, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
                  "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
                  "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0},
         "offset": {"pairs": [{"block": "tia_pair", "device": "input", "path": "forward", "model": "nfet",

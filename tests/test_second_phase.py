@@ -32,7 +32,7 @@ def tia(r_f_ohm=2000.0, c_in_f=0.2e-12):
 
 
 def loop(k_s=1.0):
-    return {"k_s": k_s, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
+    return {"k_s": k_s, "f_integrator_hz": 10.0, "f_second_pole_hz": 1e15, "t_zero_s": 0.0, "k_fast_s": 0.0, "f_fast_hz": 1e15, "g_sink_s": 0.0, "c_sink_f": 0.0, "g_pedestal_s": 0.0,
             "c_pedestal_f": 0.0, "noise_sink_a2_hz": 0.0, "noise_sink_corner_hz": 0.0,
             "noise_pedestal_a2_hz": 0.0, "noise_pedestal_corner_hz": 0.0}
 
