@@ -167,7 +167,7 @@ def second_phase(spec, values):
         cells = [corner]
         for current in (10, 500):
             cells.append(number(printed(spec, "model", corner, f"model_rssi_error_ua_{current}ua"), 2))
-            cells.append(number(printed(spec, "rssi", f"{corner}_iph_ua_{float(current)}", "rssi_error_ua"), 2))
+            cells.append(number(printed(spec, "rssi", f"{corner}_iph_ua_{current}", "rssi_error_ua"), 2))
         cells.append(number(printed(spec, "model", corner, "model_psrr_100mhz_db"), 1))
         cells.append(number(row_at(values, "supply_rejection", corner), 1))
         cells.append(number(printed(spec, "model", corner, "model_psrr_400mhz_db"), 1))
@@ -185,11 +185,11 @@ def high_mode(spec, values):
     for corner in ALL_CORNERS:
         cells = [corner]
         for current in (100, 500):
-            where = f"{corner}_iph_ua_{float(current)}"
+            where = f"{corner}_iph_ua_{current}"
             cells.append(number(printed(spec, "model", corner, f"model_high_zt_dbohm_{current}ua"), 1))
             cells.append(number(printed(spec, "range", where, "zt_dbohm"), 1))
             cells.append(number(printed(spec, "model", corner, f"model_high_f_low_khz_{current}ua"), 0))
-            cells.append(number(row_at(values, "range_low_cutoff", f"{corner} iph_ua={float(current)}"), 0))
+            cells.append(number(row_at(values, "range_low_cutoff", f"{corner} iph_ua={current}"), 0))
             cells.append(number(printed(spec, "model", corner, f"model_high_bw_mhz_{current}ua"), 0))
         rows.append(cells)
     header = ["Corner"]

@@ -160,7 +160,7 @@ def second_phase_runs(spec):
     for index, corner in enumerate(tables.ALL_CORNERS):
         figures.append(("supply_rejection", corner, 27.0 + index))
         for current in (100, 500):
-            figures.append(("range_low_cutoff", f"{corner} iph_ua={float(current)}", 400.0 + current + index))
+            figures.append(("range_low_cutoff", f"{corner} iph_ua={current}", 400.0 + current + index))
         model = {f"model_rssi_error_ua_{current}ua": 0.01 * current for current in (10, 500)}
         model |= {"model_psrr_100mhz_db": 28.0 + index, "model_psrr_400mhz_db": 16.0}
         model |= {f"model_high_{name}_{current}ua": value + current
@@ -168,10 +168,10 @@ def second_phase_runs(spec):
                                                                 ("bw_mhz", 1900.0))}
         write_log(spec, "model", corner, model, "command.log")
         for current in (10, 500):
-            write_log(spec, "rssi", f"{corner}_iph_ua_{float(current)}", {"rssi_error_ua": -0.02 * current})
+            write_log(spec, "rssi", f"{corner}_iph_ua_{current}", {"rssi_error_ua": -0.02 * current})
         write_log(spec, "psrr", corner, {"psrr_400mhz_db": 15.5})
         for current in (100, 500):
-            write_log(spec, "range", f"{corner}_iph_ua_{float(current)}", {"zt_dbohm": 51.0 + current})
+            write_log(spec, "range", f"{corner}_iph_ua_{current}", {"zt_dbohm": 51.0 + current})
     write_values(spec, every_row(figures))
 
 
@@ -191,7 +191,7 @@ def test_second_phase_beside_its_benches(tmp_path):
 
 def test_second_phase_without_its_range_run_fails(tmp_path):
     second_phase_runs(tmp_path / "spec")
-    (tmp_path / "spec" / "range" / "ss_cold_iph_ua_500.0" / "run.log").unlink()
+    (tmp_path / "spec" / "range" / "ss_cold_iph_ua_500" / "run.log").unlink()
     result = run(tmp_path / "spec", datasheet(tmp_path / "sheet.rst", ("high_mode",)), "high_mode")
     assert result.returncode != 0
-    assert "ss_cold_iph_ua_500.0" in result.stderr
+    assert "ss_cold_iph_ua_500" in result.stderr
