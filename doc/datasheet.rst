@@ -60,7 +60,7 @@ Pins
    * - outp, outn
      - analog output
      - differential output, 50 ohm back-terminated to vdd on each side, common mode near
-       vdd - 0.15 V; outp rises with photocurrent. Drive AC-coupled loads or a CML input
+       vdd - 0.10 V; outp rises with photocurrent. Drive AC-coupled loads or a CML input
        terminated to vdd: in power-down both outputs sit at vdd, and a load terminated
        lower draws current through the 50 ohm back-termination
    * - vdd

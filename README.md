@@ -25,7 +25,7 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 | pdbias | analog output | near vdd - 0.2 V, filtered on chip | photodiode cathode supply; vdd in power-down |
 | rssi | analog output | current into a resistor to vss, 0 to 1.0 V compliance at 1.71 V | copy of the photodiode's average current, gain 1 |
 | pd | digital input | 1.8 V CMOS, static | power-down, active high; high opens every supply path |
-| outp, outn | analog output | common mode near vdd - 0.15 V | differential data, 50 ohm back-terminated to vdd on each side; outp rises with photocurrent |
+| outp, outn | analog output | common mode near vdd - 0.10 V | differential data, 50 ohm back-terminated to vdd on each side; outp rises with photocurrent |
 | vdd | supply | 1.71 to 1.89 V | |
 | vss | ground | 0 V | ground and substrate |
 
@@ -44,7 +44,7 @@ Power-down returns the receiver to the low mode. Every row of the specification 
 
 ## Results
 
-The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`signoff sim signoff/receiver.toml BENCH --corner ...`, every corner of each bench, mismatch samples where the row has them) on the work tree of commit ad98987, called the runs of ad98987 below. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`make runs`: `signoff sim signoff/receiver.toml BENCH`, each row's own corners and mismatch samples) on the work tree of commit 0d5f162 for every bench but the model, and of 84f4f11 for the model bench. The two trees differ only in the model, so these are called the runs of 84f4f11 below. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
 signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note names those blocks (line, driver, offset_loop, pd_supply, bias), and the run decks hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
 
@@ -52,26 +52,26 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Transimpedance | >= 63 dBohm | 69.4 dBohm | 64.9 dBohm (ss_hot_poly_low), 66.6 dBohm (ff_hot) | extracted pair |
-| -3 dB bandwidth | >= 600 MHz | 1749 MHz | 1524 MHz (ss_hot) | extracted pair |
-| Low cutoff | <= 1000 kHz | 470 kHz | 666 kHz (ff_cold) | extracted pair |
-| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 177 nA (ss_hot) | extracted pair |
-| Output offset, 3 sigma of 30 samples | within 10 mV | | 3.3 mV (ss_cold) | extracted pair, mismatch on every device |
-| Supply power | <= 29 mW | 23.3 mW (1) | | extracted pair |
+| Transimpedance | >= 63 dBohm | 68.1 dBohm | 64.1 dBohm (ss_hot_poly_low), 65.7 dBohm (ff_hot) | extracted pair |
+| -3 dB bandwidth | >= 600 MHz | 1751 MHz | 1531 MHz (ss_hot) | extracted pair |
+| Low cutoff | <= 1000 kHz | 412 kHz | 588 kHz (ff_cold) | extracted pair |
+| Input noise, 10 kHz to 1 GHz | <= 350 nA | | 178 nA (ss_hot) | extracted pair |
+| Output offset, 3 sigma of 30 samples | within 10 mV | -3.1 to 3.1 mV | 3.3 mV (ss_cold) | extracted pair, mismatch on every device |
+| Supply power | <= 29 mW | 23.3 mW | | extracted pair |
 | Power-down current | <= 5 uA | | 0.005 uA (ff_hot) | extracted pair |
-| Wake-up | <= 10 us | 3.8 us | 5.6 us (ss_cold) | extracted pair |
+| Wake-up | <= 10 us | 4.0 us | 6.0 us (ss_cold) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
 | PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
 | Phase margin, main TIA with line | >= 45 deg | 98.8 deg | 98.8 deg (ff_cold) | extracted pair |
 | Phase margin, replica TIA | >= 45 deg | 97.5 deg | 96.5 deg (ff_cold) | extracted pair |
-| Phase margin, offset loop | >= 45 deg | 86.9 deg | 86.2 deg (ff_cold) | extracted pair |
+| Phase margin, offset loop | >= 45 deg | 87.4 deg | 86.8 deg (ff_cold) | extracted pair |
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
-| Model bandwidth agreement | <= 10 % | 1.4 % | 6.2 % (ss_hot) | model against the extracted pair |
+| Model bandwidth agreement | <= 10 % | 0.2 % | 0.8 % (ss_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 96.6 % | | extracted pair |
 
-The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.6 GHz, so a few fF at tia_in move the crossing by hundreds of MHz (1057 MHz with a 20 um coarse-sink switch in place of the 10 um one, single ac runs while designing), and the model's 6.2 % comes from the same shelf. The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %. The plan's power target of 25 mW at tt is met since the driver's CML tail fell from 6 to 4 mA.
+The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row, and it slowed the wake-up and the burst recovery (see the second phase). Why the loop settles more slowly was not isolated.
 
-(1) Single run at tt on the work tree of bd70f71, after the tail change. The runs of ad98987 read 26.8 mW. The other figures of this table are from the runs of ad98987, before that change.
+The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz, so a few fF at tia_in move the crossing by hundreds of MHz (1057 MHz with a 20 um coarse-sink switch in place of the 10 um one, single ac runs while designing). A pre-stage with longer loads and less current read 905 MHz there (see the failures). The same ac deck run in plain ngspice without the compatibility mode that signoff sets (`ngbehavior=hsa`) reads 1037 MHz at ss_hot (single run while designing, on the work tree of 2476b34). The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %.
 
 The project's own rows of the first phase, in the same runs:
 
@@ -82,12 +82,15 @@ The project's own rows of the first phase, in the same runs:
 | Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 9.6 % (ss_hot) | extracted pair |
 | Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | extracted pair |
 | Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.28 mV (ss_cold, 25 uA) | extracted pair |
-| Low cutoff at 0 and 25 uA | <= 1000 kHz | 752 kHz (ff_cold, 25 uA) | extracted pair |
+| Low cutoff at 0 and 25 uA | <= 1000 kHz | 664 kHz (ff_cold, 25 uA) | extracted pair |
 | Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 3.5 mV (ss_cold, 25 uA) | extracted pair |
 | Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
-| Model transimpedance | >= 63 dBohm | 64.5 dBohm (ss_hot_poly_low) | model |
+| Model transimpedance | >= 63 dBohm | 63.8 dBohm (ss_hot_poly_low) | model |
+| Model's largest Zt difference, 1 MHz to 1.5 GHz | <= 1 dB | 0.35 dB (ss_hot_poly_low) | model against the extracted pair |
+| Model's low cutoff difference | <= 10 % | 3.5 % (ss_hot) | model against the extracted pair |
+| Model's noise against the noise bench, ss_hot | <= 10 % | 0.6 % | model against the extracted pair |
 
-The noise bench splits its total by source. At ss_hot (runs of ad98987, `post.log` of the noise run) the shares are: TIA pair 150 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bias 14 nA, bench source resistance 11 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints zero for the groups of the schematic pair's own device names. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+The noise bench splits its total by source. At ss_hot (runs of 84f4f11, `post.log` of the noise run) the shares are: TIA pair 150 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bias 14 nA, bench source resistance 13 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints no figure for the groups of the schematic pair's own device names, with a line that says why. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
 
 ### Second phase
 
@@ -97,39 +100,43 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 |---|---|---|---|---|
 | rssi error at 0, 2, 10, 100, 500 uA, share of 5 % of reading plus 0.2 uA | <= 100 % | 6.5 % (500 uA) | 20.9 % (ff_hot, 2 uA) | schematic supply, extracted pair |
 | rssi error at 10 uA, 3 sigma of 30 samples | within 0.7 uA | -0.25 to 0.31 uA | | schematic supply, extracted pair |
-| Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 27.8 dB | 27.1 dB (ss_cold) | extracted pair |
+| Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 29.0 dB | 28.7 dB (ss_cold) | extracted pair |
 | PRBS5 errors with 20 mV pp at 400 MHz on vdd | 0 | 0 | 0 at every corner | extracted pair |
-| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 93.3 % | 88.7 % (ff_cold) | extracted pair |
+| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 93.3 % | 88.8 % (ff_cold) | extracted pair |
 | Phase margin, photodiode supply loop, 2 uA to 1 mA | >= 45 deg | 57.9 deg | 53.4 deg (ff_cold) | schematic supply |
-| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 79.3 deg | 75.4 deg (ff_cold) | extracted pair |
+| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 79.3 deg | 75.3 deg (ff_cold) | extracted pair |
 | Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 80.6 deg | 78.3 deg (ss_cold) | extracted pair |
-| Offset at 0, 25, 100, 500 uA, mode reached from power-up | within 10 mV | 1.6 mV (500 uA) | 5.7 mV (ss_hot, 500 uA) | extracted pair |
-| Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 532 kHz (25 uA) | 790 kHz (ff_cold, 500 uA) | extracted pair |
+| Offset at 0, 25, 100, 500 uA, mode reached from power-up | within 10 mV | 1.6 mV (500 uA) | 5.6 mV (ss_hot, 500 uA) | extracted pair |
+| Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 467 kHz (25 uA) | 698 kHz (ff_cold, 500 uA) | extracted pair |
 | Mode at 0 and 25 uA | low | low | low at every corner | extracted pair |
 | Mode at 100 and 500 uA | high | high | high at every corner | extracted pair |
-| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.47 us | 1.06 us (ss_cold) | extracted pair |
+| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.65 us | 1.51 us (ss_cold) | extracted pair |
 | Mode changes in that record | exactly 2 | 2 | 2 at every corner | extracted pair |
-| The same over 30 samples at tt | <= 2 us, exactly 2 | 0.32 to 0.84 us, 2 changes in every sample | | extracted pair, mismatch on every device |
+| The same over 30 samples at tt | <= 2 us, exactly 2 | 0.37 to 1.17 us, 2 changes in every sample | | extracted pair, mismatch on every device |
 | PRBS7 errors, 0 to 1 mA | 0 | 0 | 0 at every corner | extracted pair |
 | Highest tia_in on that record | <= 1.2 V | 0.87 V | 0.92 V (ss_hot_poly_low) | extracted pair |
 | Smallest pdbias - in on that record | >= 0 V | 0.54 V | 0.40 V (ss_cold) | extracted pair |
 
-Supply rejection at the other frequencies (psrr bench, same runs): 46 to 48 dB at 1 MHz, 38 to 41 dB at 10 MHz and 15 to 18 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. At a steady 500 uA the photodiode keeps 0.66 V of reverse bias at ss_cold and 0.70 V at ss_hot (rssi bench's operating point), against the 0.45 V the plan asks; the 0.40 V in the overload row is the least during 1 mA bits.
+Supply rejection at the other frequencies (psrr bench, same runs): 47 to 49 dB at 1 MHz, 39 to 41 dB at 10 MHz and 17 to 19 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. The overload bench starts in the high mode, so the last three rows show the high mode's steady state and not the approach to it.
+
+The burst recovery at ss_cold rose from 1.06 to 1.51 us with the lower CML tail. Over 30 mismatch samples at ss_cold, a case that no row covers (the burst rows run their samples at tt only), one sample took 3.05 us after the tail change against 1.56 us before, and three samples changed mode once rather than twice on both trees (`signoff sim signoff/receiver.toml burst --corner ss_cold --samples 30` while designing, on the work trees of 2476b34 and bd70f71). In the range bench at ss_hot and 500 uA the coarse sink runs in triode (VDS 0.14 V against VDSAT 0.33 V, scratch run of the model's high-mode loop deck on the work tree of 480ef8a), so the offset loop's DC transconductance falls to 6 mS from 218 mS at 100 uA. That is where the 5.6 mV offset and the 148 kHz low cutoff of the range rows come from.
 
 ### Model
 
-`model/receiver.py` is the receiver as equations: the photodiode and the line as a cascade of ABCD matrices, the TIA pair as its two-port closed by Rf and Cf into Z_in(f) and the transimpedance, the driver as a gain with two poles, the offset loop as the high-pass that its integrating transconductance sets, noise by source, offset from the matched pairs, and the sensitivity at 1.25 Gb/s for a BER of 1e-12 (Q = 7.03). The model bench `model/bench.py` (bench `model`, a command bench) simulates the blocks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `benches/model/`), fits the parameter record (`model_record.json` in its run folder), runs the whole receiver's ac deck in its own folder and prints `bw_error_pct` with the model's own figures. It is judged in the low mode: the pair deck holds the gain step open and returns C_rep to a quiet pdbias, and it counts the open gain-step switch's capacitance at each feedback pin as input capacitance. The second phase (high mode, rssi, supply path) is not in the model yet. The datasheet, `doc/datasheet.rst`, sets the model's figures beside the transistors' at every corner.
+`model/receiver.py` is the receiver as equations: the photodiode and the line as a cascade of ABCD matrices, the TIA pair as its two-port closed by Rf and Cf into Z_in(f) and the transimpedance, the driver as a gain with two poles, the offset loop as the high-pass that its transconductance sets, noise by source, offset from the matched pairs, and the sensitivity at 1.25 Gb/s for a BER of 1e-12 (Q = 7.03) behind a decision filter. `model/modes.py` adds the high mode (the pair with its gain step closed and the loop at 100 and 500 uA), the rssi copy and the path from vdd through the photodiode supply, C_pd and C_rep to the output.
 
-| Corner | Bandwidth, transistors | Bandwidth, model | Zt, transistors | Zt, model | Noise, model | Sensitivity, model |
-|---|---|---|---|---|---|---|
-| tt | 1749 MHz | 1773 MHz | 69.35 dBohm | 69.09 dBohm | 172 nA | 2.42 uA OMA |
-| ss_hot | 1524 MHz | 1618 MHz | 69.45 dBohm | 69.04 dBohm | 179 nA | 2.52 uA OMA |
-| ss_cold | 1678 MHz | 1707 MHz | 71.32 dBohm | 71.02 dBohm | 144 nA | 2.02 uA OMA |
-| ff_hot | 1820 MHz | 1837 MHz | 66.63 dBohm | 66.41 dBohm | 198 nA | 2.79 uA OMA |
-| ff_cold | 1858 MHz | 1869 MHz | 68.23 dBohm | 68.08 dBohm | 160 nA | 2.26 uA OMA |
-| ss_hot_poly_low | 1790 MHz | 1818 MHz | 64.94 dBohm | 64.55 dBohm | 209 nA | 2.94 uA OMA |
+The model bench `model/bench.py` (bench `model`, a command bench) simulates the blocks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `benches/model/`) and fits the parameter record (`model_record.json` in its run folder). Every fit records its largest error over its band, and the bench exits with a `model:` message when a fit misses by more than 5 % (2 % for the noise spectra, which the model carries as tables), when a value is negative where it cannot be, or when the offset loop has positive feedback (Re T(0) <= 0). It then runs the receiver's own ac and noise decks in its own folder, since benches share no results, and prints the comparisons that four rows judge: the bandwidth (the specification's row), the largest |Zt| difference from 1 MHz to 1.5 GHz, the low cutoff, and the noise at ss_hot. Its tests (`tests/test_model.py`, `tests/test_model_bench.py`, `tests/test_second_phase.py`) compare with zero absolute tolerance against known answers, and `tests/test_mutations.py` applies ten planted bugs of `tests/mutations/` to copies of the model (Cf doubled in the fit, the driver's input capacitance tripled, the replica capacitance's sign swapped, the sink's noise doubled, the 4kT/Rf subtraction's sign flipped, the loop's sign ignored, the decision filter's edge doubled or left out of the noise, the fit check removed or its limit made infinite). The tests fail on every copy.
 
-Figures from the model bench in the runs of ad98987, with the extracted pair. The noise bench gives 177 nA at ss_hot and 171 nA at tt in the same runs. The model's offset is 2.8 to 3.0 mV at 3 sigma against 2.9 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. `make records` was last run on the work tree of 6d95b06, before the second phase: 2^20 bits of PRBS31 through the model there cost 1.9 dB of sensitivity at tt and ss_hot for the pattern's baseline wander (3.72 and 3.88 uA OMA), as the datasheet sets out. It has not been run since.
+| Corner | Bandwidth, transistors | Bandwidth, model | Zt, transistors | Zt, model | Noise, transistors | Noise, model | Sensitivity, model |
+|---|---|---|---|---|---|---|---|
+| tt | 1751 MHz | 1748 MHz | 68.12 dBohm | 67.95 dBohm | 171.0 nA | 171.5 nA | 2.38 uA OMA |
+| ss_hot | 1531 MHz | 1543 MHz | 68.14 dBohm | 67.83 dBohm | 177.6 nA | 178.6 nA | 2.46 uA OMA |
+| ss_cold | 1680 MHz | 1679 MHz | 69.80 dBohm | 69.61 dBohm | 142.5 nA | 143.1 nA | 1.98 uA OMA |
+| ff_hot | 1822 MHz | 1814 MHz | 65.70 dBohm | 65.57 dBohm | 197.9 nA | 197.9 nA | 2.75 uA OMA |
+| ff_cold | 1859 MHz | 1853 MHz | 67.05 dBohm | 66.98 dBohm | 159.9 nA | 160.0 nA | 2.24 uA OMA |
+| ss_hot_poly_low | 1792 MHz | 1787 MHz | 64.13 dBohm | 63.83 dBohm | 208.1 nA | 208.8 nA | 2.90 uA OMA |
+
+Figures from the model bench in the runs of 84f4f11, with the extracted pair. The transistors' figures are the bench's own runs of the ac and noise decks; the noise row of the specification judges ss_hot alone. The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.1 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. The sensitivity is the OMA for a BER of 1e-12 with Gaussian noise on both levels, after a fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate, applied to both signal and noise, with the noise integrated to 20 GHz. The filtered noise is 169 nA at tt, close to the 171.5 nA integrated to 1 GHz without it, because the filter's noise bandwidth is 0.98 GHz. The datasheet sets the model's high mode, rssi and supply rejection beside the range, rssi and psrr benches at every corner. RECORDSNOTE
 
 ### Drawn core
 
@@ -159,22 +166,21 @@ About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic rep
 
 ### Planted faults
 
-Each is a patch applied to a copy by signoff. The first four were caught in the CI run of 62a22ee, the fifth came with the model, and the last two with the second phase.
+Each is a patch applied to a copy by signoff. The first four were caught in the CI run of 62a22ee, the fifth came with the model, and the last two with the second phase. The model's own planted bugs (`tests/mutations/`) are applied by pytest, as the Model section says.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Driver pre-stage loads at half their length | tests/faults/driver_load_half.patch | transimpedance, 61.4 dBohm at ss_hot_poly_low |
+| Driver pre-stage loads at half their length | tests/faults/driver_load_half.patch | transimpedance, 60.6 dBohm at ss_hot_poly_low (4) |
 | Start-up enable switch gated by vss instead of en_b, so it stays on in power-down | tests/faults/startup_enable_on.patch | sleep_current, 11.7 uA at ff_hot |
 | Replica Rf drawn one square short in the layout script | tests/faults/replica_rf_short.patch | lvs of tia_pair (L 6.09 against 7.5 um) |
 | Start-up injector gate tied to vdd | tests/faults/startup_gate_tied.patch | startup and wakeup (read as never started) |
-| Driver pre-stage loads at half their length, seen by the model | tests/faults/driver_load_half.patch | model_transimpedance, 61.1 dBohm at ss_hot_poly_low (2) |
-
+| Driver pre-stage loads at half their length, seen by the model | tests/faults/driver_load_half.patch | model_transimpedance, 60.2 dBohm at ss_hot_poly_low (4) |
 | rssi copy drawn at half the pass device's width | tests/faults/rssi_copy_half.patch | rssi_accuracy, 712 % of the allowance at 10 uA at tt (3) |
 | Range flag's hysteresis removed: the latch's feedback input is tied to vdd, so the flag follows the set comparator | tests/faults/flag_no_hysteresis.patch | burst_mode_changes, 20 changes at tt (3) |
 
 (3) Single runs at tt on a patched copy of the work tree while designing; the sign-off run applies each patch at every corner of its row.
 
-(2) Model bench run alone at ss_hot_poly_low on a patched copy of the work tree of 6d95b06. The same patch leaves the model's transimpedance at 63.4 dBohm at ff_hot, so the crossing corner is the one that catches it, as it is for the transistors.
+(4) Single runs of the ac and model benches at ss_hot_poly_low on a patched copy of the work tree of 44dfe02, with the 4 mA CML tail and before the model's fit changes. The patch was written again for the driver's new lines. On a patched copy of 6d95b06 the model's transimpedance stayed at 63.4 dBohm at ff_hot, so the crossing corner is the one that catches the fault, for the model as for the transistors.
 
 ### Crossings of the ranges
 
@@ -267,18 +273,19 @@ Longer runs are make targets outside CI, with their last results above:
 | `make layout-plot` | `doc/tia_pair_layout.png` from the GDS |
 | `make line` | the line synthesis against the extracted pair's Z_in at tt, end sections held to m of 0.9 or less |
 | `make records` | PRBS31 sensitivity, bathtub and baseline wander through the model at tt and ss_hot, and the model against the noise bench at ss_hot |
-| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py` |
+| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py`, with the slow ramp and the rssi compliance decks of `signoff/datasheet/receiver.toml` |
+| `make runs` | every bench at its rows' corners and samples into `build/runs`, then the datasheet's tables from those runs and the plots' runs, by `doc/tables.py` (run `make plots` first) |
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | blocks/ | one subcircuit a file; `receiver.spice` wires the leaf blocks |
-| benches/ | ngspice decks of the sign-off rows and of the project's own rows |
+| benches/ | ngspice decks of the sign-off rows and of the project's own rows, the model's block decks in `benches/model/`, and the datasheet's ramp and rssi compliance decks |
 | tools/ | measurements read by the benches' post steps (eye and errors, settling, loop gain, noise by source) and the line synthesis |
-| model/ | the receiver model (`receiver.py`), its bench (`bench.py`) and the long records (`records.py`) |
+| model/ | the receiver model (`receiver.py`), its high mode, rssi and supply path (`modes.py`), its bench (`bench.py`) with the comparisons it prints (`agreement.py`), and the long records (`records.py`) |
 | tables/ | gm/ID and delay tables and off currents, generated by `tables/gmid.py` at five corners (tt 27 C, ss at 85 and -40 C, ff at -40 and 85 C; L from 0.15 to 4 um; hvt pfet included) |
 | layout/ | the gdstk script of the pair, its picture and its wiring report |
-| signoff/ | `receiver.toml`, `tia_pair.toml`, their locked limits, the crossings' configuration and `pending` |
-| tests/ | pytest tests of the tools, and planted faults in `tests/faults/` |
-| doc/ | the datasheet and its curves (drawn by `doc/plots.py`), design review table, design failures and the layout picture |
+| signoff/ | `receiver.toml`, `tia_pair.toml`, their locked limits, the crossings' and the datasheet's configurations and `pending` |
+| tests/ | pytest tests of the tools and the model, planted faults in `tests/faults/`, and the model's planted bugs in `tests/mutations/` |
+| doc/ | the datasheet with its curves (drawn by `doc/plots.py`) and its tables (written by `doc/tables.py`), design review table, design failures and the layout picture |
