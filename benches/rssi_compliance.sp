@@ -16,12 +16,12 @@ Viph iph_ua 0 {iph_ua}
 
 .control
 save i(vrssi) v(iph_ua) v(rssi)
-dc vrssi 0 1.7 0.05
+dc vrssi 0 1.9 0.05
 let rssi_ua = i(vrssi)*1e6
 let iph = v(iph_ua)[0]
 let allowance_ua = 0.05*iph + 0.2
 let inside = abs(rssi_ua - iph) lt allowance_ua
-* highest pin voltage up to which every point holds the allowance
+* highest pin voltage up to which every point holds the allowance; the sweep ends above vdd, where the copy must fail
 let compliance_v = -1
 let k = 0
 while k < length(inside)

@@ -541,3 +541,26 @@ The supply path's replica gate lost the pedestal's branch
   inputs no longer matched at 100 MHz.
 - Fix: the replica's gate takes the pedestal's whole admittance from the receiver model,
   with a test that holds the branch there. The same record then reads 29.3 dB at 100 MHz.
+
+The model's tests could not catch a factor of 2
+-----------------------------------------------
+
+- Symptom: every model test still passed on copies of the model with Cf doubled in the fit,
+  the driver's input capacitance tripled, the replica capacitance's sign swapped, a noise
+  source doubled, or the 4kT/Rf subtraction's sign flipped.
+- Cause: ``pytest.approx`` keeps an absolute tolerance of 1e-12 beside its relative one,
+  which is larger than any capacitance in farads or noise density in A^2/Hz, and the noise
+  sources and fits had no known-answer tests.
+- Fix: every comparison of a small quantity takes an absolute tolerance of zero, each noise
+  source and each fit has a known-answer test, and ``tests/test_mutations.py`` applies those
+  bugs and five more to copies of the model and requires the tests to fail on each.
+
+The noise split printed zeros for groups it could not see
+---------------------------------------------------------
+
+- Symptom: the noise bench's split printed ``in_rf_main_na = 0``, ``in_amp_main_na = 0``
+  and the like at every corner once the pair was extracted.
+- Cause: the extracted pair numbers its devices, so no device matched those groups, and an
+  empty group summed to zero like a quiet one.
+- Fix: a group with no device prints no figure and a line that says why. The pair's noise
+  is its own group (150 nA at ss_hot in the runs of 84f4f11).
