@@ -316,18 +316,23 @@ def draw_wakeup(curves, path):
     save(fig, path)
 
 
-def draw_zin(curves, path):
+def draw_by_corner(curves, path, limits, ylabel, title):
     fig, (axis,) = figure()
-    for corner, (freq, zin) in curves.items():
-        axis.semilogx(freq, zin, color=COLOURS[corner], linewidth=1.2, label=corner)
-    axis.set_xlim(min(freq[0] for freq, _ in curves.values()), max(freq[-1] for freq, _ in curves.values()))
+    for corner, (freq, value) in curves.items():
+        axis.semilogx(freq, value, color=COLOURS[corner], linewidth=1.2, label=corner)
+    axis.set_xlim(*limits)
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("|Z_in| (ohm)")
-    axis.set_title("TIA pair input impedance")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
     axis.legend(fontsize=8)
     axis.grid(True, which="major", linewidth=0.3)
     fig.tight_layout()
     save(fig, path)
+
+
+def draw_zin(curves, path):
+    limits = (min(freq[0] for freq, _ in curves.values()), max(freq[-1] for freq, _ in curves.values()))
+    draw_by_corner(curves, path, limits, "|Z_in| (ohm)", "TIA pair input impedance")
 
 
 def draw_overload(curves, path):
@@ -358,17 +363,8 @@ def draw_rssi(curves, path):
 
 
 def draw_psrr(curves, path):
-    fig, (axis,) = figure()
-    for corner, (freq, rejection) in curves.items():
-        axis.semilogx(freq, rejection, color=COLOURS[corner], linewidth=1.2, label=corner)
-    axis.set_xlim(*PSRR_BAND_HZ)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Rejection of vdd at outp - outn (dB)")
-    axis.set_title("Supply rejection, photodiode on pdbias at 10 uA")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="major", linewidth=0.3)
-    fig.tight_layout()
-    save(fig, path)
+    draw_by_corner(curves, path, PSRR_BAND_HZ, "Rejection of vdd at outp - outn (dB)",
+                   "Supply rejection, photodiode on pdbias at 10 uA")
 
 
 def draw_ramp(curves, path):

@@ -2,7 +2,6 @@
 """Second phase of the receiver model: the high mode, the rssi copy and the supply's path from vdd."""
 
 import argparse
-import json
 import math
 import sys
 
@@ -86,12 +85,7 @@ def check_record(record):
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise ValueError(f"cannot read parameter record {path}: {error}") from error
-    return check_record(record)
+    return check_record(receiver.read_json(path))
 
 
 # HIGH MODE

@@ -182,13 +182,16 @@ def check_record(record):
     return record
 
 
-def read_record(path):
+def read_json(path):
     try:
         with open(path) as handle:
-            record = json.load(handle)
+            return json.load(handle)
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"cannot read parameter record {path}: {error}") from error
-    return check_record(record)
+
+
+def read_record(path):
+    return check_record(read_json(path))
 
 
 def frequencies(start, stop, per_decade=POINTS_PER_DECADE):
