@@ -494,9 +494,13 @@ The high mode's loop and ports broke the model's fits
 - Fix: K is an integrator with a second pole and a zero, beside a fast path
   k_f / (1 + s / w_f), found from several starts. The integrator and fast path alone fitted
   ss_hot at 500 uA within 4.85 %, and within 5.77 % once the CML tail fell to 4 mA, which
-  the zero brings to 0.91 %. Every other loop fit lies within 0.30 % (model bench, six
-  corners, on the work tree of e19c69f with the zero). The pair's input node takes a
-  branch, shared by the replica. The sink and the pedestal are fitted and judged as shares of their nodes
+  the zero brings to 0.91 %. Fitted all at once, the zero and the fast path then cancelled
+  inside the band at ff_hot and 500 uA and left K rising above it, so the model read a
+  high-mode bandwidth of 203 MHz there against about 1980 MHz at 100 uA. The fit now takes
+  the forms in turn (integrator and second pole, then the fast path, then the zero) and
+  keeps the first that fits within 0.5 %. Every loop fit then lies within 0.41 %, and
+  within 0.91 % at ss_hot and 500 uA (model bench, six corners, with that fit). The pair's
+  input node takes a branch, shared by the replica. The sink and the pedestal are fitted and judged as shares of their nodes
   (tia_in and rep_in), and every branch fit holds G and C at zero or more, so the feedback
   keeps a positive Cf and the step's channel goes into the branch. The sink then fits
   within 0.51 to 1.54 % of its node and the pedestal within 0.13 %, and the six corners

@@ -20,7 +20,7 @@ CHARACTERISTICS = [
     ("Low cutoff (offset loop)", "10 uA average", "low_cutoff", "kHz", 0),
     ("Input-referred noise current", "10 kHz to 1 GHz", "noise", "nA rms", 0),
     ("Output offset after cancellation", "3 sigma about the mean, 30 samples", "offset", "mV", 1),
-    ("Supply power", "PRBS-like 1010 data", "power", "mW", 1),
+    ("Supply power", "1010 data at 1.25 Gb/s", "power", "mW", 1),
     ("Supply current in power-down", "pd high", "sleep_current", "uA", 4),
     ("Wake-up time", "pd release to offset within 10 mV of final", "wakeup", "us", 1),
     ("Phase margin, main TIA loop with the line", "low mode", "stability_tia", "deg", 1),
@@ -114,7 +114,7 @@ def list_table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines
 
 

@@ -36,6 +36,7 @@ FIT_ERROR_LIMIT = 0.05
 # The model reads each noise table between its points, so every point must lie this close to its neighbours' line
 NOISE_TABLE_LIMIT = 0.02
 BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
+LOOP_FORM_TARGET = 0.005  # the loop fit takes a further term only where the simpler form misses by more
 
 # Every fit of the record by group, each with its error
 FITS = {
@@ -423,27 +424,43 @@ def fit_loop(freq, k, y_sink, y_ped, tia):
         ratio = response(values) / data - 1
         return np.concatenate([ratio.real, ratio.imag])
 
-    # starts: the integrator's pole at the -45 deg point, the zero and the fast path at a few places
+    # The forms are tried from the simplest, and the first that fits within LOOP_FORM_TARGET is kept.
+    # A form with more terms than the data needs lets its terms cancel inside the band and leaves K
+    # unbounded above it (a zero and a fast path at ff_hot and 500 uA read as a 200 MHz bandwidth).
     gain = float(data[0].real)
     phase = np.unwrap(np.angle(data * math.copysign(1.0, gain)))
     crossing = np.nonzero(phase < -math.pi / 4)[0]
     if gain == 0 or crossing.size == 0:
         raise BenchError("offset loop's transconductance shows no integrator in its band")
     limits = (math.log(1e-3), math.log(1e12))
-    bounds = ([-np.inf, limits[0], limits[0], -np.inf, -np.inf, limits[0]],
-              [np.inf, limits[1], limits[1], np.inf, np.inf, limits[1]])
+    lower = np.array([-np.inf, limits[0], limits[0], 0.0, -np.inf, limits[0]])
+    upper = np.array([np.inf, limits[1], limits[1], np.inf, np.inf, limits[1]])
+    forms = [([0, 1, 2], [None], [None]),
+             ([0, 1, 2, 4, 5], [None], [(1e5, 1e-4), (1e6, 1e-3), (1e7, -1e-3)]),
+             ([0, 1, 2, 3, 4, 5], [3e5, 1e6], [(1e5, 1e-4), (1e6, 1e-3), (1e7, -1e-3)])]
     best = None
-    for zero_hz in (None, 3e5, 1e6):
-        zero = 0.0 if zero_hz is None else zero_scale / (2 * math.pi * zero_hz)
-        for fast_pole in (1e5, 1e6, 1e7):
-            for fast in (1e-4 * gain, 1e-3 * gain, -1e-3 * gain):
-                start = [gain, math.log(f[crossing[0]]), math.log(1e7 if zero_hz is None else 3 * zero_hz), zero,
-                         fast, math.log(fast_pole)]
-                result = optimize.least_squares(residual, start, bounds=bounds, method="trf", x_scale="jac",
-                                                max_nfev=5000)
-                error = float(np.max(np.abs(residual(result.x))))
-                if np.all(np.isfinite(result.x)) and (best is None or error < best[0]):
-                    best = (error, result.x)
+    for free, zeros, fasts in forms:
+        for zero_hz in zeros:
+            for fast_path in fasts:
+                full = np.array([gain, math.log(f[crossing[0]]), math.log(1e7 if zero_hz is None else 3 * zero_hz),
+                                 0.0 if zero_hz is None else zero_scale / (2 * math.pi * zero_hz),
+                                 0.0 if fast_path is None else fast_path[1] * gain,
+                                 math.log(1e7 if fast_path is None else fast_path[0])])
+
+                def reduced(values, full=full, free=free):
+                    values_full = full.copy()
+                    values_full[free] = values
+                    return residual(values_full)
+
+                result = optimize.least_squares(reduced, full[free], bounds=(lower[free], upper[free]),
+                                                method="trf", x_scale="jac", max_nfev=5000)
+                values = full.copy()
+                values[free] = result.x
+                error = float(np.max(np.abs(residual(values))))
+                if np.all(np.isfinite(values)) and (best is None or error < best[0]):
+                    best = (error, values)
+        if best is not None and best[0] <= LOOP_FORM_TARGET:
+            break
     error, (gain, log_pole1, log_pole2, zero, fast, log_fast_pole) = best
     pole1, pole2 = sorted((math.exp(log_pole1), math.exp(log_pole2)))
     ports = band(freq, PORT_BAND)

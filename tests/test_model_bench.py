@@ -238,6 +238,10 @@ def test_loop_fit_recovers_the_fast_path(fast):
     assert fitted["k_fast_s"] == pytest.approx(fast, rel=1e-2, abs=0)
     assert fitted["f_fast_hz"] == pytest.approx(640e3, rel=1e-2)
     assert fitted["fit_error_k"] < 1e-5
+    # above the band the fitted K still follows the data
+    check = np.array([10e6, 100e6])
+    exact = 0.37 / ((1 + 1j * check / 1.5e3) * (1 + 1j * check / 3.4e6)) + fast / (1 + 1j * check / 640e3)
+    assert np.max(np.abs(receiver.loop_transconductance(2j * math.pi * check, fitted) / exact - 1)) < 1e-2
 
 
 def test_loop_fit_recovers_the_zero_of_a_second_path():
