@@ -44,7 +44,7 @@ Power-down returns the receiver to the low mode. Every row of the specification 
 
 ## Results
 
-The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`make runs`: `signoff sim signoff/receiver.toml BENCH`, each row's own corners and mismatch samples) on the work tree of commit 0d5f162 for every bench but the model, and of 84f4f11 for the model bench. The two trees differ only in the model, so these are called the runs of 84f4f11 below. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`make runs`: `signoff sim signoff/receiver.toml BENCH`, each row's own corners and mismatch samples) on the work tree of commit 0d5f162 for every bench but the model, and of a8618df for the model bench. The two trees differ only in the model and a deck of the datasheet's own, so these are called the runs of a8618df below. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
 signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note names those blocks (line, driver, offset_loop, pd_supply, bias), and the run decks hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
 
@@ -66,7 +66,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Phase margin, replica TIA | >= 45 deg | 97.5 deg | 96.5 deg (ff_cold) | extracted pair |
 | Phase margin, offset loop | >= 45 deg | 87.4 deg | 86.8 deg (ff_cold) | extracted pair |
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
-| Model bandwidth agreement | <= 10 % | 0.2 % | 0.8 % (ss_hot) | model against the extracted pair |
+| Model bandwidth agreement | <= 10 % | 0.2 % | 0.7 % (ss_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 96.6 % | | extracted pair |
 
 The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row, and it slowed the wake-up and the burst recovery (see the second phase). Why the loop settles more slowly was not isolated.
@@ -87,10 +87,10 @@ The project's own rows of the first phase, in the same runs:
 | Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
 | Model transimpedance | >= 63 dBohm | 63.8 dBohm (ss_hot_poly_low) | model |
 | Model's largest Zt difference, 1 MHz to 1.5 GHz | <= 1 dB | 0.35 dB (ss_hot_poly_low) | model against the extracted pair |
-| Model's low cutoff difference | <= 10 % | 3.5 % (ss_hot) | model against the extracted pair |
-| Model's noise against the noise bench, ss_hot | <= 10 % | 0.6 % | model against the extracted pair |
+| Model's low cutoff difference | <= 10 % | 3.6 % (ss_hot) | model against the extracted pair |
+| Model's noise against the noise bench, ss_hot | <= 10 % | 0.55 % | model against the extracted pair |
 
-The noise bench splits its total by source. At ss_hot (runs of 84f4f11, `post.log` of the noise run) the shares are: TIA pair 150 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bias 14 nA, bench source resistance 13 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints no figure for the groups of the schematic pair's own device names, with a line that says why. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+The noise bench splits its total by source. At ss_hot (runs of a8618df, `post.log` of the noise run) the shares are: TIA pair 150 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bias 14 nA, bench source resistance 13 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints no figure for the groups of the schematic pair's own device names, with a line that says why. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
 
 ### Second phase
 
@@ -129,14 +129,14 @@ The model bench `model/bench.py` (bench `model`, a command bench) simulates the 
 
 | Corner | Bandwidth, transistors | Bandwidth, model | Zt, transistors | Zt, model | Noise, transistors | Noise, model | Sensitivity, model |
 |---|---|---|---|---|---|---|---|
-| tt | 1751 MHz | 1748 MHz | 68.12 dBohm | 67.95 dBohm | 171.0 nA | 171.5 nA | 2.38 uA OMA |
-| ss_hot | 1531 MHz | 1543 MHz | 68.14 dBohm | 67.83 dBohm | 177.6 nA | 178.6 nA | 2.46 uA OMA |
+| tt | 1751 MHz | 1747 MHz | 68.12 dBohm | 67.96 dBohm | 171.0 nA | 171.5 nA | 2.38 uA OMA |
+| ss_hot | 1531 MHz | 1542 MHz | 68.14 dBohm | 67.83 dBohm | 177.6 nA | 178.6 nA | 2.46 uA OMA |
 | ss_cold | 1680 MHz | 1679 MHz | 69.80 dBohm | 69.61 dBohm | 142.5 nA | 143.1 nA | 1.98 uA OMA |
-| ff_hot | 1822 MHz | 1814 MHz | 65.70 dBohm | 65.57 dBohm | 197.9 nA | 197.9 nA | 2.75 uA OMA |
-| ff_cold | 1859 MHz | 1853 MHz | 67.05 dBohm | 66.98 dBohm | 159.9 nA | 160.0 nA | 2.24 uA OMA |
+| ff_hot | 1822 MHz | 1813 MHz | 65.70 dBohm | 65.58 dBohm | 197.9 nA | 197.8 nA | 2.75 uA OMA |
+| ff_cold | 1859 MHz | 1853 MHz | 67.05 dBohm | 66.99 dBohm | 159.9 nA | 159.9 nA | 2.24 uA OMA |
 | ss_hot_poly_low | 1792 MHz | 1787 MHz | 64.13 dBohm | 63.83 dBohm | 208.1 nA | 208.8 nA | 2.90 uA OMA |
 
-Figures from the model bench in the runs of 84f4f11, with the extracted pair. The transistors' figures are the bench's own runs of the ac and noise decks; the noise row of the specification judges ss_hot alone. The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.1 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. The sensitivity is the OMA for a BER of 1e-12 with Gaussian noise on both levels, after a fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate, applied to both signal and noise, with the noise integrated to 20 GHz. The filtered noise is 169 nA at tt, close to the 171.5 nA integrated to 1 GHz without it, because the filter's noise bandwidth is 0.98 GHz. The datasheet sets the model's high mode, rssi and supply rejection beside the range, rssi and psrr benches at every corner. RECORDSNOTE
+Figures from the model bench in the runs of a8618df, with the extracted pair. The transistors' figures are the bench's own runs of the ac and noise decks; the noise row of the specification judges ss_hot alone. The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.1 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. The sensitivity is the OMA for a BER of 1e-12 with Gaussian noise on both levels, after a fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate, applied to both signal and noise, with the noise integrated to 20 GHz. The filtered noise is 169 nA at tt, close to the 171.5 nA integrated to 1 GHz without it, because the filter's noise bandwidth is 0.98 GHz. The datasheet sets the model's high mode, rssi and supply rejection beside the range, rssi and psrr benches at every corner. RECORDSNOTE
 
 ### Drawn core
 
