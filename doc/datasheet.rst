@@ -444,7 +444,7 @@ are negative where they cannot be, or whose offset loop has positive feedback. T
 runs the receiver's own ac and noise decks in its own folder and compares.
 
 Four rows hold the model to the transistors at every corner: the -3 dB bandwidth within
-10 % (the specification's), the largest |Zt| difference from 1 MHz to 1.5 GHz within 1 dB,
+10 % (the specification's), the largest difference of the transimpedance's magnitude from 1 MHz to 1.5 GHz within 1 dB,
 the low cutoff within 10 %, and the input-referred noise within 10 % at ss_hot. The table
 below is from the model bench in the runs of a8618df (model against the extracted pair).
 
@@ -688,16 +688,26 @@ The model reads the high mode's transimpedance 0.1 to 0.8 dB under the range ben
 low cutoff 1 to 7 % under it. No bench measures the high mode's response above 1 GHz, so
 the model's high-mode bandwidth is not compared with the transistors.
 
-Long records through the model
-------------------------------
+Sensitivity and long records through the model
+----------------------------------------------
+
+The model's sensitivity is the optical modulation amplitude that gives a BER of 1e-12 with
+Gaussian noise on both levels, 2 Q i_n with Q = 7.03. Signal and noise both pass a
+fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate
+(937.5 MHz), and the output noise is integrated to 20 GHz and referred through the
+filtered 50 MHz transimpedance. The filter's noise bandwidth is 0.98 GHz, so the filtered
+noise (169 nA at tt) sits close to the noise integrated to 1 GHz without it (171.5 nA),
+and the receiver's response beyond 1 GHz adds little. Over the six corners of the model
+bench (runs of a8618df) the noise-only sensitivity runs from 1.98 uA OMA at ss_cold to
+2.90 uA at ss_hot_poly_low, 2.38 uA at tt.
 
 ``make records`` runs the model bench at tt and ss_hot and the noise bench at ss_hot
-(``signoff sim``, one bench at one corner at a time, on the work tree of 6d95b06 with the
-model bench printing one more figure), then passes 2^20 bits of PRBS31 (x^31 + x^28 + 1,
-seeded with all ones) at 1.25 Gb/s with 100 ps edges through the model's transimpedance
+(``signoff sim``, one bench at one corner at a time, on the work tree of a8618df), then
+passes 2^20 bits of PRBS31 (x^31 + x^28 + 1, seeded with all ones) at 1.25 Gb/s with
+100 ps edges through the model's transimpedance and the same decision filter
 (``model/records.py``). The bit error rate at each sampling phase is the mean over the bits
 of the Gaussian tail beyond each bit's distance from the 0 V threshold, with the model's
-rms noise at the output.
+filtered rms noise at the output.
 
 .. list-table::
    :header-rows: 1
@@ -708,48 +718,44 @@ rms noise at the output.
      - ss_hot
      - Unit
    * - Sensitivity from noise alone, OMA
-     - 2.39
-     - 2.49
+     - 2.38
+     - 2.46
      - uA
    * - Sensitivity on PRBS31 with ISI and wander, OMA
-     - 3.72
-     - 3.88
+     - 3.71
+     - 4.45
      - uA
    * - Same, OMA at 0.85 A/W
      - -23.6
-     - -23.4
+     - -22.8
      - dBm
    * - Same, average power, extinction ratio 9 dB
      - -25.5
-     - -25.3
+     - -24.7
      - dBm
    * - Penalty of the pattern
      - 1.92
-     - 1.92
+     - 2.58
      - dB
    * - Bathtub width at BER 1e-12, 20 uA peak to peak
-     - 0.83
-     - 0.82
+     - 0.67
+     - 0.65
      - UI
    * - Baseline wander, peak to peak, share of the eye
-     - 29.5
-     - 27.1
+     - 28.5
+     - 26.8
      - %
    * - Droop of a 31-bit run at the model's low cutoff
-     - 7.3
-     - 4.6
+     - 6.1
+     - 3.9
      - %
    * - Noise, model against the noise bench
      -
-     - 177.3 and 176.0
+     - 178.6 and 177.6
      - nA
 
-PRBS31 costs about 1.9 dB against the noise-only sensitivity at both corners, and nearly
-all of it comes from the baseline wander of the 300 to 490 kHz low cutoff. About 300 bits
-near bit 262,700 of the sequence, a stretch of 650 bits that is 83 % zeros, carry 90 % of
-the error rate at tt (read from the per-bit terms of that run while the tool was written,
-not printed by it). Over the first 2^17 bits alone, ``model/records.py --bits 131072`` on
-the same tt record gives 14.1 % of wander and 2.53 uA OMA. Line codes with
+PRBS31 costs 1.9 dB against the noise-only sensitivity at tt and 2.6 dB at ss_hot, and most
+of it comes from the baseline wander of the 250 to 400 kHz low cutoff. Line codes with
 bounded running disparity (8b/10b) see far less wander, and the PRBS7 eye at tt is 97 %
 open on transistors. A lower cutoff would need a larger integrator capacitor and would
 lengthen the wake-up, which the specification bounds at 10 us. The specification judges

@@ -136,7 +136,7 @@ The model bench `model/bench.py` (bench `model`, a command bench) simulates the 
 | ff_cold | 1859 MHz | 1853 MHz | 67.05 dBohm | 66.99 dBohm | 159.9 nA | 159.9 nA | 2.24 uA OMA |
 | ss_hot_poly_low | 1792 MHz | 1787 MHz | 64.13 dBohm | 63.83 dBohm | 208.1 nA | 208.8 nA | 2.90 uA OMA |
 
-Figures from the model bench in the runs of a8618df, with the extracted pair. The transistors' figures are the bench's own runs of the ac and noise decks; the noise row of the specification judges ss_hot alone. The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.1 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. The sensitivity is the OMA for a BER of 1e-12 with Gaussian noise on both levels, after a fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate, applied to both signal and noise, with the noise integrated to 20 GHz. The filtered noise is 169 nA at tt, close to the 171.5 nA integrated to 1 GHz without it, because the filter's noise bandwidth is 0.98 GHz. The datasheet sets the model's high mode, rssi and supply rejection beside the range, rssi and psrr benches at every corner. RECORDSNOTE
+Figures from the model bench in the runs of a8618df, with the extracted pair. The transistors' figures are the bench's own runs of the ac and noise decks; the noise row of the specification judges ss_hot alone. The model's offset is 2.8 to 3.0 mV at 3 sigma against 3.1 to 3.3 mV (half the 3-sigma spread) from the 30-sample offset row. The sensitivity is the OMA for a BER of 1e-12 with Gaussian noise on both levels, after a fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate, applied to both signal and noise, with the noise integrated to 20 GHz. The filtered noise is 169 nA at tt, close to the 171.5 nA integrated to 1 GHz without it, because the filter's noise bandwidth is 0.98 GHz. The datasheet sets the model's high mode, rssi and supply rejection beside the range, rssi and psrr benches at every corner. `make records` on the work tree of a8618df passes 2^20 bits of PRBS31 through the model and the same filter: the pattern's baseline wander and ISI cost 1.9 dB of sensitivity at tt and 2.6 dB at ss_hot (3.71 and 4.45 uA OMA), as the datasheet sets out.
 
 ### Drawn core
 
