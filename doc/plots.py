@@ -91,16 +91,21 @@ def model(root, corner):
 
 
 # LOADING
+def band_curve(root, bench, corner, name, limits):
+    """A two-column wrdata curve of a run, on the frequency band given."""
+    path = run_file(root, bench, corner, name)
+    data = table(path, 2)
+    freq = frequency(path, data, [0])
+    chosen = (freq >= limits[0] * 0.999) & (freq <= limits[1] * 1.001)
+    if np.count_nonzero(chosen) < MIN_ROWS:
+        raise PlotError(f"{path}: too few points between {limits[0]:.3g} and {limits[1]:.3g} Hz")
+    return path, freq[chosen], data[chosen, 1]
+
+
 def load_zt(root):
     curves = {}
     for corner in CORNERS:
-        path = run_file(root, "model", corner, "zt_curve.txt")
-        data = table(path, 2)
-        freq = frequency(path, data, [0])
-        chosen = (freq >= ZT_BAND_HZ[0] * 0.999) & (freq <= ZT_BAND_HZ[1] * 1.001)
-        if np.count_nonzero(chosen) < MIN_ROWS:
-            raise PlotError(f"{path}: too few points between 100 kHz and 10 GHz")
-        freq, zt = freq[chosen], data[chosen, 1]
+        path, freq, zt = band_curve(root, "model", corner, "zt_curve.txt", ZT_BAND_HZ)
         if np.any(zt <= 0):
             raise PlotError(f"{path}: |Zt| is not positive")
         fitted = np.abs(model(root, corner).transimpedance(freq))
@@ -186,11 +191,8 @@ def load_rssi(root):
 def load_psrr(root):
     curves = {}
     for corner in CORNERS:
-        path = run_file(root, "psrr", corner, "psrr_curve.txt")
-        data = table(path, 2)
-        freq = frequency(path, data, [0])
-        chosen = (freq >= PSRR_BAND_HZ[0] * 0.999) & (freq <= PSRR_BAND_HZ[1] * 1.001)
-        curves[corner] = (freq[chosen], data[chosen, 1])
+        _, freq, rejection = band_curve(root, "psrr", corner, "psrr_curve.txt", PSRR_BAND_HZ)
+        curves[corner] = (freq, rejection)
     return curves
 
 
