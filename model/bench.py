@@ -513,6 +513,26 @@ def noise_fit(path):
 
 
 # BLOCK SIMULATIONS TO PARAMETER RECORD
+def pair_record(folder, name, temp_c):
+    """The pair's two-port, noise table and gain-node level from a pair deck's files NAME_*.txt."""
+    freq, columns = read_complex(folder / f"{name}_y.txt", 9)
+    tia = fit_tia(freq, *columns)
+    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / f"{name}_noise.txt", tia["r_f_ohm"],
+                                                                     temp_c)
+    tia["tia_out_dc_v"] = read_printed(folder / f"{name}_op.txt")["tia_out_dc"]
+    return tia
+
+
+def loop_record(folder, name, tia, operating):
+    """The offset loop's fit and noise tables from a loop deck's files NAME_*.txt, at its operating point."""
+    freq, (k, y_sink, y_ped) = read_complex(folder / f"{name}_ac.txt", 3)
+    loop = fit_loop(freq, k, y_sink, y_ped, tia)
+    loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / f"{name}_sink_noise.txt")
+    loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / f"{name}_ped_noise.txt")
+    loop["sink_ua"], loop["pedestal_ua"] = operating["sink_ua"], operating["ped_ua"]
+    return loop
+
+
 def block_record(folder, header, netlist, corner, temp_c):
     blocks = subcircuits(netlist)
 
@@ -522,15 +542,10 @@ def block_record(folder, header, netlist, corner, temp_c):
 
     # TIA pair
     run_deck("pair", folder, header, netlist)
-    operating = read_printed(folder / "pair_op.txt")
-    freq, columns = read_complex(folder / "pair_y.txt", 9)
-    tia = fit_tia(freq, *columns)
-    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / "pair_noise.txt", tia["r_f_ohm"],
-                                                                     temp_c)
-    tia["tia_out_dc_v"] = operating["tia_out_dc"]
+    tia = pair_record(folder, "pair", temp_c)
 
     # driver
-    run_deck("driver", folder, header, netlist, {"tia_out_dc": operating["tia_out_dc"]})
+    run_deck("driver", folder, header, netlist, {"tia_out_dc": tia["tia_out_dc_v"]})
     freq, (gain, admittance, pre) = read_complex(folder / "driver_ac.txt", 3)
     driver = fit_driver(freq, gain, admittance)
     driver["pre_gain"] = float(abs(pre[0]))
@@ -539,11 +554,7 @@ def block_record(folder, header, netlist, corner, temp_c):
     # offset loop in place
     run_deck("loop", folder, header, netlist)
     loop_op = read_printed(folder / "loop_op.txt")
-    freq, (k, y_sink, y_ped) = read_complex(folder / "loop_ac.txt", 3)
-    loop = fit_loop(freq, k, y_sink, y_ped, tia)
-    loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / "loop_sink_noise.txt")
-    loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / "loop_ped_noise.txt")
-    loop["sink_ua"], loop["pedestal_ua"] = loop_op["sink_ua"], loop_op["ped_ua"]
+    loop = loop_record(folder, "loop", tia, loop_op)
 
     # matched pairs: error amplifier input-referred, forward path to the outputs
     avt = mismatch_coefficients(header)
@@ -598,11 +609,7 @@ RSSI_CURRENTS_UA = (0, 2, 10, 100, 500)
 def high_mode_record(folder, header, netlist, temp_c):
     """The pair with the gain step closed, and the offset loop in place at each high-mode current."""
     run_deck("pair_high", folder, header, netlist)
-    freq, columns = read_complex(folder / "pair_high_y.txt", 9)
-    tia = fit_tia(freq, *columns)
-    tia["noise_amp_table"], tia["fit_error_noise"] = amplifier_noise(folder / "pair_high_noise.txt", tia["r_f_ohm"],
-                                                                     temp_c)
-    tia["tia_out_dc_v"] = read_printed(folder / "pair_high_op.txt")["tia_out_dc"]
+    tia = pair_record(folder, "pair_high", temp_c)
     check_group_fits("tia", "high-mode tia", tia)
 
     loops = {}
@@ -620,11 +627,7 @@ def high_mode_record(folder, header, netlist, temp_c):
             raise BenchError(f"{name}: the range flag's hold carries {operating.get('hold_na')} nA")
         if not operating.get("high_v", 0.0) > 0.9 * operating.get("vdd_v", math.inf):
             raise BenchError(f"{name}: the range flag is not set ({operating.get('high_v')} V on high)")
-        freq, (k, y_sink, y_ped) = read_complex(folder / f"{name}_ac.txt", 3)
-        loop = fit_loop(freq, k, y_sink, y_ped, tia)
-        loop["noise_sink_table"], loop["fit_error_sink_noise"] = noise_fit(folder / f"{name}_sink_noise.txt")
-        loop["noise_pedestal_table"], loop["fit_error_pedestal_noise"] = noise_fit(folder / f"{name}_ped_noise.txt")
-        loop["sink_ua"], loop["pedestal_ua"] = operating["sink_ua"], operating["ped_ua"]
+        loop = loop_record(folder, name, tia, operating)
         check_group_fits("loop", f"high-mode loop at {current} uA", loop)
         loops[current] = loop
     return {"tia": tia, "loops": loops}
