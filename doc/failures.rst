@@ -499,13 +499,14 @@ The high mode's loop and ports broke the model's fits
   high-mode bandwidth of 203 MHz there against about 1980 MHz at 100 uA. The fit now takes
   the forms in turn (integrator and second pole, then the fast path, then the zero) and
   keeps the first that fits within 0.5 %. Every loop fit then lies within 0.41 %, and
-  within 0.91 % at ss_hot and 500 uA (model bench, six corners, with that fit). The pair's
-  input node takes a branch, shared by the replica. The sink and the pedestal are fitted and judged as shares of their nodes
-  (tia_in and rep_in), and every branch fit holds G and C at zero or more, so the feedback
-  keeps a positive Cf and the step's channel goes into the branch. The sink then fits
-  within 0.51 to 1.54 % of its node and the pedestal within 0.13 %, and the six corners
-  meet every model row. The triode sink is a matter of the offset loop's design and is
-  written down in the overview.
+  within 0.91 % at ss_hot and 500 uA. The pair's input node takes a branch, shared by the
+  replica. The sink and the pedestal are fitted and judged as shares of their nodes (tia_in
+  and rep_in), and every branch fit holds G and C at zero or more, so the feedback keeps a
+  positive Cf and the step's channel goes into the branch. The sink then fits within 0.51
+  to 1.54 % of its node and the pedestal within 0.13 %, and the six corners meet every
+  model row (model bench, six corners, in the runs of a8618df, extracted pair). The triode
+  sink is a matter of the offset loop's design and is written down in the overview and in
+  the pending list.
 
 Driver power cut moved the ss_hot bandwidth onto its shelf
 ----------------------------------------------------------
