@@ -62,7 +62,13 @@ Cw_cascode_gate cascode_gate vss 10f
 
 * POWER-DOWN
 * pdbias goes to vdd so the photodiode stays reverse-biased, and every bias gate goes to its off rail.
-xmp_hold pdbias en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the photocurrent in power-down
+* The hold carries the photocurrent in power-down and lets go only once pbias is up, so the
+* regulator takes over with its bias running. Released with en, pdbias fell by the light's charge
+* on the filter capacitor (10 mV/ns at 1 mA) and forward-biased the photodiode.
+xmn_hold_on hold_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 um of hold gate down in a few ns
+xmp_hold_en hold_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-up in power-down
+xmp_hold_bias hold_g pbias hold_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once pbias is a VT below vdd; L 0.25 for leakage
+xmp_hold pdbias hold_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=6 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 mA at 0.08 V at ss_cold; hvt for 5 pA/um off at ff_hot
 xmp_gate_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The cascode gate goes to vss, not vdd: from vdd the lvt pair of the cascode amplifier would leak 0.5 uA at ff, 85 C.
 xmn_cascode_off cascode_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

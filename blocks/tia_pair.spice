@@ -1,12 +1,22 @@
 * Main and replica shunt-feedback TIAs, drawn as one core
 .subckt tia_pair tia_in tia_fb rep_in rep_fb tia_out rep_out high pdbias en en_b vdd vss
 
-* CLAMP DRIVE
-* en falls one buffer after en_b rises, so the clamps close only once the headers are open
+* CASCODE CLAMP DRIVE
 Xclamp_p clamp_on en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt for leakage
 Xclamp_n clamp_on en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the clamp gates only
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the cascode clamp only
+
+* HEADER AND CLAMP RELEASE
+* head_b opens the headers and releases the input and gain-node clamps together, once cas_g is up.
+* Released with en, the clamps let strong light charge tia_in while the cascodes were still off,
+* and Rf fed the same node from a gain node already at vdd.
+Xhead_off head_b en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 mult=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 pF of header gates up in a few ns
+Xhead_en head_b en head_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the stack open while cas_g decays in power-down
+Xhead_cas head_s cas_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once cas_g nears the cascodes' VGS
 
 * CASCODE BIAS
 * Vcas sits one cascode VGS plus I*R2 (about 0.4 V) above ground, so the input devices keep about 0.35 V of VDS
@@ -28,18 +38,22 @@ Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 m
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
 Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
-Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ Cf 20 fF, loop phase margin
+Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ Cf 20 fF, loop phase margin
 * gain step: in the high mode Rstep and the switch, about Rf/3, sit across Rf for 11.2 to 12.5 dB less Zt.
 * The switch is on the input side, because at the gain node it cost 13 to 19 deg of high-mode margin.
 Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ 600 ohm at tt, 660 ohm at ss_cold
 Xmain_sw main_step high tia_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
 + ad=1.21 as=0.99 pd=7.9 ps=6.33 $ 160 ohm on at ss_cold and 1.71 V (0.16 V overdrive), 100 ohm at tt; tia_fb on the four inner strips
 * hvt headers: a plain pfet at L 0.15 leaks 36 nA/um at ff_hot, the hvt one 5 pA/um
-Xmain_head main_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
+Xmain_head main_top head_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 23 ohm on, counted in the load
-Xmain_clamp_in tia_in clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the photocurrent in power-down, 1 fF on the input
-Xmain_clamp_out tia_out clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+* Light beyond the sinks' reach passes here once I Rf nears 0.6 V, so tia_in stays near the gain
+* node's floor plus one VGS (1.14 V at 1 mA at ss_hot_poly_low) until the range flag sets.
+Xmain_guard tia_fb tia_fb tia_out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=4 m=4
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 um left 1.16 V there; off in normal operation, 0.1 nA of noise at ss_hot
+Xmain_clamp_in tia_in head_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 mA of photocurrent in power-down at 0.2 V, ss_cold; 1 um let tia_in reach 2.3 V
+Xmain_clamp_out tia_out head_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gain node low in power-down
 
 * REPLICA TIA
@@ -49,15 +63,17 @@ Xrep_cas rep_out cas_g rep_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mul
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main cascode
 Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ copy of the main load
 Xrep_rf rep_out rep_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ copy of the main Rf
-Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ copy of the main Cf
+Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ copy of the main Cf
 Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ copy of the main gain step
 Xrep_sw rep_step high rep_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
 + ad=1.21 as=0.99 pd=7.9 ps=6.33 $ copy of the main switch
 Xrep_cin rep_in pdbias sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1 $ C_rep 0.3 pF, replica loop margin; returns to pdbias like the photodiode
-Xrep_head rep_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
+Xrep_head rep_top head_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the main header
-Xrep_clamp_in rep_in clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main input clamp
-Xrep_clamp_out rep_out clamp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+Xrep_guard rep_fb rep_fb rep_out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=4 m=4
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main guard
+Xrep_clamp_in rep_in head_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the main input clamp
+Xrep_clamp_out rep_out head_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main gain-node clamp
 .ends tia_pair

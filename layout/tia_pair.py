@@ -183,6 +183,7 @@ CENTRES = [snap((index - (len(UNITS) - 1) / 2) * PITCH) for index in range(len(U
 LEFT, RIGHT = -18.0, 26.5        # both rings
 RING = 0.41
 CLAMP_COLUMNS = (15.37, 15.85)   # inner and outer contact columns of the clamps, mirrored for the main copy
+CLAMP_IN_W = 4.0
 
 # NMOS rows
 IN_Y, CAS_Y, NMOS_W = 0.0, 9.3, 6.0
@@ -190,7 +191,7 @@ TIA_IN_BUS = (-1.25, -0.75)
 REP_IN_BUS = (-2.05, -1.55)
 MAIN_X_BUS = (6.3, 6.8)
 REP_X_BUS = (7.1, 7.6)
-CLAMP_ON_LINE = (7.9, 8.4)
+CLAMP_LINE = (7.9, 8.4)          # met2, head_b to the four clamps, then clamp_on from the inverter to the cascode clamp
 CAS_G_BUS = (CAS_Y - GATE_GAP - BAR, CAS_Y - GATE_GAP)
 REP_OUT_BUS = (15.8, 17.3)
 TIA_OUT_BUS = (17.9, 19.4)
@@ -215,17 +216,27 @@ STEP_NODE_BAR = (35.1, 35.5)      # met1, joins the outer strips
 FB_BAR = (38.6, 39.2)             # met2, joins the inner strips
 HIGH_LINE = (SWITCH_Y + SWITCH_W + GATE_GAP, SWITCH_Y + SWITCH_W + GATE_GAP + BAR)
 
+# guards: one diode-connected lvt device a copy in the switch ring, between the switch and the load trunks
+GUARD_X, GUARD_FINGERS = -6.4, 4   # first contact column of the main guard, mirrored for the replica
+GUARD_SOURCE_BAR = (36.3, 36.8)    # met2, joins the source strips (gain node)
+GUARD_DROP = (-5.3, -4.7)          # met4 from the source bar down to Cf's gain-node strap
+
+# header and clamp release: its line runs on met4 at the right edge
+HEAD_B_X = (25.05, 25.55)
+HEAD_B_STUB = (16.3, 16.8)        # met2 to met4 at the end of the clamps' gate line
+HEAD_B_JOG = (60.3, 60.8)         # met3 from the header gate bus
+
 # PMOS row
 LIFT = 9.5                        # room for the switch row
 PMOS_RING = (35.5 + LIFT, 51.91 + LIFT)
 REP_TOP_BUS = (36.3 + LIFT, 37.8 + LIFT)
 MAIN_TOP_BUS = (38.2 + LIFT, 39.7 + LIFT)
 HEAD_Y, PMOS_W = 40.2 + LIFT, 10.0
-EN_B_BUS = (HEAD_Y + PMOS_W + GATE_GAP, HEAD_Y + PMOS_W + GATE_GAP + BAR)
+HEAD_B_BUS = (HEAD_Y + PMOS_W + GATE_GAP, HEAD_Y + PMOS_W + GATE_GAP + BAR)
 VDD_BUS = (51.91 + LIFT, 54.7 + LIFT)
 
 # capacitors
-CF = 3.0
+CF = 2.2
 CF_X, CF_Y = -14.5, RES_Y + 2.0
 CREP_X, CREP_Y, CREP = 30.0, -1.0, 12.0
 CDEC_X, CDEC_Y, CDEC = 30.0, 14.0, 30.0
@@ -301,7 +312,7 @@ def nmos_block(sheet):
     for copy in "AB":
         inner, outer = (-x for x in CLAMP_COLUMNS) if copy == "A" else CLAMP_COLUMNS
         first = min(inner, outer)
-        low = mos(sheet, first, IN_Y, 1.0, 1, "top")
+        low = mos(sheet, first, IN_Y, CLAMP_IN_W, 1, "top")
         high = mos(sheet, first, 13.5, 1.0, 1, "bottom")
         for device in (low, high):
             x0, y0, x1, y1 = device["diff"]
@@ -322,14 +333,14 @@ def nmos_block(sheet):
         sheet.rect("met1", inner - 0.115, 13.5, inner + 0.115, 14.0)
         hbar(sheet, "met1", (CENTRES[0] if copy == "A" else CENTRES[-1], inner), (13.6, 14.0))
 
-        # both gates on clamp_on, over met3 so that cas_g can pass on met2
+        # both gates on head_b, over met3 so that cas_g can pass on met2
         gate = low["centre"]
         sheet.rect("met1", gate - 0.2, low["pad"][1], gate + 0.2, low["pad"][3] + 0.07)
         sheet.stack(gate - 0.2, low["pad"][1], gate + 0.2, low["pad"][3] + 0.07, "met1", "met3")
         sheet.rect("met1", gate - 0.2, high["pad"][1] - 0.07, gate + 0.2, high["pad"][3])
         sheet.stack(gate - 0.2, high["pad"][1] - 0.07, gate + 0.2, high["pad"][3], "met1", "met3")
         sheet.rect("met3", gate - 0.2, low["pad"][1], gate + 0.2, high["pad"][3])
-        sheet.stack(gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, CLAMP_ON_LINE[1], "met2", "met3")
+        sheet.stack(gate - 0.2, CLAMP_LINE[0], gate + 0.2, CLAMP_LINE[1], "met2", "met3")
 
     # buses
     for name, band in (("tia_in", TIA_IN_BUS), ("rep_in", REP_IN_BUS), ("main_x", MAIN_X_BUS),
@@ -337,7 +348,7 @@ def nmos_block(sheet):
         hbar(sheet, "met2", pads[name], band)
     hbar(sheet, "met2", (CENTRES[-1], EXIT[1]), REP_IN_BUS)
     hbar(sheet, "met2", (CENTRES[1] - 0.175, EXIT[1]), CAS_G_BUS)
-    hbar(sheet, "met2", (-sum(CLAMP_COLUMNS) / 2 - 0.2, sum(CLAMP_COLUMNS) / 2 + 0.2), CLAMP_ON_LINE)
+    hbar(sheet, "met2", (-sum(CLAMP_COLUMNS) / 2 - 0.2, HEAD_B_STUB[1]), CLAMP_LINE)
 
     # ring and ground
     tap_ring(sheet, LEFT, NMOS_RING[0], RIGHT, NMOS_RING[1], RING, "p")
@@ -377,7 +388,8 @@ def tia_resistors(sheet):
         sheet.rect("met1", *side(copy, (dummy[0], NMOS_RING[1] - 0.3, dummy[1], dummy_heads[1][3])))
 
         # Cf: bottom plate to the top of Rf, top plate down to the gain node
-        cf = side(copy, (CF_X, CF_Y, CF_X + CF, CF_Y + CF))
+        # its right edge stays at CF_X + 3, where the straps meet it, whatever its size
+        cf = side(copy, (CF_X + 3.0 - CF, CF_Y, CF_X + 3.0, CF_Y + CF))
         mim(sheet, cf[0], cf[1], CF, CF)
         head = side(copy, (rf[0], RES_Y + RF_L + 0.1, rf[1], RES_Y + RF_L + 1.1))
         sheet.stack(*head, "met1", "met3")
@@ -488,7 +500,7 @@ def pmos_block(sheet):
     sheet.rect("hvtp", row[0] + 0.13, HEAD_Y - 0.18, row[1] - 0.13, HEAD_Y + PMOS_W + 0.18)
     hbar(sheet, "met2", [x - 0.16 for x in drains["A"]] + [x + 0.16 for x in drains["A"]], MAIN_TOP_BUS)
     hbar(sheet, "met2", [x - 0.16 for x in drains["B"]] + [x + 0.16 for x in drains["B"]], REP_TOP_BUS)
-    hbar(sheet, "met2", (CENTRES[1] - 0.175, CENTRES[-2] + 0.175), EN_B_BUS)
+    hbar(sheet, "met2", (CENTRES[1] - 0.175, CENTRES[-2] + 0.175), HEAD_B_BUS)
     tap_ring(sheet, LEFT, PMOS_RING[0], RIGHT, PMOS_RING[1], RING, "n")
     sheet.rect("met1", LEFT, VDD_BUS[0], RIGHT, VDD_BUS[1])
 
@@ -507,14 +519,14 @@ def shared(sheet, strips):
 
     clamp_n = mos(sheet, 17.5, 5.0, 0.42, 1, "bottom", pad_offset=1.24)
     sheet.rect("met1", 17.5 - 0.115, NMOS_RING[0] + 0.3, 17.5 + 0.115, 5.42)
-    sheet.rect("met1", 17.98 - 0.115, 5.42, 17.98 + 0.115, CLAMP_ON_LINE[1])
-    via_pad(sheet, 17.98, CLAMP_ON_LINE)
+    sheet.rect("met1", 17.98 - 0.115, 5.42, 17.98 + 0.115, CLAMP_LINE[1])
+    via_pad(sheet, 17.98, CLAMP_LINE)
     sheet.rect("met1", en_x - 0.2, 4.0, en_x + 0.2, clamp_n["pad"][3])
     sheet.stack(en_x - 0.2, 4.0, en_x + 0.2, 4.4, "met1", "met3")
 
     sheet.rect("met3", en_x - 0.2, 4.0, en_x + 0.2, HEAD_Y + 5.4)
-    sheet.rect("met3", clamp_on_x - 0.2, CLAMP_ON_LINE[0], clamp_on_x + 0.2, HEAD_Y + 4.4)
-    sheet.stack(clamp_on_x - 0.2, CLAMP_ON_LINE[0], clamp_on_x + 0.2, CLAMP_ON_LINE[1], "met2", "met3")
+    sheet.rect("met3", clamp_on_x - 0.2, CLAMP_LINE[0], clamp_on_x + 0.2, HEAD_Y + 4.4)
+    sheet.stack(clamp_on_x - 0.2, CLAMP_LINE[0], clamp_on_x + 0.2, CLAMP_LINE[1], "met2", "met3")
 
     # cascode clamp
     cas_clamp = mos(sheet, 21.0, 9.8, 0.42, 1, "bottom", pad_offset=-0.74)
@@ -522,9 +534,9 @@ def shared(sheet, strips):
     sheet.rect("met1", 21.48 - 0.115, CAS_G_BUS[0], 21.48 + 0.115, 9.8)
     via_pad(sheet, 21.48, CAS_G_BUS)
     gate = cas_clamp["centre"]
-    sheet.rect("met1", gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, cas_clamp["pad"][3])
-    sheet.stack(gate - 0.2, CLAMP_ON_LINE[0], gate + 0.2, CLAMP_ON_LINE[1], "met1", "met2")
-    hbar(sheet, "met2", (sum(CLAMP_COLUMNS) / 2, gate + 0.2), CLAMP_ON_LINE)
+    sheet.rect("met1", gate - 0.2, CLAMP_LINE[0], gate + 0.2, cas_clamp["pad"][3])
+    sheet.stack(gate - 0.2, CLAMP_LINE[0], gate + 0.2, CLAMP_LINE[1], "met1", "met2")
+    hbar(sheet, "met2", (17.98 - 0.16, gate + 0.2), CLAMP_LINE)
 
     # cascode diode, gate and drain on cas_g, source up to r2
     s_x = strips[R1_SEGMENTS][0]
@@ -547,12 +559,11 @@ def shared(sheet, strips):
     heads = strips[-1][1]
     sheet.rect("met1", heads[0][0], NMOS_RING[1] - 0.3, heads[0][2], heads[0][1] + 0.5)
 
-    # bias header, gate on the en_b bus
+    # bias header, its gate pad the en_b pin
     top_x = strips[0][0]
     cas_head = mos(sheet, top_x, HEAD_Y + PMOS_W - 1.0, 1.0, 1, "top", pad_offset=0.74)
     sheet.rect("met1", top_x + COLUMN - 0.115, HEAD_Y + PMOS_W, top_x + COLUMN + 0.115, PMOS_RING[1] - 0.3)
     sheet.stack(*cas_head["pad"], "met1", "met2")
-    hbar(sheet, "met2", (CENTRES[-2], cas_head["pad"][2]), EN_B_BUS)
     low = PMOS_RING[0] + 1.0
     sheet.rect("met1", top_x - 0.115, low, top_x + 0.115, HEAD_Y + PMOS_W - 1.0)
     sheet.stack(top_x - 0.2, low, top_x + 0.2, low + 0.5, "met1", "met2")
@@ -570,7 +581,92 @@ def shared(sheet, strips):
     sheet.rect("hvtp", cas_head["gates"][0] - 0.18, clamp_p["gates"][1] - 0.18, clamp_p["gates"][2] + 0.18, cas_head["gates"][3] + 0.18)
     x0, y0, x1, y1 = diode["gates"]
     sheet.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-    return en_x
+    return en_x, cas_head["pad"]
+
+
+# HEADER AND CLAMP RELEASE
+def release(sheet):
+    """head_b's drive (a pfet in the header ring, two nfets in series in the NMOS ring) on a met4 line."""
+    line = HEAD_B_X
+    middle = sum(line) / 2
+
+    # pull-up: source to the ring, drain over to the line, gate from the en line on met2
+    up = mos(sheet, 23.8, PMOS_RING[0] + 1.5, 2.0, 1, "top")
+    source, drain = up["columns"]
+    sheet.rect("met1", source - 0.115, PMOS_RING[0] + 0.3, source + 0.115, PMOS_RING[0] + 1.5)
+    low = PMOS_RING[0] + 1.5
+    sheet.rect("met1", drain - 0.115, low, line[1], low + 0.5)
+    sheet.stack(line[0], low, line[1], low + 0.5, "met1", "met4")
+    pad = up["pad"]
+    sheet.stack(pad[0], pad[1], pad[2], pad[3], "met1", "met2")
+    sheet.stack(18.98 - 0.2, pad[1] - 0.035, 18.98 + 0.2, pad[3] + 0.035, "met2", "met3")
+    sheet.rect("met2", 18.98 - 0.2, pad[1], pad[2], pad[3])
+    x0, y0, x1, y1 = up["diff"]
+    sheet.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    gx0, gy0, gx1, gy1 = up["gates"]
+    sheet.rect("hvtp", gx0 - 0.18, gy0 - 0.18, gx1 + 0.18, gy1 + 0.18)
+
+    # pull-down: cas_g device to the ring, en device up to the line
+    cas = mos(sheet, 23.3, 1.0, 1.0, 1, "top", length=0.5)
+    en = mos(sheet, 24.77, 1.0, 1.0, 1, "top", pad_offset=-0.41)
+    sheet.rect("met1", cas["columns"][0] - 0.115, NMOS_RING[0] + 0.3, cas["columns"][0] + 0.115, 1.0)
+    sheet.rect("met1", cas["columns"][1] - 0.115, 1.0, en["columns"][0] + 0.115, 1.3)
+    top = en["columns"][1]
+    sheet.rect("met1", top - 0.115, 2.0, top + 0.115, 3.5)
+    sheet.stack(line[0], 3.0, line[1], 3.5, "met1", "met4")
+    centre = cas["centre"]
+    sheet.rect("met1", centre - 0.115, cas["pad"][3], centre + 0.115, CAS_G_BUS[1])
+    via_pad(sheet, centre, CAS_G_BUS)
+    centre = en["centre"]
+    sheet.rect("met1", centre - 0.115, en["pad"][3], centre + 0.115, 4.4)
+    via_pad(sheet, centre, (4.0, 4.4))
+    sheet.rect("met2", 18.98 - 0.2, 4.0, centre + 0.16, 4.4)
+    sheet.rect("nsdm", cas["diff"][0] - 0.125, cas["diff"][1] - 0.125, en["diff"][2] + 0.125, en["diff"][3] + 0.125)
+
+    # the line, the clamps' gates and the header gates
+    sheet.rect("met4", line[0], 3.0, line[1], HEAD_B_JOG[1])
+    sheet.stack(HEAD_B_STUB[0], CLAMP_LINE[0], HEAD_B_STUB[1], CLAMP_LINE[1], "met2", "met4")
+    sheet.rect("met4", HEAD_B_STUB[0], CLAMP_LINE[0], line[1], CLAMP_LINE[1])
+    stub = (CENTRES[-2] + 0.6, CENTRES[-2] + 1.1)
+    sheet.rect("met2", CENTRES[-2] - 0.175, HEAD_B_BUS[0], stub[1], HEAD_B_BUS[1])
+    sheet.rect("met2", stub[0], HEAD_B_BUS[0], stub[1], HEAD_B_JOG[1])
+    sheet.stack(stub[0], HEAD_B_JOG[0], stub[1], HEAD_B_JOG[1], "met2", "met3")
+    sheet.rect("met3", stub[0], HEAD_B_JOG[0], line[1], HEAD_B_JOG[1])
+    sheet.stack(line[0], HEAD_B_JOG[0], line[1], HEAD_B_JOG[1], "met3", "met4")
+
+
+# GUARDS ACROSS RF
+def guards(sheet):
+    """Each guard: drain strips and gate on the feedback bar, source strips on a bar that drops on met4 to the gain node.
+    """
+    rf_right = -(RES_GAP / 2 + LOAD_W + RES_GAP)
+    for copy in "AB":
+        span = GUARD_FINGERS * COLUMN
+        first = GUARD_X if copy == "A" else -GUARD_X - span
+        pad_column = first + (COLUMN if copy == "A" else span - COLUMN)
+        device = mos(sheet, first, SWITCH_Y, SWITCH_W, GUARD_FINGERS, "bottom", pad_offset=pad_column - first - span / 2)
+        columns = device["columns"]
+        x0, y0, x1, y1 = device["diff"]
+        sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        gx0, gy0, gx1, gy1 = device["gates"]
+        sheet.rect("lvtn", gx0 - 0.18, gy0 - 0.18, gx1 + 0.18, gy1 + 0.18)
+
+        # The outer strips are the sources: on the gain node they cost less bandwidth than on the input.
+        drains, sources = columns[1::2], columns[0::2]
+        for column in drains:
+            via_pad(sheet, column, FB_BAR)
+        gate = drains[0] if copy == "A" else drains[-1]
+        sheet.rect("met1", gate - 0.115, device["pad"][3], gate + 0.115, SWITCH_Y)
+        drop = side(copy, (rf_right - 0.9, 0, rf_right - 0.1, 0))
+        hbar(sheet, "met2", (drop[0], drop[2], drains[0] - 0.16, drains[-1] + 0.16), FB_BAR)
+
+        # sources on their bar, then down to the gain node
+        for column in sources:
+            via_pad(sheet, column, GUARD_SOURCE_BAR)
+        hbar(sheet, "met2", (sources[0] - 0.16, sources[-1] + 0.16), GUARD_SOURCE_BAR)
+        fall = side(copy, (GUARD_DROP[0], 0, GUARD_DROP[1], 0))
+        sheet.stack(fall[0], GUARD_SOURCE_BAR[0], fall[2], GUARD_SOURCE_BAR[1], "met2", "met4")
+        sheet.rect("met4", fall[0], RES_Y - 1.7, fall[2], GUARD_SOURCE_BAR[1])
 
 
 # DECOUPLING AND REPLICA INPUT CAPACITORS
@@ -593,7 +689,7 @@ def capacitors(sheet):
 
 
 # PORTS
-def ports(sheet, en_x):
+def ports(sheet, en_x, en_b_pad):
     sheet.label("met2", -15.0, sum(TIA_IN_BUS) / 2, "tia_in")
     sheet.label("met3", CF_X + 2.7, CF_Y + CF + 1.0, "tia_fb")
     sheet.label("met2", 27.5, sum(REP_IN_BUS) / 2, "rep_in")
@@ -601,7 +697,7 @@ def ports(sheet, en_x):
     sheet.label("met2", -14.0, sum(TIA_OUT_BUS) / 2, "tia_out")
     sheet.label("met2", 14.5, sum(REP_OUT_BUS) / 2, "rep_out")
     sheet.label("met3", en_x, RES_Y + 8.0, "en")
-    sheet.label("met2", 15.0, sum(EN_B_BUS) / 2, "en_b")
+    sheet.label("met2", (en_b_pad[0] + en_b_pad[2]) / 2, (en_b_pad[1] + en_b_pad[3]) / 2, "en_b")
     sheet.label("met1", 0.0, sum(VDD_BUS) / 2, "vdd")
     sheet.label("met1", 0.0, sum(VSS_BUS) / 2, "vss")
     sheet.label("met2", 0.0, sum(HIGH_LINE) / 2, "high")
@@ -656,9 +752,11 @@ def build():
     gain_step(sheet)
     strips = bias_resistors(sheet)
     pmos_block(sheet)
-    en_x = shared(sheet, strips)
+    en_x, en_b_pad = shared(sheet, strips)
+    release(sheet)
+    guards(sheet)
     capacitors(sheet)
-    ports(sheet, en_x)
+    ports(sheet, en_x, en_b_pad)
     return sheet.cell
 
 

@@ -62,6 +62,36 @@ def pwl_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6, lead=8):
     return points
 
 
+def periodic_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6, lead=8, first=None):
+    """Corners of a waveform that repeats the bits for ever, and the time at which the repeat starts.
+
+    The waveform holds first (by default the mid-level) for the first UI, carries lead bits of
+    1010 preamble and then one copy of the bits. The last corner is the edge from the last bit
+    into the first, and ngspice's PWL option r = repeat time replays the corners from the repeat
+    time on, so copy k of the bits starts at (1 + lead + k * len(bits)) * ui as in pattern_start.
+    """
+    bits = list(bits)
+    points = pwl_points(bits, ui=ui, edge=edge, low=low, high=high, lead=lead)
+    if first is not None:
+        points[0] = (0.0, first)
+    start = (1 + lead) * ui
+    end = start + len(bits) * ui
+    levels = [high if bit else low for bit in bits]
+
+    # a corner inside the first bit to repeat from, clear of its edges
+    repeat = start + edge / 2
+    before = [point for point in points if point[0] < repeat]
+    after = [point for point in points if repeat < point[0] < end]
+    value = levels[0]
+    body = before + [(repeat, value)] + after
+    if levels[-1] == levels[0]:
+        body.append((end + edge / 2, value))
+    else:
+        body.append((end - edge / 2, levels[-1]))
+        body.append((end + edge / 2, value))
+    return body, repeat
+
+
 def pwl_lines(points, pairs_per_line=8):
     fields = [f"{time:.12g} {value:.12g}" for time, value in points]
     return ["+ " + " ".join(fields[index:index + pairs_per_line])
@@ -79,17 +109,34 @@ def main(argv=None):
     pwl.add_argument("--low-ua", type=float, default=0.0)
     pwl.add_argument("--high-ua", type=float, default=20.0)
     pwl.add_argument("--lead-bits", type=int, default=8)
+    pwl.add_argument("--periodic", action="store_true",
+                     help="one copy of the pattern, replayed for ever by the r= option printed last")
+    pwl.add_argument("--first-ua", type=float, default=None,
+                     help="level at time zero, in place of the mid-level (periodic form only)")
     args = parser.parse_args(argv)
 
     try:
         if args.repeat < 1:
             raise ValueError("repeat must be at least 1")
-        points = pwl_points(prbs(args.order) * args.repeat, ui=args.ui_ps * 1e-12, edge=args.edge_ps * 1e-12,
-                            low=args.low_ua * 1e-6, high=args.high_ua * 1e-6, lead=args.lead_bits)
+        settings = dict(ui=args.ui_ps * 1e-12, edge=args.edge_ps * 1e-12,
+                        low=args.low_ua * 1e-6, high=args.high_ua * 1e-6, lead=args.lead_bits)
+        if args.periodic:
+            if args.repeat != 1:
+                raise ValueError("the periodic form holds one copy of the pattern")
+            first = None if args.first_ua is None else args.first_ua * 1e-6
+            points, repeat = periodic_points(prbs(args.order), first=first, **settings)
+        else:
+            if args.first_ua is not None:
+                raise ValueError("--first-ua needs --periodic")
+            points = pwl_points(prbs(args.order) * args.repeat, **settings)
     except ValueError as error:
         print(f"prbs: {error}", file=sys.stderr)
         return 1
-    print("\n".join(pwl_lines(points)))
+    lines = pwl_lines(points)
+    if args.periodic:
+        lines[-1] += ")"
+        lines.append(f"+ r={repeat:.12g}")
+    print("\n".join(lines))
     return 0
 
 
