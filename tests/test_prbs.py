@@ -150,3 +150,60 @@ def test_ngspice_reads_the_source(tmp_path):
     points = prbs.pwl_points(prbs.prbs(5))
     check = np.linspace(0, 33e-9, 400)
     assert np.interp(check, data[:, 0], data[:, 1]) == pytest.approx(1e3 * waveform(points, check), abs=1e-4)
+
+
+# PERIODIC FORM
+
+def test_periodic_known_corners():
+    points, repeat = prbs.periodic_points([1, 0, 0], ui=1.0, edge=0.1, low=0.0, high=1.0, lead=2)
+    expected = [(0.0, 0.5), (0.95, 0.5), (1.05, 1.0), (1.95, 1.0), (2.05, 0.0), (2.95, 0.0), (3.05, 1.0),
+                (3.95, 1.0), (4.05, 0.0), (5.95, 0.0), (6.05, 1.0)]
+    np.testing.assert_allclose(np.array(points), np.array(expected), rtol=0, atol=1e-12)
+    assert repeat == pytest.approx(3.05, abs=1e-12)
+    # one period from the repeat corner to the last, equal levels at both ends
+    assert points[-1][0] - repeat == pytest.approx(3.0, abs=1e-12)
+    assert points[-1][1] == dict(points)[repeat]
+
+
+def test_periodic_equal_ends_and_first_level():
+    points, repeat = prbs.periodic_points([1, 0, 1], ui=1.0, edge=0.1, low=0.0, high=1.0, lead=0, first=0.25)
+    assert points[0] == (0.0, 0.25)
+    assert repeat == pytest.approx(1.05, abs=1e-12)
+    assert points[-1] == pytest.approx((4.05, 1.0), abs=1e-12)
+    assert points[-2] == pytest.approx((3.05, 1.0), abs=1e-12)
+
+
+def test_periodic_cli():
+    result = run_cli("--order", "7", "--periodic", "--low-ua", "0", "--high-ua", "1000", "--first-ua", "10")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "+ r=7.25e-09"
+    assert lines[-2].endswith(")")
+    lines[-2] = lines[-2][:-1]
+    printed = np.array(parse_pwl("\n".join(lines[:-1])))
+    assert printed[0].tolist() == [0.0, 1e-5]
+    assert printed[-1, 0] - 7.25e-9 == pytest.approx(127 * 800e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [["--periodic", "--repeat", "2"], ["--first-ua", "10"]])
+def test_periodic_cli_rejects(args):
+    result = run_cli(*args)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_ngspice_repeats_the_periodic_source(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = run_cli("--order", "5", "--periodic", "--low-ua", "0", "--high-ua", "1000").stdout
+    (tmp_path / "pwl.cir").write_text(
+        "PWL repeat check\nVdata n 0 PWL(\n" + lines + "\nRload n 0 1k\n"
+        ".control\nset num_threads=1\ntran 10p 130n\nwrdata pwl.txt v(n)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "pwl.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "pwl.txt")
+    bits = np.array(prbs.prbs(5))
+    for copy in range(4):
+        centres = prbs.pattern_start(copy, bits.size) + (np.arange(bits.size) + 0.5) * 800e-12
+        levels = np.interp(centres, data[:, 0], data[:, 1])
+        np.testing.assert_allclose(levels, 1e-3 * bits, rtol=0, atol=1e-9)
