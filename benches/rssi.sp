@@ -16,10 +16,11 @@ Cloadn outn 0 50f
 Viph iph_ua 0 {iph_ua}
 
 * RANGE FLAG HOLD
-* Above the flag's set level (60 to 70 uA of fine drive) the operating point can leave the flag
-* between the rails (1.48 V at ss_hot and 500 uA). 1 kohm holds q in the mode expected at this
-* current, as in the range bench, and the figures stand only if the hold carries under 10 nA.
-* The hold stays through the transient, so its current is checked over the whole record too.
+* Above the flag's set level the operating point can leave the flag between the rails (1.48 V at
+* 500 uA and 0.87 V at 100 uA, this bench at ss_hot on the tree of 1493d87, extracted pair). 1 kohm
+* holds q in the mode expected at this current, as in the range bench, and the figures stand only
+* if the hold carries under 10 nA. The hold stays through the transient, so its current is checked
+* over the whole record too.
 Vhold hold 0 {iph_ua > 60 ? vdd : 0}
 Rhold hold xdut.xloop.q 1k
 Vmode mode_high 0 {iph_ua > 60 ? 1 : 0}
@@ -34,8 +35,9 @@ let high_op = v(xdut.high)
 let mode_high = v(mode_high)
 let hold_op_na = abs(i(vhold))*1e9
 let flag_ok = ((mode_high gt 0.5) and (high_op gt 0.9*vdd_op)) or ((mode_high lt 0.5) and (high_op lt 0.1*vdd_op))
-* pdbias is regulated near vdd - 0.2 V (vdd - 0.21 V at tt and 500 uA) and rises to vdd in the dark,
-* where the pass device can only source. Below vdd - 0.45 V the pass device has run out of headroom.
+* The supply holds pdbias 0.07 to 0.17 V above its reference, which sits about 0.28 V below vdd.
+* In the dark pdbias rises to vdd, since the pass device can only source. Below vdd - 0.45 V the
+* loop has lost regulation.
 let pdbias_ok = (pdbias_v gt vdd_op - 0.45) and (pdbias_v lt vdd_op + 1m)
 let reverse_ok = pdbias_v gt in_v
 let held = hold_op_na lt 10
