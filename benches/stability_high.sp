@@ -27,7 +27,8 @@ Rrssi rssi 0 1k
 * and the gain step closed. The latch and its loop also allow an operating point with the flag
 * between the rails, which gmin stepping can land on. 1 kohm therefore holds q at vdd, as in the
 * range bench, and the records are written only if the hold carries under 10 nA (the operating
-* point is then the receiver's own) and the flag sits at vdd.
+* point is then the receiver's own), the flag sits at vdd, pdbias is regulated and the photodiode
+* is reverse-biased.
 Vhold hold 0 {vdd}
 Rhold hold xloop.q 1k
 
@@ -47,7 +48,10 @@ let high_v = v(high)
 let hold_na = abs(i(vhold))*1e9
 echo "high_v = $&high_v"
 echo "hold_na = $&hold_na"
-if high_v > 0.9*v(vdd) and hold_na < 10
+* pdbias sits 0.07 to 0.17 V above a reference about 0.28 V below vdd
+let pdbias_ok = (v(pdbias) gt v(vdd) - 0.45) and (v(pdbias) lt v(vdd) + 1m)
+let reverse_ok = v(pdbias) gt v(in)
+if high_v > 0.9*v(vdd) and hold_na < 10 and pdbias_ok and reverse_ok
   alter vp_tia acmag=1
   ac dec 40 1k 20G
   set voltage_plot = $curplot
@@ -73,7 +77,7 @@ if high_v > 0.9*v(vdd) and hold_na < 10
   let i2 = vp_rep#branch
   wrdata replica_high.txt v1 i1 v2 i2
 else
-  echo "stability_high: the range flag is not held at vdd by the receiver itself, so no record is written"
+  echo "stability_high: the operating point is not the high mode's (flag held at vdd by the receiver itself, pdbias regulated, photodiode reverse-biased), so no record is written"
 end
 .endc
 .end
