@@ -12,10 +12,12 @@ Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
-* The operating point is taken at the 500 uA average, which the receiver reaches in its high mode from
-* power-up (range bench). The latch's two nodes are held in that state for the operating point only,
-* the loops settle around it, and the control section checks that the flag stays at vdd throughout
-* the record. A nodeset alone let gmin stepping drop the flag at the ss corners.
+* The bench starts in the high mode. .ic forces the latch's two nodes into it for the operating point
+* at the 500 uA average, the loops settle around it, and the control section checks that the flag stays
+* at vdd throughout the record. A nodeset alone let gmin stepping drop the flag at the ss corners.
+* The receiver's own approach to the high mode (power-down, wake-up, then a step of light) is left to
+* the acquisition bench (benches/acquisition.sp), and the range bench checks the mode reached from
+* power-up at a steady 500 uA.
 .ic v(xdut.xloop.q)={vdd} v(xdut.xloop.q_b)=0
 
 * PHOTOCURRENT
