@@ -569,3 +569,22 @@ The noise split printed zeros for groups it could not see
   empty group summed to zero like a quiet one.
 - Fix: a group with no device prints no figure and a line that says why. The pair's noise
   is its own group (150 nA at ss_hot in the runs of 84f4f11).
+
+Flag between the rails in the rssi and supply-loop benches
+----------------------------------------------------------
+
+- Symptom: the rssi bench's operating point had the range flag at 1.48 V at 500 uA and at
+  0.87 V at 100 uA at ss_hot. The stability bench probed the photodiode supply loop with the
+  flag at 0.86 V at 100 uA at tt and at 1.48 V at 500 uA at ss_hot, and the rssi compliance
+  deck swept with the flag between 1.43 and 1.80 V at tt and 500 uA. None of them looked at
+  the flag (single-bench runs on the tree of 1493d87, extracted pair, schematic supply).
+- Cause: the same states as in the range bench. Above the set level the latch and the loop
+  around it allow operating points with the flag half-set, and these decks neither held nor
+  checked it.
+- Fix: each deck holds q through 1 kohm in the mode expected at its current and prints its
+  figures, or writes its loop records and curve, only if the hold carries under 10 nA, the
+  flag sits at that mode's rail, pdbias lies between vdd - 0.45 V and vdd and the photodiode
+  is reverse-biased. The rssi bench keeps the hold through its transient and checks its
+  current over the record. The held states left every rssi figure unchanged at tt, ss_hot
+  and ff_hot and moved the supply loop's smallest margin by 0.001 deg (57.925 deg at tt and
+  62.103 deg at ss_hot, single-bench runs on the tree of 3566f06).
