@@ -588,3 +588,69 @@ Flag between the rails in the rssi and supply-loop benches
   current over the record. The held states left every rssi figure unchanged at tt, ss_hot
   and ff_hot and moved the supply loop's smallest margin by 0.001 deg (57.925 deg at tt and
   62.103 deg at ss_hot, single-bench runs on the tree of 3566f06).
+
+Input clamps released before the TIA ran
+----------------------------------------
+
+- Symptom: with 500 uA of DC light and the photodiode's junction in the deck, tia_in jumped
+  from 0.42 V to 2.10 V within 10 ns of the release of pd at tt, and the photodiode was
+  forward-biased by 0.61 V (scratch wake-up deck, tree of 1493d87, extracted pair).
+- Cause: the clamps opened with en while the cascode gate was still charging through 22 kohm
+  into 1.9 pF (about 40 ns). The stack carried nothing, the headers pulled the gain node to
+  vdd, and both the light and Rf charged the input.
+- Fix: the headers and the four clamps share one gate, head_b, which falls only once cas_g
+  has turned on a series nfet. A delayed release of the clamps alone did not do: with the
+  headers on and the stack off, Rf fed 0.6 mA from the gain node into the 1 um input clamp
+  and tia_in still reached 1.68 V.
+
+The TIA saturated with light beyond the fine sink
+-------------------------------------------------
+
+- Symptom: in the low mode, before the range flag set, tia_in sat at 1.17 V at tt with 500 uA
+  and near 2.1 V with 1 mA (scratch deck, schematic pair).
+- Cause: the sinks take the DC only once the loop has acquired, so the photocurrent ran
+  through Rf. With the gain node at its floor near 0.2 V, tia_in stood at the floor plus I Rf.
+- Fix: a diode-connected lvt device across Rf in each copy (the replica's is a dummy for
+  matching). At 1 mA, tia_in stays at or below 1.14 V at ss_hot_poly_low, the worst corner
+  (acquisition bench on the work tree of dd12fd6, extracted pair). On the schematic pair a
+  4 um device held tia_in at 1.18 V at tt in the low mode, and 16 um at 1.16 V at
+  ss_hot_poly_low. Beyond that the gain
+  does little, because the gain node's floor rises and the body effect grows with the
+  current.
+
+The input clamp could not carry 1 mA
+------------------------------------
+
+- Symptom: in power-down with 1 mA, tia_in reached 2.12 V at tt and 2.34 V at ss_cold.
+- Cause: the 1 um input clamp carries about 0.5 mA at tt.
+- Fix: a 4 um clamp in both copies, which holds tia_in at 0.20 V with 1 mA at ss_cold.
+
+pdbias fell when the hold let go
+--------------------------------
+
+- Symptom: at ss_cold with 1 mA, pdbias fell from 1.41 V to 0.53 V within 100 ns of the
+  release, while `in` stood at 1.07 V, so the photodiode was forward-biased by 0.54 V
+  (scratch deck, schematic pair and the 60 um hold of the fix below still released by en).
+- Cause: the hold opened with en, before the supply's bias and error amplifier ran, and the
+  light discharged the 101 pF filter at 10 mV/ns.
+- Fix: the hold's gate is pulled up through a pfet on pbias, so it lets go only once the
+  supply's bias is up. The hold is 60 um of hvt pfet, which carries 1 mA with 0.08 V of drop
+  at ss_cold in power-down. The smallest pdbias - in is now 0.31 V (1 mA at
+  ss_hot_poly_low, same runs). The planted fault hold_released_early ties that pfet's gate
+  to vss.
+
+The guard's wiring added feedback capacitance
+---------------------------------------------
+
+- Symptom: with the guards drawn, the bandwidth at ss_hot read 797 MHz (1531 MHz before) and
+  pair_zin_spread 16.95 % at ss_hot, past its 15 % (single-bench runs on the work tree of
+  76187ea before the fix, extracted pair).
+- Cause: the guard's drain and source strips run side by side, and its source bar and met4
+  drop sit near the feedback bar, so the extraction put 5.3 fF between tia_fb and tia_out
+  against 1.05 fF before. That capacitance adds to Cf. The response at ss_hot runs at about
+  -2.9 dB from 1 to 1.5 GHz, so 0.4 dB of extra droop moved the crossing far down.
+- Fix: Cf shrinks from a 3 um to a 2.2 um MIM in both copies, which brings the feedback
+  capacitance back. The |Zt| curves at tt, ss_hot and ff_cold are within 0.1 dB of those
+  before the guard. The bandwidth at ss_hot still reads 1003 MHz, because the curve there
+  now touches -3.01 dB near 1 GHz. Turning the guard round, with its outer strips on the
+  input, was worse (14.1 % against 13.4 % of spread at ss_hot with the 2.6 um Cf).
