@@ -38,7 +38,7 @@ Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 m
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
 Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
-Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ Cf 20 fF, loop phase margin
+Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ Cf 11 fF, and the guard adds about 5 fF of its own wiring: the 20 fF that sets the loop phase margin
 * gain step: in the high mode Rstep and the switch, about Rf/3, sit across Rf for 11.2 to 12.5 dB less Zt.
 * The switch is on the input side, because at the gain node it cost 13 to 19 deg of high-mode margin.
 Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ 600 ohm at tt, 660 ohm at ss_cold
