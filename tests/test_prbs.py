@@ -103,10 +103,51 @@ def test_bad_bits_fail(bits):
         prbs.pwl_points(bits)
 
 
+def periodic(points, t):
+    period = points[-1][0]
+    return waveform(points, np.mod(t, period))
+
+
+def test_period_bits_cross_mid_level_at_their_start():
+    ui = 800e-12
+    bits = prbs.prbs(7)
+    points = prbs.period_points(bits, ui=ui, edge=100e-12, low=-10e-6, high=10e-6)
+    assert points[-1][0] == pytest.approx(127 * ui)
+    centres = (np.arange(3 * 127) + 0.5) * ui
+    assert periodic(points, centres) == pytest.approx([10e-6 if bit else -10e-6 for bit in bits * 3])
+    # bit 6 is the first one, after six zeros
+    assert periodic(points, [6 * ui - 50e-12, 6 * ui, 6 * ui + 50e-12]) == pytest.approx([-10e-6, 0, 10e-6], abs=1e-15)
+
+
+def test_period_seam_carries_the_last_edge():
+    # PRBS7 ends in seven ones and starts with six zeros, so its falling edge straddles the seam
+    ui = 800e-12
+    points = prbs.period_points(prbs.prbs(7), ui=ui, edge=100e-12, low=0.0, high=20e-6)
+    assert points[0] == (0.0, 10e-6)
+    assert points[-1] == pytest.approx((127 * ui, 10e-6))
+    seam = 127 * ui
+    assert periodic(points, [seam - 50e-12, seam - 25e-12, seam + 25e-12, seam + 50e-12]) == \
+        pytest.approx([20e-6, 15e-6, 5e-6, 0], abs=1e-15)
+
+
+def test_period_without_a_seam_edge():
+    ui = 800e-12
+    points = prbs.period_points([1, 0, 1], ui=ui, edge=100e-12, low=0.0, high=1.0)
+    assert points[0] == (0.0, 1.0)
+    assert points[-1] == pytest.approx((3 * ui, 1.0))
+    assert periodic(points, (np.arange(6) + 0.5) * ui) == pytest.approx([1, 0, 1, 1, 0, 1])
+
+
+@pytest.mark.parametrize("keywords", [{"edge": 0.0}, {"edge": 800e-12}])
+def test_bad_period_settings_fail(keywords):
+    with pytest.raises(ValueError):
+        prbs.period_points([0, 1], **keywords)
+
+
 # COMMAND LINE
 
-def run_cli(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), "pwl", *args],
+def run_cli(*args, command="pwl"):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), command, *args],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -150,3 +191,25 @@ def test_ngspice_reads_the_source(tmp_path):
     points = prbs.pwl_points(prbs.prbs(5))
     check = np.linspace(0, 33e-9, 400)
     assert np.interp(check, data[:, 0], data[:, 1]) == pytest.approx(1e3 * waveform(points, check), abs=1e-4)
+
+
+def test_cli_prints_one_period():
+    result = run_cli("--order", "7", "--low-ua", "-10", "--high-ua", "10", command="period")
+    assert result.returncode == 0, result.stderr
+    expected = prbs.period_points(prbs.prbs(7), low=-10e-6, high=10e-6)
+    np.testing.assert_allclose(np.array(parse_pwl(result.stdout)), np.array(expected), rtol=1e-9, atol=0)
+
+
+def test_ngspice_repeats_the_period(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = run_cli("--order", "5", command="period").stdout
+    (tmp_path / "period.cir").write_text(
+        "PWL period check\nVdata n 0 PWL\n" + lines + "+ r=0 td=2n\nRload n 0 1k\n"
+        ".control\nset num_threads=1\ntran 10p 80n\nwrdata period.txt v(n)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "period.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "period.txt")
+    points = prbs.period_points(prbs.prbs(5))
+    check = np.linspace(2e-9, 80e-9, 800)
+    assert np.interp(check, data[:, 0], data[:, 1]) == pytest.approx(periodic(points, check - 2e-9), abs=1e-9)

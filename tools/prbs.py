@@ -62,6 +62,36 @@ def pwl_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6, lead=8):
     return points
 
 
+def period_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6):
+    """Corners of one period of the waveform, for a PWL that repeats from t = 0.
+
+    Bit k crosses mid-level at k * ui as in pwl_points, but there is no mean
+    level or preamble. When the last bit differs from the first, their edge is
+    split across the seam, so the period starts and ends at mid-level and a
+    source that repeats it from t = 0 has neither a step nor a missing edge.
+    """
+    if not 0 < edge < ui:
+        raise ValueError(f"edge {edge} must be positive and shorter than the UI {ui}")
+    bits = list(bits)
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+
+    levels = [high if bit else low for bit in bits]
+    seam = levels[0] if levels[0] == levels[-1] else (low + high) / 2
+    points = [(0.0, seam)]
+    if levels[0] != levels[-1]:
+        points.append((edge / 2, levels[0]))
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = index * ui
+            points.append((boundary - edge / 2, levels[index - 1]))
+            points.append((boundary + edge / 2, levels[index]))
+    if levels[0] != levels[-1]:
+        points.append((len(levels) * ui - edge / 2, levels[-1]))
+    points.append((len(levels) * ui, seam))
+    return points
+
+
 def pwl_lines(points, pairs_per_line=8):
     fields = [f"{time:.12g} {value:.12g}" for time, value in points]
     return ["+ " + " ".join(fields[index:index + pairs_per_line])
@@ -79,13 +109,22 @@ def main(argv=None):
     pwl.add_argument("--low-ua", type=float, default=0.0)
     pwl.add_argument("--high-ua", type=float, default=20.0)
     pwl.add_argument("--lead-bits", type=int, default=8)
+    period = commands.add_parser("period", help="print one period of a PWL that repeats from t = 0 (r=0)")
+    period.add_argument("--order", type=int, default=7)
+    period.add_argument("--ui-ps", type=float, default=800.0)
+    period.add_argument("--edge-ps", type=float, default=100.0)
+    period.add_argument("--low-ua", type=float, default=0.0)
+    period.add_argument("--high-ua", type=float, default=20.0)
     args = parser.parse_args(argv)
 
     try:
-        if args.repeat < 1:
-            raise ValueError("repeat must be at least 1")
-        points = pwl_points(prbs(args.order) * args.repeat, ui=args.ui_ps * 1e-12, edge=args.edge_ps * 1e-12,
-                            low=args.low_ua * 1e-6, high=args.high_ua * 1e-6, lead=args.lead_bits)
+        shape = dict(ui=args.ui_ps * 1e-12, edge=args.edge_ps * 1e-12, low=args.low_ua * 1e-6, high=args.high_ua * 1e-6)
+        if args.command == "period":
+            points = period_points(prbs(args.order), **shape)
+        else:
+            if args.repeat < 1:
+                raise ValueError("repeat must be at least 1")
+            points = pwl_points(prbs(args.order) * args.repeat, lead=args.lead_bits, **shape)
     except ValueError as error:
         print(f"prbs: {error}", file=sys.stderr)
         return 1
