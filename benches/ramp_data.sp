@@ -17,7 +17,7 @@ Cloadn outn 0 50f
 * 20 uA through wake-up, then 10 uA/us up to 105 uA and down to 12 uA, held to the end.
 * Faster ramps outrun the offset loop at the slow corners: without data, on the work tree of 1493d87,
 * the flag set at 74 uA at ss_cold on 25 uA/us, with 62 mV on the output, against 48 uA on 10 uA/us
-* and 43 uA on 5 uA/us (65, 72 and 62 uA at tt). The top covers the set at ss_hot_poly_low (near
+* and 43 uA on 5 uA/us (72, 65 and 62 uA at tt). The top covers the set at ss_hot_poly_low (near
 * 95 uA on this ramp), and the floor lies below the clear at ss_cold (near 17 uA).
 Vlight light 0 pwl(0 20u 4u 20u 12.5u 105u 21.8u 12u 23.5u 12u)
 
