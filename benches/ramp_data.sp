@@ -15,14 +15,19 @@ Cloadn outn 0 50f
 
 * AVERAGE LIGHT
 * 20 uA through wake-up, then 10 uA/us up to 105 uA and down to 12 uA, held to the end.
-* Faster ramps outrun the offset loop at the slow corners: without data, on the work tree of 1493d87,
-* the flag set at 74 uA at ss_cold on 25 uA/us, with 62 mV on the output, against 48 uA on 10 uA/us
-* and 43 uA on 5 uA/us (72, 65 and 62 uA at tt). The top covers the set at ss_hot_poly_low (near
-* 95 uA on this ramp), and the floor lies below the clear at ss_cold (near 17 uA).
+* A faster ramp outruns the offset loop at the slow corners. Without data the flag set at ss_cold at
+* 74 uA on 25 uA/us, with 62 mV on the output, against 48 uA on 10 uA/us and 43 uA on 5 uA/us (72, 65
+* and 62 uA at tt). With data at tt, halving this ramp moved the set and clear from 65 and 34 uA to 62
+* and 37 uA, and the disturbances from 0.11 and 0.48 us to 0.10 and 0.57 us. The top leaves 1 us of
+* ramp after the latest set (94 uA at ss_hot_poly_low), and the clear at ss_cold (17 uA) leaves 2 us
+* for the output to settle. Single runs while designing, work trees of 1493d87 and 76f61f9 (one
+* circuit), extracted pair.
 Vlight light 0 pwl(0 20u 4u 20u 12.5u 105u 21.8u 12u 23.5u 12u)
 
 * DATA
 * PRBS7 of 20 uA peak-to-peak about the average, 800 ps bits, 100 ps edges, from the ramp's start.
+* A fixed amplitude (the specification's PRBS7 amplitude) rather than a fixed extinction ratio, so
+* every corner crosses its thresholds with the same data. The light stays above 2 uA at the floor.
 * The PWL is one period from: python3 tools/prbs.py period --order 7 --low-ua -10 --high-ua 10
 * The current sources of this ngspice take no repeat, so the pattern repeats in a voltage source.
 Vdata data light PWL

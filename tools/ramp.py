@@ -84,6 +84,8 @@ def disturbance(centres, mean, change, window_end, period):
         raise ValueError(f"output has not settled {(end - change) * 1e6:.2f} us after the change "
                          f"at {change * 1e6:.3f} us")
 
+    # Each mode tracks the ramp with its own lag, so the output may move from the old level to the
+    # new one and still be undisturbed; only what lies beyond 10 mV of both counts.
     inside = (centres >= change) & (centres <= end)
     times = centres[inside]
     departed = (np.abs(mean[inside] - before) > BAND_V) & (np.abs(mean[inside] - settled) > BAND_V)
