@@ -103,10 +103,51 @@ def test_bad_bits_fail(bits):
         prbs.pwl_points(bits)
 
 
+def periodic(points, t):
+    period = points[-1][0]
+    return waveform(points, np.mod(t, period))
+
+
+def test_period_bits_cross_mid_level_at_their_start():
+    ui = 800e-12
+    bits = prbs.prbs(7)
+    points = prbs.period_points(bits, ui=ui, edge=100e-12, low=-10e-6, high=10e-6)
+    assert points[-1][0] == pytest.approx(127 * ui)
+    centres = (np.arange(3 * 127) + 0.5) * ui
+    assert periodic(points, centres) == pytest.approx([10e-6 if bit else -10e-6 for bit in bits * 3])
+    # bit 6 is the first one, after six zeros
+    assert periodic(points, [6 * ui - 50e-12, 6 * ui, 6 * ui + 50e-12]) == pytest.approx([-10e-6, 0, 10e-6], abs=1e-15)
+
+
+def test_period_seam_carries_the_last_edge():
+    # PRBS7 ends in seven ones and starts with six zeros, so its falling edge straddles the seam
+    ui = 800e-12
+    points = prbs.period_points(prbs.prbs(7), ui=ui, edge=100e-12, low=0.0, high=20e-6)
+    assert points[0] == (0.0, 10e-6)
+    assert points[-1] == pytest.approx((127 * ui, 10e-6))
+    seam = 127 * ui
+    assert periodic(points, [seam - 50e-12, seam - 25e-12, seam + 25e-12, seam + 50e-12]) == \
+        pytest.approx([20e-6, 15e-6, 5e-6, 0], abs=1e-15)
+
+
+def test_period_without_a_seam_edge():
+    ui = 800e-12
+    points = prbs.period_points([1, 0, 1], ui=ui, edge=100e-12, low=0.0, high=1.0)
+    assert points[0] == (0.0, 1.0)
+    assert points[-1] == pytest.approx((3 * ui, 1.0))
+    assert periodic(points, (np.arange(6) + 0.5) * ui) == pytest.approx([1, 0, 1, 1, 0, 1])
+
+
+@pytest.mark.parametrize("keywords", [{"edge": 0.0}, {"edge": 800e-12}])
+def test_bad_period_settings_fail(keywords):
+    with pytest.raises(ValueError):
+        prbs.period_points([0, 1], **keywords)
+
+
 # COMMAND LINE
 
-def run_cli(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), "pwl", *args],
+def run_cli(*args, command="pwl"):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), command, *args],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -152,58 +193,23 @@ def test_ngspice_reads_the_source(tmp_path):
     assert np.interp(check, data[:, 0], data[:, 1]) == pytest.approx(1e3 * waveform(points, check), abs=1e-4)
 
 
-# PERIODIC FORM
-
-def test_periodic_known_corners():
-    points, repeat = prbs.periodic_points([1, 0, 0], ui=1.0, edge=0.1, low=0.0, high=1.0, lead=2)
-    expected = [(0.0, 0.5), (0.95, 0.5), (1.05, 1.0), (1.95, 1.0), (2.05, 0.0), (2.95, 0.0), (3.05, 1.0),
-                (3.95, 1.0), (4.05, 0.0), (5.95, 0.0), (6.05, 1.0)]
-    np.testing.assert_allclose(np.array(points), np.array(expected), rtol=0, atol=1e-12)
-    assert repeat == pytest.approx(3.05, abs=1e-12)
-    # one period from the repeat corner to the last, equal levels at both ends
-    assert points[-1][0] - repeat == pytest.approx(3.0, abs=1e-12)
-    assert points[-1][1] == dict(points)[repeat]
-
-
-def test_periodic_equal_ends_and_first_level():
-    points, repeat = prbs.periodic_points([1, 0, 1], ui=1.0, edge=0.1, low=0.0, high=1.0, lead=0, first=0.25)
-    assert points[0] == (0.0, 0.25)
-    assert repeat == pytest.approx(1.05, abs=1e-12)
-    assert points[-1] == pytest.approx((4.05, 1.0), abs=1e-12)
-    assert points[-2] == pytest.approx((3.05, 1.0), abs=1e-12)
-
-
-def test_periodic_cli():
-    result = run_cli("--order", "7", "--periodic", "--low-ua", "0", "--high-ua", "1000", "--first-ua", "10")
+def test_cli_prints_one_period():
+    result = run_cli("--order", "7", "--low-ua", "-10", "--high-ua", "10", command="period")
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[-1] == "+ r=7.25e-09"
-    assert lines[-2].endswith(")")
-    lines[-2] = lines[-2][:-1]
-    printed = np.array(parse_pwl("\n".join(lines[:-1])))
-    assert printed[0].tolist() == [0.0, 1e-5]
-    assert printed[-1, 0] - 7.25e-9 == pytest.approx(127 * 800e-12, rel=1e-9)
+    expected = prbs.period_points(prbs.prbs(7), low=-10e-6, high=10e-6)
+    np.testing.assert_allclose(np.array(parse_pwl(result.stdout)), np.array(expected), rtol=1e-9, atol=0)
 
 
-@pytest.mark.parametrize("args", [["--periodic", "--repeat", "2"], ["--first-ua", "10"]])
-def test_periodic_cli_rejects(args):
-    result = run_cli(*args)
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
-def test_ngspice_repeats_the_periodic_source(tmp_path):
+def test_ngspice_repeats_the_period(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    lines = run_cli("--order", "5", "--periodic", "--low-ua", "0", "--high-ua", "1000").stdout
-    (tmp_path / "pwl.cir").write_text(
-        "PWL repeat check\nVdata n 0 PWL(\n" + lines + "\nRload n 0 1k\n"
-        ".control\nset num_threads=1\ntran 10p 130n\nwrdata pwl.txt v(n)\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "pwl.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    lines = run_cli("--order", "5", command="period").stdout
+    (tmp_path / "period.cir").write_text(
+        "PWL period check\nVdata n 0 PWL\n" + lines + "+ r=0 td=2n\nRload n 0 1k\n"
+        ".control\nset num_threads=1\ntran 10p 80n\nwrdata period.txt v(n)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "period.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    data = np.loadtxt(tmp_path / "pwl.txt")
-    bits = np.array(prbs.prbs(5))
-    for copy in range(4):
-        centres = prbs.pattern_start(copy, bits.size) + (np.arange(bits.size) + 0.5) * 800e-12
-        levels = np.interp(centres, data[:, 0], data[:, 1])
-        np.testing.assert_allclose(levels, 1e-3 * bits, rtol=0, atol=1e-9)
+    data = np.loadtxt(tmp_path / "period.txt")
+    points = prbs.period_points(prbs.prbs(5))
+    check = np.linspace(2e-9, 80e-9, 800)
+    assert np.interp(check, data[:, 0], data[:, 1]) == pytest.approx(periodic(points, check - 2e-9), abs=1e-9)
