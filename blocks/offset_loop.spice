@@ -9,6 +9,40 @@ XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=
 XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 5 point at L=1, VSG about 0.35 V above XMC1
 Cw_ib_loop ib_loop vss 10f
 
+* START-UP BOOST
+* After release XMB1 alone would take about 1.5 us to pull vbp down through the gates of every L = 6
+* mirror. A copy of the mirrors against half their current says when vbp is near its level. Until then
+* a strong pull-down works on vbp and the fine integrator is held at the pin level. Both stop by
+* themselves, and the detector's 2.5 uA is the only current left afterwards.
+XMPRD ready vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMPB, 5 uA
+XMNRD ready ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one XMB0 finger, so ready rises at half the mirrors' current
+XMPBS1 boost_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPBS2 boost ready boost_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNBS1 boost ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNBS2 boost en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBST vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA, vbp's 12 pF in about 0.15 us
+* The fine amplifier needs about 0.3 us more to charge its folding nodes, so the pin holds on until a
+* vbp-mirrored 2.5 uA has charged 1 pF past the inverter's threshold.
+XMPWM warm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, off once warm reaches vdd
+XCWM warm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, about 0.35 us at tt
+XMNWM warm boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNPR precharge warm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPPR precharge warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+
+* THRESHOLD REFERENCE
+* The photocurrent is absolute while ib_loop spans 0.67 to 1.46 of its typical value over the corners, so
+* thresholds made from ib_loop alone fall to two thirds in light at ss_cold. Each threshold is therefore
+* split: an ib_loop part that cancels the pedestals, and a part from a VGS over a poly resistor, which
+* moves only from 0.91 to 1.12 over the same corners, for the light itself.
+XMRP vref_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
+XMRA vref_d vref_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its VGS, about 0.73 V, sets the current
+XMRF vbv vref_d vref_r vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower
+XRR vref_r vss vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kohm, 6.9 uA at tt
+XCR vref_d vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, dominant pole of the follower loop
+* lvt, because a plain PMOS diode leaves the follower no headroom at ss_cold and 1.71 V. Every copy of
+* it drives a node that power-down pulls to vdd, so none of them leaks.
+XMRV vbv vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.9 uA
+
 * FINE ERROR AMPLIFIER
 * NMOS-input folded cascode, so the pair takes the output common mode (up to vdd - 0.15 V) without a divider
 Cw_outp outp vss 10f
@@ -58,24 +92,28 @@ XRSP pin_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ copy of XRS
 XRPIN pin_ref pin_r vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 12 kohm, 80 ns with the fine integrator
 XMPINN pin_r high integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMPINP under 2 kohm from 0.6 to 1.2 V at ss_hot
 XMPINP pin_r high_b integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the top of the fine range
+XMPRE pin_r precharge integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMPINN, closed while warm is low
 
 * COARSE ERROR AMPLIFIER
 * A copy of the fine one with a degenerated pair: 3.3 times less gm at the same 5 uA of slew current.
-XMTC1 tailc_p ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
-XMTC2 tailc_n ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
+* The 80 kohm turns every current mismatch below the pair into input offset: with the fine amplifier's
+* tails, folding sources and mirror it held 3.2 mV sigma at 500 uA at ss_cold, about 5 uA of coarse drive.
+* Those devices are therefore drawn larger than their fine copies.
+XMTC1 tailc_p ib_loop vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, 128 um2
+XMTC2 tailc_n ib_loop vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, 128 um2
 XRDC tailc_p tailc_n vss sky130_fd_pr__res_high_po w=0.35 l=85 $ 80 kohm, gm 62 uS down to 18 uS
 XMC3 foldc_p sense_p tailc_p vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM1
 XMC4 foldc_n sense_n tailc_n vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM2
-XMP3 foldc_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP1
-XMP4 foldc_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMP2
+XMP3 foldc_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=12 nf=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ XMP1's W/L at four times its area
+XMP4 foldc_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=12 nf=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ XMP2's W/L at four times its area
 XMC5 mirror_c vcp foldc_p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMC1
 XMC6 coarse vcp foldc_n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMC2
 * The coarse integrator swings 0.6 V more than the fine one, so its mirror is cascoded (wide-swing, gates at
 * the pin level): a plain one gave 12 mV of output offset at 500 uA at ss_hot.
 XMK3 mirror_c pin_ref mirror_cs vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 V VGS leaves 0.2 V on XMN3 at every corner
 XMK4 coarse pin_ref coarse_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMK3
-XMN3 mirror_cs mirror_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMN1
-XMN4 coarse_s mirror_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMN2
+XMN3 mirror_cs mirror_c vss vss sky130_fd_pr__nfet_01v8 w=6.67 l=20 nf=1 mult=1 m=1 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ XMN1's W/L at 2.8 times its area, L at the top of the model's range
+XMN4 coarse_s mirror_c vss vss sky130_fd_pr__nfet_01v8 w=6.67 l=20 nf=1 mult=1 m=1 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ XMN2's W/L at 2.8 times its area, L at the top of the model's range
 
 * COARSE INTEGRATOR
 XCCO coarse vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, sets the high mode's loop gain equal to the low mode's
@@ -92,9 +130,9 @@ XRSERC sinkc_r tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.1
 Cw_sinkc_r sinkc_r vss 5f
 
 * COARSE START
-* In the low mode the coarse integrator waits at the gate voltage that gives 161 uA, set by a twelfth copy
-* of the sink, so it starts above the clear threshold when the flag sets.
-XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=6 nf=1 mult=2 m=2 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ 13.4 uA, a twelfth of 161 uA
+* In the low mode the coarse integrator waits at the gate voltage that gives 210 uA, set by a twelfth copy
+* of the sink, so it starts above the clear threshold (121 uA at ss_cold, 213 uA at ff_hot) when the flag sets.
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=6 nf=1 mult=2 m=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 17.5 uA, a twelfth of 210 uA
 XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
 XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
 * The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
@@ -104,12 +142,14 @@ XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
 * COARSE UNWIND
 * When the light falls far below what the coarse sink takes, the driver clips near -0.1 V and the coarse
 * amplifier alone unwinds the integrator at about 0.35 V/us. A pair of its own pulls 5 uA more out of the
-* integrator while outp - outn stays below about -50 mV. Data never trips it: its node integrates the
-* pair's current against 8 uA, and the mean of the pair's current on data is near half its tail.
+* integrator while outp - outn stays below about -30 mV. Data never trips it: its node integrates the
+* pair's current against 7 uA, and the mean of the pair's current on data is near half its tail. With
+* 8 uA and a narrower pair it needed more than the -58 mV to which the driver clips in some samples at
+* ss_cold, and the recovery there took up to 2.6 us.
 XMTU tailu ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
-XMU1 unw sense_n tailu vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 80 % of the tail at about 50 mV
-XMU2 vdd sense_p tailu vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 mult=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMU1
-XMPU unw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=6 nf=1 mult=4 m=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 uA
+XMU1 unw sense_n tailu vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, 70 % of the tail at about 25 mV at ss_cold
+XMU2 fwd sense_p tailu vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XMU1
+XMPU unw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 mult=4 m=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 7 uA
 XCU unw vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a run of 7 bits moves the node under 0.1 V
 * The node falls only to the pair's source, near 0.8 V, so it drives an lvt PMOS against a 5 uA sink:
 * a plain PMOS passes under 0.1 uA at 0.9 V of VSG at ss_cold.
@@ -119,20 +159,45 @@ XMUD coarse unw_b unwd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1 ad=
 XMUH unwd high unws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
 XMUS unws ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, 1.6 V/us on XCCO
 
+* SLEW ASSIST
+* The unwind pair's other side. Its node falls while outp - outn stays above about 30 mV, and 5 uA more
+* then flows into the integrator of the active mode: the fine one up to the set, the coarse one after it.
+* The coarse amplifier alone slews at about 0.3 V/us, since its pair is degenerated.
+XMPF fwd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 mult=4 m=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copy of XMPU
+XCF fwd vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of XCU
+XMPFS fwd_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, carries nothing while the switches are open
+* The node idles up to 0.1 V under vdd, where an lvt switch passed enough at ff_hot to hold the output
+* 23 mV off. An lvt PMOS against 5 uA, as in the unwind, turns it into logic first.
+XMPFI fwd_b fwd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMPUI
+XMNFI fwd_b ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+XMNFN fwd_n fwd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPFN fwd_n fwd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPFD fwd_d fwd_n fwd_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMPFF integ high fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low mode only
+XMPFC coarse high_b fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
+
 * RANGE FLAG
-* Set: a quarter copy of the fine sink against 17.5 uA, so the flag sets at 70 uA of fine drive.
-XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=7 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 17.5 uA
+* Set: a quarter copy of the fine sink against 2.5 uA of ib_loop, the pedestal's quarter, and 17.3 uA of the
+* reference, so the flag sets near 69 uA of light at tt.
+XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
+XMPSETV set_n vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17.3 uA
 XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
-* Clear: a twelfth copy of the coarse sink against 12.5 uA, so the flag clears below 150 uA of coarse drive,
-* 37.5 uA beyond the high mode's pedestal.
-XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA
-XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
-XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
+* Clear: a quarter copy of the coarse sink against 25 uA of ib_loop, which cancels the pedestals less the
+* pin, and 15 uA of the reference, so the flag clears near 47 uA of light at tt. The high mode's dark
+* correction is about four times the low mode's, up to 28 uA at ss_cold over 30 samples, and with
+* thresholds from ib_loop alone the flag cleared only below 22.6 uA of light there. A one-finger copy
+* put about 4 % of current mismatch on the threshold, so the copy has three.
+XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=10 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
+XMPCLRV clr vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.33 l=2 nf=1 mult=4 m=4 ad=1.256 as=1.256 pd=9.24 ps=9.24 $ 15 uA
+XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three fingers of XMSC
+XRSCLR clr_s vss vss sky130_fd_pr__res_high_po w=1 l=3.09 $ 1.4 kohm, four times XRSC
 * Both comparator nodes float while vbp settles after wake-up, and the Cgd of their PMOS sources would pull
 * them down with it and set the flag. 200 fF to vdd holds each within 0.15 V.
 XCSET set_n vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 XCCLR clr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+* The reference needs about 0.1 us to come up after vbp, so set_n is held high until warm rises.
+XMSETH set_n warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
 * NAND latch, set-dominant: set_n low forces q high, clr high forces q low only while set_n is high.
 XMNCI clr_n clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPCI clr_n clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
@@ -169,5 +234,12 @@ XMCL8 unw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.
 * unw_b is pulled up rather than down: pulled down, the lvt PMOS above it leaked 0.38 uA at ff_hot.
 * The unwind switch it then closes is in series with one gated by high, which is low here.
 XMCL9 unw_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL10 ready en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the boost starts at release
+XMCL11 warm en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL12 fwd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+* fwd_b is pulled up for the same reason as unw_b. The switch it closes passes nothing, since vbp is at vdd.
+XMCL13 fwd_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL14 vbv en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
+XMCL15 vref_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends
