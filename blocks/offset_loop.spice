@@ -30,10 +30,10 @@ XMNPR precharge warm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m
 XMPPR precharge warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
 
 * THRESHOLD REFERENCE
-* The photocurrent is absolute while ib_loop spans 0.67 to 1.46 of its typical value over the corners, so
-* thresholds made from ib_loop alone fall to two thirds in light at ss_cold. Each threshold is therefore
-* split: an ib_loop part that cancels the pedestals, and a part from a VGS over a poly resistor, which
-* moves only from 0.91 to 1.12 over the same corners, for the light itself.
+* The photocurrent is absolute while ib_loop spans more than a factor of two over the corners, so
+* thresholds made from ib_loop alone move with it in light. Each threshold is therefore split: an ib_loop
+* part that cancels the pedestals, and a part from a VGS over a poly resistor, which moves by about a
+* fifth over the same corners, for the light itself.
 XMRP vref_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
 XMRA vref_d vref_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its VGS, about 0.73 V, sets the current
 XMRF vbv vref_d vref_r vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower
@@ -63,7 +63,7 @@ XCINT integ vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF, scaled with the s
 
 * FINE SINK
 XMS sink_d integ sink_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 14 point at L=0.3 at 60 uA, short L keeps the degeneration working up to 1 GHz
-XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ 4.5 kohm, keeps 0.18 V of VDS at 102 uA (the set threshold at ff_hot)
+XRS sink_s vss vss sky130_fd_pr__res_high_po w=1 l=12.7 $ 4.5 kohm, keeps 0.18 V of VDS at 102 uA, above the set threshold at every corner
 XRSER sink_d tia_in vss sky130_fd_pr__res_high_po w=1 l=1.9 $ 1 kohm isolates the sink drain from the line
 Cw_tia_in tia_in vss 10f
 
@@ -96,9 +96,9 @@ XMPRE pin_r precharge integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 m
 
 * COARSE ERROR AMPLIFIER
 * A copy of the fine one with a degenerated pair: 3.3 times less gm at the same 5 uA of slew current.
-* The 80 kohm turns every current mismatch below the pair into input offset: with the fine amplifier's
-* tails, folding sources and mirror it held 3.2 mV sigma at 500 uA at ss_cold, about 5 uA of coarse drive.
-* Those devices are therefore drawn larger than their fine copies.
+* The 80 kohm turns every current mismatch below the pair into input offset, which in the high mode moves
+* the coarse drive at a given light. The tails, folding sources and mirror are therefore drawn larger than
+* their copies in the fine amplifier.
 XMTC1 tailc_p ib_loop vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, 128 um2
 XMTC2 tailc_n ib_loop vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, 128 um2
 XRDC tailc_p tailc_n vss sky130_fd_pr__res_high_po w=0.35 l=85 $ 80 kohm, gm 62 uS down to 18 uS
@@ -144,10 +144,9 @@ XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
 * amplifier alone unwinds the integrator at about 0.35 V/us. A pair of its own pulls 5 uA more out of the
 * integrator while outp - outn stays below about -30 mV. Data never trips it: its node integrates the
 * pair's current against 7 uA, and the mean of the pair's current on data is near half its tail. With
-* 8 uA and a narrower pair it needed more than the -58 mV to which the driver clips in some samples at
-* ss_cold, and the recovery there took up to 2.6 us.
+* 8 uA and a narrower pair it needed about as much as the driver's clip in some samples at ss_cold.
 XMTU tailu ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
-XMU1 unw sense_n tailu vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, 70 % of the tail at about 25 mV at ss_cold
+XMU1 unw sense_n tailu vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, sized for 70 % of the tail at about 25 mV at ss_cold
 XMU2 fwd sense_p tailu vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XMU1
 XMPU unw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 mult=4 m=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 7 uA
 XCU unw vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a run of 7 bits moves the node under 0.1 V
@@ -166,8 +165,8 @@ XMUS unws ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.5
 XMPF fwd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 mult=4 m=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copy of XMPU
 XCF fwd vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of XCU
 XMPFS fwd_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, carries nothing while the switches are open
-* The node idles up to 0.1 V under vdd, where an lvt switch passed enough at ff_hot to hold the output
-* 23 mV off. An lvt PMOS against 5 uA, as in the unwind, turns it into logic first.
+* The node idles up to 0.1 V under vdd, where an lvt switch gated by the node itself passed enough at
+* ff_hot to hold the output off. An lvt PMOS against 5 uA, as in the unwind, turns it into logic first.
 XMPFI fwd_b fwd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMPUI
 XMNFI fwd_b ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMNFN fwd_n fwd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -178,16 +177,16 @@ XMPFC coarse high_b fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 
 * RANGE FLAG
 * Set: a quarter copy of the fine sink against 2.5 uA of ib_loop, the pedestal's quarter, and 17.3 uA of the
-* reference, so the flag sets near 69 uA of light at tt.
+* reference, so the flag sets near 71 uA of light at tt.
 XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
 XMPSETV set_n vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17.3 uA
 XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
 * Clear: a quarter copy of the coarse sink against 25 uA of ib_loop, which cancels the pedestals less the
 * pin, and 15 uA of the reference, so the flag clears near 47 uA of light at tt. The high mode's dark
-* correction is about four times the low mode's, up to 28 uA at ss_cold over 30 samples, and with
-* thresholds from ib_loop alone the flag cleared only below 22.6 uA of light there. A one-finger copy
-* put about 4 % of current mismatch on the threshold, so the copy has three.
+* correction is about four times the low mode's, and it must stay inside the clear threshold after a
+* burst at ss_cold. A one-finger copy put several percent of current mismatch on the threshold, so the
+* copy has three.
 XMPCLR clr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=10 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
 XMPCLRV clr vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.33 l=2 nf=1 mult=4 m=4 ad=1.256 as=1.256 pd=9.24 ps=9.24 $ 15 uA
 XMSCLR clr coarse clr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three fingers of XMSC

@@ -569,3 +569,76 @@ The noise split printed zeros for groups it could not see
   empty group summed to zero like a quiet one.
 - Fix: a group with no device prints no figure and a line that says why. The pair's noise
   is its own group (150 nA at ss_hot in the runs of 84f4f11).
+
+Acquisition with strong light took up to 7 us
+---------------------------------------------
+
+- Symptom: with 500 uA of DC light present at release, the output came within 10 mV 5.0 us
+  after release at tt, 6.9 us at ss_hot and 7.1 us at ss_cold, and the flag set 3.7 us after
+  release at tt (scratch deck of a wake-up with the photodiode's junction modelled, single
+  runs on the work tree of 1493d87, extracted pair).
+- Cause: three steps ran one after the other. XMB1's 5 uA alone pulled vbp down through the
+  gates of every L = 6 mirror (about 1.5 us), and the fine amplifier's folding nodes then
+  charged from zero. The fine integrator slewed from 0 V at 0.77 V/us to the set threshold.
+  After the set the degenerated coarse amplifier moved its integrator at about 0.3 V/us.
+- Fix: a detector of vbp's level drives a pull-down on vbp until the mirrors carry half their
+  current, and the fine integrator is held at the pin level until the amplifiers are up. The
+  unwind pair's other side pushes 5 uA into the active integrator while the output stays
+  above about 30 mV. In the same scratch deck on the work tree of e935f95 the output comes
+  within 10 mV 1.04 to 1.76 us after release over tt, ss_hot, ss_cold, ff_hot, ff_cold and
+  ss_hot_poly_low, and the wake-up row at 10 uA reads 0.37 to 1.09 us (wakeup bench at each
+  corner). The supply power at tt reads 23.4 mW (power bench).
+
+The slew assist held the output off at ff_hot
+---------------------------------------------
+
+- Symptom: with the first slew assist, whose lvt switch was gated by the assist's node
+  itself, the output settled at -23 mV with 500 uA at ff_hot (scratch acquisition deck,
+  single run while designing, extracted pair).
+- Cause: the node idles about 85 mV under vdd, and there the lvt switch passed a fraction of
+  a microamp into the coarse integrator, more than the degenerated coarse amplifier can take
+  out for a few millivolts of error.
+- Fix: an lvt PMOS against 5 uA turns the node into logic, as in the unwind, and a plain
+  PMOS switch is driven from it. The same deck then reads 1.0 mV at ff_hot.
+
+The flag stayed set after a burst at ss_cold
+--------------------------------------------
+
+- Symptom: over 30 mismatch samples at ss_cold, samples 6, 24 and 28 changed mode once, and
+  sample 27 recovered in 3.05 us (burst bench, single run on the work tree of 1493d87,
+  extracted pair). The flag stayed set at 10 uA, with its clear comparator resting between
+  the rails.
+- Cause: every threshold and pedestal was a copy of ib_loop, which runs at 0.67 of its
+  typical value at ss_cold, while the light is absolute. On a slow ramp the flag cleared below
+  22.3 uA there, 12 uA above the burst's 10 uA (ramp bench at ss_cold on the work tree of
+  1493d87). The high mode's dark correction is about four times the low mode's: sample 24
+  needed 4.5 uA more fine drive than the nominal at 10 uA in the low mode. The loop added its
+  own mismatch: the clear comparator was a one-finger copy of the coarse sink, and the
+  degenerated coarse amplifier turned the current mismatch of its tails, folding sources and
+  mirror into 3.2 mV sigma of output offset in the high mode at 500 uA (the same run).
+- Fix: each threshold now has an ib_loop part that cancels the pedestals and a part from a VGS
+  over a poly resistor for the light, which moves 0.91 to 1.12 of its typical value where
+  ib_loop moves 0.67 to 1.46 (scratch deck of the reference, single runs while designing). The
+  clear copy has three fingers, and the coarse amplifier's current sources are drawn at four
+  times their area (1.9 mV sigma in the same record on the work tree of e935f95). On the ramp
+  bench on the work tree of e935f95 the flag sets at 61.3 to 84.0 uA and clears at 39.4 to
+  56.5 uA over the six corners, with 21.9 to 29.8 uA of hysteresis (19.8 to 27.0 uA on
+  1493d87, at ss_cold, tt and ff_hot). The burst rows over 30 samples now run at tt and
+  ss_cold.
+- Tried and dropped: thresholds from ib_loop alone, raised together. Sample 24 needed a clear
+  threshold of 175 uA of coarse drive against 157 uA, and keeping 17 uA of hysteresis at
+  ss_cold would then have put the set threshold above 100 uA of light at ff_hot.
+
+The unwind did not trip at ss_cold
+----------------------------------
+
+- Symptom: with the thresholds fixed, samples 3 and 6 at ss_cold recovered from the burst in
+  2.4 and 2.6 us, with the coarse integrator falling at the coarse amplifier's own rate (burst
+  bench over 30 samples, single run while designing, extracted pair).
+- Cause: the driver clips near -60 mV in those samples, and the unwind pair, sized to take
+  80 % of its tail at about 50 mV at tt, needed about that much at ss_cold. Its node stopped
+  near 1.05 V and the switch hardly opened.
+- Fix: the pair is twice as wide and works against 7 uA rather than 8 uA, so it trips well
+  inside the driver's clip at ss_cold. The burst bench over 30 samples then reads 0.56 to
+  0.91 us at ss_cold and 0.30 to 0.46 us at tt, with two mode changes in every sample (work
+  tree of e935f95).
