@@ -36,7 +36,7 @@ XMPPR precharge warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m
 * fifth over the same corners, for the light itself.
 XMRP vref_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
 XMRA vref_d vref_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its VGS, about 0.73 V, sets the current
-XMRF vbv vref_d vref_r vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower
+XMRF vbv vref_d vref_r vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, L 1 so that its VGS leaves headroom under vbv at ss_cold
 XRR vref_r vss vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kohm, 6.9 uA at tt
 XCR vref_d vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, dominant pole of the follower loop
 * lvt, because a plain PMOS diode leaves the follower no headroom at ss_cold and 1.71 V. Every copy of
@@ -171,7 +171,7 @@ XMPFI fwd_b fwd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 mult=1 m=
 XMNFI fwd_b ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMNFN fwd_n fwd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPFN fwd_n fwd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
-XMPFD fwd_d fwd_n fwd_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMPFD fwd_d fwd_n fwd_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 5 uA with a few mV across it
 XMPFF integ high fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low mode only
 XMPFC coarse high_b fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
 
