@@ -13,7 +13,7 @@ away from the amplifier input without adding noise. A replica TIA gives the diff
 reference, a CML driver with 50 ohm back-termination drives the load, and a slow loop
 removes the offset and the average photocurrent by sinking current at the TIA input. A
 regulated supply feeds the photodiode's cathode (pdbias) and copies the photocurrent to the
-signal-strength output (rssi). Above about 60 uA of average light the receiver enters a high
+signal-strength output (rssi). Above about 70 uA of average light the receiver enters a high
 mode, in which a coarse sink takes the average current and a gain step lowers the
 transimpedance by about 12 dB. The main and replica TIAs are one drawn core (tia_pair); the
 line, driver, offset loop, photodiode supply and bias are schematic.
@@ -95,8 +95,8 @@ Modes
 
 Every figure of the specification is judged in the low mode at 10 uA of average
 photocurrent. Power-down returns the receiver to the low mode. The thresholds act on the
-two sinks' drives rather than on the light itself, so the flag sets near 60 uA and clears
-near 40 uA of average light (see Input range) and the hysteresis covers the shift of the
+two sinks' drives rather than on the light itself, so the flag sets near 71 uA and clears
+near 47 uA of average light at tt (see Input range) and the hysteresis covers the shift of the
 dark correction at a mode change. In the high mode the gain step (a resistor and switch
 across Rf in both TIAs) lowers the transimpedance by about 12 dB, so a 1 mA peak-to-peak
 signal stays within the driver's range.
@@ -142,7 +142,7 @@ Operating conditions
      - 10
      - 25
      - uA
-   * - Average photocurrent, whole range (high mode from about 60 uA)
+   * - Average photocurrent, whole range (high mode from about 70 uA)
      - 0
      -
      - 500
@@ -181,9 +181,8 @@ ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_col
 (1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for
 ff. Every figure is from transistors with the drawn pair extracted (capacitance only) and
 the other blocks as schematic, in single-bench runs of every bench at its rows' corners
-(the commands of ``make runs``, on the work tree of 0d5f162 and, for the model bench, of
-a8618df; the two differ only in the model and a deck of the datasheet's own). These are
-called the runs of a8618df. A row
+(the commands of ``make runs``, on the work tree of 44ff389). These are called the runs of
+44ff389. A row
 judged at one corner names it. The rows from
 the rssi error down are judged across the input range with the light named in each.
 
@@ -207,15 +206,15 @@ the rssi error down are judged across the input range with the light named in ea
      - dBohm
    * - -3 dB bandwidth
      - 0.3 pF photodiode
-     - 1531
-     - 1751
-     - 1859
+     - 1007
+     - 1745
+     - 1848
      - MHz
    * - Low cutoff (offset loop)
      - 10 uA average
-     - 263
-     - 412
-     - 588
+     - 262
+     - 410
+     - 585
      - kHz
    * - Input-referred noise current
      - 10 kHz to 1 GHz, ss_hot
@@ -227,55 +226,55 @@ the rssi error down are judged across the input range with the light named in ea
      - 3 sigma about the mean, 30 samples
      - -3.2
      -
-     - 3.3
+     - 4.0
      - mV
    * - Supply power
      - 1010 data at 1.25 Gb/s
      -
-     - 23.3
+     - 23.4
      -
      - mW
    * - Supply current in power-down
      - pd high, ff_hot
      -
      -
-     - 0.0050
+     - 0.0052
      - uA
    * - Wake-up time
      - pd release to offset within 10 mV of final
-     - 2.9
-     - 4.0
-     - 6.0
+     - 0.4
+     - 0.5
+     - 1.2
      - us
    * - Phase margin, main TIA loop with the line
      - low mode
-     - 98.8
-     - 98.8
-     - 99.7
+     - 98.2
+     - 98.9
+     - 100.3
      - deg
    * - Phase margin, replica TIA loop
      - low mode
-     - 96.5
-     - 97.5
-     - 98.9
+     - 96.9
+     - 97.6
+     - 99.1
      - deg
    * - Phase margin, offset loop
      -
-     - 86.8
-     - 87.4
+     - 86.7
+     - 87.3
      - 88.2
      - deg
    * - Phase margin, main TIA loop
      - high mode, 500 uA
-     - 75.3
-     - 79.3
-     - 89.0
+     - 75.5
+     - 79.4
+     - 88.0
      - deg
    * - Phase margin, replica TIA loop
      - high mode, 500 uA
-     - 78.3
-     - 80.6
-     - 83.3
+     - 77.7
+     - 80.5
+     - 83.7
      - deg
    * - Phase margin, photodiode supply loop
      - 2 uA to 1 mA
@@ -286,7 +285,7 @@ the rssi error down are judged across the input range with the light named in ea
    * - Vertical eye opening
      - PRBS7, 20 uA peak to peak
      -
-     - 96.6
+     - 95.4
      -
      - %
    * - Bit errors, PRBS7
@@ -309,33 +308,33 @@ the rssi error down are judged across the input range with the light named in ea
      - %
    * - Supply rejection, 100 MHz
      - photodiode on pdbias, 10 uA
-     - 28.7
-     - 29.0
-     - 30.1
+     - 29.4
+     - 29.7
+     - 30.7
      - dB
    * - Vertical eye opening with supply ripple
      - PRBS5, 20 mV peak to peak at 400 MHz
-     - 88.8
-     - 93.3
-     - 94.8
+     - 81.1
+     - 92.3
+     - 93.7
      - %
    * - Output offset
      - 0 to 500 uA, mode from power-up
-     - -0.2
+     - -0.3
      -
-     - 5.6
+     - 3.9
      - mV
    * - Low cutoff
      - 0 to 500 uA
-     - 148
+     - 135
      -
-     - 698
+     - 660
      - kHz
    * - Recovery after 5 us of 500 uA
      - within 10 mV
-     - 0.40
-     - 0.65
-     - 1.51
+     - 0.25
+     - 0.34
+     - 0.66
      - us
    * - Highest TIA input voltage
      - PRBS7 from 0 to 1 mA
@@ -354,8 +353,8 @@ the rssi error down are judged across the input range with the light named in ea
 
 Over the specification's ranges, slow devices at 85 C with poly and MIM at their low corner
 (ss_hot_poly_low, a crossing that every sign-off run also covers) give the lowest
-transimpedance, 64.1 dBohm, and the highest noise, 208 nA on the noise deck that the model
-bench runs there (runs of a8618df).
+transimpedance, 64.1 dBohm, and the highest noise, 207 nA on the noise deck that the model
+bench runs there (runs of 44ff389).
 
 Signal strength
 ---------------
@@ -369,11 +368,11 @@ rows allow 5 % of the reading plus 0.2 uA.
 .. image:: datasheet_rssi.png
 
 rssi against the photocurrent into 1 kohm at the five corners (top), and its error as a
-share of the allowance (bottom), from the plot runs of 84f4f11 (the rssi bench with the
+share of the allowance (bottom), from the plot runs of 44ff389 (the rssi bench with the
 photocurrent set at each point, no mismatch).
 
 The copy holds its allowance at 500 uA while rssi stays below the compliance voltage in the
-table, swept on the pin by the rssi_compliance deck at 500 uA (runs on the work tree of 07de86e, the sweep ending above vdd). A resistor
+table, swept on the pin by the rssi_compliance deck at 500 uA (plot runs of 44ff389, the sweep ending above vdd). A resistor
 of up to 2 kohm therefore serves the whole 500 uA range at every corner, and a larger one a
 smaller range, as long as the current times the resistor stays under the figure below.
 
@@ -408,7 +407,7 @@ differential output. The 100 pF on pdbias filters the rest above a few MHz.
 .. image:: datasheet_psrr.png
 
 Rejection of vdd at the differential output with 10 uA on the photodiode, psrr bench at the
-five corners, from the plot runs of 84f4f11.
+five corners, from the plot runs of 44ff389.
 
 Input range and overload
 ------------------------
@@ -420,14 +419,104 @@ closes. The flag clears once the coarse drive falls below its lower threshold.
 .. image:: datasheet_ramp.png
 
 The range flag (top) and the differential output (bottom) as the light ramps from 20 to
-150 uA and back at 3.25 uA/us, with no data, at tt, from the plot runs of 84f4f11. It sets at 61.2 uA and clears at 38.2 uA there. The set and clear
+150 uA and back at 3.25 uA/us, with no data, at tt, from the plot runs of 44ff389. It sets at 71.3 uA and clears at 47.0 uA there. The set and clear
 currents include the offset loop's lag on this ramp. Each mode change moves the output for
 a few hundred nanoseconds while the loop settles again.
 
 .. image:: datasheet_overload.png
 
-PRBS7 eye from 0 to 1 mA at tt, overload bench, from the plot runs of 84f4f11. The bench starts in the
+PRBS7 eye from 0 to 1 mA at tt, overload bench, from the plot runs of 44ff389. The bench starts in the
 high mode, so it shows the steady state and not the approach to it.
+
+Strong light
+------------
+
+The input is held safe from the first instant of strong light. In power-down the input
+clamp carries the photocurrent and pdbias stays near vdd. At release the TIAs' headers and
+input clamps switch together only once the TIAs' cascode gate is up, and the photodiode
+supply's hold lets go only once the supply's bias is up. Until the range flag sets, a
+diode-connected guard across each Rf carries the light that the sinks have not yet taken,
+so tia_in stays at the gain node's floor plus one VGS. The guard is off in normal
+operation.
+
+The figures below are from the acquisition benches, in which the photodiode has its
+junction (a diode with is = 1 pA and n = 1.2), so that light the receiver cannot take
+forward-biases it. Each record covers power-down, the release of pd and the acquisition,
+or the low mode at 10 uA and a step to PRBS7 of 0 to 1 mA. Minimum, typical and maximum
+are over the five corners and ss_hot_poly_low (extracted, runs of 44ff389).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 9 9 9 9
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Highest tia_in voltage
+     - power-down and wake-up, 500 uA present
+     - 0.89
+     - 0.95
+     - 1.04
+     - V
+   * - Highest tia_in voltage
+     - power-down and wake-up, 1 mA present
+     - 0.94
+     - 1.02
+     - 1.14
+     - V
+   * - Least photodiode reverse bias
+     - power-down and wake-up, 500 uA or 1 mA present
+     - 0.31
+     - 0.52
+     -
+     - V
+   * - Release to output within 10 mV
+     - 500 uA present
+     - 1.0
+     - 1.3
+     - 2.2
+     - us
+   * - Highest tia_in voltage
+     - step from 10 uA to PRBS7 of 0 to 1 mA
+     - 0.96
+     - 1.02
+     - 1.13
+     - V
+   * - Least photodiode reverse bias
+     - same step
+     - 0.30
+     - 0.45
+     -
+     - V
+   * - Bit errors
+     - same step, PRBS7 period from 5.08 us on
+     -
+     - 0
+     - 0
+     -
+   * - Range flag changes
+     - 20 uA pp PRBS7 on a 10 uA/us ramp from 20 to 105 to 12 uA
+     - 2
+     - 2
+     - 2
+     -
+   * - Output disturbance at a mode change
+     - same ramp, mean over one PRBS7 period back within 10 mV
+     - 0.13
+     - 0.19 (set), 0.32 (clear)
+     - 0.53
+     - us
+
+With 1 mA of DC light, past the 0.5 mA range, the output stays railed near +0.1 V, so the
+settling is given at 500 uA only. After the step the bits are error-free from the second
+PRBS7 period on at every corner. At a mode change the data stays on the outputs, but the
+mean of outp - outn moves to about -50 to -70 mV at a set and +50 to +70 mV at a clear for
+the disturbance time above. A fixed decision threshold at 0 V would lose bits while it
+lasts: 20 uA pp of data is about 50 mV pp at the output in the low mode. The bench counts
+no errors, so this is an estimate from the amplitudes.
 
 Model against the transistors
 -----------------------------
@@ -446,7 +535,7 @@ runs the receiver's own ac and noise decks in its own folder and compares.
 Four rows hold the model to the transistors at every corner: the -3 dB bandwidth within
 10 % (the specification's), the largest difference of the transimpedance's magnitude from 1 MHz to 1.5 GHz within 1 dB,
 the low cutoff within 10 %, and the input-referred noise within 10 % at ss_hot. The table
-below is from the model bench in the runs of a8618df (model against the extracted pair).
+below is from the model bench in the runs of 44ff389 (model against the extracted pair).
 
 .. generated by doc/tables.py: model
 
@@ -464,59 +553,59 @@ below is from the model bench in the runs of a8618df (model against the extracte
      - Low cutoff, transistors, kHz
      - Low cutoff, model, kHz
    * - tt
-     - 1751
-     - 1747
-     - 0.23
+     - 1745
+     - 1740
+     - 0.30
      - 68.12
-     - 67.96
-     - 0.21
-     - 412
-     - 404
+     - 67.95
+     - 0.22
+     - 410
+     - 403
    * - ss_hot
-     - 1531
-     - 1542
-     - 0.74
+     - 1007
+     - 1009
+     - 0.24
      - 68.14
      - 67.83
-     - 0.33
-     - 263
+     - 0.32
+     - 262
      - 253
    * - ss_cold
-     - 1680
+     - 1681
      - 1679
-     - 0.09
+     - 0.11
      - 69.80
      - 69.61
      - 0.21
-     - 348
-     - 340
+     - 346
+     - 339
    * - ff_hot
-     - 1822
-     - 1813
-     - 0.46
-     - 65.70
-     - 65.58
+     - 1810
+     - 1798
+     - 0.68
+     - 65.69
+     - 65.57
      - 0.23
-     - 472
+     - 471
      - 465
    * - ff_cold
-     - 1859
-     - 1853
-     - 0.36
+     - 1848
+     - 1840
+     - 0.43
      - 67.05
      - 66.99
-     - 0.13
-     - 588
-     - 582
+     - 0.14
+     - 585
+     - 580
    * - ss_hot_poly_low
-     - 1792
-     - 1787
-     - 0.27
-     - 64.13
+     - 1786
+     - 1779
+     - 0.39
+     - 64.12
      - 63.83
-     - 0.35
-     - 409
-     - 395
+     - 0.36
+     - 407
+     - 394
 
 .. end of generated table
 
@@ -543,55 +632,55 @@ and range benches at the same corner, in the same runs:
      - 0.02
      - -1.64
      - -1.64
-     - 29.3
-     - 29.0
-     - 17.6
-     - 17.5
+     - 29.9
+     - 29.7
+     - 18.2
+     - 18.0
    * - ss_hot
      - 0.04
      - 0.04
      - -1.75
      - -1.75
-     - 29.4
-     - 29.0
-     - 18.4
-     - 18.1
+     - 30.1
+     - 29.7
+     - 19.0
+     - 18.6
    * - ss_cold
      - -0.03
      - -0.03
      - -3.04
      - -3.04
-     - 29.0
-     - 28.7
-     - 17.1
-     - 16.9
+     - 29.7
+     - 29.4
+     - 17.8
+     - 17.6
    * - ff_hot
      - 0.14
      - 0.14
      - -0.42
      - -0.42
-     - 30.2
-     - 30.1
-     - 18.8
-     - 18.6
+     - 30.8
+     - 30.7
+     - 19.3
+     - 19.2
    * - ff_cold
      - 0.01
      - 0.01
      - -1.72
      - -1.72
-     - 30.0
-     - 29.8
-     - 18.0
-     - 18.0
+     - 30.7
+     - 30.5
+     - 18.8
+     - 18.7
    * - ss_hot_poly_low
      - 0.02
      - 0.02
      - -2.30
      - -2.30
-     - 30.8
-     - 30.4
-     - 19.3
-     - 19.1
+     - 31.6
+     - 31.2
+     - 20.1
+     - 19.8
 
 .. end of generated table
 
@@ -613,71 +702,71 @@ and range benches at the same corner, in the same runs:
      - same, range bench
      - Bandwidth, model, MHz
    * - tt
-     - 55.7
-     - 56.1
-     - 425
-     - 440
-     - 1960
+     - 55.8
+     - 56.0
+     - 388
+     - 398
+     - 1959
      - 55.6
      - 55.9
-     - 417
-     - 425
+     - 376
+     - 383
      - 1950
    * - ss_hot
      - 56.1
      - 56.7
-     - 297
-     - 318
-     - 1931
-     - 55.4
+     - 280
+     - 296
+     - 1932
+     - 55.3
      - 56.2
-     - 142
-     - 148
-     - 1917
+     - 126
+     - 135
+     - 1924
    * - ss_cold
      - 57.9
      - 58.3
-     - 463
-     - 484
-     - 1966
+     - 409
+     - 425
+     - 1973
      - 57.8
      - 58.2
-     - 512
-     - 532
-     - 1952
+     - 444
+     - 459
+     - 1958
    * - ff_hot
-     - 53.3
+     - 53.2
      - 53.4
-     - 414
-     - 420
+     - 360
+     - 366
      - 1982
+     - 52.9
+     - 53.1
+     - 286
+     - 284
+     - 1970
+   * - ff_cold
+     - 54.5
+     - 54.5
+     - 519
+     - 521
+     - 1990
+     - 54.5
+     - 54.5
+     - 603
+     - 604
+     - 1987
+   * - ss_hot_poly_low
      - 52.7
      - 53.1
-     - 308
-     - 319
-     - 1979
-   * - ff_cold
-     - 54.4
-     - 54.5
-     - 583
-     - 590
-     - 1993
-     - 54.4
-     - 54.5
-     - 691
-     - 698
-     - 1992
-   * - ss_hot_poly_low
-     - 52.6
-     - 53.1
-     - 412
-     - 434
-     - 2004
-     - 52.4
+     - 372
+     - 387
+     - 2002
+     - 52.3
      - 52.9
-     - 355
-     - 364
-     - 1991
+     - 309
+     - 324
+     - 1995
 
 .. end of generated table
 
@@ -696,13 +785,15 @@ Gaussian noise on both levels, 2 Q i_n with Q = 7.03. Signal and noise both pass
 fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate
 (937.5 MHz), and the output noise is integrated to 20 GHz and referred through the
 filtered 50 MHz transimpedance. The filter's noise bandwidth is 0.98 GHz, so the filtered
-noise (169 nA at tt) sits close to the noise integrated to 1 GHz without it (171.5 nA),
+noise (168.5 nA at tt, model bench in the runs of 44ff389) sits close to the noise
+integrated to 1 GHz without it (170.8 nA),
 and the receiver's response beyond 1 GHz adds little. Over the six corners of the model
-bench (runs of a8618df) the noise-only sensitivity runs from 1.98 uA OMA at ss_cold to
-2.90 uA at ss_hot_poly_low, 2.38 uA at tt.
+bench (runs of 44ff389) the noise-only sensitivity runs from 1.98 uA OMA at ss_cold to
+2.88 uA at ss_hot_poly_low, 2.37 uA at tt.
 
 ``make records`` runs the model bench at tt and ss_hot and the noise bench at ss_hot
-(``signoff sim``, one bench at one corner at a time, on the work tree of a8618df), then
+(``signoff sim``, one bench at one corner at a time, on the work tree of a8618df, before
+the protection against strong light; not run again since), then
 passes 2^20 bits of PRBS31 (x^31 + x^28 + 1, seeded with all ones) at 1.25 Gb/s with
 100 ps edges through the model's transimpedance and the same decision filter
 (``model/records.py``). The bit error rate at each sampling phase is the mean over the bits
@@ -766,16 +857,21 @@ Power-down and wake-up
 
 With pd high every branch from vdd to vss is open. The TIA pair's loads and cascode bias
 string are opened by hvt PMOS headers, both TIA inputs and both gain nodes are clamped to
-vss one buffer after the headers open, the driver's tails and pre-stage have footers, the
-offset loop's integrator is shorted to vss (zero correction), and the bias core and its
-start-up branch are off. Photocurrent that arrives in power-down flows into the input
-clamp. The supply current is 0.005 uA at ff_hot (extracted, runs of a8618df). pdbias is pulled to
-vdd, so the photodiode stays reverse-biased.
+vss on the headers' own gate, the driver's tails and pre-stage have footers, the offset
+loop's integrator is shorted to vss (zero correction), and the bias core and its start-up
+branch are off. Photocurrent that arrives in power-down flows into the 4 um input clamp,
+and a 60 um hvt switch holds pdbias near vdd, so the photodiode stays reverse-biased with up
+to 1 mA of light (see Strong light). The supply current is 0.005 uA at ff_hot (extracted,
+runs of 44ff389).
 
-When pd falls the bias restarts, the TIAs and driver come up, and the offset loop
-integrates from zero correction to the average photocurrent. The wake-up time runs from the release of pd with 10 uA of average photocurrent until the
-output offset stays within 10 mV of its final value: 4.0 us at tt and 6.0 us at ss_cold
-(extracted, runs of a8618df), against the specification's 10 us.
+When pd falls the bias restarts and the TIAs' cascode gate charges. The headers and the
+input clamps switch together once that gate is up, so the TIAs take the input from the
+clamps, and the photodiode supply's hold lets go once the supply's bias is up. The offset
+loop's start-up boost brings its mirror gate to its level and the loop integrates from
+zero correction to the average photocurrent. The wake-up time runs from the release of pd
+with 10 uA of average photocurrent until the output offset stays within 10 mV of its final
+value: 0.53 us at tt and 1.19 us at ss_hot, the worst corner (extracted, runs of 44ff389),
+against the specification's 10 us.
 
 Connecting the photodiode and the line
 --------------------------------------
@@ -823,8 +919,8 @@ a real attenuation pole above the band.
 
 Every coil is designed as a lumped spiral with a Q of 8 at 1 GHz and 10 fF of winding
 capacitance at each end, and the model and every bench assume exactly that. A coil of
-lower Q adds thermal noise (the coils give 31 nA of the model's 179 nA at ss_hot, model
-bench in the runs of a8618df) and damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
+lower Q adds thermal noise (the coils give 31 nA of the model's 178 nA at ss_hot, model
+bench in the runs of 44ff389) and damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
 line capacitor is drawn in the core.
 
 Curves
@@ -832,7 +928,7 @@ Curves
 
 Each curve is drawn by ``doc/plots.py`` from the runs of ``make plots`` (``signoff sim``,
 one bench at one corner at a time, with the drawn pair extracted, on the work tree of
-84f4f11), called the plot runs of 84f4f11 here and above. The model's curves use the
+44ff389), called the plot runs of 44ff389 here and above. The model's curves use the
 parameter record of the model bench in the same runs.
 
 .. image:: datasheet_zt.png
@@ -843,12 +939,13 @@ Transimpedance against frequency at the five corners: transistors with the extra
 .. image:: datasheet_noise.png
 
 Input-referred noise current density at ss_hot, noise bench on transistors (solid) and
-model (dashed). Above 30 MHz the two agree within 0.7 % and above 1 MHz within 1.7 %.
+model (dashed). Above 30 MHz the two agree within 0.7 % and above 1 MHz within 1.2 %, up to
+1 GHz.
 Below about 500 kHz the model's density falls well under the bench's, because the model
 holds no noise of the offset loop's error amplifier as it acts around the loop, only the
 sink's noise measured in place. That part matters only near and below the low cutoff,
-where the transimpedance falls away, and the integrated figures differ by 0.55 % (model
-bench at ss_hot in the runs of a8618df).
+where the transimpedance falls away, and the integrated figures differ by 0.36 % (model
+bench at ss_hot in the runs of 44ff389).
 
 .. image:: datasheet_eye.png
 

@@ -389,7 +389,7 @@ design are from single-bench runs of every corner on the work tree of commit ad9
        output rails with under 1 mV pp of data
      - breaks reliability and data
      - the coarse sink takes up to 500 uA and the gain step cuts Zt by about 12 dB
-     - rows overload_errors, overload_tia_in and overload_reverse_bias (no errors, tia_in at most 0.92 V, pdbias - in at least 0.40 V)
+     - rows overload_errors, overload_tia_in and overload_reverse_bias (no errors, tia_in at most 0.92 V, pdbias - in at least 0.40 V), which start in the high mode; the approach to it is covered by the acquisition rows of finding 36
    * - 32
      - The offset loop winds up
      - tt: after 5 us at 500 uA the output needs about 1.25 us to come back within 10 mV
@@ -423,3 +423,94 @@ design are from single-bench runs of every corner on the work tree of commit ad9
      - unknown: no line built from the kit's spirals has been simulated
      - none; the specification puts the coils outside the core as lumped elements
      - none
+
+Strong light at any moment
+--------------------------
+
+A review of the second phase as landed (green on a clean clone of 2476b34) found the
+receiver unprotected on its way into the high mode. Its key cases were run with the drawn
+pair extracted and the photodiode given its junction (a diode with is = 1 pA and n = 1.2),
+so that light the receiver cannot take forward-biases it. The failing cases are the
+review's own figures. Figures of the design are from the runs of 44ff389 (every bench at its
+rows' corners, extracted pair) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Strong light is unprotected until the range flag sets
+     - wake-up with 500 uA present: tia_in peaks at 2.16 V at tt with the photodiode
+       forward-biased by 0.62 V; at ss_hot tia_in sits at 1.34 V for about 4 us and the
+       output is back within 10 mV about 7 us after release; with 1 mA present tia_in
+       reaches 2.11 V at tt
+     - breaks the devices' 1.95 V rating and the photodiode's bias at every link start
+     - the headers and the four clamps of the pair share one gate, which falls only once the
+       cascode gate is up; a diode-connected lvt guard across Rf in each copy holds tia_in
+       at the gain node's floor plus one VGS until the flag sets, and Cf shrinks so that the
+       feedback capacitance stays as it was; a start-up boost on the loop's mirror gate and a
+       slew assist set the flag within about 1.4 us of release; the guard and the larger input
+       clamp add about 22 fF at tia_in, about 76 fF of the 80 fF budget with the gain switch
+       and the sinks
+     - rows acquisition_tia_in, acquisition_reverse_bias and acquisition_settling at 500 uA
+       and 1 mA, and acquisition_step_tia_in, acquisition_step_reverse_bias and
+       acquisition_step_errors at every corner: tia_in at most 1.14 V and pdbias - in at
+       least 0.31 V from power-down through wake-up, the output within 10 mV 1.0 to 2.2 us
+       after release with 500 uA; after the step tia_in at most 1.13 V, pdbias - in at least
+       0.30 V and no errors
+   * - 37
+     - Power-down does not hold the photodiode reverse-biased in strong light
+     - 1 mA at tt, pd high: pdbias falls to 0.70 V while `in` sits at 1.29 V, because the
+       20/0.5 hold saturates; at ss_hot with 500 uA pdbias is 1.32 V
+     - a parked lane with the far laser on forward-biases its photodiode
+     - a 60 um hvt hold that lets go only once the supply's bias is up, and a 4 um input
+       clamp in each copy, which holds tia_in at 0.20 V with 1 mA at ss_cold
+     - row acquisition_reverse_bias, whose record starts in power-down; fault
+       hold_released_early, the hold's pull-up gated by vss instead of pbias
+   * - 38
+     - The overload rows never see the approach
+     - the overload bench forces the latch high by ``.ic`` over 115 ns, and the burst bench
+       records no tia_in
+     - finding 36 goes unjudged
+     - the acquisition benches record tia_in and pdbias - in over the whole record, from
+       power-down through wake-up with 500 uA and 1 mA present, and from 10 uA in the low mode
+       through a step to PRBS7 of 0 to 1 mA
+     - the rows of finding 36; the overload bench's comment says that it starts in the high
+       mode
+   * - 39
+     - Operating points rest on ngspice's transient fallback with no check of their state
+     - rssi bench at 500 uA at ss_hot: the flag sits at 1.48 V, half-set; the stability
+       bench's supply-loop probes at 100 uA to 1 mA have no hold and no check
+     - a figure of a state that the receiver never reaches
+     - the rssi, stability, stability_high and rssi compliance decks hold the flag in the mode
+       expected at their current through 1 kohm, and give figures only if the hold carries
+       under 10 nA, the flag sits at its rail, pdbias lies between vdd - 0.45 V and vdd and
+       the photodiode is reverse-biased; otherwise they print a failure line
+     - rows rssi_accuracy, rssi_mismatch, stability_pdsupply, stability_tia_high and
+       stability_replica_high
+   * - 40
+     - The flag's thresholds are judged over mismatch at tt only
+     - ss_cold, 30 samples: one recovered in 3.05 us and three changed mode once; every
+       threshold scaled with ib_loop, so the flag cleared only below 22.3 uA of light at
+       ss_cold against the burst's 10 uA
+     - a burst can leave the receiver in the high mode at low light
+     - each threshold has an ib_loop part that cancels the pedestals and a part from a VGS
+       over a poly resistor for the light itself; the clear comparator is a three-finger
+       copy, the coarse amplifier is drawn larger and the unwind pair is wider
+     - rows burst_recovery_mismatch and burst_mode_changes_mismatch at tt and ss_cold
+       (0.31 to 0.41 us at tt and 0.57 to 1.00 us at ss_cold, two changes in every sample)
+   * - 41
+     - Mode changes under data are not judged
+     - each change moves the differential output to about -100 mV for 0.4 to 0.55 us, and no
+       bench ramps the light slowly through both thresholds with data on it
+     - a slowly fading link could chatter between the modes unseen
+     - the ramp_data bench: PRBS7 of 20 uA pp on a 10 uA/us ramp from 20 to 105 uA and down
+       to 12 uA
+     - row ramp_mode_changes at every corner; the disturbance of each change is printed and
+       given in the README
