@@ -290,7 +290,7 @@ make ci      # tables rebuilt and compared, the project's tests, signoff run on 
 
 `make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, draws the pair into `build/gds/tia_pair.gds`, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/` (`receiver.toml` and `tia_pair.toml`), and prints `signoff/pending`.
 
-On a clean clone of 76009b2 with an empty HOME, `.ci/run` took 27 min 24 s on the chip machine's 8 cores and exited 0: 555 tests passed, the receiver's sign-off took about 25 min 22 s (1307 s for its 53 spec items, 215 s for its 8 faults) and ended SIGNOFF PASS, and the pair's ended SIGNOFF PASS within a minute. The two longest benches are the ramp with data (about 9 CPU minutes a corner) and the step of the acquisition bench (about 8).
+On a clean clone of 76009b2 with an empty HOME, `.ci/run` took 27 min 24 s on the chip machine's 8 cores and exited 0: 555 tests passed, the receiver's sign-off took about 25 min 22 s (1307 s for its 53 spec items, 215 s for its 8 faults) and ended SIGNOFF PASS, and the pair's ended SIGNOFF PASS within a minute. The two longest benches are the ramp with data (up to 9.7 min a corner) and the step of the acquisition bench (up to 8.9 min), read from the run folders of the runs of 44ff389 with eight runs sharing the cores.
 
 Longer runs are make targets outside CI, with their last results above:
 
