@@ -585,7 +585,7 @@ def shared(sheet, strips):
 
 
 # HEADER AND CLAMP RELEASE
-def release(sheet):
+def release(sheet, en_x):
     """head_b's drive (a pfet in the header ring, two nfets in series in the NMOS ring) on a met4 line."""
     line = HEAD_B_X
     middle = sum(line) / 2
@@ -599,8 +599,8 @@ def release(sheet):
     sheet.stack(line[0], low, line[1], low + 0.5, "met1", "met4")
     pad = up["pad"]
     sheet.stack(pad[0], pad[1], pad[2], pad[3], "met1", "met2")
-    sheet.stack(18.98 - 0.2, pad[1] - 0.035, 18.98 + 0.2, pad[3] + 0.035, "met2", "met3")
-    sheet.rect("met2", 18.98 - 0.2, pad[1], pad[2], pad[3])
+    sheet.stack(en_x - 0.2, pad[1] - 0.035, en_x + 0.2, pad[3] + 0.035, "met2", "met3")
+    sheet.rect("met2", en_x - 0.2, pad[1], pad[2], pad[3])
     x0, y0, x1, y1 = up["diff"]
     sheet.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     gx0, gy0, gx1, gy1 = up["gates"]
@@ -620,7 +620,7 @@ def release(sheet):
     centre = en["centre"]
     sheet.rect("met1", centre - 0.115, en["pad"][3], centre + 0.115, 4.4)
     via_pad(sheet, centre, (4.0, 4.4))
-    sheet.rect("met2", 18.98 - 0.2, 4.0, centre + 0.16, 4.4)
+    sheet.rect("met2", en_x - 0.2, 4.0, centre + 0.16, 4.4)
     sheet.rect("nsdm", cas["diff"][0] - 0.125, cas["diff"][1] - 0.125, en["diff"][2] + 0.125, en["diff"][3] + 0.125)
 
     # the line, the clamps' gates and the header gates
@@ -753,7 +753,7 @@ def build():
     strips = bias_resistors(sheet)
     pmos_block(sheet)
     en_x, en_b_pad = shared(sheet, strips)
-    release(sheet)
+    release(sheet, en_x)
     guards(sheet)
     capacitors(sheet)
     ports(sheet, en_x, en_b_pad)

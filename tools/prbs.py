@@ -35,6 +35,26 @@ def pattern_start(repeat_index, length, ui=800e-12, lead=8):
     return (1 + lead + repeat_index * length) * ui
 
 
+def checked_bits(bits, ui, edge):
+    if not 0 < edge < ui:
+        raise ValueError(f"edge {edge} must be positive and shorter than the UI {ui}")
+    bits = list(bits)
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    return bits
+
+
+def edges(levels, ui, edge):
+    """Corners of a linear ramp of length edge centred on each boundary where the level changes."""
+    points = []
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = index * ui
+            points.append((boundary - edge / 2, levels[index - 1]))
+            points.append((boundary + edge / 2, levels[index]))
+    return points
+
+
 def pwl_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6, lead=8):
     """Corners of the photocurrent waveform as (time, value) pairs.
 
@@ -43,21 +63,12 @@ def pwl_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6, lead=8):
     of length edge centred on the bit boundary, so each bit crosses mid-level
     exactly at its start.
     """
-    if not 0 < edge < ui:
-        raise ValueError(f"edge {edge} must be positive and shorter than the UI {ui}")
     if lead < 0:
         raise ValueError("lead must not be negative")
-    bits = list(bits)
-    if not bits or any(bit not in (0, 1) for bit in bits):
-        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    bits = checked_bits(bits, ui, edge)
 
     levels = [(low + high) / 2] + [high if bit else low for bit in preamble(lead) + bits]
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            boundary = index * ui
-            points.append((boundary - edge / 2, levels[index - 1]))
-            points.append((boundary + edge / 2, levels[index]))
+    points = [(0.0, levels[0])] + edges(levels, ui, edge)
     points.append((len(levels) * ui, levels[-1]))
     return points
 
@@ -70,22 +81,14 @@ def period_points(bits, ui=800e-12, edge=100e-12, low=0.0, high=20e-6):
     split across the seam, so the period starts and ends at mid-level and a
     source that repeats it from t = 0 has neither a step nor a missing edge.
     """
-    if not 0 < edge < ui:
-        raise ValueError(f"edge {edge} must be positive and shorter than the UI {ui}")
-    bits = list(bits)
-    if not bits or any(bit not in (0, 1) for bit in bits):
-        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    bits = checked_bits(bits, ui, edge)
 
     levels = [high if bit else low for bit in bits]
     seam = levels[0] if levels[0] == levels[-1] else (low + high) / 2
     points = [(0.0, seam)]
     if levels[0] != levels[-1]:
         points.append((edge / 2, levels[0]))
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            boundary = index * ui
-            points.append((boundary - edge / 2, levels[index - 1]))
-            points.append((boundary + edge / 2, levels[index]))
+    points += edges(levels, ui, edge)
     if levels[0] != levels[-1]:
         points.append((len(levels) * ui - edge / 2, levels[-1]))
     points.append((len(levels) * ui, seam))
