@@ -455,8 +455,9 @@ rows' corners, extracted pair) unless a row names another run.
        cascode gate is up; a diode-connected lvt guard across Rf in each copy holds tia_in
        at the gain node's floor plus one VGS until the flag sets, and Cf shrinks so that the
        feedback capacitance stays as it was; a start-up boost on the loop's mirror gate and a
-       slew assist set the flag within about 1.4 us of release; the guard and the larger input
-       clamp add about 22 fF at tia_in, about 76 fF of the 80 fF budget with the gain switch
+       slew assist set the flag within about 1.4 us of release (scratch wake-up deck, extracted
+       pair, tree of e935f95); the guard and the larger input clamp add about 22 fF at tia_in
+       (ac of the extracted strips at tt), about 76 fF of the 80 fF budget with the gain switch
        and the sinks
      - rows acquisition_tia_in, acquisition_reverse_bias and acquisition_settling at 500 uA
        and 1 mA, and acquisition_step_tia_in, acquisition_step_reverse_bias and
@@ -470,7 +471,8 @@ rows' corners, extracted pair) unless a row names another run.
        20/0.5 hold saturates; at ss_hot with 500 uA pdbias is 1.32 V
      - a parked lane with the far laser on forward-biases its photodiode
      - a 60 um hvt hold that lets go only once the supply's bias is up, and a 4 um input
-       clamp in each copy, which holds tia_in at 0.20 V with 1 mA at ss_cold
+       clamp in each copy, which holds tia_in at 0.20 V with 1 mA at ss_cold (scratch deck,
+       schematic pair)
      - row acquisition_reverse_bias, whose record starts in power-down; fault
        hold_released_early, the hold's pull-up gated by vss instead of pbias
    * - 38

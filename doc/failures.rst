@@ -601,7 +601,8 @@ Input clamps released before the TIA ran
 - Fix: the headers and the four clamps share one gate, head_b, which falls only once cas_g
   has turned on a series nfet. A delayed release of the clamps alone did not do: with the
   headers on and the stack off, Rf fed 0.6 mA from the gain node into the 1 um input clamp
-  and tia_in still reached 1.68 V.
+  and tia_in still reached 1.68 V (scratch deck at tt, schematic pair, tree of 1493d87 with
+  the guard).
 
 The TIA saturated with light beyond the fine sink
 -------------------------------------------------
@@ -621,9 +622,11 @@ The TIA saturated with light beyond the fine sink
 The input clamp could not carry 1 mA
 ------------------------------------
 
-- Symptom: in power-down with 1 mA, tia_in reached 2.12 V at tt and 2.34 V at ss_cold.
+- Symptom: in power-down with 1 mA, tia_in reached 2.12 V at tt and 2.34 V at ss_cold
+  (scratch wake-up deck, schematic pair, while designing on the tree of 1493d87).
 - Cause: the 1 um input clamp carries about 0.5 mA at tt.
-- Fix: a 4 um clamp in both copies, which holds tia_in at 0.20 V with 1 mA at ss_cold.
+- Fix: a 4 um clamp in both copies, which holds tia_in at 0.20 V with 1 mA at ss_cold (same
+  deck).
 
 pdbias fell when the hold let go
 --------------------------------

@@ -71,7 +71,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 
 The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
 
-The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz, so a few fF at tia_in or across Rf move the crossing by hundreds of MHz. It read 1531 MHz before the guard across Rf was drawn and 1007 MHz now, although the |Zt| curve at ss_hot moved by under 0.1 dB at every frequency (-3.01 dB against -2.92 dB at 1 GHz; single ac runs on the work trees of 1493d87 and 76187ea with the 2.2 um Cf, see the failures). A 20 um coarse-sink switch in place of the 10 um one read 1057 MHz (single ac runs while designing). A pre-stage with longer loads and less current read 905 MHz there (see the failures). The same ac deck run in plain ngspice without the compatibility mode that signoff sets (`ngbehavior=hsa`) reads 1037 MHz at ss_hot (single run while designing, on the work tree of 2476b34). The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %.
+The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz, so a few fF at tia_in or across Rf move the crossing by hundreds of MHz. It read 1531 MHz before the guard across Rf was drawn and 1007 MHz now, although the |Zt| curve at ss_hot moved by under 0.1 dB at every frequency (-3.01 dB against -2.92 dB at 1 GHz; single ac runs on the extracted pair, work trees of 1493d87 and 76187ea with the 2.2 um Cf, see the failures). A 20 um coarse-sink switch in place of the 10 um one read 1057 MHz (single ac runs while designing). A pre-stage with longer loads and less current read 905 MHz there (see the failures). The same ac deck run in plain ngspice without the compatibility mode that signoff sets (`ngbehavior=hsa`) reads 1037 MHz at ss_hot (single run while designing, on the work tree of 2476b34). The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %.
 
 The project's own rows of the first phase, in the same runs:
 
@@ -129,7 +129,7 @@ The receiver keeps its input safe from the first instant of strong light, in pow
 - A 24 um diode-connected lvt guard across each Rf carries the light that the sinks have not yet taken, so tia_in stays near the gain node's floor plus one VGS. It is off in normal operation: the pair's new devices add 0.15 nA of noise at ss_hot (noise bench on the schematic pair, single run on the work tree of 44ff389). Its drawn wiring adds about 4 fF across Rf, so Cf shrank from a 3 um to a 2.2 um MIM (about 9 fF less).
 - The guard hangs 17.5 fF on tia_in, to ground and across Rf, and the 4 um input clamp 3.0 fF against 0.8 fF for the old 1 um one (ac of the extracted strips alone at tt, scratch deck on the work tree of 44ff389). With the gain switch (about 24 fF) and the sinks' port (about 30 fF) the additions at tia_in come to about 76 fF of their 80 fF budget.
 - In power-down a 4 um input clamp carries up to 1 mA, and a 60 um hvt switch holds pdbias near vdd. That switch lets go only once the photodiode supply's bias is up.
-- The offset loop's start-up boost pulls its mirror gate down hard until a copy of the mirrors says that it is near its level, and its slew assist pushes 5 uA more into the active integrator while the output stays above about 30 mV. The flag sets 0.64 to 1.35 us after a release with 500 uA present (the loop's scratch wake-up deck at every corner, work tree of e935f95, before the protection was merged).
+- The offset loop's start-up boost pulls its mirror gate down hard until a copy of the mirrors says that it is near its level, and its slew assist pushes 5 uA more into the active integrator while the output stays above about 30 mV. The flag sets 0.64 to 1.35 us after a release with 500 uA present (the loop's scratch wake-up deck at every corner, extracted pair, work tree of e935f95, before the protection was merged).
 
 The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the runs of 44ff389:
 
@@ -143,9 +143,9 @@ The acquisition benches give the photodiode its junction (a diode with is = 1 pA
 | Bit errors in the PRBS7 period from 5.08 us after the step | 0 | 0 | 0 at every corner | extracted pair |
 | Mode changes on a slow ramp with data | exactly 2 | 2 | 2 at every corner | extracted pair |
 
-With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 14 errors at ss_hot and 13 at ss_hot_poly_low). The eye in the period that the row judges is 89 to 94 % over the corners. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, before the merge of the protection).
+With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 14 errors at ss_hot and 13 at ss_hot_poly_low). The eye in the period that the row judges is 89 to 94 % over the corners. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
 
-`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389), so the bench keeps 10 uA/us. Runs of 44ff389:
+`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Runs of 44ff389:
 
 | Corner | Flag sets at | Flag clears at | Disturbance at the set | Disturbance at the clear | Period mean at its extreme, set and clear |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0
 
 During a mode change the data stays on the outputs, but their difference's mean moves: at a set it falls to about -50 to -70 mV, and at a clear it rises to about +50 to +70 mV, for the times in the table (the extreme is of the mean over one period, read from the same records). Data of 20 uA pp is about 50 mV pp at the output in the low mode and 13 mV pp in the high mode, so a shift of that size would close the eye at a fixed 0 V threshold while it lasts. A link should therefore expect errors for up to about 0.5 us at each mode change; the flag's hysteresis (about 30 uA at every corner here) keeps such changes rare. The set and clear currents on this ramp lag those of the datasheet's slower ramp without data by a few uA.
 
-The protection was worked first on the schematic, then on the drawn pair (see the failures). Before it, on the work tree of 1493d87 with a scratch copy of the wake-up deck, tia_in reached 2.16 V at tt with 500 uA present and the photodiode was forward-biased by 0.62 V. With the protection but before the offset loop's start-up boost and slew assist (acquisition bench at every corner on the work tree of dd12fd6), the output needed 5.0 us (tt) to 7.1 us (ss_cold) after release to come within 10 mV.
+The protection was worked first on the schematic, then on the drawn pair (see the failures). Before it, on the work tree of 1493d87 with a scratch copy of the wake-up deck and the extracted pair, tia_in reached 2.16 V at tt with 500 uA present and the photodiode was forward-biased by 0.62 V. With the protection but before the offset loop's start-up boost and slew assist (acquisition bench at every corner on the work tree of dd12fd6), the output needed 5.0 us (tt) to 7.1 us (ss_cold) after release to come within 10 mV.
 
 ### Drawn core
 
