@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability stability_high model tia_pair offset_range offset_ends \
-	rssi psrr ripple range burst overload acquisition acquisition_step ramp_data
+	rssi psrr ripple range burst overload acquisition acquisition_step ramp_data ac_high eye_high
 RAMPS := 1 100
 
 .PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots runs

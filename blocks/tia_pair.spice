@@ -25,25 +25,26 @@ Xcas_head cas_top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=
 Xcas_r1 cas_top cas_g vss sky130_fd_pr__res_high_po w=0.69 l=45 mult=1 m=1 $ 22 kohm, 30 uA
 Xcas_diode cas_g cas_g cas_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA/um, same density as the cascodes
-Xcas_r2 cas_s vss vss sky130_fd_pr__res_high_po w=0.69 l=27 mult=1 m=1 $ 13 kohm, 0.4 V, sets the input devices VDS
+Xcas_r2 cas_s cas_m vss sky130_fd_pr__res_high_po w=0.69 l=27 mult=1 m=1 $ 13 kohm, 0.4 V, sets the input devices VDS
 Xcas_dec cas_g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ 1.9 pF, holds the shared cascode gate at AC ground
 Xcas_clamp cas_g clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascodes off in power-down
 
 * MAIN TIA
 * resistor-loaded cascoded lvt common source; Rf straight from the gain node, so the stack is one VGS
-Xmain_in main_x tia_in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um, tables/gmid.md, lvt L 0.15), 3 mA, gm 31 mS, fT 74 GHz
+Xmain_in main_x tia_in main_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um, tables/gmid.md, lvt L 0.15), 3 mA, gm 31 mS, fT 74 GHz; source on the high-mode degeneration
 Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
 Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
 Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ Cf 11 fF, and the guard adds about 5 fF of its own wiring: the 20 fF that sets the loop phase margin
-* gain step: in the high mode Rstep and the switch, about Rf/3, sit across Rf for 11.2 to 12.5 dB less Zt.
+* gain step: in the high mode Rstep and the switch sit across Rf, and with the degeneration below
+* the TIA's Zt falls by about 12 dB (11.7 to 13.2 dB at the output over the corners).
 * The switch is on the input side, because at the gain node it cost 13 to 19 deg of high-mode margin.
-Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ 600 ohm at tt, 660 ohm at ss_cold
-Xmain_sw main_step high tia_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
-+ ad=1.21 as=0.99 pd=7.9 ps=6.33 $ 160 ohm on at ss_cold and 1.71 V (0.16 V overdrive), 100 ohm at tt; tia_fb on the four inner strips
+Xmain_step tia_out main_step vss sky130_fd_pr__res_high_po w=2.85 l=8 mult=1 m=1 $ 1.0 kohm: Rf' near 700 ohm, since A falls with Rf
+Xmain_sw main_step high tia_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=8 m=8
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.15 puts a third of the L 0.5 switch's gate area on tia_fb
 * hvt headers: a plain pfet at L 0.15 leaks 36 nA/um at ff_hot, the hvt one 5 pA/um
 Xmain_head main_top head_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 23 ohm on, counted in the load
@@ -57,16 +58,16 @@ Xmain_clamp_out tia_out head_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gain node low in power-down
 
 * REPLICA TIA
-Xrep_in rep_x rep_in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
+Xrep_in rep_x rep_in rep_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main input device
 Xrep_cas rep_out cas_g rep_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main cascode
 Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ copy of the main load
 Xrep_rf rep_out rep_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ copy of the main Rf
 Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ copy of the main Cf
-Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=4.0 mult=1 m=1 $ copy of the main gain step
-Xrep_sw rep_step high rep_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 mult=8 m=8
-+ ad=1.21 as=0.99 pd=7.9 ps=6.33 $ copy of the main switch
+Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=8 mult=1 m=1 $ copy of the main gain step
+Xrep_sw rep_step high rep_fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=8 m=8
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main switch
 Xrep_cin rep_in pdbias sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1 $ C_rep 0.3 pF, replica loop margin; returns to pdbias like the photodiode
 Xrep_head rep_top head_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 mult=16 m=16
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the main header
@@ -76,4 +77,45 @@ Xrep_clamp_in rep_in head_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the main input clamp
 Xrep_clamp_out rep_out head_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the main gain-node clamp
+* HIGH MODE: A LINE TERMINATION LIKE THE LOW MODE'S
+* The gain step alone cut Z_in = (Rf + RL)/(1 + A) to about 90 ohm against the line's 234 ohm, and
+* the line rang: 5 to 9 dB of peaking. In the high mode A steps down with Rf, so Z_in stays near
+* 250 to 310 ohm at 50 MHz: a sink takes part of the load current from each cascode node, and a
+* resistor degenerates each input device. With the sink the input devices run at 1.1 to 1.9 mA, so
+* the degeneration adds under 0.1 V and tia_in stays within 0.05 V of the low mode's level.
+Xhigh_p high_b high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the low-mode switches, about 0.1 pF of gates
+Xhigh_n high_b high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xmain_deg main_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.9 mult=1 m=2 $ 61 ohm: A near 3.4 with the sink's 1.1 to 1.9 mA left in the input device
+Xmain_short main_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=40 m=40
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 ohm in the low mode, 0.02 dB of Zt and 20 MHz of bandwidth at tt
+Xrep_deg rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.9 mult=1 m=2 $ copy of the main degeneration
+Xrep_short rep_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=40 m=40
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main short
+* The shorts open over about 1 us. Opened at once, the degeneration met the input devices at their
+* full current when the flag set with 1 mA of light still in the guards, and tia_in rose to 1.5 V
+* at ss_cold. A sink-mirrored 1.4 uA (tt) discharges the shorts' gates, so they open as the coarse sink
+* takes the light; they close in a few ns when the flag clears.
+Xshort_up short_g high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.7 pF of short gates in about 3 ns
+Xshort_down short_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 mult=1 m=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a 1/48 copy of the sink reference at W/L
+* Sink reference: vdd less one VGS over poly, as the loads set the TIA's own current, so the sink
+* tracks the load current over the corners (0.95 to 1.5 mA against 2.1 to 3.4 mA of load).
+Xsink_head sink_top high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the low mode
+Xsink_r sink_top sink_g vss sky130_fd_pr__res_high_po w=0.69 l=30 mult=1 m=1 $ 14 kohm, about 70 uA at tt
+Xsink_ref sink_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 mult=1 m=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sink finger
+Xsink_off sink_g high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the sinks off in the low mode
+Xmain_sink main_x sink_g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 mult=24 m=24
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 24 fingers, VDSAT 0.12 to 0.22 V under the cascode node's 0.41 to 0.51 V; 60 um2 for the copies' match
+Xrep_sink rep_x sink_g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 mult=24 m=24
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the main sink
+* The cascode gate rises about 0.12 V in the high mode, so the degenerated input devices keep their VDS.
+Xcas_lift cas_m vss vss sky130_fd_pr__res_high_po w=0.69 l=20 mult=1 m=1 $ 9.5 kohm under R2
+Xcas_lift_sw cas_m high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the lift in the low mode
 .ends tia_pair
