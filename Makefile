@@ -77,6 +77,7 @@ plots: layout
 	    --out build/datasheet/rssi_$$corner || exit 1; \
 	done
 	signoff sim signoff/datasheet/receiver.toml ramp --corner tt --out build/datasheet/ramp_tt
+	signoff sim -j 2 signoff/receiver.toml ac_high --corner tt --at iph_ua=100,500 --out build/datasheet/ac_high_tt
 	signoff sim -j 5 signoff/datasheet/receiver.toml rssi_compliance --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) \
 	  --at iph_ua=500 --out build/datasheet/rssi_compliance
 	$(PYTHON) doc/plots.py build/datasheet

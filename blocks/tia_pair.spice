@@ -93,14 +93,15 @@ Xmain_short main_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=
 Xrep_deg rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.9 mult=1 m=2 $ copy of the main degeneration
 Xrep_short rep_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=40 m=40
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main short
-* The shorts open over about 1 us. Opened at once, the degeneration met the input devices at their
-* full current when the flag set with 1 mA of light still in the guards, and tia_in rose to 1.5 V
-* at ss_cold. A sink-mirrored 1.4 uA (tt) discharges the shorts' gates, so they open as the coarse sink
-* takes the light; they close in a few ns when the flag clears.
+* The shorts open within 1.6 to 2.6 us of the flag's set. Opened at once, the degeneration met the
+* input devices at their full current while light was still in the guards, and tia_in rose to 1.5 V
+* at ss_cold with 1 mA; opened within 1 us, it rose to 1.19 V after a step of 1 mA pp at ss_hot.
+* A sink-mirrored 0.5 uA (tt) discharges the shorts' gates, so they open as the coarse sink takes
+* the light. They close in a few ns when the flag clears.
 Xshort_up short_g high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.7 pF of short gates in about 3 ns
-Xshort_down short_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 mult=1 m=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a 1/48 copy of the sink reference at W/L
+Xshort_down short_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 mult=1 m=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a 1/143 copy of the sink reference by W/L
 * Sink reference: vdd less one VGS over poly, as the loads set the TIA's own current, so the sink
 * tracks the load current over the corners (0.95 to 1.5 mA against 2.1 to 3.4 mA of load).
 Xsink_head sink_top high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1

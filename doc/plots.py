@@ -36,6 +36,9 @@ MIN_ROWS = 10
 RSSI_CURRENTS_UA = [0, 1, 2, 5, 10, 20, 50, 100, 200, 500]
 PSRR_BAND_HZ = (100e3, 1e9)
 RAMP_CORNER = "tt"
+MODES_CORNER = "tt"
+MODES_CURRENTS_UA = [100, 500]
+MODES_BAND_HZ = (100e3, 10e9)
 RAMP_START_S = 6e-6
 SIZE_IN = (6, 3.6)
 DPI = 100
@@ -235,6 +238,28 @@ def load_zin(root):
     return curves
 
 
+def load_modes(root):
+    """Zt of the low mode at 10 uA and of the high mode at each current, from the ac_high runs."""
+    curves = {}
+    for current in MODES_CURRENTS_UA:
+        folder = root / f"ac_high_{MODES_CORNER}" / "spec" / "ac_high" / f"{MODES_CORNER}_iph_ua_{current:.1f}"
+        if not folder.is_dir():
+            raise PlotError(f"no run folder {folder}")
+        for name, label in (("zt_high_curve.txt", f"high mode, {current} uA"), ("zt_low_curve.txt", "low mode, 10 uA")):
+            path = folder / name
+            if not path.is_file():
+                raise PlotError(f"{path} is missing")
+            data = table(path, 2)
+            freq = frequency(path, data, [0])
+            chosen = (freq >= MODES_BAND_HZ[0] * 0.999) & (freq <= MODES_BAND_HZ[1] * 1.001)
+            if np.count_nonzero(chosen) < MIN_ROWS:
+                raise PlotError(f"{path}: too few points in the band")
+            if np.any(data[chosen, 1] <= 0):
+                raise PlotError(f"{path}: |Zt| is not positive")
+            curves[label] = (freq[chosen], 20 * np.log10(data[chosen, 1]))
+    return curves
+
+
 # DRAWING
 def figure(rows=1):
     fig, axes = plt.subplots(rows, 1, figsize=SIZE_IN, sharex=True, squeeze=False)
@@ -389,6 +414,28 @@ def draw_ramp(curves, path):
     save(fig, path)
 
 
+def draw_modes(curves, path):
+    fig, (axis,) = figure()
+    styles = {"low mode, 10 uA": ("black", "-")}
+    shades = ["tab:red", "tab:blue"]
+    for index, current in enumerate(MODES_CURRENTS_UA):
+        styles[f"high mode, {current} uA"] = (shades[index % len(shades)], "-")
+    for label, (freq, zt) in curves.items():
+        colour, line = styles[label]
+        axis.semilogx(freq, zt, color=colour, linestyle=line, linewidth=1.2, label=label)
+    axis.set_xlim(*MODES_BAND_HZ)
+    low = min(zt.min() for _, zt in curves.values())
+    high = max(zt.max() for _, zt in curves.values())
+    axis.set_ylim(max(low, high - 40) - 2, high + 3)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("|Zt| (dBohm)")
+    axis.set_title(f"Transimpedance in both modes, {MODES_CORNER}")
+    axis.legend(fontsize=7, loc="lower left")
+    axis.grid(True, which="major", linewidth=0.3)
+    fig.tight_layout()
+    save(fig, path)
+
+
 FIGURES = {
     "zt": (load_zt, draw_zt),
     "noise": (load_noise, draw_noise),
@@ -399,6 +446,7 @@ FIGURES = {
     "rssi": (load_rssi, draw_rssi),
     "psrr": (load_psrr, draw_psrr),
     "ramp": (load_ramp, draw_ramp),
+    "modes": (load_modes, draw_modes),
 }
 
 

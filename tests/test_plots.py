@@ -152,3 +152,48 @@ def test_ramp_that_never_set_fails(tmp_path):
     result = run(tmp_path / "runs", tmp_path / "out", "ramp")
     assert result.returncode != 0
     assert "no set_ua" in result.stderr
+
+
+def write_modes(root, currents=(100, 500), low_scale=1.0):
+    freq = np.logspace(3, 10, 281)
+    for current in currents:
+        folder = root / "ac_high_tt" / "spec" / "ac_high" / f"tt_iph_ua_{current:.1f}"
+        folder.mkdir(parents=True)
+        high = 600 / np.abs(1 + 1j * freq / 1.8e9)
+        low = low_scale * 2500 / np.abs(1 + 1j * freq / 1.8e9)
+        np.savetxt(folder / "zt_high_curve.txt", np.column_stack([freq, high]))
+        np.savetxt(folder / "zt_low_curve.txt", np.column_stack([freq, low]))
+
+
+def test_modes_png_from_synthetic_runs(tmp_path):
+    write_modes(tmp_path / "runs")
+    result = run(tmp_path / "runs", tmp_path / "out", "modes")
+    assert result.returncode == 0, result.stderr
+    png = (tmp_path / "out" / "datasheet_modes.png").read_bytes()
+    assert png.startswith(b"\x89PNG")
+
+
+def test_modes_curves_read_both_modes(tmp_path):
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plots
+    write_modes(tmp_path / "runs")
+    curves = plots.load_modes(tmp_path / "runs")
+    assert set(curves) == {"low mode, 10 uA", "high mode, 100 uA", "high mode, 500 uA"}
+    freq, low = curves["low mode, 10 uA"]
+    _, high = curves["high mode, 500 uA"]
+    step = np.interp(50e6, freq, low) - np.interp(50e6, freq, high)
+    assert abs(step - 20 * np.log10(2500 / 600)) < 0.01
+
+
+def test_modes_missing_current_fails(tmp_path):
+    write_modes(tmp_path / "runs", currents=(500,))
+    result = run(tmp_path / "runs", tmp_path / "out", "modes")
+    assert result.returncode != 0
+    assert "no run folder" in result.stderr
+
+
+def test_modes_negative_curve_fails(tmp_path):
+    write_modes(tmp_path / "runs", low_scale=-1.0)
+    result = run(tmp_path / "runs", tmp_path / "out", "modes")
+    assert result.returncode != 0
+    assert "not positive" in result.stderr
