@@ -730,3 +730,74 @@ The unwind did not trip at ss_cold
   inside the driver's clip at ss_cold. The burst bench over 30 samples then reads 0.56 to
   0.91 us at ss_cold and 0.30 to 0.46 us at tt, with two mode changes in every sample (work
   tree of e935f95).
+
+The high mode rang on the line
+------------------------------
+
+- Symptom: with the range flag held set, the receiver's response peaked by 7.5 dB near
+  1.2 GHz at tt and 500 uA (ac_high bench at tt, extracted pair, work tree of db65239), and
+  PRBS7 of 100 uA pp about 150 uA left a 78.9 % eye at tt (eye_high bench, same tree).
+- Cause: the gain step sits across Rf, so it cut the TIA's input impedance
+  (Rf + RL)/(1 + A) to about 90 ohm, against the line's 234 ohm middle section. The
+  photodiode end of the line is open, so the mismatch at the TIA end rang.
+- Fix: in the high mode A falls with Rf. A sink takes about 1 to 1.5 mA from each cascode
+  node, and a 61 ohm resistor degenerates each input device, shorted in the low mode. Z_in
+  at 50 MHz is 250 to 314 ohm over the corners, and tia_in sits within 0.05 V of its
+  low-mode level, because the input devices run at 1.1 to 1.9 mA (schematic, scratch
+  operating-point deck at 500 uA on the work tree of 10f5b83). The peaking is at most 0.64 dB
+  (ff_cold) and the bandwidth at least 760 MHz on the schematic (ac_high at every corner,
+  same tree).
+- Tried and dropped, all on the schematic while designing:
+
+  - Degeneration alone (about 60 ohm) flattened the response, but raised tia_in by about
+    0.15 V. The driver's pre-stage, which biases itself from the TIA outputs, lost its tail
+    headroom and the step came out at 20 dB. With the pre-stage's common source lifted by a
+    switched 64 ohm, the pre-stage current matched the low mode's, but the gain-step switch
+    lost its overdrive at ss_cold with tia_fb near 0.95 V (the step fell to 8.9 dB there),
+    the overload bench's tia_in reached 1.18 V at ss_cold, and at the flag's set with 1 mA
+    of light the degenerated input devices at full current took tia_in to 1.47 V.
+  - A transmission gate for the gain step: with both ends near 1.0 V at ss_cold and 1.71 V
+    neither device conducted well, and the TIA's Zt stayed at 852 ohm.
+  - Resistors across the line's coils in the high mode (ideal, for the experiment): at best
+    3.0 dB of peaking, with 150 ohm across the coil at the TIA end.
+  - A capacitor on each gain node in the high mode (ideal): 4 pF left 3.0 dB of peaking and
+    868 MHz.
+  - A series resistor at the TIA input (ideal): 180 ohm left 0.36 dB of peaking, but the
+    switch that shorts it in the low mode would sit at tia_in's 0.8 V, where an NMOS of
+    10 ohm needs about 100 um of width and some 150 fF at the input.
+  - The gain step in the driver's pre-stage: 1 mA pp through the 2 kohm Rf needs 2 V pp at
+    the gain node, so the TIA itself must step.
+
+The sink's first cut ran in triode
+----------------------------------
+
+- Symptom: the first sink, one-micron fingers at about 70 uA each, carried 0.75 to 1.2 mA
+  over the corners instead of about 1.5 mA (schematic, scratch operating-point deck).
+- Cause: at that density the reference's VGS was 1.06 V and the sinks' VDSAT was larger than
+  the cascode node's 0.31 to 0.40 V.
+- Fix: 24 fingers of 5 um at L 0.5 with a 5 um reference, VDSAT 0.12 to 0.22 V under a
+  cascode node of 0.41 to 0.51 V (with the lift of the cascode gate).
+
+The degeneration at the flag's set
+----------------------------------
+
+- Symptom: with 1 mA of light present from power-down, tia_in reached 1.47 V at ss_cold when
+  the flag set (acquisition bench on the schematic, with the sink and the lift in place and
+  the shorts switched with the flag).
+- Cause: when the flag sets, light the sinks have not yet taken flows through the guards
+  and the input devices, which then carry their full current. Degenerated at once, they
+  needed a VGS plus 0.25 V.
+- Fix: the shorts open slowly, driven by a 0.5 uA copy of the sink reference. Opened within
+  about 1 us, tia_in still reached 1.19 V at ss_hot; opened within 1.6 to 2.6 us, it reaches
+  1.14 V at ss_hot and 1.15 V at ss_cold and ss_hot_poly_low (same bench, schematic).
+
+The eye bench's time step hid the ringing
+-----------------------------------------
+
+- Symptom: the high-mode eye at tt and 150 uA read 84.3 % with a 20 ps largest step, 81.5 %
+  with 10 ps, and 78.9 % with 5 ps and with 2.5 ps (eye_high deck, extracted pair, work
+  tree of db65239, before the fix).
+- Cause: larger steps smoothed the line's ringing near 1.2 GHz.
+- Fix: the eye_high bench steps at most 5 ps. On the fixed design 5 and 10 ps agree within
+  0.04 points, and reading the second period rather than the third moves the eye by
+  0.02 points (ss_hot, 150 uA, schematic).
