@@ -189,14 +189,16 @@ CLAMP_IN_W = 4.0
 IN_Y, CAS_Y, NMOS_W = 0.0, 9.3, 6.0
 TIA_IN_BUS = (-1.25, -0.75)
 REP_IN_BUS = (-2.05, -1.55)
+MAIN_S_BUS = (-3.05, -2.35)      # met2, input sources of each copy
+REP_S_BUS = (-4.05, -3.35)
 MAIN_X_BUS = (6.3, 6.8)
 REP_X_BUS = (7.1, 7.6)
 CLAMP_LINE = (7.9, 8.4)          # met2, head_b to the four clamps, then clamp_on from the inverter to the cascode clamp
 CAS_G_BUS = (CAS_Y - GATE_GAP - BAR, CAS_Y - GATE_GAP)
 REP_OUT_BUS = (15.8, 17.3)
 TIA_OUT_BUS = (17.9, 19.4)
-NMOS_RING = (-3.0, 20.4)
-VSS_BUS = (-5.5, -3.0)
+NMOS_RING = (-4.75, 20.4)
+VSS_BUS = (-7.25, NMOS_RING[0])
 
 # resistors
 RES_Y = 23.5
@@ -204,12 +206,13 @@ RES_GAP = 0.8
 LOAD_W, LOAD_L, RF_W, RF_L = 5.73, 4.0, 1.41, 7.5
 BIAS_W, BIAS_X, BIAS_PITCH = 0.69, 15.9, 1.19
 R1_SEGMENTS, R1_L, R2_SEGMENTS, R2_L = 5, 9.0, 4, 6.75
+LIFT_SEGMENTS, LIFT_L = 4, 5.0   # cascode-bias lift under r2
 
 # gain step: Rstep outside each dummy, switches in their own ring above the resistor row
-STEP_W, STEP_L = 2.85, 4.0
+STEP_W, STEP_L = 2.85, 8.0
 SWITCH_RING = (34.2, 43.41)
 SWITCH_HALF = 15.0                # ring from -15 to 15 um
-SWITCH_Y, SWITCH_W, SWITCH_L, SWITCH_FINGERS = 35.9, 6.0, 0.5, 8
+SWITCH_Y, SWITCH_W, SWITCH_L, SWITCH_FINGERS = 35.9, 6.0, 0.15, 8
 SWITCH_X = -14.0                  # first contact column of the main switch, mirrored for the replica
 STEP_RISER = (-13.9, -13.5)       # met2 from the top head of Rstep to the switch
 STEP_NODE_BAR = (35.1, 35.5)      # met1, joins the outer strips
@@ -241,8 +244,19 @@ CF_X, CF_Y = -14.5, RES_Y + 2.0
 CREP_X, CREP_Y, CREP = 30.0, -1.0, 12.0
 CDEC_X, CDEC_Y, CDEC = 30.0, 14.0, 30.0
 PDBIAS_TAB = (34.0, -2.6, 38.0, -1.0)   # met3 tab on C_rep's bottom plate for the pin
-DEC_PLATE = [(29.8, 12.4, 60.2, 44.2), (43.4, -5.5, 60.2, 12.4)]   # vss bottom plate of the decoupling MIM
+DEC_PLATE = [(29.8, 12.4, 60.2, 44.2), (43.4, VSS_BUS[0], 60.2, 12.4)]   # vss bottom plate of the decoupling MIM
 EXIT = (27.0, 28.0)                 # rep_in and cas_g rise to met4 here, clear of the plate
+
+# high mode: shorts, degeneration and sinks in their own ring under the ground bus, mirrored about x = 0
+SHORT_W, SHORT_FINGERS = 6.0, 40
+DEG_W, DEG_L = 5.73, 0.9                 # two in parallel a copy
+SINK_W, SINK_L, SINK_FINGERS = 5.0, 0.5, 24
+SINK_R_W, SINK_R_L, SINK_R_SEGMENTS = 0.69, 30.0, 6
+SHORT_DOWN_L = 2.0
+CENTRE_GAP = 0.6                         # diffusion to diffusion across x = 0
+MAIN_X_RISER = (-17.2, -16.6)            # met4 from the cascode node down to the main sink, mirrored for the replica
+TRACK, TRACK_PITCH = 0.4, 0.8
+LIFT_SWITCH = (RIGHT - RING - 3.0, NMOS_RING[1] - RING - 3.0)   # first column and bottom of the lift's switch
 
 
 def mirror(box):
@@ -265,7 +279,7 @@ def via_pad(sheet, x, band, low="met1", high="met2", half=0.16):
 
 # NMOS BLOCK
 def nmos_block(sheet):
-    pads = {key: [] for key in ("tia_in", "rep_in", "main_x", "rep_x", "tia_out", "rep_out")}
+    pads = {key: [] for key in ("tia_in", "rep_in", "main_x", "rep_x", "tia_out", "rep_out", "main_s", "rep_s")}
     for unit, centre in zip(UNITS, CENTRES):
         first, last = centre - COLUMN, centre + COLUMN
         lower = mos(sheet, first, IN_Y, NMOS_W, 2, "bottom")
@@ -278,9 +292,12 @@ def nmos_block(sheet):
             continue
         main = unit == "A"
 
-        # input device: sources to the ring, gate to its bus, drain up to the cascode node
+        # input device: sources to the copy's source bus, gate to its bus, drain up to the cascode node
+        source_bus = MAIN_S_BUS if main else REP_S_BUS
         for column in (first, last):
-            sheet.rect("met1", column - 0.115, NMOS_RING[0] + 0.3, column + 0.115, IN_Y)
+            sheet.rect("met1", column - 0.115, source_bus[0], column + 0.115, IN_Y)
+            via_pad(sheet, column, source_bus)
+        pads["main_s" if main else "rep_s"] += [first - 0.16, last + 0.16]
         bus = TIA_IN_BUS if main else REP_IN_BUS
         sheet.rect("met1", centre - 0.175, bus[0], centre + 0.175, lower["pad"][3])
         sheet.stack(centre - 0.175, bus[0], centre + 0.175, bus[1], "met1", "met2")
@@ -344,9 +361,12 @@ def nmos_block(sheet):
 
     # buses
     for name, band in (("tia_in", TIA_IN_BUS), ("rep_in", REP_IN_BUS), ("main_x", MAIN_X_BUS),
-                       ("rep_x", REP_X_BUS), ("tia_out", TIA_OUT_BUS), ("rep_out", REP_OUT_BUS)):
+                       ("rep_x", REP_X_BUS), ("tia_out", TIA_OUT_BUS), ("rep_out", REP_OUT_BUS),
+                       ("main_s", MAIN_S_BUS), ("rep_s", REP_S_BUS)):
         hbar(sheet, "met2", pads[name], band)
     hbar(sheet, "met2", (CENTRES[-1], EXIT[1]), REP_IN_BUS)
+    hbar(sheet, "met2", (MAIN_X_RISER[0], pads["main_x"][0]), MAIN_X_BUS)
+    hbar(sheet, "met2", (pads["rep_x"][-1], -MAIN_X_RISER[0]), REP_X_BUS)
     hbar(sheet, "met2", (CENTRES[1] - 0.175, EXIT[1]), CAS_G_BUS)
     hbar(sheet, "met2", (-sum(CLAMP_COLUMNS) / 2 - 0.2, HEAD_B_STUB[1]), CLAMP_LINE)
 
@@ -409,9 +429,10 @@ def tia_resistors(sheet):
         sheet.rect("met1", *side(copy, (dummy[0], dummy_heads[1][1], dummy[1], SWITCH_RING[0] + RING)))
 
     extent = step[0] - 0.2
-    sheet.rect("rpm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
-    sheet.rect("psdm", extent, RES_Y - HEAD - 0.2, -extent, RES_Y + RF_L + HEAD + 0.2)
-    sheet.rect("npc", extent + 0.105, RES_Y - HEAD - 0.095, -extent - 0.105, RES_Y + RF_L + HEAD + 0.095)
+    top = RES_Y + max(RF_L, STEP_L) + HEAD
+    sheet.rect("rpm", extent, RES_Y - HEAD - 0.2, -extent, top + 0.2)
+    sheet.rect("psdm", extent, RES_Y - HEAD - 0.2, -extent, SWITCH_RING[0])
+    sheet.rect("npc", extent + 0.105, RES_Y - HEAD - 0.095, -extent - 0.105, top + 0.095)
 
 
 # GAIN STEP SWITCHES
@@ -454,15 +475,17 @@ def gain_step(sheet):
 
 
 def bias_resistors(sheet):
-    """Cascode bias string: r1 (cas_top to cas_g) and r2 (cas_s to vss) as straight segments in series."""
+    """Cascode bias string: r1 (cas_top to cas_g), r2 (cas_s to cas_m) and the lift (cas_m to vss) as straight
+    segments in series."""
     strips = []
-    for index in range(R1_SEGMENTS + R2_SEGMENTS):
-        length = R1_L if index < R1_SEGMENTS else R2_L
+    lengths = [R1_L] * R1_SEGMENTS + [R2_L] * R2_SEGMENTS + [LIFT_L] * LIFT_SEGMENTS
+    for index, length in enumerate(lengths):
         x = BIAS_X + index * BIAS_PITCH + BIAS_W / 2
         strips.append((x, resistor(sheet, x, RES_Y, BIAS_W, length)))
 
     # series joints alternate between the heads; r1 enters at the top, r2 at the bottom
-    for first, last, head in ((0, R1_SEGMENTS, 0), (R1_SEGMENTS, R1_SEGMENTS + R2_SEGMENTS, 1)):
+    r2_end = R1_SEGMENTS + R2_SEGMENTS
+    for first, last, head in ((0, R1_SEGMENTS, 0), (R1_SEGMENTS, r2_end, 1), (r2_end - 1, len(strips), 0)):
         for index in range(first, last - 1):
             a, b = strips[index][1][head], strips[index + 1][1][head]
             sheet.rect("met1", a[2], a[1] + 0.18, b[0], a[3] - 0.18)
@@ -555,9 +578,10 @@ def shared(sheet, strips):
     sheet.rect("met2", g_x - 0.2, CAS_G_BUS[0], g_x + 0.2, RES_Y - 0.8)
     sheet.stack(g_x - 0.2, RES_Y - 1.7, g_x + 0.2, RES_Y - 0.8, "met1", "met2")
 
-    # r2 end to the ring
+    # lift end to the ring's corner
     heads = strips[-1][1]
-    sheet.rect("met1", heads[0][0], NMOS_RING[1] - 0.3, heads[0][2], heads[0][1] + 0.5)
+    sheet.rect("met1", RIGHT - RING, NMOS_RING[1] - RING, heads[0][2], NMOS_RING[1])
+    sheet.rect("met1", heads[0][0], NMOS_RING[1] - RING, heads[0][2], heads[0][1] + 0.5)
 
     # bias header, its gate pad the en_b pin
     top_x = strips[0][0]
@@ -669,6 +693,268 @@ def guards(sheet):
         sheet.rect("met4", fall[0], RES_Y - 1.7, fall[2], GUARD_SOURCE_BAR[1])
 
 
+# HIGH MODE
+def implant(sheet, device, layer):
+    x0, y0, x1, y1 = device["diff"]
+    sheet.rect(layer, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
+def pitch(length):
+    return COLUMN - 0.15 + length
+
+
+def high_mode(sheet):
+    """Shorts, degeneration, sink reference and sinks, and the high-mode switches, below the ground bus.
+
+    Returns the high_b track and the bottom ring's box.
+    """
+    top = VSS_BUS[0]
+    short_span = SHORT_FINGERS * COLUMN
+    short_inner = CENTRE_GAP / 2 + 0.145
+    ref_half = pitch(SINK_L) / 2
+    sink_span = SINK_FINGERS * pitch(SINK_L)
+    sink_inner = ref_half + 0.145 + CENTRE_GAP + 0.145
+    half = sink_inner + sink_span + 0.145 + 1.0
+    riser_top = {"A": MAIN_S_BUS[1], "B": REP_S_BUS[1]}
+
+    # shorts: drains on a met2 bar, met3 strap up to the source bus; sources up to the ring
+    short_bar = (top - 1.4, top - 0.6)
+    short_y = short_bar[0] - 0.5 - SHORT_W
+    short_g_line = (short_y - 1.3, short_y - 0.9)
+    straps = {}
+    short_pads = []
+    for copy in "AB":
+        first = -(short_inner + short_span) if copy == "A" else short_inner
+        device = mos(sheet, first, short_y, SHORT_W, SHORT_FINGERS, "bottom")
+        sheet.rect("nsdm", 0, short_y - 0.125, first - 0.27 if copy == "A" else first + short_span + 0.27, short_y + SHORT_W + 0.125)
+        columns = device["columns"]
+        for column in columns[0::2]:
+            sheet.rect("met1", column - 0.115, short_y + SHORT_W, column + 0.115, top + 0.3)
+        for column in columns[1::2]:
+            sheet.rect("met1", column - 0.115, short_y + SHORT_W, column + 0.115, short_bar[1])
+            via_pad(sheet, column, short_bar)
+        bar = (columns[1] - 0.16, columns[-2] + 0.16)
+        sheet.stack(bar[0], short_bar[0], bar[1], short_bar[1], "met2", "met3")
+        sheet.rect("met3", bar[0], short_bar[0], bar[1], riser_top[copy])
+        bus = MAIN_S_BUS if copy == "A" else REP_S_BUS
+        reach = (max(bar[0], -CENTRES[-2] - 0.64), min(bar[1], CENTRES[-2] + 0.64))
+        sheet.stack(reach[0], bus[0], reach[1], bus[1], "met2", "met3")
+        straps[copy] = bar
+        pad = device["pad"]
+        sheet.rect("met1", pad[0], short_g_line[0], pad[2], pad[3])
+        via_pad(sheet, device["centre"], short_g_line)
+        short_pads += [device["centre"] - 0.16, device["centre"] + 0.16]
+    hbar(sheet, "met2", short_pads, short_g_line)
+
+    # resistor row: degeneration at the outer ends, sink reference resistor in the middle
+    row_top = short_g_line[0] - 0.6
+    body = max(DEG_L, SINK_R_L / SINK_R_SEGMENTS)
+    res_y = row_top - HEAD - body
+    for copy in "AB":
+        sign = -1 if copy == "A" else 1
+        outer = sign * (short_inner + short_span + 0.145)
+        centres = [outer - sign * (DEG_W / 2 + index * (DEG_W + RES_GAP)) for index in range(2)]
+        heads = [resistor(sheet, x, res_y, DEG_W, DEG_L) for x in centres]
+        for bottom, head in heads:
+            sheet.stack(head[0] + 0.2, head[1] + 0.3, head[2] - 0.2, head[3] - 0.2, "met1", "met3")
+        xs = [box[0] for box, _ in heads] + [box[2] for box, _ in heads]
+        sheet.rect("met3", min(xs), heads[0][1][1] + 0.3, max(xs), short_bar[1])
+        low = heads[0][0]
+        ring_side = sign * half
+        sheet.rect("met1", min(ring_side, *xs), low[1] + 0.3, max(ring_side, *xs), low[3] - 0.3)
+
+    segment = SINK_R_L / SINK_R_SEGMENTS
+    strip_x = [(index - (SINK_R_SEGMENTS - 1) / 2) * BIAS_PITCH for index in range(SINK_R_SEGMENTS)]
+    strips = [resistor(sheet, x, res_y, SINK_R_W, segment) for x in strip_x]
+    head = 1
+    for index in range(SINK_R_SEGMENTS - 1):
+        a, b = strips[index][head], strips[index + 1][head]
+        sheet.rect("met1", a[2], a[1] + 0.18, b[0], a[3] - 0.18)
+        head = 1 - head
+    ends = [strips[0][0], strips[-1][0]]   # sink_top, sink_g
+    for box in ends:
+        sheet.stack(box[0], box[1] + 0.3, box[2], box[3] - 0.3, "met1", "met3")
+    extent = half - 0.6
+    sheet.rect("rpm", -extent, res_y - HEAD - 0.2, extent, row_top + 0.2)
+    sheet.rect("psdm", -extent, res_y - HEAD - 0.2, extent, row_top + 0.2)
+    sheet.rect("npc", -extent + 0.105, res_y - HEAD - 0.095, extent - 0.105, row_top + 0.095)
+
+    # sinks and their reference: drains and sources up to met2 bars, gates down to the sink_g line
+    row_bottom = res_y - HEAD - 0.2
+    drain_bar = (row_bottom - 1.0, row_bottom - 0.5)
+    vss_bar = (drain_bar[0] - 0.8, drain_bar[0] - 0.3)
+    sink_y = vss_bar[0] - 0.5 - SINK_W
+    sink_g_line = (sink_y - 1.3, sink_y - 0.9)
+    gate_pads = []
+    vss_columns = []
+    for copy in "AB":
+        first = -(sink_inner + sink_span) if copy == "A" else sink_inner
+        device = mos(sheet, first, sink_y, SINK_W, SINK_FINGERS, "bottom", length=SINK_L)
+        sheet.rect("nsdm", 0, sink_y - 0.125, first - 0.27 if copy == "A" else first + sink_span + 0.27, sink_y + SINK_W + 0.125)
+        columns = device["columns"]
+        vss_columns += columns[0::2]
+        for column in columns[1::2]:
+            sheet.rect("met1", column - 0.115, sink_y + SINK_W, column + 0.115, drain_bar[1])
+            via_pad(sheet, column, drain_bar)
+        hbar(sheet, "met2", (columns[1] - 0.16, columns[-2] + 0.16), drain_bar)
+        riser = side(copy, (MAIN_X_RISER[0], 0, MAIN_X_RISER[1], 0))
+        sheet.stack(riser[0], drain_bar[0], riser[2], drain_bar[1], "met2", "met4")
+        node_bus = MAIN_X_BUS if copy == "A" else REP_X_BUS
+        sheet.stack(riser[0], node_bus[0], riser[2], node_bus[1], "met2", "met4")
+        sheet.rect("met4", riser[0], drain_bar[0], riser[2], node_bus[1])
+        pad = device["pad"]
+        sheet.rect("met1", pad[0], sink_g_line[0], pad[2], pad[3])
+        via_pad(sheet, device["centre"], sink_g_line)
+        gate_pads += [device["centre"] - 0.16, device["centre"] + 0.16]
+
+    reference = mos(sheet, -ref_half, sink_y, SINK_W, 1, "bottom", pad_offset=-0.1, length=SINK_L)
+    source, drain = reference["columns"]
+    vss_columns.append(source)
+    sheet.rect("met1", drain - 0.115, sink_g_line[0], drain + 0.115, sink_y)
+    via_pad(sheet, drain, sink_g_line)
+    pad = reference["pad"]
+    sheet.rect("met1", pad[0], sink_g_line[0], pad[2], pad[3])
+    via_pad(sheet, reference["centre"], sink_g_line)
+    for column in vss_columns:
+        sheet.rect("met1", column - 0.115, sink_y + SINK_W, column + 0.115, vss_bar[1])
+        via_pad(sheet, column, vss_bar)
+    hbar(sheet, "met2", (-half - RING / 2 - 0.16, half + RING / 2 + 0.16), vss_bar)
+    for x in (-half - RING / 2, half + RING / 2):
+        via_pad(sheet, x, vss_bar)
+    hbar(sheet, "met2", gate_pads + [drain + 0.16], sink_g_line)
+
+    # switches: gates up to their tracks, sources and drains down to theirs
+    # li-only tap strip: the short_down gate crosses it on met1
+    tie = (sink_g_line[0] - 0.9, sink_g_line[0] - 0.5)
+    sheet.rect("tap", -half, tie[0], half, tie[1])
+    sheet.rect("li", -half - RING, tie[0], half + RING, tie[1])
+    sheet.rect("psdm", -half, tie[0] - 0.125, half, tie[1] + 0.125)
+    sheet.cuts("licon", -half, *tie[:1], half, tie[1], 0.17, 0.17, 0.06)
+    high_b_g = (tie[0] - 0.5 - TRACK, tie[0] - 0.5)
+    high_g = (high_b_g[0] - TRACK_PITCH, high_b_g[0] - TRACK_PITCH + TRACK)
+    device_top = high_g[0] - 0.9
+    tallest = 2.0
+    tracks = {}
+    y = device_top - tallest - 0.5
+    for name in ("short_g", "high_b", "sink_top", "sink_g", "vdd"):
+        tracks[name] = (y - TRACK, y)
+        y -= TRACK_PITCH
+    bottom = y + TRACK_PITCH - TRACK - 0.5 - RING
+
+    # (name, width, length, kind, gate track, left column net, right column net)
+    switches = [
+        ("sink_head", 1.0, 0.15, "p", "high_b", "vdd", "sink_top"),
+        ("high_p", 1.0, 0.15, "p", "high", "vdd", "high_b"),
+        ("short_up", 2.0, 0.15, "p", "high", "vdd", "short_g"),
+        ("high_n", 0.42, 0.15, "n", "high", "vss", "high_b"),
+        ("sink_off", 0.42, 0.15, "n", "high_b", "vss", "sink_g"),
+        ("short_down", 0.42, SHORT_DOWN_L, "n", "sink_g", "vss", "short_g"),
+    ]
+    gate_tracks = {"high": high_g, "high_b": high_b_g, "sink_g": sink_g_line}
+    x = -half + 3.0
+    tap_x = x
+    x += 1.2
+    well = [tap_x - 0.6]
+    for name, width, length, kind, gate, left, right in switches:
+        if kind == "n" and len(well) == 1:
+            well.append(x - 0.89 + 0.145 + 0.3)
+            x = well[1] + 0.5 + 0.145
+        device = mos(sheet, x, device_top - width, width, 1, "top", length=length)
+        implant(sheet, device, "psdm" if kind == "p" else "nsdm")
+        pad = device["pad"]
+        track = gate_tracks[gate]
+        sheet.rect("met1", pad[0], pad[1], pad[2], track[1])
+        via_pad(sheet, device["centre"], track)
+        gate_tracks.setdefault(gate + "_pads", []).append(device["centre"])
+        for column, net in zip(device["columns"], (left, right)):
+            if net == "vss":
+                sheet.rect("met1", column - 0.115, bottom + 0.3, column + 0.115, device_top - width)
+            else:
+                band = tracks[net]
+                sheet.rect("met1", column - 0.115, band[0], column + 0.115, device_top - width)
+                via_pad(sheet, column, band)
+                tracks.setdefault(net + "_pads", []).append(column)
+        x = device["columns"][-1] + 0.145 + 0.8 + 0.145
+    sheet.rect("nwell", well[0] - 0.2, device_top - tallest - 0.4, well[1], device_top + 0.2)
+
+    # well tap on vdd
+    tap = (tap_x - 0.205, device_top - tallest, tap_x + 0.205, device_top)
+    sheet.rect("tap", *tap)
+    sheet.rect("li", *tap)
+    sheet.rect("nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+    sheet.cuts("licon", *tap, 0.17, 0.17, 0.12)
+    sheet.cuts("mcon", *tap, 0.17, 0.19, 0.12)
+    sheet.rect("met1", tap_x - 0.115, tracks["vdd"][0], tap_x + 0.115, tap[3])
+    via_pad(sheet, tap_x, tracks["vdd"])
+    tracks["vdd_pads"].append(tap_x)
+
+    # sink reference resistor ends, short_g up to its line, high_b to the lift switch
+    sink_top_x = (ends[0][0] + ends[0][2]) / 2
+    sink_g_x = (ends[1][0] + ends[1][2]) / 2
+    sheet.rect("met3", sink_top_x - 0.2, tracks["sink_top"][0], sink_top_x + 0.2, ends[0][3] - 0.3)
+    sheet.stack(sink_top_x - 0.2, *tracks["sink_top"][:1], sink_top_x + 0.2, tracks["sink_top"][1], "met2", "met3")
+    sheet.rect("met3", sink_g_x - 0.2, tracks["sink_g"][0], sink_g_x + 0.2, ends[1][3] - 0.3)
+    for band in (tracks["sink_g"], sink_g_line):
+        sheet.stack(sink_g_x - 0.2, band[0], sink_g_x + 0.2, band[1], "met2", "met3")
+    for band in (tracks["short_g"], short_g_line):
+        sheet.stack(-0.3, band[0] - 0.1, 0.3, band[1] + 0.1, "met2", "met4")
+    sheet.rect("met4", -0.3, tracks["short_g"][0] - 0.1, 0.3, short_g_line[1] + 0.1)
+
+    vdd_riser = (-half - RING - 2.0, -half - RING - 1.0)
+    high_riser = (-half - RING - 3.2, -half - RING - 2.6)
+    lift_gate = LIFT_SWITCH[0] + pitch(0.15) / 2
+    reach = {"short_g": 0.0, "sink_top": sink_top_x, "sink_g": sink_g_x, "vdd": vdd_riser[0], "high_b": lift_gate + 0.2}
+    for name in ("short_g", "high_b", "sink_top", "sink_g", "vdd"):
+        xs = tracks[name + "_pads"] + [reach[name]]
+        hbar(sheet, "met2", [min(xs) - 0.2, max(xs) + 0.2], tracks[name])
+    reach = {"high": high_riser[0], "high_b": lift_gate + 0.2}
+    for name in ("high", "high_b"):
+        xs = gate_tracks[name + "_pads"] + [reach[name]]
+        hbar(sheet, "met2", [min(xs) - 0.2, max(xs) + 0.2], gate_tracks[name])
+
+    # vdd and high come down the left side
+    track = tracks["vdd"]
+    sheet.stack(vdd_riser[0], track[0] - 0.3, vdd_riser[1], track[1] + 0.3, "met2", "met4")
+    sheet.rect("met4", vdd_riser[0], track[0] - 0.3, vdd_riser[1], VDD_BUS[1])
+    sheet.rect("met1", vdd_riser[0], VDD_BUS[0], LEFT, VDD_BUS[1])
+    sheet.stack(vdd_riser[0], VDD_BUS[0], vdd_riser[1], VDD_BUS[1], "met1", "met4")
+    track = gate_tracks["high"]
+    sheet.stack(high_riser[0], track[0] - 0.3, high_riser[1], track[1] + 0.3, "met2", "met3")
+    sheet.rect("met3", high_riser[0], track[0] - 0.3, high_riser[1], HIGH_LINE[1] + 0.3)
+    sheet.stack(high_riser[0], HIGH_LINE[0] - 0.3, high_riser[1], HIGH_LINE[1] + 0.3, "met2", "met3")
+    sheet.rect("met2", high_riser[0], HIGH_LINE[0], SWITCH_X + SWITCH_FINGERS * pitch(SWITCH_L) / 2, HIGH_LINE[1])
+
+    tap_ring(sheet, -half - RING, bottom, half + RING, top + RING, RING, "p")
+    return tracks["high_b"], high_b_g
+
+
+def lift_switch(sheet, high_b_tracks, strips):
+    """The lift's switch under the joint of r2 and the lift, cas_m on met2 over the ring; high_b up the right side."""
+    # lift switch under the joint of r2 and the lift, cas_m on met2 over the ring
+    joint = strips[R1_SEGMENTS + R2_SEGMENTS - 1][1][0][2], strips[R1_SEGMENTS + R2_SEGMENTS][1][0][0]
+    switch_x, switch_y = LIFT_SWITCH
+    device = mos(sheet, switch_x, switch_y, 1.0, 1, "bottom")
+    implant(sheet, device, "nsdm")
+    source, drain = device["columns"]
+    sheet.rect("met1", source - 0.115, switch_y + 1.0, source + 0.115, NMOS_RING[1] - 0.3)
+    middle = sum(joint) / 2
+    link = (switch_y + 1.5, switch_y + 1.9)
+    sheet.rect("met1", drain - 0.115, switch_y + 1.0, drain + 0.115, link[1])
+    via_pad(sheet, drain, link)
+    sheet.rect("met2", drain - 0.16, link[0], middle + 0.16, link[1])
+    sheet.rect("met2", middle - 0.16, link[0], middle + 0.16, RES_Y - 1.0)
+    via_pad(sheet, middle, (RES_Y - 1.5, RES_Y - 1.0))
+
+    gate = device["centre"]
+    pad = device["pad"]
+    tracks = high_b_tracks
+    sheet.stack(gate - 0.2, pad[1] - 0.04, gate + 0.2, pad[3] + 0.04, "met1", "met3")
+    low = min(band[0] for band in tracks)
+    sheet.rect("met3", gate - 0.2, low, gate + 0.2, pad[3])
+    for band in tracks:
+        sheet.stack(gate - 0.2, band[0], gate + 0.2, band[1], "met2", "met3")
+
+
 # DECOUPLING AND REPLICA INPUT CAPACITORS
 def capacitors(sheet):
     # C_rep returns to pdbias on its own plate; only the decoupling MIM sits on vss
@@ -755,6 +1041,7 @@ def build():
     en_x, en_b_pad = shared(sheet, strips)
     release(sheet, en_x)
     guards(sheet)
+    lift_switch(sheet, high_mode(sheet), strips)
     capacitors(sheet)
     ports(sheet, en_x, en_b_pad)
     return sheet.cell
