@@ -703,24 +703,41 @@ def pitch(length):
     return COLUMN - 0.15 + length
 
 
+def high_rows():
+    """Rows of the high-mode ring, from the ground bus down, and the first columns of the main copy's devices."""
+    row = {"top": VSS_BUS[0]}
+    row["short_span"] = SHORT_FINGERS * COLUMN
+    row["short_first"] = -(CENTRE_GAP / 2 + 0.145 + row["short_span"])
+    row["ref_half"] = pitch(SINK_L) / 2
+    row["sink_span"] = SINK_FINGERS * pitch(SINK_L)
+    row["sink_first"] = -(row["ref_half"] + 0.145 + CENTRE_GAP + 0.145 + row["sink_span"])
+    row["half"] = -row["sink_first"] + 0.145 + 1.0
+    row["short_bar"] = (row["top"] - 1.4, row["top"] - 0.6)
+    row["short_y"] = row["short_bar"][0] - 0.5 - SHORT_W
+    row["short_g_line"] = (row["short_y"] - 1.3, row["short_y"] - 0.9)
+    row["res_top"] = row["short_g_line"][0] - 0.6
+    row["res_y"] = row["res_top"] - HEAD - max(DEG_L, SINK_R_L / SINK_R_SEGMENTS)
+    row["deg_x"] = [row["short_first"] - 0.145 + DEG_W / 2 + index * (DEG_W + RES_GAP) for index in range(2)]
+    row["drain_bar"] = (row["res_y"] - HEAD - 1.2, row["res_y"] - HEAD - 0.7)
+    row["vss_bar"] = (row["drain_bar"][0] - 0.8, row["drain_bar"][0] - 0.3)
+    row["sink_y"] = row["vss_bar"][0] - 0.5 - SINK_W
+    return row
+
+
 def high_mode(sheet):
     """Shorts, degeneration, sink reference and sinks, and the high-mode switches, below the ground bus.
 
-    Returns the high_b track and the bottom ring's box.
+    Returns the two high_b tracks.
     """
-    top = VSS_BUS[0]
-    short_span = SHORT_FINGERS * COLUMN
-    short_inner = CENTRE_GAP / 2 + 0.145
-    ref_half = pitch(SINK_L) / 2
-    sink_span = SINK_FINGERS * pitch(SINK_L)
-    sink_inner = ref_half + 0.145 + CENTRE_GAP + 0.145
-    half = sink_inner + sink_span + 0.145 + 1.0
+    row = high_rows()
+    top, half = row["top"], row["half"]
+    short_span, sink_span, ref_half = row["short_span"], row["sink_span"], row["ref_half"]
+    short_inner = -row["short_first"] - short_span
+    sink_inner = -row["sink_first"] - sink_span
     riser_top = {"A": MAIN_S_BUS[1], "B": REP_S_BUS[1]}
 
     # shorts: drains on a met2 bar, met3 strap up to the source bus; sources up to the ring
-    short_bar = (top - 1.4, top - 0.6)
-    short_y = short_bar[0] - 0.5 - SHORT_W
-    short_g_line = (short_y - 1.3, short_y - 0.9)
+    short_bar, short_y, short_g_line = row["short_bar"], row["short_y"], row["short_g_line"]
     straps = {}
     short_pads = []
     for copy in "AB":
@@ -747,13 +764,10 @@ def high_mode(sheet):
     hbar(sheet, "met2", short_pads, short_g_line)
 
     # resistor row: degeneration at the outer ends, sink reference resistor in the middle
-    row_top = short_g_line[0] - 0.6
-    body = max(DEG_L, SINK_R_L / SINK_R_SEGMENTS)
-    res_y = row_top - HEAD - body
+    row_top, res_y = row["res_top"], row["res_y"]
     for copy in "AB":
         sign = -1 if copy == "A" else 1
-        outer = sign * (short_inner + short_span + 0.145)
-        centres = [outer - sign * (DEG_W / 2 + index * (DEG_W + RES_GAP)) for index in range(2)]
+        centres = [-sign * x for x in row["deg_x"]]
         heads = [resistor(sheet, x, res_y, DEG_W, DEG_L) for x in centres]
         for bottom, head in heads:
             sheet.stack(head[0] + 0.2, head[1] + 0.3, head[2] - 0.2, head[3] - 0.2, "met1", "met3")
@@ -780,10 +794,7 @@ def high_mode(sheet):
     sheet.rect("npc", -extent + 0.105, res_y - HEAD - 0.095, extent - 0.105, row_top + 0.095)
 
     # sinks and their reference: drains and sources up to met2 bars, gates down to the sink_g line
-    row_bottom = res_y - HEAD - 0.2
-    drain_bar = (row_bottom - 1.0, row_bottom - 0.5)
-    vss_bar = (drain_bar[0] - 0.8, drain_bar[0] - 0.3)
-    sink_y = vss_bar[0] - 0.5 - SINK_W
+    drain_bar, vss_bar, sink_y = row["drain_bar"], row["vss_bar"], row["sink_y"]
     sink_g_line = (sink_y - 1.3, sink_y - 0.9)
     gate_pads = []
     vss_columns = []
@@ -1011,7 +1022,41 @@ def current_paths(copy):
     def column(x, y0, y1):
         return (x - 0.2, y0, x + 0.2, y1)
 
-    return [
+    # The short carries the whole input current in the low mode and the degeneration at most all of it in the
+    # high mode. The sink takes under half of the load current, as its reference tracks the load.
+    row = high_rows()
+    source_bus = MAIN_S_BUS if copy == "A" else REP_S_BUS
+    short = [row["short_first"] + COLUMN * index for index in range(SHORT_FINGERS + 1)]
+    sink = [row["sink_first"] + pitch(SINK_L) * index for index in range(SINK_FINGERS + 1)]
+    if copy == "B":
+        short = [-x for x in short]
+        sink = [-x for x in sink]
+    short_bar = (min(short) - 0.2, row["short_bar"][0], max(short) + 0.2, row["short_bar"][1])
+    reach = (min(short[1], -short[-2]), max(short[1], -short[-2]))
+    strap_at_bus = (max(min(short), -CENTRES[-2] - 0.64), source_bus[0], min(max(short), CENTRES[-2] + 0.64), source_bus[1])
+    deg_x = row["deg_x"][0] * (1 if copy == "A" else -1)
+    deg_top = (deg_x - DEG_W / 2, row["res_y"] + DEG_L - 0.08, deg_x + DEG_W / 2, row["res_y"] + DEG_L + HEAD)
+    sink_bar = (min(sink) - 0.2, row["drain_bar"][0], max(sink) + 0.2, row["drain_bar"][1])
+    riser = side(copy, (MAIN_X_RISER[0], 0, MAIN_X_RISER[1], 0))
+    node_bus = MAIN_X_BUS if copy == "A" else REP_X_BUS
+    high = [
+        ("input source to source bus", "via", column(first, *source_bus), "unit", 0.5),
+        ("source bus to its strap", "via2", strap_at_bus, "copy", 1.0),
+        ("short drain contacts, one column", "mcon", column(short[1], row["short_y"], row["short_y"] + SHORT_W), "copy", 1 / (SHORT_FINGERS / 2)),
+        ("short drain to its bar, one column", "via", column(short[1], *row["short_bar"]), "copy", 1 / (SHORT_FINGERS / 2)),
+        ("short bar to the strap", "via2", short_bar, "copy", 1.0),
+        ("short source contacts, one column", "mcon", column(short[0], row["short_y"], row["short_y"] + SHORT_W), "copy", 0.5 / (SHORT_FINGERS / 2)),
+        ("degeneration top head, one of two", "mcon", deg_top, "copy", 0.5),
+        ("degeneration head to the strap", "via2", deg_top, "copy", 0.5),
+        ("sink drain contacts, one column", "mcon", column(sink[1], row["sink_y"], row["sink_y"] + SINK_W), "copy", 0.5 / (SINK_FINGERS / 2)),
+        ("sink drain to its bar, one column", "via", column(sink[1], *row["drain_bar"]), "copy", 0.5 / (SINK_FINGERS / 2)),
+        ("sink bar to the cascode-node riser", "via2", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
+        ("cascode-node riser, met3 to met4", "via3", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
+        ("cascode-node bus to its riser", "via", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
+        ("cascode-node riser at its bus, met3 to met4", "via3", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
+    ]
+
+    return high + [
         ("input drain contacts", "mcon", column(centre, IN_Y, IN_Y + NMOS_W), "unit", 1.0),
         ("input source contacts", "mcon", column(first, IN_Y, IN_Y + NMOS_W), "unit", 0.5),
         ("cascode source contacts", "mcon", column(first, CAS_Y, CAS_Y + NMOS_W), "unit", 0.5),

@@ -26,6 +26,7 @@ SIM_OUT = ROOT / "build" / "wiring"
 CORNERS = "tt,ss_hot,ss_cold,ff_hot,ff_cold"
 TLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 ESTIMATES = {"tia_in": 10, "tia_out": 15, "rep_in": 10, "rep_out": 15}   # fF, the schematic's former wire loads
+HIGH_MODE_NETS = ["tia_fb", "rep_fb", "main_x", "rep_x", "main_s", "rep_s"]
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 
 
@@ -139,6 +140,8 @@ def main():
     print(f"{'net':8s} {'estimate':>9s} {'extracted':>10s}")
     for net, estimate in ESTIMATES.items():
         print(f"{net:8s} {estimate:6.1f} fF {total[net]:7.1f} fF")
+    for net in HIGH_MODE_NETS:
+        print(f"{net:8s} {'':9s} {total[net]:7.1f} fF")
 
     print(f"\npair current {pair_ma:.2f} mA, {pair_ma / 2 / units:.3f} mA a unit")
     print(f"{'path':40s} {'layer':5s} {'cuts':>4s} {'mA/cut':>7s} {'limit':>6s}")
