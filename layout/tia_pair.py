@@ -1052,7 +1052,7 @@ def current_paths(copy):
         ("sink drain to its bar, one column", "via", column(sink[1], *row["drain_bar"]), "copy", 0.5 / (SINK_FINGERS / 2)),
         ("sink bar to the cascode-node riser", "via2", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
         ("cascode-node riser, met3 to met4", "via3", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
-        ("cascode-node bus to its riser", "via", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
+        ("cascode-node bus to its riser", "via2", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
         ("cascode-node riser at its bus, met3 to met4", "via3", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
     ]
 
