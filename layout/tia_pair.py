@@ -718,10 +718,19 @@ def high_rows():
     row["res_top"] = row["short_g_line"][0] - 0.6
     row["res_y"] = row["res_top"] - HEAD - max(DEG_L, SINK_R_L / SINK_R_SEGMENTS)
     row["deg_x"] = [row["short_first"] - 0.145 + DEG_W / 2 + index * (DEG_W + RES_GAP) for index in range(2)]
-    row["drain_bar"] = (row["res_y"] - HEAD - 1.2, row["res_y"] - HEAD - 0.7)
+    row["drain_bar"] = (row["res_y"] - HEAD - 1.7, row["res_y"] - HEAD - 0.7)
     row["vss_bar"] = (row["drain_bar"][0] - 0.8, row["drain_bar"][0] - 0.3)
     row["sink_y"] = row["vss_bar"][0] - 0.5 - SINK_W
     return row
+
+
+def riser_landings(copy):
+    """Where the cascode-node riser meets the sink's drain bar and the node's bus, wide for the sink's current."""
+    row = high_rows()
+    riser = side(copy, (MAIN_X_RISER[0] - 0.25, 0, MAIN_X_RISER[1] + 0.45, 0))
+    bar = row["drain_bar"]
+    node_bus = MAIN_X_BUS if copy == "A" else REP_X_BUS
+    return (riser[0], bar[0], riser[2], bar[1]), (riser[0], node_bus[1] - 1.3, riser[2], node_bus[1])
 
 
 def high_mode(sheet):
@@ -809,10 +818,9 @@ def high_mode(sheet):
             via_pad(sheet, column, drain_bar)
         hbar(sheet, "met2", (columns[1] - 0.16, columns[-2] + 0.16), drain_bar)
         riser = side(copy, (MAIN_X_RISER[0], 0, MAIN_X_RISER[1], 0))
-        sheet.stack(riser[0], drain_bar[0], riser[2], drain_bar[1], "met2", "met4")
-        node_bus = MAIN_X_BUS if copy == "A" else REP_X_BUS
-        sheet.stack(riser[0], node_bus[0], riser[2], node_bus[1], "met2", "met4")
-        sheet.rect("met4", riser[0], drain_bar[0], riser[2], node_bus[1])
+        for box in riser_landings(copy):
+            sheet.stack(*box, "met2", "met4")
+        sheet.rect("met4", riser[0], drain_bar[0], riser[2], riser_landings(copy)[1][3])
         pad = device["pad"]
         sheet.rect("met1", pad[0], sink_g_line[0], pad[2], pad[3])
         via_pad(sheet, device["centre"], sink_g_line)
@@ -1036,9 +1044,7 @@ def current_paths(copy):
     strap_at_bus = (max(min(short), -CENTRES[-2] - 0.64), source_bus[0], min(max(short), CENTRES[-2] + 0.64), source_bus[1])
     deg_x = row["deg_x"][0] * (1 if copy == "A" else -1)
     deg_top = (deg_x - DEG_W / 2, row["res_y"] + DEG_L - 0.08, deg_x + DEG_W / 2, row["res_y"] + DEG_L + HEAD)
-    sink_bar = (min(sink) - 0.2, row["drain_bar"][0], max(sink) + 0.2, row["drain_bar"][1])
-    riser = side(copy, (MAIN_X_RISER[0], 0, MAIN_X_RISER[1], 0))
-    node_bus = MAIN_X_BUS if copy == "A" else REP_X_BUS
+    at_bar, at_bus = riser_landings(copy)
     high = [
         ("input source to source bus", "via", column(first, *source_bus), "unit", 0.5),
         ("source bus to its strap", "via2", strap_at_bus, "copy", 1.0),
@@ -1050,10 +1056,10 @@ def current_paths(copy):
         ("degeneration head to the strap", "via2", deg_top, "copy", 0.5),
         ("sink drain contacts, one column", "mcon", column(sink[1], row["sink_y"], row["sink_y"] + SINK_W), "copy", 0.5 / (SINK_FINGERS / 2)),
         ("sink drain to its bar, one column", "via", column(sink[1], *row["drain_bar"]), "copy", 0.5 / (SINK_FINGERS / 2)),
-        ("sink bar to the cascode-node riser", "via2", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
-        ("cascode-node riser, met3 to met4", "via3", (riser[0], sink_bar[1], riser[2], sink_bar[3]), "copy", 0.5),
-        ("cascode-node bus to its riser", "via2", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
-        ("cascode-node riser at its bus, met3 to met4", "via3", (riser[0], node_bus[0], riser[2], node_bus[1]), "copy", 0.5),
+        ("sink bar to the cascode-node riser", "via2", at_bar, "copy", 0.5),
+        ("cascode-node riser, met3 to met4", "via3", at_bar, "copy", 0.5),
+        ("cascode-node bus to its riser", "via2", at_bus, "copy", 0.5),
+        ("cascode-node riser at its bus, met3 to met4", "via3", at_bus, "copy", 0.5),
     ]
 
     return high + [
