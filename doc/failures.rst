@@ -730,3 +730,16 @@ The unwind did not trip at ss_cold
   inside the driver's clip at ss_cold. The burst bench over 30 samples then reads 0.56 to
   0.91 us at ss_cold and 0.30 to 0.46 us at tt, with two mode changes in every sample (work
   tree of e935f95).
+
+The sinks' current crossed single vias
+--------------------------------------
+
+- Symptom: the wiring report (``make wiring`` on the work tree of b4fbef7, drawn pair) read
+  2.04 mA through one via2 and one via3 at each end of the cascode-node riser, 425 % of the
+  kit's 0.48 mA a cut, and failed.
+- Cause: the met4 riser from the cascode-node bus down to each sink's drain bar was 0.6 um
+  wide and landed on 0.5 um tall bars, so each landing held one cut. The report counts half
+  of the copy's largest load current (8.16 mA for the pair over the five corners) in the sink.
+- Fix: the drain bar is 1.0 um tall and both landings are 1.3 um wide, so the sink's end holds
+  6 cuts and the bus end 9. The report then reads 0.34 mA a cut at the sink's end (71 % of the
+  limit) on the work tree of 32dcfc8, from the tia_pair bench logs of the run on b4fbef7.
