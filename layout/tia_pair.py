@@ -252,7 +252,7 @@ SHORT_W, SHORT_FINGERS = 6.0, 40
 DEG_W, DEG_L = 5.73, 0.9                 # two in parallel a copy
 SINK_W, SINK_L, SINK_FINGERS = 5.0, 0.5, 24
 SINK_R_W, SINK_R_L, SINK_R_SEGMENTS = 0.69, 30.0, 6
-SHORT_DOWN_L = 2.0
+SHORT_DOWN_L = 6.0
 CENTRE_GAP = 0.6                         # diffusion to diffusion across x = 0
 MAIN_X_RISER = (-17.2, -16.6)            # met4 from the cascode node down to the main sink, mirrored for the replica
 TRACK, TRACK_PITCH = 0.4, 0.8
