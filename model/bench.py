@@ -658,6 +658,31 @@ def supply_record(folder, header, netlist):
                        "loop_vdd": dict(zip(modes.LOOP_PINS, map(modes.stored_curve, loop)))}}
 
 
+def high_curves(folder, header, netlist):
+    """|Zt| of the whole receiver's high-mode ac bench at each high-mode current, run here in its own folder."""
+    curves = {}
+    for current in modes.HIGH_CURRENTS_UA:
+        # one deck at several currents: each run's curve is renamed before the next
+        name = f"receiver_ac_high_{current}ua"
+        written, kept = folder / "zt_high_curve.txt", folder / f"zt_high_curve_{current}ua.txt"
+        written.unlink(missing_ok=True)
+        log = run_deck(name, folder, header, netlist, {"iph_ua": float(current)},
+                       source=ROOT / "benches" / "ac_high.sp")
+
+        # the deck prints its figures only from the held high mode, and says why otherwise
+        try:
+            agreement.echoed(log, "zt_dbohm")
+        except ValueError as error:
+            refusals = [line.strip() for line in log.splitlines() if line.strip().startswith("ac_high:")]
+            raise BenchError(f"{name}: {refusals[0] if refusals else error}") from None
+        try:
+            written.replace(kept)
+            curves[current] = agreement.read_curve(kept)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{name}: {error}") from error
+    return curves
+
+
 def noise_figure(folder, header, netlist):
     """The whole receiver's noise bench, run here in its own folder."""
     log = run_deck("receiver_noise", folder, header, netlist, source=ROOT / "benches" / "noise.sp")
@@ -698,7 +723,9 @@ def main():
         f_low_error = agreement.error_pct(figures["f_low_khz"], transistors["f_low_khz"])
         transistor_noise = noise_figure(folder, header, netlist)
         noise_error = agreement.error_pct(noise["total"], transistor_noise)
-        second_phase = modes.figures(modes.read_record(folder / "model_record.json"))
+        stored = modes.read_record(folder / "model_record.json")
+        second_phase = modes.figures(stored)
+        high_curve = modes.high_curve_errors(stored, high_curves(folder, header, netlist))
     except (BenchError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -731,6 +758,8 @@ def main():
     print(f"noise_error_pct = {noise_error:.4g}")
     for name, value in second_phase.items():
         print(f"{name} = {value:.6g}")
+    for name, value in high_curve.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+import agreement
 import receiver
 
 HIGH_CURRENTS_UA = ("100", "500")
@@ -91,6 +92,21 @@ def read_record(path):
 # HIGH MODE
 def high_figures(record):
     return {current: receiver.Receiver(high_record(record, current)).figures() for current in HIGH_CURRENTS_UA}
+
+
+def high_curve_errors(record, curves):
+    """The model's largest |Zt| departure from the transistors' high-mode curve at each current: dB with its sign, and where."""
+    printed = {}
+    for current in HIGH_CURRENTS_UA:
+        if current not in curves:
+            raise ValueError(f"no high-mode curve of the transistors at {current} uA")
+        freq, zt = curves[current]
+        model = receiver.Receiver(high_record(record, current)).transimpedance(freq)
+        worst_db, worst_hz = agreement.largest_difference_db(freq, model, zt)
+        printed[f"model_high_zt_curve_error_db_{current}ua"] = abs(worst_db)
+        printed[f"model_high_zt_curve_worst_db_{current}ua"] = worst_db
+        printed[f"model_high_zt_curve_worst_mhz_{current}ua"] = worst_hz / 1e6
+    return printed
 
 
 # RSSI
