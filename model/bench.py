@@ -395,20 +395,9 @@ def fit_driver(freq, gain, admittance):
             "fit_error_input": point_error(with_branch(s, g_in, c_in, c_branch, tau), admittance[chosen])}
 
 
-def fit_loop(freq, k, y_sink, y_ped, tia):
-    """K = k (1 + s t_z) / ((1 + s / w_1) (1 + s / w_2)) + k_f / (1 + s / w_f), the best of several starts.
-
-    The second term is the integrator's fast path: the error amplifier's output reaches the sink
-    through the integrating capacitor ahead of the integration. It is small in the low mode, and
-    in the high mode it lifts K by several per cent near 1 MHz, where the loop crosses over. The
-    zero is the high mode's second path beside the integrator, which shows where the coarse sink
-    leaves saturation (ss_hot at 500 uA); elsewhere t_z stays near zero.
-
-    The sink's fit is judged as a share of what tia_in holds on the TIA's side (gate, pin and
-    feedback network, from tia), and the pedestal's as a share of rep_in's node. Below a few hundred
-    MHz the sunk current still carries the loop's own response, which the model holds in K, and
-    there the sink is a small part of that node.
-    """
+def transconductance_fit(freq, k):
+    """K = k (1 + s t_z) / ((1 + s / w_1) (1 + s / w_2)) + k_f / (1 + s / w_f) on the integrator's band,
+    the best of several starts: its parameters and its largest relative misfit."""
     chosen = band(freq, INTEGRATOR_BAND)
     f, data = freq[chosen], k[chosen]
     s = 2j * math.pi * f
@@ -463,20 +452,50 @@ def fit_loop(freq, k, y_sink, y_ped, tia):
             break
     error, (gain, log_pole1, log_pole2, zero, fast, log_fast_pole) = best
     pole1, pole2 = sorted((math.exp(log_pole1), math.exp(log_pole2)))
-    ports = band(freq, PORT_BAND)
-    s = 2j * math.pi * freq[ports]
-    beside = receiver.tia_admittances(s, tia)[0]
-    replica = beside + s * (tia["c_in_replica_f"] - tia["c_in_f"])
-    sink = branch_fit(freq, y_sink, PORT_BAND, scale=beside + y_sink[ports])
-    pedestal = branch_fit(freq, y_ped, PORT_BAND, scale=replica + y_ped[ports])
     return {"k_s": float(gain), "f_integrator_hz": pole1, "f_second_pole_hz": pole2,
-            "t_zero_s": float(zero / zero_scale), "k_fast_s": float(fast), "f_fast_hz": math.exp(log_fast_pole),
-            "g_sink_s": sink[0], "c_sink_f": sink[1], "c_sink_branch_f": sink[2], "tau_sink_s": sink[3],
-            "g_pedestal_s": pedestal[0], "c_pedestal_f": pedestal[1], "c_pedestal_branch_f": pedestal[2],
-            "tau_pedestal_s": pedestal[3],
-            "fit_error_k": error,
-            "fit_error_sink": point_error(with_branch(s, *sink), y_sink[ports], scale=beside + y_sink[ports]),
-            "fit_error_pedestal": point_error(with_branch(s, *pedestal), y_ped[ports], scale=replica + y_ped[ports])}
+            "t_zero_s": float(zero / zero_scale), "k_fast_s": float(fast), "f_fast_hz": math.exp(log_fast_pole)}, error
+
+
+def fit_loop(freq, k, y_sink, y_ped, tia):
+    """The offset loop's transconductance K (see transconductance_fit) and the admittances of its two ports.
+
+    The second term of K is the integrator's fast path: the error amplifier's output reaches the
+    sink through the integrating capacitor ahead of the integration. The zero is the high mode's
+    second path beside the integrator, which shows where the coarse sink leaves saturation (ss_hot
+    at 500 uA); elsewhere t_z stays near zero.
+
+    The sunk current is K v_d + Y_sink v_in, and the deck gives it per volt of each (k and y_sink),
+    so k / y_sink is v_in / v_d. K is fitted to k less the port's share, Y_sink v_in / v_d, and the
+    port above a few hundred MHz to y_sink less the loop's share, K v_d / v_in, which is small there.
+    The port is fitted first without it and both once more with it. Left in K, a port in triode (the
+    coarse sink at 500 uA) reads as a fast path that never falls, and the model would count its
+    conductance at tia_in twice.
+
+    The sink's fit is judged as a share of what tia_in holds on the TIA's side (gate, pin and
+    feedback network, from tia), and the pedestal's as a share of rep_in's node.
+    """
+    # PEDESTAL
+    ports = band(freq, PORT_BAND)
+    s_ports, s = 2j * math.pi * freq[ports], 2j * math.pi * freq
+    beside = receiver.tia_admittances(s_ports, tia)[0]
+    replica = beside + s_ports * (tia["c_in_replica_f"] - tia["c_in_f"])
+    pedestal = branch_fit(freq, y_ped, PORT_BAND, scale=replica + y_ped[ports])
+
+    # SINK AND TRANSCONDUCTANCE IN TURN
+    loop_share = np.zeros_like(y_sink)
+    for _ in range(2):
+        port_data = y_sink - loop_share
+        sink = branch_fit(freq, port_data, PORT_BAND, scale=beside + y_sink[ports])
+        transconductance, error = transconductance_fit(freq, k - with_branch(s, *sink) * k / y_sink)
+        loop_share = receiver.loop_transconductance(s, transconductance) * y_sink / k
+
+    return transconductance | {
+        "g_sink_s": sink[0], "c_sink_f": sink[1], "c_sink_branch_f": sink[2], "tau_sink_s": sink[3],
+        "g_pedestal_s": pedestal[0], "c_pedestal_f": pedestal[1], "c_pedestal_branch_f": pedestal[2],
+        "tau_pedestal_s": pedestal[3],
+        "fit_error_k": error,
+        "fit_error_sink": point_error(with_branch(s_ports, *sink), port_data[ports], scale=beside + y_sink[ports]),
+        "fit_error_pedestal": point_error(with_branch(s_ports, *pedestal), y_ped[ports], scale=replica + y_ped[ports])}
 
 
 def amplifier_noise(path, r_f_ohm, temp_c):

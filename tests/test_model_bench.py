@@ -42,6 +42,13 @@ XM2 d2 b s vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 mult=4 m=4
 # Parts of a MIM of 2 fF/um2 and 0.15 fF/um, and a 10 nH coil of Q 8 with 10 fF windings
 PARTS = {"c_small": 25 * 2e-15 + 20 * 0.15e-15, "c_large": 400 * 2e-15 + 80 * 0.15e-15,
          "r_coil": 2 * math.pi * 1e9 * 10e-9 / 8, "l_coil": 10e-9, "c_wind": 10e-15}
+# v_d / v_in, the gain from tia_in to the outputs in the high mode at ss_hot
+FORWARD = 1.8
+
+
+def sunk(transconductance, port, forward=FORWARD):
+    """k and y_sink of a loop deck whose sunk current is K v_d + Y_sink v_in, with v_d = forward v_in."""
+    return transconductance + port / forward, transconductance * forward + port
 
 
 # FITS
@@ -192,35 +199,35 @@ def test_loop_fit_recovers_the_integrator_and_its_second_pole(k, first, second):
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
     transconductance = k / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
-    fitted = bench.fit_loop(freq, transconductance, 2e-6 + s * 17e-15, 2e-6 + s * 14e-15 + s * 68e-15 / (1 + s * 23e-12),
-                            TIA)
+    measured, y_sink = sunk(transconductance, 2e-6 + s * 17e-15)
+    fitted = bench.fit_loop(freq, measured, y_sink, 2e-6 + s * 14e-15 + s * 68e-15 / (1 + s * 23e-12), TIA)
     assert fitted["k_s"] == pytest.approx(k, rel=1e-4)
     assert fitted["f_integrator_hz"] == pytest.approx(first, rel=1e-3)
     assert fitted["f_second_pole_hz"] == pytest.approx(second, rel=1e-3)
-    assert fitted["fit_error_k"] < 1e-6
-    assert fitted["g_sink_s"] == pytest.approx(2e-6, rel=1e-6, abs=0)
-    assert fitted["c_sink_f"] == pytest.approx(17e-15, rel=1e-6, abs=0)
+    assert fitted["fit_error_k"] < 1e-5
+    assert fitted["g_sink_s"] == pytest.approx(2e-6, rel=5e-3, abs=0)
+    assert fitted["c_sink_f"] == pytest.approx(17e-15, rel=5e-3, abs=0)
     assert fitted["c_sink_branch_f"] == 0
     assert fitted["g_pedestal_s"] == pytest.approx(2e-6, rel=1e-6, abs=0)
     assert fitted["c_pedestal_f"] == pytest.approx(14e-15, rel=1e-6, abs=0)
     assert fitted["c_pedestal_branch_f"] == pytest.approx(68e-15, rel=1e-6, abs=0)
     assert fitted["tau_pedestal_s"] == pytest.approx(23e-12, rel=1e-6, abs=0)
-    assert fitted["fit_error_sink"] < 1e-9
+    assert fitted["fit_error_sink"] < 1e-5
     assert fitted["fit_error_pedestal"] < 1e-6
 
 
 def test_sink_misfit_is_a_share_of_the_node_at_tia_in():
-    # the loop's own response in the sunk current, falling as 1/f^2, which no port form holds
+    # a port conductance rising as the root of f, which no port form holds
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
-    sink = s * 33e-15 - 3e-6 * (100e6 / freq) ** 2
+    sink = s * 33e-15 + 5e-6 * np.sqrt(freq / 100e6)
     k = 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 8e6)))
-    fitted = bench.fit_loop(freq, k, sink, s * 16e-15, TIA)
+    fitted = bench.fit_loop(freq, *sunk(k, sink), s * 16e-15, TIA)
     chosen = (freq >= 100e6) & (freq <= 5e9)
     branch = fitted["c_sink_branch_f"] / (1 + s[chosen] * fitted["tau_sink_s"])
     model = fitted["g_sink_s"] + s[chosen] * (fitted["c_sink_f"] + branch)
     node = 1 / 2000.0 + s[chosen] * (180e-15 + 20e-15) + sink[chosen]
-    assert fitted["fit_error_sink"] == pytest.approx(np.max(np.abs(model - sink[chosen]) / np.abs(node)), rel=1e-9)
+    assert fitted["fit_error_sink"] == pytest.approx(np.max(np.abs(model - sink[chosen]) / np.abs(node)), rel=1e-3)
     assert fitted["fit_error_sink"] < bench.point_error(model, sink[chosen])
 
 
@@ -231,7 +238,7 @@ def test_loop_fit_recovers_the_fast_path(fast):
     s = 2j * math.pi * freq
     transconductance = (0.37 / ((1 + s / (2 * math.pi * 1.5e3)) * (1 + s / (2 * math.pi * 3.4e6)))
                         + fast / (1 + s / (2 * math.pi * 640e3)))
-    fitted = bench.fit_loop(freq, transconductance, s * 17e-15, s * 16e-15, TIA)
+    fitted = bench.fit_loop(freq, *sunk(transconductance, s * 17e-15), s * 16e-15, TIA)
     assert fitted["k_s"] == pytest.approx(0.37, rel=1e-4, abs=0)
     assert fitted["f_integrator_hz"] == pytest.approx(1.5e3, rel=1e-3)
     assert fitted["f_second_pole_hz"] == pytest.approx(3.4e6, rel=1e-2)
@@ -251,23 +258,40 @@ def test_loop_fit_recovers_the_zero_of_a_second_path():
     zero = 1 / (2 * math.pi * 440e3)
     transconductance = (6.5e-3 * (1 + s * zero) / ((1 + s / (2 * math.pi * 28e3)) * (1 + s / (2 * math.pi * 600e3)))
                         + 4e-5 / (1 + s / (2 * math.pi * 30e6)))
-    fitted = bench.fit_loop(freq, transconductance, s * 17e-15, s * 16e-15, TIA)
+    fitted = bench.fit_loop(freq, *sunk(transconductance, s * 17e-15), s * 16e-15, TIA)
     # the fast path and the second pole may trade places, which leaves the same K
     assert fitted["f_integrator_hz"] == pytest.approx(28e3, rel=1e-6)
-    assert fitted["k_s"] + fitted["k_fast_s"] == pytest.approx(6.54e-3, rel=1e-6, abs=0)
-    assert fitted["fit_error_k"] < 1e-9
+    assert fitted["k_s"] + fitted["k_fast_s"] == pytest.approx(6.54e-3, rel=1e-4, abs=0)
+    assert fitted["fit_error_k"] < 1e-6
     check = np.array([1e3, 440e3, 10e6])
     exact = 6.5e-3 * (1 + 2j * math.pi * check * zero) / ((1 + 1j * check / 28e3) * (1 + 1j * check / 600e3)) \
         + 4e-5 / (1 + 1j * check / 30e6)
     fitted_k = receiver.loop_transconductance(2j * math.pi * check, fitted)
-    assert np.max(np.abs(fitted_k / exact - 1)) < 1e-6
+    # the fast path still carries a quarter of the port current at 100 MHz, where the port is fitted
+    assert np.max(np.abs(fitted_k / exact - 1)) < 1e-2
+
+
+@pytest.mark.parametrize("conductance, forward", [(0.41e-3, FORWARD), (0.41e-3, -FORWARD), (10e-6, FORWARD)])
+def test_loop_fit_leaves_the_sink_port_out_of_k(conductance, forward):
+    # the coarse sink in triode at ss_hot and 500 uA: its 0.41 mS at tia_in puts a floor of 0.23 mS under k
+    freq = np.logspace(2, 10, 161)
+    s = 2j * math.pi * freq
+    transconductance = 0.015 / ((1 + s / (2 * math.pi * 15e3)) * (1 + s / (2 * math.pi * 270e3)))
+    fitted = bench.fit_loop(freq, *sunk(transconductance, conductance + s * 95e-15, forward), s * 16e-15, TIA)
+    assert fitted["k_s"] == pytest.approx(0.015, rel=1e-4, abs=0)
+    assert abs(fitted["k_fast_s"]) < 1e-3 * conductance / FORWARD
+    assert fitted["g_sink_s"] == pytest.approx(conductance, rel=1e-4, abs=0)
+    assert fitted["c_sink_f"] == pytest.approx(95e-15, rel=1e-3, abs=0)
+    check = 2j * math.pi * np.array([1e6, 10e6, 100e6])
+    exact = 0.015 / ((1 + check / (2 * math.pi * 15e3)) * (1 + check / (2 * math.pi * 270e3)))
+    assert np.max(np.abs(receiver.loop_transconductance(check, fitted) / exact - 1)) < 1e-3
 
 
 def test_loop_fit_of_a_low_mode_integrator_leaves_the_fast_path_negligible():
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
-    fitted = bench.fit_loop(freq, 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 8e6))),
-                            s * 17e-15, s * 16e-15, TIA)
+    transconductance = 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 8e6)))
+    fitted = bench.fit_loop(freq, *sunk(transconductance, s * 17e-15), s * 16e-15, TIA)
     # at 1 MHz the integrator gives 0.17 mS; a fast path of 1 % of that would show
     assert abs(fitted["k_fast_s"]) < 1e-7
     assert fitted["fit_error_k"] < 1e-5
@@ -277,8 +301,8 @@ def test_loop_fit_of_one_pole_reports_its_misfit():
     # a second pole at 3 MHz bends K inside the band; a fit with it far away would miss by tens of %
     freq = np.logspace(2, 10, 161)
     s = 2j * math.pi * freq
-    fitted = bench.fit_loop(freq, 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 3e6))),
-                            s * 17e-15, s * 16e-15, TIA)
+    transconductance = 0.07 / ((1 + s / (2 * math.pi * 2500.0)) * (1 + s / (2 * math.pi * 3e6)))
+    fitted = bench.fit_loop(freq, *sunk(transconductance, s * 17e-15), s * 16e-15, TIA)
     assert fitted["f_second_pole_hz"] == pytest.approx(3e6, rel=1e-3)
 
 
@@ -483,6 +507,9 @@ def test_bench_prints_the_filtered_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "noise_figure", lambda *args: model.noise()["total"])
     monkeypatch.setattr(bench.modes, "read_record", lambda path: record)
     monkeypatch.setattr(bench.modes, "figures", lambda record: {"model_high_zt_dbohm_100ua": 57.0})
+    monkeypatch.setattr(bench, "high_curves", lambda *args: {})
+    monkeypatch.setattr(bench.modes, "high_curve_errors",
+                        lambda record, curves: {"model_high_zt_curve_error_db_500ua": 0.25})
     for name, setting in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                           ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27")]:
         monkeypatch.setenv(name, setting)
@@ -494,6 +521,7 @@ def test_bench_prints_the_filtered_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["zt_curve_error_db"]) < 1e-3
     assert float(printed["noise_error_pct"]) < 1e-3
     assert printed["model_high_zt_dbohm_100ua"] == "57"
+    assert printed["model_high_zt_curve_error_db_500ua"] == "0.25"
 
 
 # BLOCK RECORD WITH ITS DECKS STUBBED
@@ -505,8 +533,9 @@ def stub_decks(monkeypatch, pair_noise_error):
         "pair_y.txt": (FREQ, list(tia_data())),
         "driver_ac.txt": (FREQ, [-1.6 / ((1 + S / (2 * math.pi * 4e9)) * (1 + S / (2 * math.pi * 25e9))),
                                  S * 26e-15 + S * 16e-15 / (1 + S * 25e-12), 3.0 + 0 * S]),
-        "loop_ac.txt": (loop_freq, [0.07 / ((1 + loop_s / (2 * math.pi * 2500.0)) * (1 + loop_s / (2 * math.pi * 8e6))),
-                                    loop_s * 33e-15, 2e-6 + loop_s * 80e-15]),
+        "loop_ac.txt": (loop_freq, [*sunk(0.07 / ((1 + loop_s / (2 * math.pi * 2500.0))
+                                                   * (1 + loop_s / (2 * math.pi * 8e6))), loop_s * 33e-15),
+                                    2e-6 + loop_s * 80e-15]),
     }
     table = {"f_hz": [1e6, 1e9], "density": [1e-22, 1e-22]}
     printed = {"tia_out_dc": 0.78, "sink_ua": 20.0, "ped_ua": 10.0, "gm_pair": 1e-4, "gm_fold": 1e-4,

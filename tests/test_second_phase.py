@@ -94,6 +94,64 @@ def test_high_mode_takes_the_loop_of_its_current():
     assert high["100"]["f_low_khz"] / high["500"]["f_low_khz"] == pytest.approx(2.0, rel=0.02, abs=0)
 
 
+
+# HIGH-MODE CURVE
+CURVE_HZ = np.logspace(3, 10, 281)
+
+
+def own_curves(base=None, scales=(1.0, 1.0)):
+    """The model's own high-mode |Zt| at each current, each scaled."""
+    base = base or record()
+    return {current: (CURVE_HZ, scale * np.abs(receiver.Receiver(modes.high_record(base, current))
+                                               .transimpedance(CURVE_HZ)))
+            for current, scale in zip(modes.HIGH_CURRENTS_UA, scales)}
+
+
+@pytest.mark.parametrize("scales, expected", [((2.0, 1.0), (-20 * math.log10(2), 0.0)),
+                                              ((1.0, 0.5), (0.0, 20 * math.log10(2)))])
+def test_high_curve_error_is_signed_and_named_by_current(scales, expected):
+    printed = modes.high_curve_errors(record(), own_curves(scales=scales))
+    for current, worst in zip(modes.HIGH_CURRENTS_UA, expected):
+        assert printed[f"model_high_zt_curve_worst_db_{current}ua"] == pytest.approx(worst, rel=0, abs=1e-9)
+        assert printed[f"model_high_zt_curve_error_db_{current}ua"] == pytest.approx(abs(worst), rel=0, abs=1e-9)
+
+
+def test_high_curve_error_says_where_in_megahertz():
+    curves = own_curves()
+    freq, zt = curves["500"]
+    bumped = zt.copy()
+    bumped[np.argmin(np.abs(freq - 1e9))] *= 10 ** (0.5 / 20)
+    curves["500"] = (freq, bumped)
+    printed = modes.high_curve_errors(record(), curves)
+    assert printed["model_high_zt_curve_worst_db_500ua"] == pytest.approx(-0.5, rel=1e-9, abs=0)
+    assert printed["model_high_zt_curve_worst_mhz_500ua"] == pytest.approx(1000.0, rel=0.01, abs=0)
+    assert printed["model_high_zt_curve_error_db_100ua"] < 1e-9
+
+
+def test_high_curve_takes_the_loop_of_its_current():
+    # a loop 1000 times stronger at 500 uA lifts the low cutoff there to a few MHz
+    changed = record()
+    changed["high"]["loops"]["500"]["k_s"] = 1000.0
+    curves = own_curves(changed)
+    printed = modes.high_curve_errors(changed, curves)
+    assert max(printed[f"model_high_zt_curve_error_db_{current}ua"] for current in modes.HIGH_CURRENTS_UA) < 1e-9
+    swapped = modes.high_curve_errors(changed, {"100": curves["500"], "500": curves["100"]})
+    assert swapped["model_high_zt_curve_error_db_100ua"] > 1
+    assert swapped["model_high_zt_curve_error_db_500ua"] > 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda curves: curves.pop("500"), "no high-mode curve of the transistors at 500 uA"),
+    (lambda curves: curves.update({"100": (CURVE_HZ[:80], curves["100"][1][:80])}), "fewer than 5 points"),
+    (lambda curves: curves["100"][1].__setitem__(150, 0.0), "zero or not finite"),
+])
+def test_high_curve_missing_or_short_fails(change, message):
+    curves = own_curves()
+    change(curves)
+    with pytest.raises(ValueError, match=message):
+        modes.high_curve_errors(record(), curves)
+
+
 # RSSI
 def test_perfect_copy_has_no_error():
     assert all(error == 0 for error in modes.rssi_errors(record()).values())
@@ -310,3 +368,53 @@ def test_replica_gate_holds_the_pedestal_with_its_branch():
     expected = (y11 + s * (base["tia"]["c_in_replica_f"] - base["tia"]["c_in_f"])
                 + 2e-6 + s * 14e-15 + s * 68e-15 / (1 + s * 23e-12))
     assert gate[0] == pytest.approx(expected[0], rel=1e-12, abs=0)
+
+
+# HIGH-MODE AC DECK
+HIGH_LOG = "zt_dbohm = 55.88\nstep_db = 12.2\npeaking_db = 0\nbw_mhz = 1796\n"
+
+
+def curve_file(value):
+    return "frequency zt\n" + "\n".join(f" {f:.8e}  {value:.8e}" for f in CURVE_HZ) + "\n"
+
+
+def fake_ac_high(monkeypatch, logs, curves):
+    """run_deck that answers the high-mode ac deck at each current with its log and, where given, its curve."""
+    def run_deck(name, folder, header, netlist, params=None, source=None):
+        current = f"{params['iph_ua']:g}"
+        assert source.name == "ac_high.sp" and name == f"receiver_ac_high_{current}ua"
+        if curves.get(current) is not None:
+            (folder / "zt_high_curve.txt").write_text(curves[current])
+        return logs[current]
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+
+
+def test_bench_keeps_each_currents_curve(tmp_path, monkeypatch):
+    fake_ac_high(monkeypatch, {"100": HIGH_LOG, "500": HIGH_LOG}, {"100": curve_file(620.0), "500": curve_file(600.0)})
+    curves = bench.high_curves(tmp_path, "header", "netlist")
+    assert set(curves) == set(modes.HIGH_CURRENTS_UA)
+    assert np.all(curves["100"][1] == 620.0) and np.all(curves["500"][1] == 600.0)
+    assert np.all(curves["500"][0] == pytest.approx(CURVE_HZ, rel=1e-8, abs=0))
+
+
+@pytest.mark.parametrize("logs, curves, message", [
+    ({"100": HIGH_LOG, "500": "ac_high: the operating point is not the high mode's (hold 25 nA, flag at vdd)\n"},
+     {"100": curve_file(620.0), "500": curve_file(600.0)}, "receiver_ac_high_500ua: ac_high: the operating point"),
+    ({"100": "", "500": HIGH_LOG}, {"100": curve_file(620.0), "500": curve_file(600.0)},
+     "receiver_ac_high_100ua: the log prints zt_dbohm 0 times"),
+    ({"100": HIGH_LOG, "500": HIGH_LOG}, {"100": curve_file(620.0), "500": None},
+     "receiver_ac_high_500ua: .*zt_high_curve"),
+    ({"100": HIGH_LOG, "500": HIGH_LOG}, {"100": curve_file(620.0), "500": curve_file(-600.0)},
+     "receiver_ac_high_500ua: .*magnitude be positive"),
+])
+def test_bench_refuses_a_high_mode_curve_it_cannot_trust(tmp_path, monkeypatch, logs, curves, message):
+    fake_ac_high(monkeypatch, logs, curves)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.high_curves(tmp_path, "header", "netlist")
+
+
+def test_bench_never_reads_an_old_curve(tmp_path, monkeypatch):
+    (tmp_path / "zt_high_curve.txt").write_text(curve_file(600.0))
+    fake_ac_high(monkeypatch, {"100": HIGH_LOG, "500": HIGH_LOG}, {"100": None, "500": curve_file(600.0)})
+    with pytest.raises(bench.BenchError, match="receiver_ac_high_100ua"):
+        bench.high_curves(tmp_path, "header", "netlist")
