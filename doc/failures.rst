@@ -730,3 +730,22 @@ The unwind did not trip at ss_cold
   inside the driver's clip at ss_cold. The burst bench over 30 samples then reads 0.56 to
   0.91 us at ss_cold and 0.30 to 0.46 us at tt, with two mode changes in every sample (work
   tree of e935f95).
+
+The model counted the coarse sink's port twice in the high mode
+---------------------------------------------------------------
+
+- Symptom: set against the high-mode ac bench, the model's |Zt| at ss_hot and 500 uA was
+  1.2 dB low at 50 MHz and 1.38 dB low at 1.1 MHz. Elsewhere the largest difference from
+  1 MHz to 1.5 GHz was 0.23 to 0.62 dB (model bench on the schematic pair at every corner, work
+  tree of c603a3e).
+- Cause: the loop deck gives the sunk current per volt across the outputs (k) and per volt at
+  tia_in (y_sink), and the sunk current is K v_d + Y_sink v_in. K was fitted to k whole. With
+  the coarse sink in triode at 500 uA its port holds 0.41 mS at ss_hot, which puts a floor of
+  0.22 mS under k (0.41 mS over the 1.82 of v_d / v_in). The fit took that floor as a fast
+  path with its pole at the top of its range, so the model's loop sank it again at every
+  frequency, beside the same conductance at tia_in.
+- Fix: the port is fitted above 100 MHz first, and K is fitted to k less the port's share,
+  Y_sink k / y_sink. The loop's own share of y_sink, K y_sink / k, then comes out of the port's
+  data and both are fitted once more. The largest difference is now 0.19 to 0.37 dB at 100 and
+  500 uA over the six corners, the worst at ss_hot (model bench on the schematic pair, work tree
+  of 52780b2). The landed model rows moved by under 0.05 in their own units.
