@@ -814,3 +814,22 @@ The sinks' current crossed single vias
 - Fix: the drain bar is 1.0 um tall and both landings are 1.3 um wide, so the sink's end holds
   6 cuts and the bus end 9. The report then reads 0.34 mA a cut at the sink's end (71 % of the
   limit) on the work tree of 32dcfc8, from the tia_pair bench logs of the run on b4fbef7.
+
+The model counted the coarse sink's port twice in the high mode
+---------------------------------------------------------------
+
+- Symptom: set against the high-mode ac bench, the model's |Zt| at ss_hot and 500 uA was
+  1.2 dB low at 50 MHz and 1.38 dB low at 1.1 MHz. Elsewhere the largest difference from
+  1 MHz to 1.5 GHz was 0.23 to 0.62 dB (model bench on the schematic pair at every corner, work
+  tree of c603a3e).
+- Cause: the loop deck gives the sunk current per volt across the outputs (k) and per volt at
+  tia_in (y_sink), and the sunk current is K v_d + Y_sink v_in. K was fitted to k whole. With
+  the coarse sink in triode at 500 uA its port holds 0.41 mS at ss_hot, which puts a floor of
+  0.22 mS under k (0.41 mS over the 1.82 of v_d / v_in). The fit took that floor as a fast
+  path with its pole at the top of its range, so the model's loop sank it again at every
+  frequency, beside the same conductance at tia_in.
+- Fix: the port is fitted above 100 MHz first, and K is fitted to k less the port's share,
+  Y_sink k / y_sink. The loop's own share of y_sink, K y_sink / k, then comes out of the port's
+  data and both are fitted once more. The largest difference is now 0.19 to 0.37 dB at 100 and
+  500 uA over the six corners, the worst at ss_hot (model bench on the schematic pair, work tree
+  of 52780b2). The landed model rows moved by under 0.05 in their own units.
