@@ -36,7 +36,7 @@ Xmain_in main_x tia_in main_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mu
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.6 at tt (31 uA/um, tables/gmid.md, lvt L 0.15), 3 mA, gm 31 mS, fT 74 GHz; source on the high-mode degeneration
 Xmain_cas tia_out cas_g main_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt gm/gds is only 14, so the cascode sets A = gm RL and removes the Miller cap
-Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ 300 ohm with its heads, plus the header, 3 mA, A = gm RL near 10
+Xmain_load main_top tia_out vss sky130_fd_pr__res_high_po w=5.73 l=4.3 mult=1 m=1 $ 310 ohm with its heads, plus the header, 3 mA, A = gm RL near 10; 4.3 um makes up the low-mode short's degeneration
 Xmain_rf tia_out tia_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ Rf 2.0 kohm, Z_in = (Rf + RL)/(1 + A)
 Xmain_cf tia_out tia_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ Cf 11 fF, and the guard adds about 5 fF of its own wiring: the 20 fF that sets the loop phase margin
 * gain step: in the high mode Rstep and the switch sit across Rf, and with the degeneration below
@@ -62,7 +62,7 @@ Xrep_in rep_x rep_in rep_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main input device
 Xrep_cas rep_out cas_g rep_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 mult=16 m=16
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main cascode
-Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.0 mult=1 m=1 $ copy of the main load
+Xrep_load rep_top rep_out vss sky130_fd_pr__res_high_po w=5.73 l=4.3 mult=1 m=1 $ copy of the main load
 Xrep_rf rep_out rep_fb vss sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1 m=1 $ copy of the main Rf
 Xrep_cf rep_out rep_fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1 $ copy of the main Cf
 Xrep_step rep_out rep_step vss sky130_fd_pr__res_high_po w=2.85 l=8 mult=1 m=1 $ copy of the main gain step
@@ -87,12 +87,12 @@ Xhigh_p high_b high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the low-mode switches, about 0.1 pF of gates
 Xhigh_n high_b high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xmain_deg main_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.9 mult=1 m=2 $ 61 ohm: A near 3.4 with the sink's 1.1 to 1.9 mA left in the input device
-Xmain_short main_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=40 m=40
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 ohm in the low mode, 0.02 dB of Zt and 20 MHz of bandwidth at tt
-Xrep_deg rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.9 mult=1 m=2 $ copy of the main degeneration
-Xrep_short rep_s short_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=40 m=40
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the main short
+Xmain_deg main_s vss vss sky130_fd_pr__res_high_po w=5.73 l=1.0 mult=1 m=2 $ 64 ohm: A near 3.4 with the sink's 1.1 to 1.9 mA left in the input device
+Xmain_short main_s short_g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 mult=40 m=40
++ ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 ohm in the low mode; 3 ohm cost 0.7 dB at 1 GHz at ss_hot
+Xrep_deg rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=1.0 mult=1 m=2 $ copy of the main degeneration
+Xrep_short rep_s short_g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 mult=40 m=40
++ ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the main short
 * The shorts open within 1.6 to 2.6 us of the flag's set. Opened at once, the degeneration met the
 * input devices at their full current while light was still in the guards, and tia_in rose to 1.5 V
 * at ss_cold with 1 mA; opened within 1 us, it rose to 1.19 V after a step of 1 mA pp at ss_hot.

@@ -203,7 +203,7 @@ VSS_BUS = (-7.25, NMOS_RING[0])
 # resistors
 RES_Y = 23.5
 RES_GAP = 0.8
-LOAD_W, LOAD_L, RF_W, RF_L = 5.73, 4.0, 1.41, 7.5
+LOAD_W, LOAD_L, RF_W, RF_L = 5.73, 4.3, 1.41, 7.5
 BIAS_W, BIAS_X, BIAS_PITCH = 0.69, 15.9, 1.19
 R1_SEGMENTS, R1_L, R2_SEGMENTS, R2_L = 5, 9.0, 4, 6.75
 LIFT_SEGMENTS, LIFT_L = 4, 5.0   # cascode-bias lift under r2
@@ -248,8 +248,8 @@ DEC_PLATE = [(29.8, 12.4, 60.2, 44.2), (43.4, VSS_BUS[0], 60.2, 12.4)]   # vss b
 EXIT = (27.0, 28.0)                 # rep_in and cas_g rise to met4 here, clear of the plate
 
 # high mode: shorts, degeneration and sinks in their own ring under the ground bus, mirrored about x = 0
-SHORT_W, SHORT_FINGERS = 6.0, 40
-DEG_W, DEG_L = 5.73, 0.9                 # two in parallel a copy
+SHORT_W, SHORT_FINGERS = 12.0, 40
+DEG_W, DEG_L = 5.73, 1.0                 # two in parallel a copy
 SINK_W, SINK_L, SINK_FINGERS = 5.0, 0.5, 24
 SINK_R_W, SINK_R_L, SINK_R_SEGMENTS = 0.69, 30.0, 6
 SHORT_DOWN_L = 6.0
