@@ -833,3 +833,17 @@ The model counted the coarse sink's port twice in the high mode
   data and both are fitted once more. The largest difference is now 0.19 to 0.37 dB at 100 and
   500 uA over the six corners, the worst at ss_hot (model bench on the schematic pair, work tree
   of 52780b2). The landed model rows moved by under 0.05 in their own units.
+
+The model missed the degenerated pair's transconductance
+--------------------------------------------------------
+
+- Symptom: the model bench refused the record of the drawn pair at tt: the high-mode fit of
+  y21 missed its data by 13.5 % against the 5 % limit (runs of d077f54, extracted pair). On
+  the schematic it had passed at 4.6 to 4.7 % at ss_hot and ss_cold.
+- Cause: the source node of the degenerated input devices carries about 0.15 pF of wiring
+  and junctions on the drawn pair, which bypasses the 64 ohm above a few GHz. y21 then has a
+  lead, gm (1 + s / w_z) / (1 + s / w_p), which a single pole cannot follow.
+- Fix: the pair's fit takes the lead where the plain form misses by more than 2 % and the lead
+  at least halves the misfit. At tt the high-mode fit then misses by 1.1 % with its zero at
+  5.1 GHz and pole at 11.9 GHz, and the low mode keeps the plain form (1.5 %), single model
+  run at tt on the work tree of d077f54 with the fit changed.

@@ -36,7 +36,8 @@ FIT_ERROR_LIMIT = 0.05
 # The model reads each noise table between its points, so every point must lie this close to its neighbours' line
 NOISE_TABLE_LIMIT = 0.02
 BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
-LOOP_FORM_TARGET = 0.005  # the loop fit takes a further term only where the simpler form misses by more
+LOOP_FORM_TARGET = 0.005
+LEAD_TARGET = 0.02  # the pair's transconductance takes its lead only where the plain form misses by more  # the loop fit takes a further term only where the simpler form misses by more
 
 # Every fit of the record by group, each with its error
 FITS = {
@@ -356,12 +357,23 @@ def fit_tia(freq, y11, y21, y12, y22, yf, y11_rep, y_fb, y_fb_rep, yf_rep):
     g_load, c_out, c_out_branch, tau_out = branch_fit(freq, y22 - yf, TWO_PORT_BAND)
 
     def transconductance(values, f):
-        gm, pole = values
+        gm, pole = values[:2]
         s = 2j * math.pi * f
-        return gm / (1 + s / (2 * math.pi * pole)) - s * c_io
+        lead = (1 + s / (2 * math.pi * values[2])) / (1 + s / (2 * math.pi * values[3])) if len(values) > 2 else 1
+        return gm * lead / (1 + s / (2 * math.pi * pole)) - s * c_io
 
+    # In the high mode the degenerated input devices' source node adds a lead: the source resistance's
+    # bypass capacitance restores gm toward its undegenerated value above a few GHz. The lead is kept only
+    # where the plain form misses by more than LEAD_TARGET and the lead at least halves its misfit.
     (gm, pole), error = complex_fit(transconductance, [abs(y21[0]), 20e9], freq, y21, TWO_PORT_BAND)
-    return {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
+    lead = {}
+    if error > LEAD_TARGET:
+        (gm_lead, pole_lead, zero_hz, lead_pole_hz), lead_error = complex_fit(
+            transconductance, [abs(y21[0]), 20e9, 3e9, 6e9], freq, y21, TWO_PORT_BAND)
+        if lead_error <= error / 2 and zero_hz < lead_pole_hz:
+            gm, pole, error = gm_lead, pole_lead, lead_error
+            lead = {"f_lead_zero_hz": zero_hz, "f_lead_pole_hz": lead_pole_hz}
+    return lead | {"gm_s": gm, "f_cascode_hz": pole, "r_load_ohm": 1 / g_load, "c_out_f": c_out,
             "c_out_branch_f": c_out_branch, "tau_out_s": tau_out,
             "g_in_s": g_in, "c_in_f": c_in, "c_in_branch_f": c_in_branch, "tau_in_s": tau_in,
             "c_io_f": c_io, "r_f_ohm": 1 / g_f, "c_f_f": c_f,

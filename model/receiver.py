@@ -40,6 +40,9 @@ BRANCHES = {
     "loop": [("c_sink_branch_f", "tau_sink_s"), ("c_pedestal_branch_f", "tau_pedestal_s")],
 }
 
+# A zero and a pole that come together; absent means neither
+LEADS = {"tia": [("f_lead_zero_hz", "f_lead_pole_hz")]}
+
 # Each noise source as a simulated table or as white + 1/f: (table, white level, corner)
 NOISE = {
     "tia": [("noise_amp_table", "noise_amp_a2_hz", "noise_amp_corner_hz")],
@@ -169,7 +172,7 @@ def check_record(record):
                 raise ValueError(f"parameter record has no {group}.{key}")
             if key not in TEXT_KEYS:
                 check_value(group, key, record[group][key])
-        for capacitance, tau in BRANCHES.get(group, []):
+        for capacitance, tau in BRANCHES.get(group, []) + LEADS.get(group, []):
             present = [key for key in (capacitance, tau) if key in record[group]]
             if len(present) == 1:
                 raise ValueError(f"parameter record has {group}.{present[0]} without its partner")
@@ -296,12 +299,19 @@ def line_sections(s, line):
 
 
 # TIA PAIR
+def lead(s, tia):
+    """(1 + s / w_z) / (1 + s / w_p) of the degenerated input devices, one where the record has none."""
+    if "f_lead_zero_hz" not in tia and "f_lead_pole_hz" not in tia:
+        return 1
+    return (1 + s / (2 * math.pi * tia["f_lead_zero_hz"])) / (1 + s / (2 * math.pi * tia["f_lead_pole_hz"]))
+
+
 def tia_admittances(s, tia):
     """Two-port of one TIA copy with Rf and Cf closed from the gain node back to the gate."""
     feedback = 1 / tia["r_f_ohm"] + s * tia["c_f_f"] + branch(s, tia, "c_f_branch_f", "tau_f_s")
     y11 = tia["g_in_s"] + s * tia["c_in_f"] + branch(s, tia, "c_in_branch_f", "tau_in_s")
     y12 = -s * tia["c_io_f"]
-    y21 = tia["gm_s"] / (1 + s / (2 * math.pi * tia["f_cascode_hz"])) - s * tia["c_io_f"]
+    y21 = tia["gm_s"] * lead(s, tia) / (1 + s / (2 * math.pi * tia["f_cascode_hz"])) - s * tia["c_io_f"]
     y22 = 1 / tia["r_load_ohm"] + s * tia["c_out_f"] + branch(s, tia, "c_out_branch_f", "tau_out_s")
     return y11 + feedback, y12 - feedback, y21 - feedback, y22 + feedback
 

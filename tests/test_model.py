@@ -207,6 +207,29 @@ def test_branch_without_its_partner_fails(change, key):
         receiver.Receiver(record(**change))
 
 
+@pytest.mark.parametrize("change, key", [({"tia__f_lead_zero_hz": 4e9}, "tia.f_lead_zero_hz"),
+                                         ({"tia__f_lead_pole_hz": 10e9}, "tia.f_lead_pole_hz")])
+def test_lead_without_its_partner_fails(change, key):
+    with pytest.raises(ValueError, match=key.replace(".", r"\.") + " without its partner"):
+        receiver.Receiver(record(**change))
+
+
+def test_garbled_lead_fails():
+    with pytest.raises(ValueError, match=r"tia\.f_lead_zero_hz"):
+        receiver.Receiver(record(tia__f_lead_zero_hz=-4e9, tia__f_lead_pole_hz=10e9))
+
+
+def test_lead_lifts_the_transconductance_between_its_zero_and_pole():
+    s = 2j * math.pi * np.array([4e9, 1e12])
+    tia = {"f_lead_zero_hz": 4e9, "f_lead_pole_hz": 10e9}
+    gain = receiver.lead(s, tia)
+    assert abs(gain[0]) == pytest.approx(abs(1 + 1j) / abs(1 + 0.4j), rel=1e-9)
+    assert abs(gain[1]) == pytest.approx(2.5, rel=1e-3)
+    swapped = receiver.lead(s, {"f_lead_zero_hz": 10e9, "f_lead_pole_hz": 4e9})
+    assert abs(swapped[1]) == pytest.approx(0.4, rel=1e-3)
+    assert receiver.lead(s, {}) == 1
+
+
 def test_negative_branch_is_kept():
     receiver.Receiver(record(tia__c_f_branch_f=-4.5e-15, tia__tau_f_s=23e-12))
 

@@ -130,11 +130,12 @@ def test_noise_table_at_or_below_its_floor_fails():
 
 
 def tia_data(gm=0.03, pole=20e9, load=300.0, c_out=80e-15, c_in=150e-15, c_io=2e-15, rf=2000.0, cf=20e-15,
-             c_fb=30e-15, c_fb_rep=10e-15, f_branch=(5.4e-15, 23e-12), out_branch=(36e-15, 22e-12)):
+             c_fb=30e-15, c_fb_rep=10e-15, f_branch=(5.4e-15, 23e-12), out_branch=(36e-15, 22e-12), lead=None):
     feedback = 1 / rf + S * cf + S * f_branch[0] / (1 + S * f_branch[1])
     y11 = S * c_in
     y12 = -S * c_io
-    y21 = gm / (1 + S / (2 * math.pi * pole)) - S * c_io
+    gain = 1 if lead is None else (1 + S / (2 * math.pi * lead[0])) / (1 + S / (2 * math.pi * lead[1]))
+    y21 = gm * gain / (1 + S / (2 * math.pi * pole)) - S * c_io
     y22 = 1 / load + S * c_out + S * out_branch[0] / (1 + S * out_branch[1]) + feedback
     return y11, y21, y12, y22, feedback, S * 0.46e-12, feedback + S * c_fb, feedback + S * c_fb_rep, feedback
 
@@ -160,6 +161,19 @@ def test_tia_fit_recovers_the_two_port():
     for name in bench.FITS["tia"]:
         if name != "noise":
             assert fitted[f"fit_error_{name}"] < 1e-6, name
+
+
+def test_tia_fit_takes_the_lead_of_a_degenerated_pair():
+    fitted = bench.fit_tia(FREQ, *tia_data(gm=0.01, lead=(4e9, 10e9)))
+    assert fitted["gm_s"] == pytest.approx(0.01, rel=1e-3)
+    assert fitted["f_lead_zero_hz"] == pytest.approx(4e9, rel=1e-2)
+    assert fitted["f_lead_pole_hz"] == pytest.approx(10e9, rel=1e-2)
+    assert fitted["fit_error_y21"] < 1e-3
+
+
+def test_tia_fit_leaves_out_a_lead_the_data_lacks():
+    fitted = bench.fit_tia(FREQ, *tia_data())
+    assert "f_lead_zero_hz" not in fitted and "f_lead_pole_hz" not in fitted
 
 
 def test_tia_fit_reports_the_misfit_of_each_admittance():
