@@ -104,8 +104,8 @@ Xshort_down short_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 mult=
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a 1/143 copy of the sink reference by W/L
 * Sink reference: vdd less one VGS over poly, as the loads set the TIA's own current, so the sink
 * tracks the load current over the corners (0.95 to 1.5 mA against 2.1 to 3.4 mA of load).
-Xsink_head sink_top high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the low mode
+Xsink_head sink_top high_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the low mode and in power-down; a plain one leaked 44 nA at ff_hot
 Xsink_r sink_top sink_g vss sky130_fd_pr__res_high_po w=0.69 l=30 mult=1 m=1 $ 14 kohm, about 70 uA at tt
 Xsink_ref sink_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 mult=1 m=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sink finger

@@ -253,6 +253,7 @@ DEG_W, DEG_L = 5.73, 1.0                 # two in parallel a copy
 SINK_W, SINK_L, SINK_FINGERS = 5.0, 0.5, 24
 SINK_R_W, SINK_R_L, SINK_R_SEGMENTS = 0.69, 30.0, 6
 SHORT_DOWN_L = 6.0
+HVT_SWITCHES = {"sink_head"}        # off across vdd in the low mode and in power-down
 CENTRE_GAP = 0.6                         # diffusion to diffusion across x = 0
 MAIN_X_RISER = (-17.2, -16.6)            # met4 from the cascode node down to the main sink, mirrored for the replica
 TRACK, TRACK_PITCH = 0.4, 0.8
@@ -880,6 +881,9 @@ def high_mode(sheet):
             x = well[1] + 0.5 + 0.145
         device = mos(sheet, x, device_top - width, width, 1, "top", length=length)
         implant(sheet, device, "psdm" if kind == "p" else "nsdm")
+        if name in HVT_SWITCHES:
+            gx0, gy0, gx1, gy1 = device["gates"]
+            sheet.rect("hvtp", gx0 - 0.18, gy0 - 0.18, gx1 + 0.18, gy1 + 0.18)
         pad = device["pad"]
         track = gate_tracks[gate]
         sheet.rect("met1", pad[0], pad[1], pad[2], track[1])
