@@ -80,30 +80,30 @@ Xrep_clamp_out rep_out head_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mu
 * HIGH MODE: A LINE TERMINATION LIKE THE LOW MODE'S
 * The gain step alone cut Z_in = (Rf + RL)/(1 + A) to about 90 ohm against the line's 234 ohm, and
 * the line rang: 5 to 9 dB of peaking. In the high mode A steps down with Rf, so Z_in stays near
-* 250 to 310 ohm at 50 MHz: a sink takes part of the load current from each cascode node, and a
-* resistor degenerates each input device. With the sink the input devices run at 1.1 to 1.9 mA, so
+* 235 to 315 ohm at 50 MHz: a sink takes part of the load current from each cascode node, and a
+* resistor degenerates each input device. With the sink the input devices run at 1.05 to 1.9 mA, so
 * the degeneration adds under 0.1 V and tia_in stays within 0.05 V of the low mode's level.
 Xhigh_p high_b high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the low-mode switches, about 0.1 pF of gates
 Xhigh_n high_b high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xmain_deg main_s vss vss sky130_fd_pr__res_high_po w=5.73 l=1.0 mult=1 m=2 $ 64 ohm: A near 3.4 with the sink's 1.1 to 1.9 mA left in the input device
+Xmain_deg main_s vss vss sky130_fd_pr__res_high_po w=5.73 l=1.0 mult=1 m=2 $ 64 ohm: A near 3.4 with the sink's 1.05 to 1.9 mA left in the input device
 Xmain_short main_s short_g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 mult=40 m=40
 + ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 ohm in the low mode; 3 ohm cost 0.7 dB at 1 GHz at ss_hot
 Xrep_deg rep_s vss vss sky130_fd_pr__res_high_po w=5.73 l=1.0 mult=1 m=2 $ copy of the main degeneration
 Xrep_short rep_s short_g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 mult=40 m=40
 + ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the main short
-* The shorts open within 1.6 to 2.6 us of the flag's set. Opened at once, the degeneration met the
+* The shorts open within 3.3 to 5.4 us of the flag's set. Opened at once, the degeneration met the
 * input devices at their full current while light was still in the guards, and tia_in rose to 1.5 V
 * at ss_cold with 1 mA; opened within 1 us, it rose to 1.19 V after a step of 1 mA pp at ss_hot.
 * A sink-mirrored 0.5 uA (tt) discharges the shorts' gates, so they open as the coarse sink takes
 * the light. They close in a few ns when the flag clears.
 Xshort_up short_g high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.7 pF of short gates in about 3 ns
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4 pF of short gates in a few ns
 Xshort_down short_g sink_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 mult=1 m=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a 1/143 copy of the sink reference by W/L
 * Sink reference: vdd less one VGS over poly, as the loads set the TIA's own current, so the sink
-* tracks the load current over the corners (0.95 to 1.5 mA against 2.1 to 3.4 mA of load).
+* tracks the load current over the corners (0.90 to 1.46 mA against 2.0 to 3.4 mA of load).
 Xsink_head sink_top high_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the low mode and in power-down; a plain one leaked 44 nA at ff_hot
 Xsink_r sink_top sink_g vss sky130_fd_pr__res_high_po w=0.69 l=30 mult=1 m=1 $ 14 kohm, about 70 uA at tt

@@ -15,7 +15,8 @@ removes the offset and the average photocurrent by sinking current at the TIA in
 regulated supply feeds the photodiode's cathode (pdbias) and copies the photocurrent to the
 signal-strength output (rssi). Above about 70 uA of average light the receiver enters a high
 mode, in which a coarse sink takes the average current and a gain step lowers the
-transimpedance by about 12 dB. The main and replica TIAs are one drawn core (tia_pair); the
+transimpedance by about 12 dB. The TIAs' open-loop gain steps down with it, so the line stays
+terminated near its own impedance and the high mode's response is as flat as the low mode's. The main and replica TIAs are one drawn core (tia_pair); the
 line, driver, offset loop, photodiode supply and bias are schematic.
 
 ::
@@ -91,7 +92,7 @@ Modes
      - the fine sink's drive passes its upper threshold
      - the coarse sink's drive falls below its lower threshold
      - integrates
-     - closed
+     - closed, input devices degenerated
 
 Every figure of the specification is judged in the low mode at 10 uA of average
 photocurrent. Power-down returns the receiver to the low mode. The thresholds act on the
@@ -99,7 +100,11 @@ two sinks' drives rather than on the light itself, so the flag sets near 71 uA a
 near 47 uA of average light at tt (see Input range) and the hysteresis covers the shift of the
 dark correction at a mode change. In the high mode the gain step (a resistor and switch
 across Rf in both TIAs) lowers the transimpedance by about 12 dB, so a 1 mA peak-to-peak
-signal stays within the driver's range.
+signal stays within the driver's range. A sink then takes part of each TIA's load current
+from its cascode node and a resistor degenerates its input devices, so the TIA's input
+impedance, which ends the line, stays near the line's impedance instead of falling to a third
+of it. The degeneration's shorts open over 3 to 5 us after the flag sets and close at once
+when it clears.
 
 Output loads
 ------------
@@ -181,8 +186,8 @@ ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_col
 (1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for
 ff. Every figure is from transistors with the drawn pair extracted (capacitance only) and
 the other blocks as schematic, in single-bench runs of every bench at its rows' corners
-(the commands of ``make runs``, on the work tree of 44ff389). These are called the runs of
-44ff389. A row
+(the commands of ``make runs``, on the work tree of 230c7a1). These are called the runs of
+230c7a1. A row
 judged at one corner names it. The rows from
 the rssi error down are judged across the input range with the light named in each.
 
@@ -206,15 +211,15 @@ the rssi error down are judged across the input range with the light named in ea
      - dBohm
    * - -3 dB bandwidth
      - 0.3 pF photodiode
-     - 1007
-     - 1745
-     - 1848
+     - 879
+     - 1705
+     - 1822
      - MHz
    * - Low cutoff (offset loop)
      - 10 uA average
-     - 262
-     - 410
-     - 585
+     - 260
+     - 409
+     - 584
      - kHz
    * - Input-referred noise current
      - 10 kHz to 1 GHz, ss_hot
@@ -224,21 +229,21 @@ the rssi error down are judged across the input range with the light named in ea
      - nA rms
    * - Output offset after cancellation
      - 3 sigma about the mean, 30 samples
-     - -3.2
+     - -2.6
      -
-     - 4.0
+     - 2.4
      - mV
    * - Supply power
      - 1010 data at 1.25 Gb/s
      -
-     - 23.4
+     - 22.8
      -
      - mW
    * - Supply current in power-down
      - pd high, ff_hot
      -
      -
-     - 0.0052
+     - 0.0053
      - uA
    * - Wake-up time
      - pd release to offset within 10 mV of final
@@ -248,15 +253,15 @@ the rssi error down are judged across the input range with the light named in ea
      - us
    * - Phase margin, main TIA loop with the line
      - low mode
-     - 98.2
-     - 98.9
-     - 100.3
+     - 95.5
+     - 98.0
+     - 99.7
      - deg
    * - Phase margin, replica TIA loop
      - low mode
-     - 96.9
-     - 97.6
-     - 99.1
+     - 95.8
+     - 96.5
+     - 98.1
      - deg
    * - Phase margin, offset loop
      -
@@ -266,15 +271,15 @@ the rssi error down are judged across the input range with the light named in ea
      - deg
    * - Phase margin, main TIA loop
      - high mode, 500 uA
-     - 75.5
-     - 79.4
-     - 88.0
+     - 112.3
+     - 115.1
+     - 128.1
      - deg
    * - Phase margin, replica TIA loop
      - high mode, 500 uA
-     - 77.7
-     - 80.5
-     - 83.7
+     - 109.8
+     - 110.7
+     - 112.6
      - deg
    * - Phase margin, photodiode supply loop
      - 2 uA to 1 mA
@@ -285,7 +290,7 @@ the rssi error down are judged across the input range with the light named in ea
    * - Vertical eye opening
      - PRBS7, 20 uA peak to peak
      -
-     - 95.4
+     - 95.6
      -
      - %
    * - Bit errors, PRBS7
@@ -308,53 +313,53 @@ the rssi error down are judged across the input range with the light named in ea
      - %
    * - Supply rejection, 100 MHz
      - photodiode on pdbias, 10 uA
-     - 29.4
-     - 29.7
-     - 30.7
+     - 29.3
+     - 29.6
+     - 30.6
      - dB
    * - Vertical eye opening with supply ripple
      - PRBS5, 20 mV peak to peak at 400 MHz
-     - 81.1
-     - 92.3
-     - 93.7
+     - 88.8
+     - 94.5
+     - 94.5
      - %
    * - Output offset
      - 0 to 500 uA, mode from power-up
      - -0.3
      -
-     - 3.9
+     - 2.8
      - mV
    * - Low cutoff
      - 0 to 500 uA
-     - 135
+     - 143
      -
-     - 660
+     - 659
      - kHz
    * - Recovery after 5 us of 500 uA
      - within 10 mV
      - 0.25
      - 0.34
-     - 0.66
+     - 0.68
      - us
    * - Highest TIA input voltage
      - PRBS7 from 0 to 1 mA
-     - 0.83
-     - 0.87
-     - 0.91
+     - 0.94
+     - 0.98
+     - 1.05
      - V
    * - Least photodiode reverse bias
      - PRBS7 from 0 to 1 mA
-     - 0.40
-     - 0.54
-     - 0.68
+     - 0.38
+     - 0.56
+     - 0.69
      - V
 
 .. end of generated table
 
 Over the specification's ranges, slow devices at 85 C with poly and MIM at their low corner
 (ss_hot_poly_low, a crossing that every sign-off run also covers) give the lowest
-transimpedance, 64.1 dBohm, and the highest noise, 207 nA on the noise deck that the model
-bench runs there (runs of 44ff389).
+transimpedance, 64.1 dBohm, and the highest noise, 208 nA on the noise deck that the model
+bench runs there (runs of 230c7a1).
 
 Signal strength
 ---------------
@@ -368,11 +373,11 @@ rows allow 5 % of the reading plus 0.2 uA.
 .. image:: datasheet_rssi.png
 
 rssi against the photocurrent into 1 kohm at the five corners (top), and its error as a
-share of the allowance (bottom), from the plot runs of 44ff389 (the rssi bench with the
+share of the allowance (bottom), from the plot runs of 230c7a1 (the rssi bench with the
 photocurrent set at each point, no mismatch).
 
 The copy holds its allowance at 500 uA while rssi stays below the compliance voltage in the
-table, swept on the pin by the rssi_compliance deck at 500 uA (plot runs of 44ff389, the sweep ending above vdd). A resistor
+table, swept on the pin by the rssi_compliance deck at 500 uA (plot runs of 230c7a1, the sweep ending above vdd). A resistor
 of up to 2 kohm therefore serves the whole 500 uA range at every corner, and a larger one a
 smaller range, as long as the current times the resistor stays under the figure below.
 
@@ -407,7 +412,7 @@ differential output. The 100 pF on pdbias filters the rest above a few MHz.
 .. image:: datasheet_psrr.png
 
 Rejection of vdd at the differential output with 10 uA on the photodiode, psrr bench at the
-five corners, from the plot runs of 44ff389.
+five corners, from the plot runs of 230c7a1.
 
 Input range and overload
 ------------------------
@@ -419,14 +424,68 @@ closes. The flag clears once the coarse drive falls below its lower threshold.
 .. image:: datasheet_ramp.png
 
 The range flag (top) and the differential output (bottom) as the light ramps from 20 to
-150 uA and back at 3.25 uA/us, with no data, at tt, from the plot runs of 44ff389. It sets at 71.3 uA and clears at 47.0 uA there. The set and clear
+150 uA and back at 3.25 uA/us, with no data, at tt, from the plot runs of 230c7a1. It sets at 71.2 uA and clears at 47.2 uA there. The set and clear
 currents include the offset loop's lag on this ramp. Each mode change moves the output for
 a few hundred nanoseconds while the loop settles again.
 
 .. image:: datasheet_overload.png
 
-PRBS7 eye from 0 to 1 mA at tt, overload bench, from the plot runs of 44ff389. The bench starts in the
+PRBS7 eye from 0 to 1 mA at tt, overload bench, from the plot runs of 230c7a1. The bench starts in the
 high mode, so it shows the steady state and not the approach to it.
+
+High-mode response
+------------------
+
+.. image:: datasheet_modes.png
+
+|Zt| at tt in the low mode at 10 uA and in the high mode at 100 and 500 uA, ac_high bench
+with the range flag held (plot runs of 230c7a1). In the high mode the TIAs' open-loop gain
+steps down with Rf, so the line stays terminated near its own impedance and the response
+does not peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 9 9 9 9
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Transimpedance, 50 MHz
+     - high mode, 100 and 500 uA
+     - 51.6
+     - 55.9
+     - 58.2
+     - dBohm
+   * - Step from the low mode
+     - 50 MHz, low mode at 10 uA
+     - 11.6
+     - 12.2
+     - 13.1
+     - dB
+   * - Peaking above the 50 MHz value
+     - high mode, 100 and 500 uA
+     - 0
+     - 0
+     - 0.80
+     - dB
+   * - -3 dB bandwidth
+     - high mode, 100 and 500 uA
+     - 779
+     - 1807
+     -
+     - MHz
+   * - Vertical eye opening
+     - PRBS7, 100 uA peak to peak about 150 and 500 uA
+     - 90.4
+     - 97.3
+     -
+     - %
+
+Minimum, typical and maximum are over the five corners and ss_hot_poly_low, extracted, runs
+of 230c7a1. Typical is tt at 100 uA, and for the eye at 150 uA.
 
 Strong light
 ------------
@@ -443,7 +502,7 @@ The figures below are from the acquisition benches, in which the photodiode has 
 junction (a diode with is = 1 pA and n = 1.2), so that light the receiver cannot take
 forward-biases it. Each record covers power-down, the release of pd and the acquisition,
 or the low mode at 10 uA and a step to PRBS7 of 0 to 1 mA. Minimum, typical and maximum
-are over the five corners and ss_hot_poly_low (extracted, runs of 44ff389).
+are over the five corners and ss_hot_poly_low (extracted, runs of 230c7a1).
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +594,13 @@ runs the receiver's own ac and noise decks in its own folder and compares.
 Four rows hold the model to the transistors at every corner: the -3 dB bandwidth within
 10 % (the specification's), the largest difference of the transimpedance's magnitude from 1 MHz to 1.5 GHz within 1 dB,
 the low cutoff within 10 %, and the input-referred noise within 10 % at ss_hot. The table
-below is from the model bench in the runs of 44ff389 (model against the extracted pair).
+below is from the model bench in the runs of 230c7a1 (model against the extracted pair).
+
+In the high mode the degenerated input devices give the pair's transconductance a lead,
+(1 + s/w_z)/(1 + s/w_p), which the bench fits where a single pole misses by more than 2 %.
+The bench also runs the high-mode ac deck at 100 and 500 uA and prints the largest |Zt|
+difference between the model and that curve from 1 MHz to 1.5 GHz: 0.13 to 0.58 dB over the
+six corners (0.31 dB at tt, 0.58 dB at ss_hot and 500 uA, same runs). No row gates it.
 
 .. generated by doc/tables.py: model
 
@@ -553,59 +618,59 @@ below is from the model bench in the runs of 44ff389 (model against the extracte
      - Low cutoff, transistors, kHz
      - Low cutoff, model, kHz
    * - tt
-     - 1745
-     - 1740
-     - 0.30
-     - 68.12
-     - 67.95
-     - 0.22
-     - 410
-     - 403
-   * - ss_hot
-     - 1007
-     - 1009
+     - 1705
+     - 1701
      - 0.24
-     - 68.14
-     - 67.83
-     - 0.32
-     - 262
-     - 253
-   * - ss_cold
-     - 1681
-     - 1679
-     - 0.11
-     - 69.80
-     - 69.61
+     - 68.09
+     - 67.92
      - 0.21
-     - 346
-     - 339
+     - 409
+     - 401
+   * - ss_hot
+     - 879
+     - 880
+     - 0.07
+     - 68.10
+     - 67.79
+     - 0.33
+     - 260
+     - 251
+   * - ss_cold
+     - 1634
+     - 1634
+     - 0.05
+     - 69.77
+     - 69.57
+     - 0.20
+     - 345
+     - 338
    * - ff_hot
-     - 1810
-     - 1798
-     - 0.68
-     - 65.69
-     - 65.57
-     - 0.23
-     - 471
-     - 465
+     - 1774
+     - 1763
+     - 0.62
+     - 65.66
+     - 65.55
+     - 0.22
+     - 469
+     - 463
    * - ff_cold
-     - 1848
-     - 1840
-     - 0.43
-     - 67.05
-     - 66.99
+     - 1822
+     - 1814
+     - 0.40
+     - 67.04
+     - 66.97
      - 0.14
-     - 585
-     - 580
+     - 584
+     - 579
    * - ss_hot_poly_low
-     - 1786
-     - 1779
-     - 0.39
-     - 64.12
-     - 63.83
-     - 0.36
-     - 407
-     - 394
+     - 1739
+     - 1736
+     - 0.16
+     - 64.10
+     - 63.80
+     - 0.32
+     - 406
+     - 393
 
 .. end of generated table
 
@@ -633,16 +698,16 @@ and range benches at the same corner, in the same runs:
      - -1.64
      - -1.64
      - 29.9
-     - 29.7
-     - 18.2
-     - 18.0
+     - 29.6
+     - 18.1
+     - 17.9
    * - ss_hot
      - 0.04
      - 0.04
      - -1.75
      - -1.75
-     - 30.1
-     - 29.7
+     - 30.0
+     - 29.6
      - 19.0
      - 18.6
    * - ss_cold
@@ -651,25 +716,25 @@ and range benches at the same corner, in the same runs:
      - -3.04
      - -3.04
      - 29.7
-     - 29.4
+     - 29.3
      - 17.8
-     - 17.6
+     - 17.5
    * - ff_hot
      - 0.14
      - 0.14
      - -0.42
      - -0.42
-     - 30.8
      - 30.7
-     - 19.3
+     - 30.6
      - 19.2
+     - 19.1
    * - ff_cold
      - 0.01
      - 0.01
      - -1.72
      - -1.72
-     - 30.7
-     - 30.5
+     - 30.8
+     - 30.6
      - 18.8
      - 18.7
    * - ss_hot_poly_low
@@ -679,8 +744,8 @@ and range benches at the same corner, in the same runs:
      - -2.30
      - 31.6
      - 31.2
-     - 20.1
-     - 19.8
+     - 20.0
+     - 19.7
 
 .. end of generated table
 
@@ -702,71 +767,71 @@ and range benches at the same corner, in the same runs:
      - same, range bench
      - Bandwidth, model, MHz
    * - tt
-     - 55.8
-     - 56.0
-     - 388
-     - 398
-     - 1959
      - 55.6
      - 55.9
-     - 376
-     - 383
-     - 1950
+     - 381
+     - 392
+     - 1836
+     - 55.4
+     - 55.6
+     - 400
+     - 411
+     - 1828
    * - ss_hot
-     - 56.1
-     - 56.7
-     - 280
-     - 296
-     - 1932
-     - 55.3
-     - 56.2
-     - 126
+     - 55.7
+     - 56.3
+     - 268
+     - 283
+     - 848
+     - 54.6
+     - 55.2
      - 135
-     - 1924
+     - 143
+     - 1735
    * - ss_cold
-     - 57.9
-     - 58.3
-     - 409
-     - 425
-     - 1973
-     - 57.8
+     - 58.4
      - 58.2
-     - 444
-     - 459
-     - 1958
+     - 428
+     - 422
+     - 1795
+     - 58.2
+     - 58.1
+     - 475
+     - 469
+     - 1776
    * - ff_hot
-     - 53.2
-     - 53.4
-     - 360
-     - 366
-     - 1982
-     - 52.9
      - 53.1
-     - 286
-     - 284
-     - 1970
+     - 53.1
+     - 355
+     - 357
+     - 1881
+     - 52.6
+     - 52.6
+     - 320
+     - 322
+     - 1872
    * - ff_cold
+     - 54.6
+     - 54.5
+     - 523
+     - 520
+     - 1903
      - 54.5
      - 54.5
-     - 519
-     - 521
-     - 1990
-     - 54.5
-     - 54.5
-     - 603
-     - 604
-     - 1987
+     - 611
+     - 608
+     - 1901
    * - ss_hot_poly_low
-     - 52.7
-     - 53.1
-     - 372
-     - 387
-     - 2002
-     - 52.3
-     - 52.9
+     - 52.1
+     - 52.2
+     - 352
+     - 354
+     - 1875
+     - 51.6
+     - 51.7
+     - 306
      - 309
-     - 324
-     - 1995
+     - 1861
 
 .. end of generated table
 
@@ -785,11 +850,11 @@ Gaussian noise on both levels, 2 Q i_n with Q = 7.03. Signal and noise both pass
 fourth-order Bessel decision filter with its -3 dB edge at 0.75 times the bit rate
 (937.5 MHz), and the output noise is integrated to 20 GHz and referred through the
 filtered 50 MHz transimpedance. The filter's noise bandwidth is 0.98 GHz, so the filtered
-noise (168.5 nA at tt, model bench in the runs of 44ff389) sits close to the noise
-integrated to 1 GHz without it (170.8 nA),
+noise (168.5 nA at tt, model bench in the runs of 230c7a1) sits close to the noise
+integrated to 1 GHz without it (171.2 nA),
 and the receiver's response beyond 1 GHz adds little. Over the six corners of the model
-bench (runs of 44ff389) the noise-only sensitivity runs from 1.98 uA OMA at ss_cold to
-2.88 uA at ss_hot_poly_low, 2.37 uA at tt.
+bench (runs of 230c7a1) the noise-only sensitivity runs from 1.98 uA OMA at ss_cold to
+2.89 uA at ss_hot_poly_low, 2.37 uA at tt.
 
 ``make records`` runs the model bench at tt and ss_hot and the noise bench at ss_hot
 (``signoff sim``, one bench at one corner at a time, on the work tree of a8618df, before
@@ -862,7 +927,7 @@ loop's integrator is shorted to vss (zero correction), and the bias core and its
 branch are off. Photocurrent that arrives in power-down flows into the 4 um input clamp,
 and a 60 um hvt switch holds pdbias near vdd, so the photodiode stays reverse-biased with up
 to 1 mA of light (see Strong light). The supply current is 0.005 uA at ff_hot (extracted,
-runs of 44ff389).
+runs of 230c7a1).
 
 When pd falls the bias restarts and the TIAs' cascode gate charges. The headers and the
 input clamps switch together once that gate is up, so the TIAs take the input from the
@@ -870,7 +935,7 @@ clamps, and the photodiode supply's hold lets go once the supply's bias is up. T
 loop's start-up boost brings its mirror gate to its level and the loop integrates from
 zero correction to the average photocurrent. The wake-up time runs from the release of pd
 with 10 uA of average photocurrent until the output offset stays within 10 mV of its final
-value: 0.53 us at tt and 1.19 us at ss_hot, the worst corner (extracted, runs of 44ff389),
+value: 0.53 us at tt and 1.17 us at ss_hot, the worst corner (extracted, runs of 230c7a1),
 against the specification's 10 us.
 
 Connecting the photodiode and the line
@@ -919,8 +984,8 @@ a real attenuation pole above the band.
 
 Every coil is designed as a lumped spiral with a Q of 8 at 1 GHz and 10 fF of winding
 capacitance at each end, and the model and every bench assume exactly that. A coil of
-lower Q adds thermal noise (the coils give 31 nA of the model's 178 nA at ss_hot, model
-bench in the runs of 44ff389) and damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
+lower Q adds thermal noise (the coils give 31 nA of the model's 179 nA at ss_hot, model
+bench in the runs of 230c7a1) and damps the line. The MIM values include the kit's area and edge capacitance. No coil and no
 line capacitor is drawn in the core.
 
 Curves
@@ -928,7 +993,7 @@ Curves
 
 Each curve is drawn by ``doc/plots.py`` from the runs of ``make plots`` (``signoff sim``,
 one bench at one corner at a time, with the drawn pair extracted, on the work tree of
-44ff389), called the plot runs of 44ff389 here and above. The model's curves use the
+230c7a1), called the plot runs of 230c7a1 here and above. The model's curves use the
 parameter record of the model bench in the same runs.
 
 .. image:: datasheet_zt.png
@@ -939,13 +1004,13 @@ Transimpedance against frequency at the five corners: transistors with the extra
 .. image:: datasheet_noise.png
 
 Input-referred noise current density at ss_hot, noise bench on transistors (solid) and
-model (dashed). Above 30 MHz the two agree within 0.7 % and above 1 MHz within 1.2 %, up to
+model (dashed). Above 30 MHz the two agree within 0.5 % and above 1 MHz within 1.2 %, up to
 1 GHz.
 Below about 500 kHz the model's density falls well under the bench's, because the model
 holds no noise of the offset loop's error amplifier as it acts around the loop, only the
 sink's noise measured in place. That part matters only near and below the low cutoff,
-where the transimpedance falls away, and the integrated figures differ by 0.36 % (model
-bench at ss_hot in the runs of 44ff389).
+where the transimpedance falls away, and the integrated figures differ by 0.30 % (model
+bench at ss_hot in the runs of 230c7a1).
 
 .. image:: datasheet_eye.png
 

@@ -516,3 +516,43 @@ rows' corners, extracted pair) unless a row names another run.
        to 12 uA
      - row ramp_mode_changes at every corner; the disturbance of each change is printed and
        given in the README
+
+A flat high mode
+----------------
+
+A review of the receiver as landed (work tree of 2476b34) found the high mode's response
+peaked, with 5 to 9 dB over the corners. Its case was run on the drawn pair extracted, with the
+range flag held set through 1 kohm as the range bench holds it. The failing case below is from
+the ac_high and eye_high benches on the work tree of db65239, the design before the fix.
+Figures of the design are from the runs of 230c7a1 (every bench at its rows' corners,
+extracted pair).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The high mode rings on the line
+     - tt at 500 uA: |Zt| peaks by 7.5 dB near 1.2 GHz, because the gain step across Rf cuts
+       the TIA's input impedance to about 90 ohm against the line's 234 ohm; the PRBS7 eye of
+       100 uA pp about 150 uA is 81.8 % at tt, 74.1 % at ss_hot and 65.1 % at ff_cold
+     - closes the eye of strong light at every link in the high mode
+     - the TIA's open-loop gain steps down with Rf: in the high mode a sink takes about 1 to
+       1.5 mA from each cascode node and a 64 ohm resistor degenerates each input device, so
+       Z_in stays near the line's and tia_in within 0.05 V of its low-mode level; the
+       degeneration's shorts open over 3 to 5 us after the flag sets, so light still in the
+       guards meets undegenerated devices; 12 um fingers in the shorts and 4.3 um loads keep
+       the low mode's |Zt| within 0.26 dB of what it was at 1 GHz at ss_hot (-3.27 against
+       -3.01 dB, extracted pair)
+     - rows high_peaking and high_bandwidth at 100 and 500 uA, high_eye and high_errors at 150
+       and 500 uA, at every corner (peaking at most 0.80 dB, bandwidth at least 779 MHz, eye at
+       least 90.4 %, no errors); the step from the low mode is printed (11.6 to 13.1 dB);
+       stability_high (at least 109.9 deg); the fault high_short_held, which holds the shorts
+       closed (4.8 dB of peaking at tt)
+

@@ -741,12 +741,12 @@ The high mode rang on the line
   (Rf + RL)/(1 + A) to about 90 ohm, against the line's 234 ohm middle section. The
   photodiode end of the line is open, so the mismatch at the TIA end rang.
 - Fix: in the high mode A falls with Rf. A sink takes about 1 to 1.5 mA from each cascode
-  node, and a 61 ohm resistor degenerates each input device, shorted in the low mode. Z_in
-  at 50 MHz is 250 to 314 ohm over the corners, and tia_in sits within 0.05 V of its
-  low-mode level, because the input devices run at 1.1 to 1.9 mA (schematic, scratch
-  operating-point deck at 500 uA on the work tree of 10f5b83). The peaking is at most 0.64 dB
-  (ff_cold) and the bandwidth at least 760 MHz on the schematic (ac_high at every corner,
-  same tree).
+  node, and a 64 ohm resistor degenerates each input device, shorted in the low mode. Z_in
+  at 50 MHz is 235 to 315 ohm over the corners, and tia_in sits within 0.05 V of its
+  low-mode level, because the input devices run at 1.05 to 1.9 mA (schematic, scratch
+  operating-point deck at 500 uA on the work tree of 230c7a1). The peaking is at most 0.80 dB
+  (ff_cold) and the bandwidth at least 779 MHz on the extracted pair (ac_high at every
+  corner, runs of 230c7a1).
 - Tried and dropped, all on the schematic while designing:
 
   - Degeneration alone (about 60 ohm) flattened the response, but raised tia_in by about
@@ -789,7 +789,10 @@ The degeneration at the flag's set
   needed a VGS plus 0.25 V.
 - Fix: the shorts open slowly, driven by a 0.5 uA copy of the sink reference. Opened within
   about 1 us, tia_in still reached 1.19 V at ss_hot; opened within 1.6 to 2.6 us, it reaches
-  1.14 V at ss_hot and 1.15 V at ss_cold and ss_hot_poly_low (same bench, schematic).
+  1.14 V at ss_hot and 1.15 V at ss_cold and ss_hot_poly_low (same bench, schematic). The
+  wider shorts of the final design carry twice the gate and open within 3.3 to 5.4 us
+  (schematic, acquisition bench at 500 uA), which costs settling time after a wake-up in
+  strong light (up to 6.1 us at ss_hot against 2.2 us before).
 
 The eye bench's time step hid the ringing
 -----------------------------------------
@@ -847,3 +850,21 @@ The model missed the degenerated pair's transconductance
   at least halves the misfit. At tt the high-mode fit then misses by 1.1 % with its zero at
   5.1 GHz and pole at 11.9 GHz, and the low mode keeps the plain form (1.5 %), single model
   run at tt on the work tree of d077f54 with the fit changed.
+
+The degeneration's short cost the low mode
+------------------------------------------
+
+- Symptom: with a 3 ohm short (40 fingers of 6 um) the low mode's |Zt| at ss_hot lay 0.73 dB
+  lower at 1 GHz than before (-3.30 against -2.57 dB on the schematic, ac bench), and 0.61 dB
+  lower at tt. On the extracted pair the bandwidth at ss_hot read 749 MHz (ac bench at every
+  corner on the work tree of be86062).
+- Cause: the short degenerates the input devices in the low mode too. At 3 mA and 31 mS, 3 ohm
+  takes about 9 % off A, which lowers the TIA's bandwidth and raises the Z_in that the line
+  was synthesized against.
+- Fix: 12 um fingers (1.5 ohm) and loads of 4.3 um, which give A back. The schematic then
+  reads -2.82 dB at 1 GHz at ss_hot and -0.49 dB at tt (-2.57 and -0.35 dB before the high
+  mode's change), and the extracted pair -3.27 dB at ss_hot against -3.01 dB before.
+- Tried and dropped, on the schematic at ss_hot: 80, 120 and 160 lvt fingers of 6 um left
+  -2.97, -2.86 and -2.80 dB at 1 GHz. A line synthesized again for the new pair's Z_in at tt
+  (make line: middle section 258 ohm, ripple 0.48 dB) gave the extracted low mode 1450 MHz at
+  ss_hot, but 1621 MHz at tt and 1.56 dB of high-mode peaking at ff_cold, past its 1 dB.

@@ -38,13 +38,13 @@ The outputs take AC coupling or a CML input terminated to vdd. In power-down bot
 | Mode | Entered | Left | Coarse sink | Gain step | Transimpedance |
 |---|---|---|---|---|---|
 | low (normal) | power-up, and whenever the range flag clears | | held at zero | open | as in the results below |
-| high | the fine sink's drive passes its upper threshold | the coarse sink's drive falls below its lower threshold | integrates | closed | about 12 dB lower |
+| high | the fine sink's drive passes its upper threshold | the coarse sink's drive falls below its lower threshold | integrates | closed, with the input devices degenerated and a sink at each cascode node | about 12 dB lower |
 
-Power-down returns the receiver to the low mode. Every row of the specification is judged in the low mode at 10 uA of average photocurrent. The range, overload, burst, acquisition and ramp benches show the high mode. Each change of mode disturbs the output for up to about 0.5 us (see Strong light below).
+Power-down returns the receiver to the low mode. Every row of the specification is judged in the low mode at 10 uA of average photocurrent. The range, overload, burst, acquisition, ramp and high-mode response benches show the high mode. In the high mode the TIAs' open-loop gain steps down with Rf, so the TIA's input impedance, which ends the line, stays near the line's own and the response is as flat as the low mode's (see Flat high mode below). Each change of mode disturbs the output for up to about 0.5 us (see Strong light below), and the degeneration comes in over 3 to 5 us after a set.
 
 ## Results
 
-The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`make runs`: `signoff sim signoff/receiver.toml BENCH`, each row's own corners and mismatch samples) on the work tree of commit 44ff389, called the runs of 44ff389 below, unless a row or paragraph names another run. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
+The TIA pair is drawn and every receiver row simulates its extracted netlist (capacitance only), with the line, driver, offset loop, photodiode supply and bias as schematic, as the specification asks. Every figure below is from single-bench runs (`make runs`: `signoff sim signoff/receiver.toml BENCH`, each row's own corners and mismatch samples) on the work tree of commit 230c7a1, called the runs of 230c7a1 below, unless a row or paragraph names another run. They simulate exactly what `signoff run` simulates. Besides the five corners of the specification, every row without its own corner list also runs at ss_hot_poly_low (ss, 1.71 V, 85 C, poly and MIM at their low corner), a crossing of the specification's ranges.
 
 signoff's table marks each receiver row "met on the schematic", because it labels a row so whenever any block of its deck has no layout. Its note names those blocks (line, driver, offset_loop, pd_supply, bias), and the run decks hold the extracted pair. The Source column below says which netlist the pair was. The table's label is signoff's own and gates nothing, so it is written down here rather than listed as pending.
 
@@ -53,44 +53,44 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | Transimpedance | >= 63 dBohm | 68.1 dBohm | 64.1 dBohm (ss_hot_poly_low), 65.7 dBohm (ff_hot) | extracted pair |
-| -3 dB bandwidth | >= 600 MHz | 1745 MHz | 1007 MHz (ss_hot) | extracted pair |
-| Low cutoff | <= 1000 kHz | 410 kHz | 585 kHz (ff_cold) | extracted pair |
+| -3 dB bandwidth | >= 600 MHz | 1705 MHz | 879 MHz (ss_hot) | extracted pair |
+| Low cutoff | <= 1000 kHz | 409 kHz | 584 kHz (ff_cold) | extracted pair |
 | Input noise, 10 kHz to 1 GHz | <= 350 nA | | 178 nA (ss_hot) | extracted pair |
-| Output offset, 3 sigma of 30 samples | within 10 mV | -3.1 to 2.6 mV | 4.0 mV (ss_cold) | extracted pair, mismatch on every device |
-| Supply power | <= 29 mW | 23.4 mW | | extracted pair |
+| Output offset, 3 sigma of 30 samples | within 10 mV | -2.5 to 2.2 mV | 2.6 mV (ff_hot) | extracted pair, mismatch on every device |
+| Supply power | <= 29 mW | 22.8 mW | | extracted pair |
 | Power-down current | <= 5 uA | | 0.005 uA (ff_hot) | extracted pair |
-| Wake-up | <= 10 us | 0.53 us | 1.19 us (ss_hot) | extracted pair |
+| Wake-up | <= 10 us | 0.53 us | 1.17 us (ss_hot) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
 | PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
-| Phase margin, main TIA with line | >= 45 deg | 98.9 deg | 98.2 deg (ss_cold) | extracted pair |
-| Phase margin, replica TIA | >= 45 deg | 97.6 deg | 96.9 deg (ss_cold) | extracted pair |
+| Phase margin, main TIA with line | >= 45 deg | 98.0 deg | 95.5 deg (ss_cold) | extracted pair |
+| Phase margin, replica TIA | >= 45 deg | 96.5 deg | 95.8 deg (ss_cold) | extracted pair |
 | Phase margin, offset loop | >= 45 deg | 87.3 deg | 86.7 deg (ff_cold) | extracted pair |
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
-| Model bandwidth agreement | <= 10 % | 0.3 % | 0.7 % (ff_hot) | model against the extracted pair |
-| Eye opening, PRBS7 (stretch) | >= 60 % | 95.4 % | | extracted pair |
+| Model bandwidth agreement | <= 10 % | 0.2 % | 0.6 % (ff_hot) | model against the extracted pair |
+| Eye opening, PRBS7 (stretch) | >= 60 % | 95.6 % | | extracted pair |
 
-The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
+The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). The power fell again, to 22.8 mW, when the TIA loads grew to 4.3 um with the flat high mode. This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
 
-The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz, so a few fF at tia_in or across Rf move the crossing by hundreds of MHz. It read 1531 MHz before the guard across Rf was drawn and 1007 MHz now, although the |Zt| curve at ss_hot moved by under 0.1 dB at every frequency (-3.01 dB against -2.92 dB at 1 GHz; single ac runs on the extracted pair, work trees of 1493d87 and 76187ea with the 2.2 um Cf, see the failures). A 20 um coarse-sink switch in place of the 10 um one read 1057 MHz (single ac runs while designing). A pre-stage with longer loads and less current read 905 MHz there (see the failures). The same ac deck run in plain ngspice without the compatibility mode that signoff sets (`ngbehavior=hsa`) reads 1037 MHz at ss_hot (single run while designing, on the work tree of 2476b34). The row itself holds with wide margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %.
+The bandwidth at ss_hot is the fragile figure of the table. There the response runs within a few tenths of a dB of -3 dB from 1 to 1.5 GHz, so a few fF at tia_in or across Rf move the crossing by hundreds of MHz. It read 1531 MHz before the guard across Rf was drawn and 1007 MHz after it, although the |Zt| curve at ss_hot moved by under 0.1 dB at every frequency (-3.01 dB against -2.92 dB at 1 GHz; single ac runs on the extracted pair, work trees of 1493d87 and 76187ea with the 2.2 um Cf, see the failures). A 20 um coarse-sink switch in place of the 10 um one read 1057 MHz (single ac runs while designing). A pre-stage with longer loads and less current read 905 MHz there (see the failures). The same ac deck run in plain ngspice without the compatibility mode that signoff sets (`ngbehavior=hsa`) reads 1037 MHz at ss_hot (single run while designing, on the work tree of 2476b34). The flat high mode's short and loads then took it to 879 MHz, with the curve 0.26 dB lower at 1 GHz (-3.27 against -3.01 dB, see Flat high mode). The row itself holds with margin either way. The start-up time reads 0 because the core current is already within 2 % of its final value when vdd passes 95 %.
 
 The project's own rows of the first phase, in the same runs:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | vdd less the TIA gain node | >= 250 mV | 884 mV (ss_cold) | extracted pair |
-| VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 88 mV (ss_hot_poly_low) | extracted pair |
-| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 10.1 % (ss_hot) | extracted pair |
+| VDS - VDSAT of the TIA input devices and cascodes | >= 50 mV | 106 mV (ss_hot_poly_low) | extracted pair |
+| Spread of Z_in, 50 MHz to 1 GHz | <= 15 % | 9.6 % (ss_hot) | extracted pair |
 | Power-down current of the pair | <= 2 uA | 0.002 uA (ff_hot) | extracted pair |
 | Offset at 0 and 25 uA, no mismatch | within 10 mV | 0.32 mV (ff_hot, 0 uA) | extracted pair |
-| Low cutoff at 0 and 25 uA | <= 1000 kHz | 660 kHz (ff_cold, 25 uA) | extracted pair |
-| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 4.1 mV (ss_cold, 25 uA) | extracted pair |
+| Low cutoff at 0 and 25 uA | <= 1000 kHz | 659 kHz (ff_cold, 25 uA) | extracted pair |
+| Offset at 0 and 25 uA, 3 sigma of 30 samples | within 10 mV | 2.7 mV (ff_hot, 0 uA) | extracted pair |
 | Start-up branch current once running | <= 0.25 uA | 0 uA | schematic (bias alone) |
 | Model transimpedance | >= 63 dBohm | 63.8 dBohm (ss_hot_poly_low) | model |
-| Model's largest Zt difference, 1 MHz to 1.5 GHz | <= 1 dB | 0.36 dB (ss_hot_poly_low) | model against the extracted pair |
-| Model's low cutoff difference | <= 10 % | 3.4 % (ss_hot) | model against the extracted pair |
-| Model's noise against the noise bench, ss_hot | <= 10 % | 0.36 % | model against the extracted pair |
+| Model's largest Zt difference, 1 MHz to 1.5 GHz | <= 1 dB | 0.33 dB (ss_hot) | model against the extracted pair |
+| Model's low cutoff difference | <= 10 % | 3.5 % (ss_hot) | model against the extracted pair |
+| Model's noise against the noise bench, ss_hot | <= 10 % | 0.30 % | model against the extracted pair |
 
-The noise bench splits its total by source. At ss_hot (runs of 44ff389, `post.log` of the noise run) the shares are: TIA pair 151 nA, sinks 64 nA, driver 54 nA, coils 31 nA, offset loop 23 nA, bench source resistance 13 nA, bias 11 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints no figure for the groups of the schematic pair's own device names, with a line that says why. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
+The noise bench splits its total by source. At ss_hot (runs of 230c7a1, `post.log` of the noise run) the shares are: TIA pair 152 nA, sinks 64 nA, driver 55 nA, coils 31 nA, offset loop 23 nA, bench source resistance 13 nA, bias 11 nA, photodiode supply 0.1 nA. The extracted pair numbers its devices, so its Rf, amplifier and load shares are one group, and the split prints no figure for the groups of the schematic pair's own device names, with a line that says why. On the schematic, in the sign-off run of e072554, they were Rf main 71 nA, Rf replica 81 nA, main amplifier 81 nA, replica amplifier 61 nA and loads 26 nA.
 
 ### Second phase
 
@@ -99,27 +99,27 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | rssi error at 0, 2, 10, 100, 500 uA, share of 5 % of reading plus 0.2 uA | <= 100 % | 6.5 % (500 uA) | 20.9 % (ff_hot, 2 uA) | schematic supply, extracted pair |
-| rssi error at 10 uA, 3 sigma of 30 samples | within 0.7 uA | -0.39 to 0.53 uA | | schematic supply, extracted pair |
-| Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 29.7 dB | 29.4 dB (ss_cold) | extracted pair |
+| rssi error at 10 uA, 3 sigma of 30 samples | within 0.7 uA | -0.41 to 0.34 uA | | schematic supply, extracted pair |
+| Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 29.6 dB | 29.3 dB (ss_cold) | extracted pair |
 | PRBS5 errors with 20 mV pp at 400 MHz on vdd | 0 | 0 | 0 at every corner | extracted pair |
-| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 92.3 % | 81.1 % (ff_cold) | extracted pair |
+| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 94.5 % | 88.8 % (ff_cold) | extracted pair |
 | Phase margin, photodiode supply loop, 2 uA to 1 mA | >= 45 deg | 57.9 deg | 53.4 deg (ff_cold) | schematic supply |
-| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 79.4 deg | 75.5 deg (ss_cold) | extracted pair |
-| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 80.5 deg | 77.7 deg (ss_cold) | extracted pair |
-| Offset at 0, 25, 100, 500 uA, mode reached from power-up | within 10 mV | 0.84 mV (500 uA) | 3.9 mV (ss_hot, 500 uA) | extracted pair |
-| Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 464 kHz (25 uA) | 660 kHz (ff_cold, 25 uA) | extracted pair |
+| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 115.1 deg | 112.3 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 110.7 deg | 109.8 deg (ff_cold) | extracted pair |
+| Offset at 0, 25, 100, 500 uA, mode reached from power-up | within 10 mV | 0.82 mV (500 uA) | 2.8 mV (ss_hot, 500 uA) | extracted pair |
+| Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 463 kHz (25 uA) | 659 kHz (ff_cold, 25 uA) | extracted pair |
 | Mode at 0 and 25 uA | low | low | low at every corner | extracted pair |
 | Mode at 100 and 500 uA | high | high | high at every corner | extracted pair |
-| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.34 us | 0.66 us (ss_cold) | extracted pair |
+| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.34 us | 0.68 us (ss_cold) | extracted pair |
 | Mode changes in that record | exactly 2 | 2 | 2 at every corner | extracted pair |
-| The same over 30 samples at tt and at ss_cold | <= 2 us, exactly 2 | 0.31 to 0.41 us at tt, 2 changes in every sample | 0.57 to 1.00 us at ss_cold, 2 changes in every sample | extracted pair, mismatch on every device |
+| The same over 30 samples at tt and at ss_cold | <= 2 us, exactly 2 | 0.29 to 0.39 us at tt, 2 changes in every sample | 0.55 to 0.96 us at ss_cold, 2 changes in every sample | extracted pair, mismatch on every device |
 | PRBS7 errors, 0 to 1 mA | 0 | 0 | 0 at every corner | extracted pair |
-| Highest tia_in on that record | <= 1.2 V | 0.87 V | 0.92 V (ss_hot_poly_low) | extracted pair |
-| Smallest pdbias - in on that record | >= 0 V | 0.54 V | 0.40 V (ss_cold) | extracted pair |
+| Highest tia_in on that record | <= 1.2 V | 0.98 V | 1.05 V (ss_cold) | extracted pair |
+| Smallest pdbias - in on that record | >= 0 V | 0.56 V | 0.38 V (ss_cold) | extracted pair |
 
-Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
+Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. Its tia_in rose from 0.92 to 1.05 V (worst corner) with the flat high mode, because the TIA's input impedance, which carries the data's swing, is now near the line's 234 ohm rather than 90 ohm. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
 
-The burst rows' 30 mismatch samples now run at ss_cold as well as tt. At ss_cold the flag used to clear only below 22.3 uA of light, because every threshold scaled with ib_loop, so after a burst some samples stayed in the high mode at 10 uA. Each threshold now has an ib_loop part that cancels the pedestals and a part from a VGS over a poly resistor for the light itself (see the failures). In the range bench at ss_hot and 500 uA the coarse sink still runs in triode (VDS 0.14 V against VDSAT 0.33 V, scratch run of the model's high-mode loop deck on the work tree of 480ef8a), so the offset loop's DC transconductance falls to 6 mS from 218 mS at 100 uA. That is where the 3.9 mV offset and the 135 kHz low cutoff of the range rows at ss_hot come from.
+The burst rows' 30 mismatch samples now run at ss_cold as well as tt. At ss_cold the flag used to clear only below 22.3 uA of light, because every threshold scaled with ib_loop, so after a burst some samples stayed in the high mode at 10 uA. Each threshold now has an ib_loop part that cancels the pedestals and a part from a VGS over a poly resistor for the light itself (see the failures). In the range bench at ss_hot and 500 uA the coarse sink still runs in triode (VDS 0.14 V against VDSAT 0.33 V, scratch run of the model's high-mode loop deck on the work tree of 480ef8a), so the offset loop's DC transconductance falls to 6 mS from 218 mS at 100 uA. That is where the 2.8 mV offset and the 143 kHz low cutoff of the range rows at ss_hot come from.
 
 ### Strong light
 
@@ -131,66 +131,113 @@ The receiver keeps its input safe from the first instant of strong light, in pow
 - In power-down a 4 um input clamp carries up to 1 mA, and a 60 um hvt switch holds pdbias near vdd. That switch lets go only once the photodiode supply's bias is up.
 - The offset loop's start-up boost pulls its mirror gate down hard until a copy of the mirrors says that it is near its level, and its slew assist pushes 5 uA more into the active integrator while the output stays above about 30 mV. The flag sets 0.64 to 1.35 us after a release with 500 uA present (the loop's scratch wake-up deck at every corner, extracted pair, work tree of e935f95, before the protection was merged).
 
-The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the runs of 44ff389:
+The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the runs of 230c7a1:
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | Highest tia_in, wake-up with 500 uA and 1 mA present | <= 1.2 V | 0.95 V (500 uA), 1.02 V (1 mA) | 1.14 V (ss_hot_poly_low, 1 mA) | extracted pair |
-| Smallest pdbias - in, same records | >= 0 V | 0.65 V (500 uA), 0.52 V (1 mA) | 0.31 V (ss_hot_poly_low, 1 mA) | extracted pair |
-| Release to output within 10 mV, 500 uA present | <= 10 us | 1.28 us | 2.23 us (ff_hot) | extracted pair |
-| Highest tia_in, step from 10 uA to PRBS7 of 0 to 1 mA | <= 1.2 V | 1.02 V | 1.13 V (ss_hot_poly_low) | extracted pair |
+| Smallest pdbias - in, same records | >= 0 V | 0.65 V (500 uA), 0.52 V (1 mA) | 0.32 V (ss_hot_poly_low, 1 mA) | extracted pair |
+| Release to output within 10 mV, 500 uA present | <= 10 us | 1.27 us | 6.24 us (ss_hot) | extracted pair |
+| Highest tia_in, step from 10 uA to PRBS7 of 0 to 1 mA | <= 1.2 V | 1.02 V | 1.12 V (ss_hot_poly_low) | extracted pair |
 | Smallest pdbias - in, same record | >= 0 V | 0.45 V | 0.30 V (ss_hot_poly_low) | extracted pair |
 | Bit errors in the PRBS7 period from 5.08 us after the step | 0 | 0 | 0 at every corner | extracted pair |
 | Mode changes on a slow ramp with data | exactly 2 | 2 | 2 at every corner | extracted pair |
 
-With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 14 errors at ss_hot and 13 at ss_hot_poly_low). The eye in the period that the row judges is 89 to 94 % over the corners. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
+With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 13 errors at ss_hot and 9 at ss_hot_poly_low; every period from the second to the row's 51st read in the records of the runs of 230c7a1). The eye in the period that the row judges is 87 to 95 % over the corners. The settling after a wake-up in 500 uA takes up to 6.24 us (ss_hot), against 2.23 us before the flat high mode, because the degeneration comes in over 3 to 5 us after the flag sets and the output moves again while it does. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
 
-`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Runs of 44ff389:
+`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Runs of 230c7a1:
 
 | Corner | Flag sets at | Flag clears at | Disturbance at the set | Disturbance at the clear | Period mean at its extreme, set and clear |
 |---|---|---|---|---|---|
-| tt | 74.3 uA | 43.6 uA | 0.19 us | 0.32 us | -60 mV, +67 mV |
-| ss_hot | 65.8 uA | 34.8 uA | 0.26 us | 0.42 us | -66 mV, +58 mV |
-| ss_cold | 68.7 uA | 36.7 uA | 0.31 us | 0.53 us | -60 mV, +62 mV |
-| ff_hot | 82.3 uA | 52.1 uA | 0.20 us | 0.15 us | -66 mV, +54 mV |
-| ff_cold | 86.1 uA | 51.5 uA | 0.13 us | 0.23 us | -47 mV, +64 mV |
-| ss_hot_poly_low | 83.4 uA | 53.3 uA | 0.22 us | 0.25 us | -67 mV, +49 mV |
+| tt | 74.3 uA | 43.8 uA | 0.18 us | 0.33 us | -73 mV, +67 mV |
+| ss_hot | 65.8 uA | 34.6 uA | 0.25 us | 0.43 us | -75 mV, +58 mV |
+| ss_cold | 68.8 uA | 36.6 uA | 0.30 us | 0.53 us | -65 mV, +63 mV |
+| ff_hot | 82.4 uA | 52.3 uA | 0.20 us | 0.16 us | -82 mV, +54 mV |
+| ff_cold | 86.1 uA | 51.9 uA | 0.40 us | 0.23 us | -59 mV, +65 mV |
+| ss_hot_poly_low | 83.4 uA | 53.0 uA | 0.21 us | 0.24 us | -77 mV, +49 mV |
 
-During a mode change the data stays on the outputs, but their difference's mean moves: at a set it falls to about -50 to -70 mV, and at a clear it rises to about +50 to +70 mV, for the times in the table (the extreme is of the mean over one period, read from the same records). Data of 20 uA pp is about 50 mV pp at the output in the low mode and 13 mV pp in the high mode, so a shift of that size would close the eye at a fixed 0 V threshold while it lasts. A link should therefore expect errors for up to about 0.5 us at each mode change; the flag's hysteresis (about 30 uA at every corner here) keeps such changes rare. The set and clear currents on this ramp lag those of the datasheet's slower ramp without data by a few uA.
+During a mode change the data stays on the outputs, but their difference's mean moves: at a set it falls to about -60 to -80 mV, and at a clear it rises to about +50 to +70 mV, for the times in the table (the extreme is the most negative or positive mean over one period within 1.5 us of the change, read from the same records). Data of 20 uA pp is about 50 mV pp at the output in the low mode and 13 mV pp in the high mode, so a shift of that size would close the eye at a fixed 0 V threshold while it lasts. A link should therefore expect errors for up to about 0.5 us at each mode change; the flag's hysteresis (about 30 uA at every corner here) keeps such changes rare. The set and clear currents on this ramp lag those of the datasheet's slower ramp without data by a few uA.
 
 The protection was worked first on the schematic, then on the drawn pair (see the failures). Before it, on the work tree of 1493d87 with a scratch copy of the wake-up deck and the extracted pair, tia_in reached 2.16 V at tt with 500 uA present and the photodiode was forward-biased by 0.62 V. With the protection but before the offset loop's start-up boost and slew assist (acquisition bench at every corner on the work tree of dd12fd6), the output needed 5.0 us (tt) to 7.1 us (ss_cold) after release to come within 10 mV.
 
+### Flat high mode
+
+The gain step alone cut the TIA's input impedance, (Rf + RL)/(1 + A), to about 90 ohm against the line's 234 ohm, and with the photodiode's end of the line open the mismatch rang: 7.5 dB of peaking near 1.2 GHz at tt and 500 uA, and a PRBS7 eye of 100 uA pp about 150 uA of 81.8 % at tt, 74.1 % at ss_hot and 65.1 % at ff_cold (ac_high and eye_high benches on the work tree of db65239, extracted pair). The high mode now steps the TIA's open-loop gain down with Rf:
+
+- A sink at each cascode node, a 24-finger mirror of a reference set by vdd less one VGS over poly, takes 0.90 to 1.46 mA of the load current, so the input devices run at 1.05 to 1.9 mA.
+- A 64 ohm resistor degenerates each copy's input devices. A 480 um short bypasses it in the low mode (1.5 ohm), and the loads grew from 4.0 to 4.3 um to make up the short's own degeneration there.
+- With both, A falls to about 3.4 and Z_in at 50 MHz is 235 to 315 ohm over the corners, while tia_in stays within 0.05 V of its low-mode level, so the gain-step switch keeps its overdrive and the tia_in rows keep their margin (schematic, scratch operating-point deck at 500 uA).
+- The cascode gate rises by about 0.12 V in the high mode, so the degenerated input devices keep their VDS.
+- The shorts open slowly, driven by a 0.5 uA copy of the sink reference, and are fully open 3.3 to 5.4 us after the flag sets (schematic, acquisition bench at 500 uA at tt, ss_hot and ff_cold). Opened at once, they met the input devices at full current while light still flowed in the guards, and tia_in reached 1.47 V at ss_cold with 1 mA (see the failures).
+
+`benches/ac_high.sp` holds the flag at vdd through 1 kohm as the range bench does, and gives figures only if the hold carries under 10 nA, the flag sits at vdd and the photodiode is reverse-biased. It prints |Zt| at 50 MHz, the peaking above 50 MHz, the -3 dB bandwidth, and the step from the low mode at 10 uA with the flag held clear in the same run. `benches/eye_high.sp` holds the flag the same way for the operating point at the mean light, lets go at t = 0, and reads one PRBS7 period of 100 uA pp after an 8-bit preamble, with the flag required at vdd throughout. It steps at most 5 ps, because 20 ps steps smoothed the ringing of the old design into an eye 5 points too open (see the failures). Rows of the runs of 230c7a1:
+
+| Row | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| Peaking, 100 and 500 uA | <= 1 dB | 0 dB | 0.80 dB (ff_cold, 500 uA) | extracted pair |
+| -3 dB bandwidth, 100 and 500 uA | >= 600 MHz | 1807 MHz (100 uA), 1800 MHz (500 uA) | 779 MHz (ss_hot, 100 uA) | extracted pair |
+| PRBS7 eye, 100 uA pp about 150 and 500 uA | >= 80 % | 97.3 % (150 uA), 96.4 % (500 uA) | 90.4 % (ff_hot, 500 uA) | extracted pair |
+| Bit errors on that record | 0 | 0 | 0 at every corner | extracted pair |
+| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 115.3 deg | 112.4 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 110.8 deg | 109.9 deg (ff_cold) | extracted pair |
+
+| Corner | Zt at 50 MHz, 100 / 500 uA | Step from the low mode | Peaking, 100 / 500 uA | Bandwidth, 100 / 500 uA |
+|---|---|---|---|---|
+| tt | 55.9 / 55.6 dBohm | 12.2 / 12.5 dB | 0 / 0 dB | 1807 / 1800 MHz |
+| ss_hot | 56.2 / 55.1 dBohm | 11.9 / 13.0 dB | 0 / 0 dB | 779 / 1701 MHz |
+| ss_cold | 58.2 / 58.1 dBohm | 11.6 / 11.7 dB | 0 / 0 dB | 1767 / 1750 MHz |
+| ff_hot | 53.1 / 52.6 dBohm | 12.6 / 13.1 dB | 0 / 0.22 dB | 1858 / 1850 MHz |
+| ff_cold | 54.5 / 54.5 dBohm | 12.5 / 12.6 dB | 0.75 / 0.80 dB | 1880 / 1879 MHz |
+| ss_hot_poly_low | 52.1 / 51.6 dBohm | 12.0 / 12.5 dB | 0 / 0 dB | 1852 / 1841 MHz |
+
+Peaking is the largest |Zt| above 50 MHz over its 50 MHz value, so a response that only falls reads 0 dB. At ss_hot and 100 uA the response runs within a few tenths of a dB of -3 dB from about 0.8 to 1.5 GHz, like the low mode's there, so its crossing is the fragile figure. The overload bench's 0 to 1 mA eye reads 87 to 95 % and its tia_in at most 1.04 V (ss_cold), the steady state of the rows under Second phase.
+
+![Transimpedance in both modes](doc/datasheet_modes.png)
+
+|Zt| at tt in the low mode at 10 uA and in the high mode at 100 and 500 uA, from the ac_high bench (plot runs of 230c7a1, `make plots`).
+
+What the high mode cost:
+
+- The low mode's |Zt| at ss_hot lies 0.26 dB lower at 1 GHz than before (-3.27 against -3.01 dB), so its bandwidth there reads 879 MHz against 1007 MHz (ac bench, runs of 230c7a1 against those of 44ff389). With a 3 ohm short and 4.0 um loads the loss was 0.7 dB at 1 GHz on the schematic; a short of 960 um in lvt still left 0.2 dB, and a line synthesized again for the new pair (middle section 258 ohm) gave back the low mode at ss_hot but raised the high mode's peaking at ff_cold to 1.56 dB (see the failures).
+- The wake-up from power-down with 500 uA present settles later, 0.92 to 6.1 us against 1.0 to 2.2 us (acquisition bench, worst at ss_hot), because the output moves again while the degeneration comes in.
+- The pair grew from 78.4 x 69.7 to 86.4 x 116.3 um, mostly for the shorts and the sinks.
+- The model fits the degenerated pair's transconductance with a lead (see the failures) and prints its agreement with the high mode's curve: at most 0.58 dB from 1 MHz to 1.5 GHz at 100 and 500 uA over the six corners (ss_hot, 500 uA), model bench in the runs of 230c7a1.
+
 ### Drawn core
 
-`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 78.4 x 69.7 um (5463 um2), with the gain step and the guard of both copies and C_rep on a plate of its own that returns to the pdbias pin. `signoff run signoff/tia_pair.toml`, which CI runs, holds it to zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match and the Z_in spread row at the five corners on its extracted netlist (worst 10.1 % at ss_hot in the runs of 44ff389), and applies the layout fault.
+`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 86.4 x 116.3 um (9532 um2 in LVS), with the gain step, the guard and the high mode's devices of both copies, and C_rep on a plate of its own that returns to the pdbias pin. `signoff run signoff/tia_pair.toml`, which CI runs, holds it to zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match and the Z_in spread row at the five corners on its extracted netlist (worst 9.6 % at ss_hot in the runs of 230c7a1), and applies the layout fault.
 
 ![tia_pair layout](doc/tia_pair_layout.png)
 
 The picture is written by `layout/plot.py` from the GDS (`make layout-plot`).
 
 - The input devices of main and replica sit in one row of 16 two-finger units of 6 um in the order ABBA four times, so both centroids fall on the row's middle, with a shorted dummy at each end. The cascodes and the hvt headers follow the same order in their own rows.
-- The Rf, load and a shorted dummy strip of each copy sit in one resistor row, mirrored about the middle, with Cf above each Rf. Each copy's gain-step resistor sits outside its dummy in the same row, and both gain-step switches (8 fingers of 6 x 0.5 um) share a substrate ring above the row, with `high` on met2. The replica's routing mirrors the main copy's except where rep_out's trunk crosses the tia_out bus.
+- The Rf, load and a shorted dummy strip of each copy sit in one resistor row, mirrored about the middle, with Cf above each Rf. Each copy's gain-step resistor sits outside its dummy in the same row, and both gain-step switches (8 fingers of 6 x 0.15 um, lvt) share a substrate ring above the row, with `high` on met2. The replica's routing mirrors the main copy's except where rep_out's trunk crosses the tia_out bus.
 - A substrate tap ring surrounds the NMOS rows and an n-well tap ring the headers. The 1.9 pF cascode decoupling MIM sits beside the core on a vss bottom plate, and the 0.3 pF C_rep on its own plate with a pdbias tab.
 - Each input unit's drain meets its cascode's source on met1, so the branch current crosses no cut there. Every other current path has cuts for its current.
 - Each copy's guard (four fingers of 6 um, lvt) sits in the switches' ring between its switch and the load trunks. Its drain strips join the feedback bar on met2 and its gate pad joins a drain strip, and its source strips drop on met4 to Cf's gain-node strap. The outer strips are the sources, since on the gain node they cost less bandwidth than on the input.
 - The release of the headers and clamps (an hvt pfet in the header ring and two nfets in series in the NMOS ring) drives one met4 line at the right edge, which reaches the header gates and the clamps' gate line.
+- The high mode's devices sit in their own ring under the NMOS rows, mirrored about the middle: each copy's input sources reach its own met2 source bus, which a met3 strap as wide as the short takes to the 40-finger short and to the two degeneration strips. The 24-finger sinks of both copies flank the one-finger reference at the middle, and a met4 riser beside the input rows takes each cascode node down to its sink. The inverter making high_b, the shorts' pull-up and slow pull-down, the reference's hvt head and its off switch sit in one row below, and the cascode bias lift is four more strips in the bias string.
 
-`make wiring` extracts the pair and prints the four critical nets and the current per cut. On the work tree of 44ff389:
+`make wiring` extracts the pair and prints its critical nets and the current per cut. On the work tree of 230c7a1:
 
 | Net | Former estimate | Extracted |
 |---|---|---|
-| tia_in | 10 fF | 13.6 fF |
-| tia_out | 15 fF | 31.2 fF |
-| rep_in | 10 fF | 32.0 fF |
-| rep_out | 15 fF | 29.3 fF |
+| tia_in | 10 fF | 13.8 fF |
+| tia_out | 15 fF | 31.1 fF |
+| rep_in | 10 fF | 33.1 fF |
+| rep_out | 15 fF | 29.2 fF |
+| tia_fb | | 17.9 fF |
+| main_x | | 71.9 fF |
+| main_s | | 147.4 fF |
 
-The currents are the pair's largest supply current over the five corners in the tia_pair bench (8.21 mA at ff_cold, 0.513 mA a unit), spread over the cuts that the script counts in the drawn boxes of each path. The worst path is the output bus to the gain-node trunk, 0.274 mA per via2 cut against 0.48 mA in the kit's technology LEF at 90 C (57 %). Each input unit's drain contacts carry 0.032 mA per mcon, and the cascode drain to the output bus 0.128 mA per via cut against 0.29 mA. The guards carry current only while the receiver acquires strong light (about 1 us after a release or a step), so their paths are not in the report. signoff checks no current density, so this table is the project's own check and does not gate CI. Antenna rules are not run by signoff and were not checked.
+The currents are the pair's largest supply current over the five corners in the tia_pair bench (7.83 mA, 0.490 mA a unit), spread over the cuts that the script counts in the drawn boxes of each path. The short and the degeneration are counted with a whole copy's current and each sink with half of it, a bound rather than a simulated share. The worst path is each sink's drain bar to its cascode-node riser, 0.326 mA per via2 and via3 cut against 0.48 mA in the kit's technology LEF at 90 C (68 %). The output bus to the gain-node trunk carries 0.261 mA per via2 cut. Each input unit's drain contacts carry 0.031 mA per mcon, and the cascode drain to the output bus 0.122 mA per via cut against 0.29 mA. The guards carry current only while the receiver acquires strong light (about 1 us after a release or a step), so their paths are not in the report. signoff checks no current density, so this table is the project's own check and does not gate CI. Antenna rules are not run by signoff and were not checked.
 
 About 15 fF of rep_in is met4 over met3 under C_rep's top plate, which Magic reports as wiring beside the MIM device although the MIM model may already hold it. rep_in carries the 0.3 pF C_rep, so this moves nothing.
 
 ### Planted faults
 
-Each is a patch applied to a copy by signoff. The first four were caught in the CI run of 62a22ee, the fifth came with the model, the next two with the second phase, and the last with the protection against strong light. The model's own planted bugs (`tests/mutations/`) are applied by pytest, as the Model section says.
+Each is a patch applied to a copy by signoff. The first four were caught in the CI run of 62a22ee, the fifth came with the model, the next two with the second phase, the next with the protection against strong light, and the last with the flat high mode. The model's own planted bugs (`tests/mutations/`) are applied by pytest, as the Model section says.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -202,10 +249,13 @@ Each is a patch applied to a copy by signoff. The first four were caught in the 
 | rssi copy drawn at half the pass device's width | tests/faults/rssi_copy_half.patch | rssi_accuracy, 712 % of the allowance at 10 uA at tt (3) |
 | Range flag's hysteresis removed: the latch's feedback input is tied to vdd, so the flag follows the set comparator | tests/faults/flag_no_hysteresis.patch | burst_mode_changes, 64 changes at tt (3) |
 | pdbias hold's pull-up gated by vss instead of pbias, so the hold lets go at release before the supply's bias is up | tests/faults/hold_released_early.patch | acquisition_reverse_bias, -0.06 V at tt and -0.43 V at ss_cold with 1 mA (5) |
+| Gates of the degeneration's shorts tied to vdd in the schematic and the layout, so the high mode keeps its full open-loop gain | tests/faults/high_short_held.patch | high_peaking, 4.8 dB at tt, 2.7 dB at ss_hot and 6.9 dB at ff_cold with 500 uA (6) |
 
 (3) Single runs at tt on a patched copy of the work tree while designing; the sign-off run applies each patch at every corner of its row.
 
 (5) The acquisition bench on a patched copy of the work tree of 76187ea at every corner, and of 44ff389 at tt and ss_cold with 1 mA (-0.06 and -0.43 V again). The photodiode stays reverse-biased at 500 uA at every corner and at 1 mA at ff_hot and ff_cold, and is forward-biased at 1 mA at tt, ss_hot, ss_cold and ss_hot_poly_low.
+
+(6) The ac_high bench at tt, ss_hot and ff_cold on a patched copy of the work tree of 230c7a1 with its GDS drawn again, where DRC and LVS pass.
 
 (4) Single runs of the ac and model benches at ss_hot_poly_low on a patched copy of the work tree of 44dfe02, with the 4 mA CML tail and before the model's fit changes. The patch was written again for the driver's new lines. On a patched copy of 6d95b06 the model's transimpedance stayed at 63.4 dBohm at ff_hot, so the crossing corner is the one that catches the fault, for the model as for the transistors.
 
@@ -248,27 +298,27 @@ No sample came near the 10 mV of the offset row.
 
 ## Blocks
 
-Block currents at tt: the pair's is from the tia_pair bench on the extracted pair and the total from the ac bench's operating point, both in the runs of 44ff389. The driver's is the ac bench's operating point with the driver's supply pin read through a 0 V source, in a single run at tt on the work tree of bd70f71 (8.35 mA for the driver with the driver of ad98987). The driver's stage gains are from the model bench at tt in the same runs. The photodiode supply's is from its own scratch deck on the schematic while designing, and the bias's from its scratch deck before the second phase. The offset loop's was not measured alone since the coarse range was added.
+Block currents at tt: the pair's is from the tia_pair bench on the extracted pair and the total from the ac bench's operating point, both in the runs of 230c7a1. The driver's is the ac bench's operating point with the driver's supply pin read through a 0 V source, in a single run at tt on the work tree of bd70f71 (8.35 mA for the driver with the driver of ad98987). The driver's stage gains are from the model bench at tt in the same runs. The photodiode supply's is from its own scratch deck on the schematic while designing, and the bias's from its scratch deck before the second phase. The offset loop's was not measured alone since the coarse range was added.
 
 | Block | File | Function | Current at tt |
 |---|---|---|---|
 | coil | blocks/coil.spice | L with series R for Q = 8 at 1 GHz, 10 fF winding capacitance at each end | 0 |
 | line | blocks/line.spice | three coils (two bridged, m of 0.82 and 0.87), three MIM shunt capacitors | 0 |
-| tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 300 ohm poly load, Rf 2 kohm with Cf 11 fF (about 20 fF with the guard's wiring), gain step (600 ohm behind a 48 um lvt switch) across each Rf, a 24 um diode-connected lvt guard across each Rf, hvt headers, input (4 um) and gain-node clamps released with the headers once the cascode gate is up; C_rep to pdbias | 6.3 mA |
+| tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 310 ohm poly load, Rf 2 kohm with Cf 11 fF (about 20 fF with the guard's wiring), gain step (1.0 kohm behind a 48 um lvt switch) across each Rf; in the high mode a 64 ohm degeneration (shorted by 480 um in the low mode), a 24-finger sink at each cascode node and a 0.12 V lift of the cascode gate; a 24 um diode-connected lvt guard across each Rf, hvt headers, input (4 um) and gain-node clamps released with the headers once the cascode gate is up; C_rep to pdbias | 6.0 mA |
 | driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.0) and CML stage with 50 ohm loads and a 4 mA tail (gain 0.48) | 6.4 mA |
-| offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold, 10 uA pedestal at rep_in; coarse path: its own folded cascode (drawn larger for matching) and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, 210 uA start level, unwind pair; slew assist on both integrators; range flag (set-dominant latch, set on the fine drive near 71 uA of light and clear on the coarse drive near 47 uA at tt on the datasheet's slow ramp in the plot runs of 44ff389, each threshold partly from ib_loop and partly from a VGS over poly); start-up boost on the mirror gate | not measured alone |
+| offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold, 10 uA pedestal at rep_in; coarse path: its own folded cascode (drawn larger for matching) and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, 210 uA start level, unwind pair; slew assist on both integrators; range flag (set-dominant latch, set on the fine drive near 71 uA of light and clear on the coarse drive near 47 uA at tt on the datasheet's slow ramp in the plot runs of 230c7a1, each threshold partly from ib_loop and partly from a VGS over poly); start-up boost on the mirror gate | not measured alone |
 | pd_supply | blocks/pd_supply.spice | 800/0.3 um PMOS pass device into pdbias with 101 pF, error amplifier on level-shifted inputs with a resistor-and-diode gate load, equal PMOS copy into rssi through a regulated cascode, pdbias held at vdd in power-down by a 60 um hvt switch that lets go once the supply's bias is up | 0.19 mA plus the rssi copy |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA), ib_loop (10 uA) and ib_pds (10 uA) | 0.16 mA plus ib_pds |
-| receiver | blocks/receiver.spice | top level | 13.1 mA |
+| receiver | blocks/receiver.spice | top level | 12.8 mA |
 
 Notes on the architecture as built:
 
-- The TIA sets its own current through its load resistor (about 3 mA a copy, 6.3 mA for the pair in the tia_pair bench at tt), and its cascode bias string is internal and gated. The bias block therefore has no ib_tia output.
+- The TIA sets its own current through its load resistor (about 3 mA a copy, 6.0 mA for the pair in the tia_pair bench at tt), and its cascode bias string is internal and gated. The bias block therefore has no ib_tia output.
 - The TIA outputs sit at one lvt VGS (0.78 V at tt, schematic, offset_range bench in `make tt`). The driver's pre-stage is two lvt common-source devices whose gates sit at that level, so each carries a fixed fraction of the TIA input device's current, and their joined sources reach ground through the power-down footer. A PMOS-input pre-stage was dropped because pfet_01v8_lvt at its minimum L of 0.35 um has an fT near 3 GHz at gm/ID 10 (tables/gmid.md).
 - The error amplifier is an NMOS-input folded cascode whose input range reaches vdd, so no resistor divider hangs from the outputs.
 - The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`), now the extracted pair with its gain step. Its middle section sits at 234 ohm rather than in the 150 to 200 ohm range first aimed at, because Z_in is near 250 ohm at tt. The synthesis holds both end sections to m of 0.9 or less, so each bridge puts a real attenuation pole above the band.
 - pd_supply has a sense pin, pdbias_fb, which the top level joins to pdbias, so that the stability bench can open the supply loop there, as with tia_fb.
-- The range flag drives the gain step through `high`. In the high mode the fine integrator is tied through 12 kohm to the level of a 22 uA fine sink, because two integrators on one error have no defined split, and the coarse integrator waits at its start level in the low mode.
+- The range flag drives the gain step, the degeneration's shorts, the sinks and the cascode lift through `high`. In the high mode the fine integrator is tied through 12 kohm to the level of a 22 uA fine sink, because two integrators on one error have no defined split, and the coarse integrator waits at its start level in the low mode.
 - The pair's headers and its input and gain-node clamps share one gate, head_b. It rises with en in power-down and falls only once the cascode gate has turned on a series nfet, so the clamps let go of the input when the TIA can take the light. The cascode gate's own clamp still follows en.
 - `tia_fb` and `rep_fb` are the pair's feedback pins. The top level joins each to its input, and the stability bench opens the loops there.
 
