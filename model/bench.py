@@ -36,8 +36,8 @@ FIT_ERROR_LIMIT = 0.05
 # The model reads each noise table between its points, so every point must lie this close to its neighbours' line
 NOISE_TABLE_LIMIT = 0.02
 BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
-LOOP_FORM_TARGET = 0.005
-LEAD_TARGET = 0.02  # the pair's transconductance takes its lead only where the plain form misses by more  # the loop fit takes a further term only where the simpler form misses by more
+LOOP_FORM_TARGET = 0.005  # the loop fit takes a further term only where the simpler form misses by more
+LEAD_TARGET = 0.02  # the pair's transconductance takes its lead only where the plain form misses by more
 
 # Every fit of the record by group, each with its error
 FITS = {

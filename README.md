@@ -205,7 +205,7 @@ What the high mode cost:
 
 ### Drawn core
 
-`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 86.4 x 116.3 um (9532 um2 in LVS), with the gain step, the guard and the high mode's devices of both copies, and C_rep on a plate of its own that returns to the pdbias pin. `signoff run signoff/tia_pair.toml`, which CI runs, holds it to zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match and the Z_in spread row at the five corners on its extracted netlist (worst 9.6 % at ss_hot in the runs of 230c7a1), and applies the layout fault.
+`layout/tia_pair.py` draws the pair with gdstk into `build/gds/tia_pair.gds`, 86.4 x 116.3 um (10050 um2 in LVS, CI run of 0e20c09), with the gain step, the guard and the high mode's devices of both copies, and C_rep on a plate of its own that returns to the pdbias pin. `signoff run signoff/tia_pair.toml`, which CI runs, holds it to zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match and the Z_in spread row at the five corners on its extracted netlist (worst 9.6 % at ss_hot in the runs of 230c7a1), and applies the layout fault.
 
 ![tia_pair layout](doc/tia_pair_layout.png)
 
