@@ -455,13 +455,13 @@ does not peak.
      - Unit
    * - Transimpedance, 50 MHz
      - high mode, 100 and 500 uA
-     - 51.6
+     - 51.7
      - 55.9
      - 58.2
      - dBohm
    * - Step from the low mode
      - 50 MHz, low mode at 10 uA
-     - 11.6
+     - 11.5
      - 12.2
      - 13.1
      - dB
@@ -469,18 +469,18 @@ does not peak.
      - high mode, 100 and 500 uA
      - 0
      - 0
-     - 0.80
+     - 0.82
      - dB
    * - -3 dB bandwidth
      - high mode, 100 and 500 uA
-     - 779
+     - 790
      - 1807
      -
      - MHz
    * - Vertical eye opening
      - PRBS7, 100 uA peak to peak about 150 and 500 uA
      - 90.4
-     - 97.3
+     - 97.1
      -
      - %
 

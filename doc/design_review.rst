@@ -551,8 +551,8 @@ extracted pair).
        the low mode's |Zt| within 0.26 dB of what it was at 1 GHz at ss_hot (-3.27 against
        -3.01 dB, extracted pair)
      - rows high_peaking and high_bandwidth at 100 and 500 uA, high_eye and high_errors at 150
-       and 500 uA, at every corner (peaking at most 0.80 dB, bandwidth at least 779 MHz, eye at
-       least 90.4 %, no errors); the step from the low mode is printed (11.6 to 13.1 dB);
-       stability_high (at least 109.9 deg); the fault high_short_held, which holds the shorts
+       and 500 uA, at every corner (peaking at most 0.82 dB, bandwidth at least 790 MHz, eye at
+       least 90.4 %, no errors); the step from the low mode is printed (11.5 to 13.1 dB);
+       stability_high (at least 109.8 deg); the fault high_short_held, which holds the shorts
        closed (4.8 dB of peaking at tt)
 

@@ -744,8 +744,8 @@ The high mode rang on the line
   node, and a 64 ohm resistor degenerates each input device, shorted in the low mode. Z_in
   at 50 MHz is 235 to 315 ohm over the corners, and tia_in sits within 0.05 V of its
   low-mode level, because the input devices run at 1.05 to 1.9 mA (schematic, scratch
-  operating-point deck at 500 uA on the work tree of 230c7a1). The peaking is at most 0.80 dB
-  (ff_cold) and the bandwidth at least 779 MHz on the extracted pair (ac_high at every
+  operating-point deck at 500 uA on the work tree of 230c7a1). The peaking is at most 0.82 dB
+  (ff_cold) and the bandwidth at least 790 MHz on the extracted pair (ac_high at every
   corner, runs of 230c7a1).
 - Tried and dropped, all on the schematic while designing:
 
