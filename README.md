@@ -174,21 +174,21 @@ The gain step alone cut the TIA's input impedance, (Rf + RL)/(1 + A), to about 9
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Peaking, 100 and 500 uA | <= 1 dB | 0 dB | 0.80 dB (ff_cold, 500 uA) | extracted pair |
-| -3 dB bandwidth, 100 and 500 uA | >= 600 MHz | 1807 MHz (100 uA), 1800 MHz (500 uA) | 779 MHz (ss_hot, 100 uA) | extracted pair |
-| PRBS7 eye, 100 uA pp about 150 and 500 uA | >= 80 % | 97.3 % (150 uA), 96.4 % (500 uA) | 90.4 % (ff_hot, 500 uA) | extracted pair |
+| Peaking, 100 and 500 uA | <= 1 dB | 0 dB | 0.82 dB (ff_cold, 500 uA) | extracted pair |
+| -3 dB bandwidth, 100 and 500 uA | >= 600 MHz | 1807 MHz (100 uA), 1801 MHz (500 uA) | 790 MHz (ss_hot, 100 uA) | extracted pair |
+| PRBS7 eye, 100 uA pp about 150 and 500 uA | >= 80 % | 97.1 % (150 uA), 96.2 % (500 uA) | 90.4 % (ff_hot, 500 uA) | extracted pair |
 | Bit errors on that record | 0 | 0 | 0 at every corner | extracted pair |
-| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 115.3 deg | 112.4 deg (ff_cold) | extracted pair |
-| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 110.8 deg | 109.9 deg (ff_cold) | extracted pair |
+| Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 115.1 deg | 112.3 deg (ff_cold) | extracted pair |
+| Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 110.7 deg | 109.8 deg (ff_cold) | extracted pair |
 
 | Corner | Zt at 50 MHz, 100 / 500 uA | Step from the low mode | Peaking, 100 / 500 uA | Bandwidth, 100 / 500 uA |
 |---|---|---|---|---|
-| tt | 55.9 / 55.6 dBohm | 12.2 / 12.5 dB | 0 / 0 dB | 1807 / 1800 MHz |
-| ss_hot | 56.2 / 55.1 dBohm | 11.9 / 13.0 dB | 0 / 0 dB | 779 / 1701 MHz |
-| ss_cold | 58.2 / 58.1 dBohm | 11.6 / 11.7 dB | 0 / 0 dB | 1767 / 1750 MHz |
+| tt | 55.9 / 55.6 dBohm | 12.2 / 12.4 dB | 0 / 0 dB | 1807 / 1801 MHz |
+| ss_hot | 56.3 / 55.2 dBohm | 11.8 / 13.0 dB | 0 / 0 dB | 790 / 1702 MHz |
+| ss_cold | 58.2 / 58.1 dBohm | 11.5 / 11.7 dB | 0 / 0 dB | 1768 / 1751 MHz |
 | ff_hot | 53.1 / 52.6 dBohm | 12.6 / 13.1 dB | 0 / 0.22 dB | 1858 / 1850 MHz |
-| ff_cold | 54.5 / 54.5 dBohm | 12.5 / 12.6 dB | 0.75 / 0.80 dB | 1880 / 1879 MHz |
-| ss_hot_poly_low | 52.1 / 51.6 dBohm | 12.0 / 12.5 dB | 0 / 0 dB | 1852 / 1841 MHz |
+| ff_cold | 54.5 / 54.5 dBohm | 12.5 / 12.6 dB | 0.77 / 0.82 dB | 1880 / 1879 MHz |
+| ss_hot_poly_low | 52.2 / 51.7 dBohm | 11.9 / 12.4 dB | 0 / 0 dB | 1853 / 1842 MHz |
 
 Peaking is the largest |Zt| above 50 MHz over its 50 MHz value, so a response that only falls reads 0 dB. At ss_hot and 100 uA the response runs within a few tenths of a dB of -3 dB from about 0.8 to 1.5 GHz, like the low mode's there, so its crossing is the fragile figure. The overload bench's 0 to 1 mA eye reads 87 to 95 % and its tia_in at most 1.04 V (ss_cold), the steady state of the rows under Second phase.
 
@@ -340,7 +340,7 @@ make ci      # tables rebuilt and compared, the project's tests, signoff run on 
 
 `make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, draws the pair into `build/gds/tia_pair.gds`, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/` (`receiver.toml` and `tia_pair.toml`), and prints `signoff/pending`.
 
-On a clean clone of 76009b2 with an empty HOME, `.ci/run` took 27 min 24 s on the chip machine's 8 cores and exited 0: 555 tests passed, the receiver's sign-off took about 25 min 22 s (1307 s for its 53 spec items, 215 s for its 8 faults) and ended SIGNOFF PASS, and the pair's ended SIGNOFF PASS within a minute. The two longest benches are the ramp with data (up to 9.7 min a corner) and the step of the acquisition bench (up to 8.9 min), read from the run folders of the runs of 44ff389 with eight runs sharing the cores.
+On a clean clone of 27381cc with an empty HOME, `.ci/run` took 57 min 7 s on the chip machine's 8 cores and exited 0: 582 tests passed, the receiver's sign-off ended SIGNOFF PASS (2818 s for its 57 spec items, 460 s for its 9 faults), and the pair's ended SIGNOFF PASS within a minute. That is well over the 30 minutes aimed at. The two longest benches, the ramp with data and the step of the acquisition bench, take up to 15.5 and 15.3 min a corner in the CI run of 0e20c09 (from its run folders), against 9.7 and 8.9 min in the runs of 44ff389, because the high mode's devices raised the drawn pair's extracted netlist from 165 to 315 device instances (the shorts' 80 fingers and the sinks' 48; signoff extract of the GDS of db65239 and the netlist of that CI run). signoff starts the runs in the order of the rows, so both benches start only about a quarter of an hour into the receiver's sign-off.
 
 Longer runs are make targets outside CI, with their last results above:
 
