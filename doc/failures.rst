@@ -868,3 +868,14 @@ The degeneration's short cost the low mode
   -2.97, -2.86 and -2.80 dB at 1 GHz. A line synthesized again for the new pair's Z_in at tt
   (make line: middle section 258 ohm, ripple 0.48 dB) gave the extracted low mode 1450 MHz at
   ss_hot, but 1621 MHz at tt and 1.56 dB of high-mode peaking at ff_cold, past its 1 dB.
+
+The planted fault stopped applying
+----------------------------------
+
+- Symptom: the CI run of 0e20c09 ended with the fault high_short_held in error: its patch
+  exited with 1, so the receiver's faults failed although every spec item passed.
+- Cause: the patch's schematic hunk carried comment lines of blocks/tia_pair.spice as
+  context, and those comments were edited after the patch was written.
+- Fix: the patch was written again against the committed pair and checked with
+  ``patch -p1 --dry-run`` to apply without offsets; the CI run of 27381cc caught all nine
+  faults.
