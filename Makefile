@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise offset power sleep wakeup prbs7 prbs5 stability stability_high model tia_pair offset_range offset_ends \
-	rssi psrr ripple range burst overload acquisition acquisition_step ramp_data ac_high eye_high
+	rssi psrr ripple range burst overload acquisition acquisition_step ramp_data ac_high eye_high ramp hold
 RAMPS := 1 100
 
 .PHONY: all deps tables check-tables layout layout-plot wiring line test tt crossings mismatch records signoff pending ci clean plots runs
@@ -76,7 +76,7 @@ plots: layout
 	  signoff sim -j 8 signoff/receiver.toml rssi --corner $$corner --samples 0 --at iph_ua=$(RSSI_CURRENTS) \
 	    --out build/datasheet/rssi_$$corner || exit 1; \
 	done
-	signoff sim signoff/datasheet/receiver.toml ramp --corner tt --out build/datasheet/ramp_tt
+	signoff sim signoff/datasheet/receiver.toml ramp --corner tt --samples 0 --out build/datasheet/ramp_tt
 	signoff sim -j 2 signoff/receiver.toml ac_high --corner tt --at iph_ua=100,500 --out build/datasheet/ac_high_tt
 	signoff sim -j 5 signoff/datasheet/receiver.toml rssi_compliance --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) \
 	  --at iph_ua=500 --out build/datasheet/rssi_compliance

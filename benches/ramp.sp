@@ -19,7 +19,7 @@ Viph iph_ua 0 pwl(0 20 6u 20 46u 150 48u 150 88u 20)
 
 .control
 save outp outn vdd xdut.high iph_ua
-tran 5n 88u 0 20n
+tran 5n 88u 0 10n
 let vdiff = v(outp)-v(outn)
 let high = v(xdut.high)
 let level = v(vdd)/2
@@ -37,6 +37,6 @@ if t_set > 6e-6 and t_clear > 48e-6
 else
   echo "ramp: the flag did not both set and clear on the ramp"
 end
-wrdata ramp.txt vdiff high v(iph_ua)
+wrdata ramp.txt vdiff high v(iph_ua) v(vdd)
 .endc
 .end

@@ -201,7 +201,7 @@ def load_psrr(root):
 
 def load_ramp(root):
     path = run_file(root, "ramp", RAMP_CORNER, "ramp.txt")
-    t, vdiff, high, iph = read_columns(path, 3)
+    t, vdiff, high, iph, _ = read_columns(path, 4)
     if len(t) < MIN_ROWS:
         raise PlotError(f"{path}: only {len(t)} rows")
     if not np.all(np.isfinite(np.array([t, vdiff, high, iph]))):

@@ -115,7 +115,7 @@ def write_ramp(root, log="set_ua = 61\nclear_ua = 38\n"):
     high = np.where((rising & (iph > 61)) | (~rising & (iph > 38)), 1.8, 0.0)
     vdiff = np.zeros_like(t)
     folder = run_folder(root, "ramp", "tt")
-    np.savetxt(folder / "ramp.txt", np.column_stack([t, vdiff, t, high, t, iph]))
+    np.savetxt(folder / "ramp.txt", np.column_stack([t, vdiff, t, high, t, iph, t, np.full_like(t, 1.8)]))
     (folder / "run.log").write_text(log)
 
 
