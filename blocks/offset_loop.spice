@@ -130,14 +130,33 @@ XRSERC sinkc_r tia_in vss sky130_fd_pr__res_high_po w=2.85 l=1.78 $ 250 ohm, 0.1
 Cw_sinkc_r sinkc_r vss 5f
 
 * COARSE START
-* In the low mode the coarse integrator waits at the gate voltage that gives 210 uA, set by a twelfth copy
-* of the sink, so it starts above the clear threshold (121 uA at ss_cold, 213 uA at ff_hot) when the flag sets.
-XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=6 nf=1 mult=2 m=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 17.5 uA, a twelfth of 210 uA
-XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMSC
-XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=11.77 $ 4.2 kohm, twelve times XRSC
+* In the low mode the coarse integrator waits at the drive that the light needs just past the set
+* threshold, so a set moves neither sink. The start copy is a quarter copy of the sink, built like the
+* clear comparator's, and carries a quarter of the pedestals less the pin from ib_loop and a little more
+* than the set comparator's share of the reference. It then tracks the set threshold over the corners and
+* lies one hysteresis above the clear threshold. The coarse settles 1 to 5 mV above it after a set
+* (single hold runs at tt and ss_cold).
+XMPS start vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=10 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
+XMPSV start vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20.7 uA
+XMSS start start starts vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMSCLR
+XRSS starts vss vss sky130_fd_pr__res_high_po w=1 l=3.09 $ copy of XRSCLR
 * The start level reaches 0.9 V at ss_cold, where an NMOS switch alone no longer passes it.
-XMHOLD coarse high_b start vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 kohm on against the amplifier's 5 uA
-XMHOLDP coarse high start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over above 0.8 V
+XMHOLD coarse run_b start vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 kohm on against the amplifier's 5 uA
+XMHOLDP coarse run start vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over above 0.8 V
+
+* COARSE HOLD-OFF
+* After a set the fine integrator needs 0.3 to 0.4 us to come most of the way to its pin, and until then the sinks take more
+* than the light. The coarse integrator, its unwind and its slew assist are therefore held off until a
+* vbp-mirrored 2.5 uA has charged 2 pF past an inverter's threshold, 0.6 us after the set at ff_cold and
+* 1.1 us at ss_cold. A clear holds the coarse at once.
+XMPHD settle_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
+XMPHS settle high_b settle_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XCHD settle vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XMNHD settle high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNRB run_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPRB run_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNRN run run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPRN run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
 
 * COARSE UNWIND
 * When the light falls far below what the coarse sink takes, the driver clips near -0.1 V and the coarse
@@ -155,7 +174,7 @@ XCU unw vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a run of 7 bits moves t
 XMPUI unw_b unw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 15 uA at 0.9 V at ss_cold, 4 uA at 0.3 V at ff_hot
 XMNUI unw_b ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMUD coarse unw_b unwd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low leakage into the integrator
-XMUH unwd high unws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
+XMUH unwd run unws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
 XMUS unws ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, 1.6 V/us on XCCO
 
 * SLEW ASSIST
@@ -173,17 +192,17 @@ XMNFN fwd_n fwd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 
 XMPFN fwd_n fwd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
 XMPFD fwd_d fwd_n fwd_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 5 uA with a few mV across it
 XMPFF integ high fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low mode only
-XMPFC coarse high_b fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
+XMPFC coarse run_b fwd_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high mode only
 
 * RANGE FLAG
 * Set: a quarter copy of the fine sink against 2.5 uA of ib_loop, the pedestal's quarter, and 17.3 uA of the
-* reference, so the flag sets near 71 uA of light at tt.
+* reference, so the flag sets near 72 uA of light at tt.
 XMPSET set_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 mult=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
 XMPSETV set_n vbv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17.3 uA
 XMSSET set_n integ set_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of XMS
 XRSSET set_s vss vss sky130_fd_pr__res_high_po w=1 l=54.2 $ 18 kohm, four times XRS
 * Clear: a quarter copy of the coarse sink against 25 uA of ib_loop, which cancels the pedestals less the
-* pin, and 15 uA of the reference, so the flag clears near 47 uA of light at tt. The high mode's dark
+* pin, and 15 uA of the reference, so the flag clears near 45 uA of light at tt. The high mode's dark
 * correction is about four times the low mode's, and it must stay inside the clear threshold after a
 * burst at ss_cold. A one-finger copy put several percent of current mismatch on the threshold, so the
 * copy has three.
@@ -197,12 +216,41 @@ XCSET set_n vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 XCCLR clr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 * The reference needs about 0.1 us to come up after vbp, so set_n is held high until warm rises.
 XMSETH set_n warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.25 for leakage
-* NAND latch, set-dominant: set_n low forces q high, clr high forces q low only while set_n is high.
-XMNCI clr_n clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMPCI clr_n clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
-XMNQ1 q set_n nq1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* SCHMITT TRIGGERS
+* Both comparator nodes move slowly on a slow drift of the light. Straight into the latch, set_n sat near
+* its threshold and left q half-way, and the output stages flipped the mode before the latch had
+* regenerated. Each node therefore passes a Schmitt trigger first.
+XMPST1 sst_p set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPST2 set_hit set_n sst_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPST3 sst_p set_hit vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, L 1 for 0.3 V of hysteresis about 0.87 V
+XMNST1 sst_n set_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNST2 set_hit set_n sst_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNST3 sst_n set_hit vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, L 1
+XMNSL set_l set_hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPSL set_l set_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPCT1 cst_p clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPCT2 clr_hit_b clr cst_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPCT3 cst_p clr_hit_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, L 1 for 0.3 V of hysteresis about 0.87 V
+XMNCT1 cst_n clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNCT2 clr_hit_b clr cst_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNCT3 cst_n clr_hit_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, L 1
+XMNCH clr_hit clr_hit_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPCH clr_hit clr_hit_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+
+* LATCH
+* NAND latch, set-dominant: set_l low forces q high, clr_n low forces q low only while set_l is high.
+* The clear is ignored during the coarse hold-off (high with run_b), while the coarse waits at its start.
+XMNOK1 clr_ok high nok vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNOK2 nok run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPOK1 clr_ok high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPOK2 clr_ok run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNCI clr_n clr_hit nci vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMNCO nci clr_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPCI clr_n clr_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPCO clr_n clr_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMNQ1 q set_l nq1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNQ2 nq1 q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMPQ1 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
+XMPQ1 q set_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
 XMPQ2 q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.25 for leakage
 XMNB1 q_b clr_n nb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB2 nb1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
