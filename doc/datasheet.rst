@@ -96,8 +96,8 @@ Modes
 
 Every figure of the specification is judged in the low mode at 10 uA of average
 photocurrent. Power-down returns the receiver to the low mode. The thresholds act on the
-two sinks' drives rather than on the light itself, so the flag sets near 71 uA and clears
-near 47 uA of average light at tt (see Input range) and the hysteresis covers the shift of the
+two sinks' drives rather than on the light itself, so the flag sets near 72 uA and clears
+near 45 uA of average light at tt (see Input range) and the hysteresis covers the shift of the
 dark correction at a mode change. In the high mode the gain step (a resistor and switch
 across Rf in both TIAs) lowers the transimpedance by about 12 dB, so a 1 mA peak-to-peak
 signal stays within the driver's range. A sink then takes part of each TIA's load current
@@ -424,9 +424,17 @@ closes. The flag clears once the coarse drive falls below its lower threshold.
 .. image:: datasheet_ramp.png
 
 The range flag (top) and the differential output (bottom) as the light ramps from 20 to
-150 uA and back at 3.25 uA/us, with no data, at tt, from the plot runs of 230c7a1. It sets at 71.2 uA and clears at 47.2 uA there. The set and clear
-currents include the offset loop's lag on this ramp. Each mode change moves the output for
-a few hundred nanoseconds while the loop settles again.
+150 uA and back at 3.25 uA/us, with no data, at tt, from the plot run of a5157f9. It sets at
+71.7 uA and clears at 44.7 uA there. The set and clear currents include the offset loop's lag
+on this ramp. Each mode change moves the output for a few hundred nanoseconds while the loop
+settles again.
+
+The flag changes once as the light crosses a threshold and then holds. At a set the coarse
+sink starts at the drive that the light needs there, and it is held while the fine sink comes
+down to its pin, so the clear threshold stays one hysteresis away. Light that drifts at 1 uA/us
+to either threshold and is then held for 40 us, from 0.5 uA back across it to 2 uA past it,
+leaves the flag unchanged at every corner, at 1.89 V and -40 C, and over mismatch at -40 C
+(hold bench).
 
 .. image:: datasheet_overload.png
 

@@ -556,3 +556,23 @@ extracted pair).
        stability_high (at least 109.8 deg); the fault high_short_held, which holds the shorts
        closed (4.8 dB of peaking at tt)
 
+
+A steady light at a threshold
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The flag chatters at a steady light just past its set at cold
+     - ss_cold slow ramp: four changes
+     - data lost at each change
+     - the coarse starts at the set's drive and waits for the fine pin; Schmitt triggers
+     - the slow_ramp and hold rows

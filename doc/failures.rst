@@ -879,3 +879,50 @@ The planted fault stopped applying
 - Fix: the patch was written again against the committed pair and checked with
   ``patch -p1 --dry-run`` to apply without offsets; the CI run of 27381cc caught all nine
   faults.
+
+The range flag chattered at a steady light just past its set at cold
+---------------------------------------------------------------------
+
+- Symptom: on the datasheet's slow ramp at ss_cold the flag set at 64.7 uA, cleared at
+  66.0 uA while the light still rose, set again at 68.6 uA and cleared at 40.4 uA, four
+  changes against two. The hold bench on the same circuit (commit 2f616da) found light held
+  0.25 to 0.5 uA under the drift's set at ss_cold changing mode 16 to 18 times from 20 to 40 us
+  into the hold, and every level from -1 to +2 uA clearing once about 0.33 us after the set
+  (single runs at ss_cold while designing, with an earlier cut of the bench that drifted from
+  40 uA and stepped at most 20 ns).
+- Cause: at the set the coarse integrator started from a fixed 210 uA start level while the
+  fine integrator took 0.3 to 0.4 us to fall to its 22 uA pin. Until then the sinks took about
+  50 uA more than the light, outp - outn fell to -80 mV, and the unwind and the coarse
+  amplifier drove the coarse drive down past the clear threshold, which lies close to the
+  drive that the light needs just past the set at cold. Once the flag cleared, the fine loop
+  took the light again and passed the set threshold once more.
+- Fix: the start copy is a quarter copy of the coarse sink fed from ib_loop and the reference,
+  so the coarse waits at the drive that the light needs just past the set (it settles 1 to
+  5 mV above the start after a set at tt and ss_cold). After a set the coarse, its unwind and
+  its slew assist are held for 0.6 to 1.1 us while the fine reaches its pin, and the latch
+  ignores the clear meanwhile.
+
+The latch was left half-set by a slow comparator
+------------------------------------------------
+
+- Symptom: with the fix above, two of ten mismatch samples at ff_cold and -40 C still set,
+  cleared 7 ns later and set again on the hold bench's 1 uA/us drift (2 ns steps with Gear
+  integration, work tree of the fix before the trigger was added).
+- Cause: on a slow drift set_n crawls through the latch's input threshold. q sat at 0.78 V,
+  where the latch had not regenerated, while the inverters after it already switched the
+  mode. The mode's own feedback then moved set_n back.
+- Fix: a Schmitt trigger on set_n and on clr (feedback devices at L 1, thresholds near 0.72
+  and 1.03 V at tt), so the latch always sees a fast edge. All ten samples then changed once
+  (2 ns steps, trapezoidal rule).
+
+Latch events at 20 ns steps
+---------------------------
+
+- Symptom: on the repaired loop the slow ramp at tt read a clear, a set and a clear within
+  20 ns, and the hold bench at ff_cold a clear just as the coarse hold-off ended, both with
+  the trapezoidal rule and steps of at most 20 ns. With 1, 5 and 10 ns the same decks showed
+  one change each (single runs at tt and ff_cold).
+- Cause: a time step wider than the latch's own edges. A solution of one step had the
+  latch's unwind node at -0.42 V and the latch flipped with both of its inputs inactive.
+- Fix: the ramp and hold decks step at most 10 ns. The cases that read false changes at
+  20 ns were run again at 2 ns and agree with the 10 ns runs.

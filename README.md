@@ -306,7 +306,7 @@ Block currents at tt: the pair's is from the tia_pair bench on the extracted pai
 | line | blocks/line.spice | three coils (two bridged, m of 0.82 and 0.87), three MIM shunt capacitors | 0 |
 | tia_pair | blocks/tia_pair.spice, drawn by layout/tia_pair.py | main and replica TIA: cascoded nfet_01v8_lvt common source, 310 ohm poly load, Rf 2 kohm with Cf 11 fF (about 20 fF with the guard's wiring), gain step (1.0 kohm behind a 48 um lvt switch) across each Rf; in the high mode a 64 ohm degeneration (shorted by 480 um in the low mode), a 24-finger sink at each cascode node and a 0.12 V lift of the cascode gate; a 24 um diode-connected lvt guard across each Rf, hvt headers, input (4 um) and gain-node clamps released with the headers once the cascode gate is up; C_rep to pdbias | 6.0 mA |
 | driver | blocks/driver.spice | pseudo-differential lvt pre-stage (gain 3.0) and CML stage with 50 ohm loads and a 4 mA tail (gain 0.48) | 6.4 mA |
-| offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold, 10 uA pedestal at rep_in; coarse path: its own folded cascode (drawn larger for matching) and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, 210 uA start level, unwind pair; slew assist on both integrators; range flag (set-dominant latch, set on the fine drive near 71 uA of light and clear on the coarse drive near 47 uA at tt on the datasheet's slow ramp in the plot runs of 230c7a1, each threshold partly from ib_loop and partly from a VGS over poly); start-up boost on the mirror gate | not measured alone |
+| offset_loop | blocks/offset_loop.spice | fine path: NMOS-input folded cascode, 6.5 pF integrator, degenerated sink at tia_in up to the set threshold, 10 uA pedestal at rep_in; coarse path: its own folded cascode (drawn larger for matching) and 3.2 pF integrator, 36 um sink behind a drain switch and 250 ohm, 112.5 uA high-mode pedestal, a start level at the drive that the light needs just past the set, a hold-off of 0.6 to 1.1 us after a set, unwind pair; slew assist on both integrators; range flag (set-dominant latch behind two Schmitt triggers, set on the fine drive near 72 uA of light and clear on the coarse drive near 45 uA at tt on the datasheet's slow ramp, each threshold partly from ib_loop and partly from a VGS over poly); start-up boost on the mirror gate | not measured alone |
 | pd_supply | blocks/pd_supply.spice | 800/0.3 um PMOS pass device into pdbias with 101 pF, error amplifier on level-shifted inputs with a resistor-and-diode gate load, equal PMOS copy into rssi through a regulated cascode, pdbias held at vdd in power-down by a 60 um hvt switch that lets go once the supply's bias is up | 0.19 mA plus the rssi copy |
 | bias | blocks/bias.spice | constant-gm core with start-up, pd buffers for en and en_b, ib_drv (100 uA), ib_loop (10 uA) and ib_pds (10 uA) | 0.16 mA plus ib_pds |
 | receiver | blocks/receiver.spice | top level | 12.8 mA |
@@ -319,6 +319,9 @@ Notes on the architecture as built:
 - The line was synthesized numerically against the pair's simulated Z_in(f) (`make line`), now the extracted pair with its gain step. Its middle section sits at 234 ohm rather than in the 150 to 200 ohm range first aimed at, because Z_in is near 250 ohm at tt. The synthesis holds both end sections to m of 0.9 or less, so each bridge puts a real attenuation pole above the band.
 - pd_supply has a sense pin, pdbias_fb, which the top level joins to pdbias, so that the stability bench can open the supply loop there, as with tia_fb.
 - The range flag drives the gain step, the degeneration's shorts, the sinks and the cascode lift through `high`. In the high mode the fine integrator is tied through 12 kohm to the level of a 22 uA fine sink, because two integrators on one error have no defined split, and the coarse integrator waits at its start level in the low mode.
+- The start level is the coarse drive that the light needs just past the set threshold with the fine sink at its pin, so a set moves neither sink. It comes from a quarter copy of the coarse sink fed by ib_loop and the reference, like the clear comparator, and so lies one hysteresis above the clear threshold at every corner.
+- The fine integrator takes 0.3 to 0.4 us to come down to its pin after a set. Until then the sinks take more than the light, so the coarse integrator, its unwind and its slew assist stay held for 0.6 to 1.1 us after the set (2.5 uA from vbp into 2 pF), and the latch ignores the clear comparator meanwhile.
+- Both comparator nodes move slowly when the light drifts, so each passes a Schmitt trigger (0.3 V of hysteresis) before the latch.
 - The pair's headers and its input and gain-node clamps share one gate, head_b. It rises with en in power-down and falls only once the cascode gate has turned on a series nfet, so the clamps let go of the input when the TIA can take the light. The cascode gate's own clamp still follows en.
 - `tia_fb` and `rep_fb` are the pair's feedback pins. The top level joins each to its input, and the stability bench opens the loops there.
 
