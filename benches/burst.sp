@@ -15,6 +15,10 @@ Rload outp outn 100
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
+* Gear integration: with the trapezoidal rule the latch's nodes rang from one time step to the
+* next after a set, and the solver could land on the latch's other state when set_l switched
+.option method=gear
+
 .control
 save outp outn vdd xdut.high
 tran 2n 18u 0 5n

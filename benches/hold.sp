@@ -32,6 +32,10 @@ Rdrift drift 0 1T
 Blight light_ua 0 v = {start_ua} + {side}*(v(drift) + (v(seen) > 0.5 ? {delta_ua} : 0))
 Bph pdbias in i = 1u*v(light_ua)
 
+* Gear integration: with the trapezoidal rule the latch's nodes rang from one time step to the
+* next after a set, and the solver could land on the latch's other state when set_l switched
+.option method=gear
+
 .control
 save outp outn vdd xdut.high seen light_ua
 tran 5n $&stop_s 0 10n

@@ -17,6 +17,10 @@ Cloadn outn 0 50f
 * The photocurrent in uA, as a voltage the control section can read
 Viph iph_ua 0 pwl(0 20 6u 20 46u 150 48u 150 88u 20)
 
+* Gear integration: with the trapezoidal rule the latch's nodes rang from one time step to the
+* next after a set, and the solver could land on the latch's other state when set_l switched
+.option method=gear
+
 .control
 save outp outn vdd xdut.high iph_ua
 tran 5n 88u 0 10n

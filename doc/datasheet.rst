@@ -572,15 +572,28 @@ are over the five corners and ss_hot_poly_low (extracted, runs of 230c7a1).
      -
    * - Output disturbance at a mode change
      - same ramp, mean over one PRBS7 period back within 10 mV
-     - 0.13
-     - 0.19 (set), 0.32 (clear)
-     - 0.53
+     - 0.12
+     - 0.14 (set), 0.27 (clear)
+     - 0.48
      - us
+   * - Range flag changes
+     - no data, 3.25 uA/us ramp from 20 to 150 to 20 uA
+     - 2
+     - 2
+     - 2
+     -
+   * - Range flag changes
+     - no data, light drifted at 1 uA/us to either threshold, then held 40 us from 0.5 uA
+       before it to 2 uA past it
+     - 0
+     - 0
+     - 0
+     -
 
 With 1 mA of DC light, past the 0.5 mA range, the output stays railed near +0.1 V, so the
 settling is given at 500 uA only. After the step the bits are error-free from the second
 PRBS7 period on at every corner. At a mode change the data stays on the outputs, but the
-mean of outp - outn moves to about -50 to -70 mV at a set and +50 to +70 mV at a clear for
+mean of outp - outn moves to about -50 to -70 mV at a set and +45 to +60 mV at a clear for
 the disturbance time above. A fixed decision threshold at 0 V would lose bits while it
 lasts: 20 uA pp of data is about 50 mV pp at the output in the low mode. The bench counts
 no errors, so this is an estimate from the amplitudes.

@@ -915,14 +915,20 @@ The latch was left half-set by a slow comparator
   and 1.03 V at tt), so the latch always sees a fast edge. All ten samples then changed once
   (2 ns steps, trapezoidal rule).
 
-Latch events at 20 ns steps
----------------------------
+Latch events in the trapezoidal rule
+------------------------------------
 
 - Symptom: on the repaired loop the slow ramp at tt read a clear, a set and a clear within
   20 ns, and the hold bench at ff_cold a clear just as the coarse hold-off ended, both with
-  the trapezoidal rule and steps of at most 20 ns. With 1, 5 and 10 ns the same decks showed
-  one change each (single runs at tt and ff_cold).
-- Cause: a time step wider than the latch's own edges. A solution of one step had the
-  latch's unwind node at -0.42 V and the latch flipped with both of its inputs inactive.
-- Fix: the ramp and hold decks step at most 10 ns. The cases that read false changes at
-  20 ns were run again at 2 ns and agree with the 10 ns runs.
+  steps of at most 20 ns; 1, 5 and 10 ns showed one change each (single runs at tt and
+  ff_cold). In the CI run of d6d5ca0 one burst sample of 30 at ss_cold (sample 20, 5 ns steps)
+  set, cleared 118 ns later and set again, and failed burst_mode_changes_mismatch.
+- Cause: numerical. With the trapezoidal rule the latch's nodes and high rang from one time
+  step to the next after a set (q between 1.68 and 1.73 V, q_b between -0.014 and 0.015 V,
+  alternately), and when set_l switched the solver's next point landed on the latch's other
+  state, with both of its inputs inactive. At 20 ns one such point had the unwind node at
+  -0.42 V.
+- Fix: the burst, slow ramp and hold decks use Gear integration, and the ramp and hold decks
+  step at most 10 ns. The runs that read false changes were run again with Gear (burst at
+  ss_cold with its 30 samples) or with steps of 1 to 2 ns, and change the flag once at
+  each threshold.

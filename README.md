@@ -131,32 +131,60 @@ The receiver keeps its input safe from the first instant of strong light, in pow
 - In power-down a 4 um input clamp carries up to 1 mA, and a 60 um hvt switch holds pdbias near vdd. That switch lets go only once the photodiode supply's bias is up.
 - The offset loop's start-up boost pulls its mirror gate down hard until a copy of the mirrors says that it is near its level, and its slew assist pushes 5 uA more into the active integrator while the output stays above about 30 mV. The flag sets 0.64 to 1.35 us after a release with 500 uA present (the loop's scratch wake-up deck at every corner, extracted pair, work tree of e935f95, before the protection was merged).
 
-The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the runs of 230c7a1:
+The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the CI run of d6d5ca0 (the sign-off run of `.ci/run` on a clean clone):
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
 | Highest tia_in, wake-up with 500 uA and 1 mA present | <= 1.2 V | 0.95 V (500 uA), 1.02 V (1 mA) | 1.14 V (ss_hot_poly_low, 1 mA) | extracted pair |
 | Smallest pdbias - in, same records | >= 0 V | 0.65 V (500 uA), 0.52 V (1 mA) | 0.32 V (ss_hot_poly_low, 1 mA) | extracted pair |
-| Release to output within 10 mV, 500 uA present | <= 10 us | 1.27 us | 6.24 us (ss_hot) | extracted pair |
+| Release to output within 10 mV, 500 uA present | <= 10 us | 1.89 us | 6.20 us (ss_hot) | extracted pair |
 | Highest tia_in, step from 10 uA to PRBS7 of 0 to 1 mA | <= 1.2 V | 1.02 V | 1.12 V (ss_hot_poly_low) | extracted pair |
 | Smallest pdbias - in, same record | >= 0 V | 0.45 V | 0.30 V (ss_hot_poly_low) | extracted pair |
 | Bit errors in the PRBS7 period from 5.08 us after the step | 0 | 0 | 0 at every corner | extracted pair |
 | Mode changes on a slow ramp with data | exactly 2 | 2 | 2 at every corner | extracted pair |
 
-With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 13 errors at ss_hot and 9 at ss_hot_poly_low; every period from the second to the row's 51st read in the records of the runs of 230c7a1). The eye in the period that the row judges is 87 to 95 % over the corners. The settling after a wake-up in 500 uA takes up to 6.24 us (ss_hot), against 2.23 us before the flat high mode, because the degeneration comes in over 3 to 5 us after the flag sets and the output moves again while it does. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
+With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 13 errors at ss_hot and 9 at ss_hot_poly_low; every period from the second to the row's 51st read in the records of the runs of 230c7a1). The eye in the period that the row judges is 87 to 95 % over the corners. The settling after a wake-up in 500 uA takes up to 6.20 us (ss_hot), against 2.23 us before the flat high mode, because the degeneration comes in over 3 to 5 us after the flag sets and the output moves again while it does. At tt it takes 1.89 us, against 1.27 us before the repair of the flag at a steady light (runs of 230c7a1); the cause of the difference was not traced. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
 
-`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Runs of 230c7a1:
+`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Single runs at every corner on the work tree of a5157f9, extracted pair:
 
 | Corner | Flag sets at | Flag clears at | Disturbance at the set | Disturbance at the clear | Period mean at its extreme, set and clear |
 |---|---|---|---|---|---|
-| tt | 74.3 uA | 43.8 uA | 0.18 us | 0.33 us | -73 mV, +67 mV |
-| ss_hot | 65.8 uA | 34.6 uA | 0.25 us | 0.43 us | -75 mV, +58 mV |
-| ss_cold | 68.8 uA | 36.6 uA | 0.30 us | 0.53 us | -65 mV, +63 mV |
-| ff_hot | 82.4 uA | 52.3 uA | 0.20 us | 0.16 us | -82 mV, +54 mV |
-| ff_cold | 86.1 uA | 51.9 uA | 0.40 us | 0.23 us | -59 mV, +65 mV |
-| ss_hot_poly_low | 83.4 uA | 53.0 uA | 0.21 us | 0.24 us | -77 mV, +49 mV |
+| tt | 74.8 uA | 41.1 uA | 0.14 us | 0.27 us | -58 mV, +62 mV |
+| ss_hot | 66.3 uA | 32.3 uA | 0.16 us | 0.37 us | -59 mV, +54 mV |
+| ss_cold | 69.7 uA | 33.4 uA | 0.30 us | 0.48 us | -67 mV, +58 mV |
+| ff_hot | 82.7 uA | 50.0 uA | 0.12 us | 0.14 us | -52 mV, +50 mV |
+| ff_cold | 86.7 uA | 48.5 uA | 0.12 us | 0.20 us | -51 mV, +60 mV |
+| ss_hot_poly_low | 84.0 uA | 49.9 uA | 0.12 us | 0.19 us | -49 mV, +45 mV |
 
-During a mode change the data stays on the outputs, but their difference's mean moves: at a set it falls to about -60 to -80 mV, and at a clear it rises to about +50 to +70 mV, for the times in the table (the extreme is the most negative or positive mean over one period within 1.5 us of the change, read from the same records). Data of 20 uA pp is about 50 mV pp at the output in the low mode and 13 mV pp in the high mode, so a shift of that size would close the eye at a fixed 0 V threshold while it lasts. A link should therefore expect errors for up to about 0.5 us at each mode change; the flag's hysteresis (about 30 uA at every corner here) keeps such changes rare. The set and clear currents on this ramp lag those of the datasheet's slower ramp without data by a few uA.
+During a mode change the data stays on the outputs, but their difference's mean moves: at a set it falls to about -50 to -70 mV, and at a clear it rises to about +45 to +60 mV, for the times in the table (the extreme is the most negative or positive mean over one period within 1.5 us of the change, read from the same records). Data of 20 uA pp is about 50 mV pp at the output in the low mode and 13 mV pp in the high mode, so a shift of that size would close the eye at a fixed 0 V threshold while it lasts. A link should therefore expect errors for up to about 0.5 us at each mode change; the flag's hysteresis (33 to 38 uA at every corner here) keeps such changes rare. The set and clear currents on this ramp lag those of the datasheet's slower ramp without data by a few uA.
+
+### Steady light near a threshold
+
+The flag changes once as the light crosses a threshold and then holds, however slowly the light drifts and wherever it stops. At a set the coarse sink starts at the drive that the light needs just past the set, and the coarse integrator waits 0.6 to 1.1 us while the fine one comes down to its pin, so the coarse drive stays one hysteresis above the clear threshold (see the Blocks notes and the failures).
+
+Two benches judge it without data, each with rows of its own at the five corners, at ss_hot_poly_low, and at tt and ss_cold with 1.89 V and -40 C:
+
+- The datasheet's slow ramp (`benches/ramp.sp`: 20 to 150 uA and back at 3.25 uA/us) must change the flag exactly twice, also over 10 mismatch samples at tt and -40 C.
+- `benches/hold.sp` wakes at 50 uA (or 100 uA), drifts the light up (or down) at 1 uA/us until the flag's own set (or clear), steps it by -0.5, -0.25, 0, 0.5 or 2 uA further that way (a negative step goes back across the threshold) and holds it for 40 us. `tools/flag.py` counts the changes in the whole hold and from 20 us on, and both must be zero, also at the set over 10 mismatch samples at tt and -40 C with steps of -0.25 and 0.5 uA. The bench's own latch marks the flag's change and stops the drift, so the held level follows each corner's and each sample's threshold.
+
+Both decks, like the burst bench, use Gear integration, and both step at most 10 ns: with the trapezoidal rule the latch's nodes rang from one step to the next and the latch read false changes (see the failures).
+
+Before the repair (commit 2f616da, every row of both benches) the slow ramp changed the flag 4 times at ss_cold and at tt and ss_cold with 1.89 V and -40 C, and 4 to 8 times in every mismatch sample; light held 0.5 uA under the drift's set at ss_cold changed the flag 59 times in 40 us, 32 of them in the last 20 us, and 0.5 uA past it at tt with 1.89 V and -40 C 63 times. After it, on the work tree of a5157f9, every run of the rows holds the flag:
+
+| Corner | Slow ramp: sets at | clears at | changes | Hold: set on the drift | clear on the drift | changes in 40 us, any step |
+|---|---|---|---|---|---|---|
+| tt | 71.7 uA | 44.7 uA | 2 | 70.7 uA | 45.9 uA | 0 |
+| ss_hot | 61.7 uA | 37.3 uA | 2 | 60.2 uA | 38.9 uA | 0 |
+| ss_cold | 65.6 uA | 37.3 uA | 2 | 64.4 uA | 38.6 uA | 0 |
+| ff_hot | 80.1 uA | 53.4 uA | 2 | 79.3 uA | 54.5 uA | 0 |
+| ff_cold | 84.5 uA | 51.3 uA | 2 | 83.8 uA | 52.2 uA | 0 |
+| ss_hot_poly_low | 81.1 uA | 53.5 uA | 2 | 80.2 uA | 54.7 uA | 0 |
+| tt, 1.89 V, -40 C | 75.1 uA | 45.7 uA | 2 | 74.3 uA | 46.8 uA | 0 |
+| ss_cold, 1.89 V, -40 C | 69.2 uA | 40.7 uA | 2 | 68.0 uA | 41.9 uA | 0 |
+| tt, -40 C, 10 mismatch samples | 71.6 to 82.2 uA | 36.3 to 72.3 uA | 2 in every sample | 70.7 to 81.2 uA | | 0 in every sample |
+
+Mismatch spreads the clear far more than the set (sigma 12 uA against 3 uA on the slow ramp at tt and -40 C), because the coarse amplifier's offset moves the coarse drive at a given light in the high mode. The sample with the least hysteresis kept about 10 uA. The circuit before the repair spread it as much (37.7 to 75.3 uA).
+
 
 The protection was worked first on the schematic, then on the drawn pair (see the failures). Before it, on the work tree of 1493d87 with a scratch copy of the wake-up deck and the extracted pair, tia_in reached 2.16 V at tt with 500 uA present and the photodiode was forward-biased by 0.62 V. With the protection but before the offset loop's start-up boost and slew assist (acquisition bench at every corner on the work tree of dd12fd6), the output needed 5.0 us (tt) to 7.1 us (ss_cold) after release to come within 10 mV.
 
@@ -247,11 +275,11 @@ Each is a patch applied to a copy by signoff. The first four were caught in the 
 | Start-up injector gate tied to vdd | tests/faults/startup_gate_tied.patch | startup and wakeup (read as never started) |
 | Driver pre-stage loads at half their length, seen by the model | tests/faults/driver_load_half.patch | model_transimpedance, 60.2 dBohm at ss_hot_poly_low (4) |
 | rssi copy drawn at half the pass device's width | tests/faults/rssi_copy_half.patch | rssi_accuracy, 712 % of the allowance at 10 uA at tt (3) |
-| Range flag's hysteresis removed: the latch's feedback input is tied to vdd, so the flag follows the set comparator | tests/faults/flag_no_hysteresis.patch | burst_mode_changes, 64 changes at tt (3) |
+| Range flag's hysteresis removed: the latch's feedback input is tied to vdd, so the flag follows the set comparator | tests/faults/flag_no_hysteresis.patch | burst_mode_changes, 38 changes at tt (3) |
 | pdbias hold's pull-up gated by vss instead of pbias, so the hold lets go at release before the supply's bias is up | tests/faults/hold_released_early.patch | acquisition_reverse_bias, -0.06 V at tt and -0.43 V at ss_cold with 1 mA (5) |
 | Gates of the degeneration's shorts tied to vdd in the schematic and the layout, so the high mode keeps its full open-loop gain | tests/faults/high_short_held.patch | high_peaking, 4.8 dB at tt, 2.7 dB at ss_hot and 6.9 dB at ff_cold with 500 uA (6) |
 
-(3) Single runs at tt on a patched copy of the work tree while designing; the sign-off run applies each patch at every corner of its row.
+(3) Single runs at tt on a patched copy of the work tree while designing (for the hysteresis fault, that of a5157f9); the sign-off run applies each patch at every corner of its row.
 
 (5) The acquisition bench on a patched copy of the work tree of 76187ea at every corner, and of 44ff389 at tt and ss_cold with 1 mA (-0.06 and -0.43 V again). The photodiode stays reverse-biased at 500 uA at every corner and at 1 mA at ff_hot and ff_cold, and is forward-biased at 1 mA at tt, ss_hot, ss_cold and ss_hot_poly_low.
 
@@ -355,7 +383,7 @@ Longer runs are make targets outside CI, with their last results above:
 | `make layout-plot` | `doc/tia_pair_layout.png` from the GDS |
 | `make line` | the line synthesis against the extracted pair's Z_in at tt, end sections held to m of 0.9 or less |
 | `make records` | PRBS31 sensitivity, bathtub and baseline wander through the model at tt and ss_hot, and the model against the noise bench at ss_hot |
-| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py`, with the slow ramp and the rssi compliance decks of `signoff/datasheet/receiver.toml` |
+| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from single bench runs, by `doc/plots.py`, with the rssi compliance deck of `signoff/datasheet/receiver.toml` |
 | `make runs` | every bench at its rows' corners and samples into `build/runs`, then the datasheet's tables from those runs and the plots' runs, by `doc/tables.py` (run `make plots` first) |
 
 ## Layout of the tree
@@ -363,8 +391,8 @@ Longer runs are make targets outside CI, with their last results above:
 | Path | Contents |
 |---|---|
 | blocks/ | one subcircuit a file; `receiver.spice` wires the leaf blocks |
-| benches/ | ngspice decks of the sign-off rows and of the project's own rows, the model's block decks in `benches/model/`, and the datasheet's ramp and rssi compliance decks |
-| tools/ | measurements read by the benches' post steps (eye and errors, settling, loop gain, noise by source) and the line synthesis |
+| benches/ | ngspice decks of the sign-off rows and of the project's own rows, the model's block decks in `benches/model/`, and the datasheet's rssi compliance deck |
+| tools/ | measurements read by the benches' post steps (eye and errors, settling, loop gain, noise by source, the range flag's changes) and the line synthesis |
 | model/ | the receiver model (`receiver.py`), its high mode, rssi and supply path (`modes.py`), its bench (`bench.py`) with the comparisons it prints (`agreement.py`), and the long records (`records.py`) |
 | tables/ | gm/ID and delay tables and off currents, generated by `tables/gmid.py` at five corners (tt 27 C, ss at 85 and -40 C, ff at -40 and 85 C; L from 0.15 to 4 um; hvt pfet included) |
 | layout/ | the gdstk script of the pair, its picture and its wiring report |
