@@ -185,9 +185,12 @@ Minimum and maximum are over the five corners of the specification: tt (1.8 V, 2
 ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold
 (1.89 V, -40 C), with poly and MIM at their high corner for ss and at their low corner for
 ff. Every figure is from transistors with the drawn pair extracted (capacitance only) and
-the other blocks as schematic, in single-bench runs of every bench at its rows' corners
-(the commands of ``make runs``, on the work tree of 230c7a1). These are called the runs of
-230c7a1. A row
+the other blocks as schematic. The table below is from the sign-off run of ``.ci/run`` on a
+clean clone of c4016c5 (the CI run of c4016c5). Its figures equal those of single-bench runs of
+every bench at its rows' corners on the work tree of 230c7a1 (the commands of ``make runs``,
+called the runs of 230c7a1, from which later tables come unless they name another run),
+except the power, the power-down current, the wake-up time and the burst recovery, which the
+range flag's repair moved. A row
 judged at one corner names it. The rows from
 the rssi error down are judged across the input range with the light named in each.
 
@@ -236,20 +239,20 @@ the rssi error down are judged across the input range with the light named in ea
    * - Supply power
      - 1010 data at 1.25 Gb/s
      -
-     - 22.8
+     - 22.9
      -
      - mW
    * - Supply current in power-down
      - pd high, ff_hot
      -
      -
-     - 0.0053
+     - 0.0189
      - uA
    * - Wake-up time
      - pd release to offset within 10 mV of final
      - 0.4
      - 0.5
-     - 1.2
+     - 1.4
      - us
    * - Phase margin, main TIA loop with the line
      - low mode
@@ -338,8 +341,8 @@ the rssi error down are judged across the input range with the light named in ea
    * - Recovery after 5 us of 500 uA
      - within 10 mV
      - 0.25
-     - 0.34
-     - 0.68
+     - 0.35
+     - 0.69
      - us
    * - Highest TIA input voltage
      - PRBS7 from 0 to 1 mA
@@ -433,8 +436,9 @@ The flag changes once as the light crosses a threshold and then holds. At a set 
 sink starts at the drive that the light needs there, and it is held while the fine sink comes
 down to its pin, so the clear threshold stays one hysteresis away. Light that drifts at 1 uA/us
 to either threshold and is then held for 40 us, from 0.5 uA back across it to 2 uA past it,
-leaves the flag unchanged at every corner, at 1.89 V and -40 C, and over mismatch at -40 C
-(hold bench).
+leaves the flag unchanged at every corner and at 1.89 V and -40 C, and at the set over 10
+mismatch samples at tt and -40 C (hold bench, the sign-off run of ``.ci/run`` on a clean clone
+of c4016c5).
 
 .. image:: datasheet_overload.png
 
@@ -510,7 +514,8 @@ The figures below are from the acquisition benches, in which the photodiode has 
 junction (a diode with is = 1 pA and n = 1.2), so that light the receiver cannot take
 forward-biases it. Each record covers power-down, the release of pd and the acquisition,
 or the low mode at 10 uA and a step to PRBS7 of 0 to 1 mA. Minimum, typical and maximum
-are over the five corners and ss_hot_poly_low (extracted, runs of 230c7a1).
+are over the five corners and ss_hot_poly_low (extracted, the sign-off run of ``.ci/run`` on a
+clean clone of c4016c5).
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +529,7 @@ are over the five corners and ss_hot_poly_low (extracted, runs of 230c7a1).
      - Unit
    * - Highest tia_in voltage
      - power-down and wake-up, 500 uA present
-     - 0.89
+     - 0.88
      - 0.95
      - 1.04
      - V
@@ -536,21 +541,21 @@ are over the five corners and ss_hot_poly_low (extracted, runs of 230c7a1).
      - V
    * - Least photodiode reverse bias
      - power-down and wake-up, 500 uA or 1 mA present
-     - 0.31
+     - 0.32
      - 0.52
      -
      - V
    * - Release to output within 10 mV
      - 500 uA present
-     - 1.0
-     - 1.3
-     - 2.2
+     - 1.2
+     - 1.9
+     - 6.2
      - us
    * - Highest tia_in voltage
      - step from 10 uA to PRBS7 of 0 to 1 mA
-     - 0.96
+     - 0.98
      - 1.02
-     - 1.13
+     - 1.12
      - V
    * - Least photodiode reverse bias
      - same step

@@ -57,9 +57,9 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Low cutoff | <= 1000 kHz | 409 kHz | 584 kHz (ff_cold) | extracted pair |
 | Input noise, 10 kHz to 1 GHz | <= 350 nA | | 178 nA (ss_hot) | extracted pair |
 | Output offset, 3 sigma of 30 samples | within 10 mV | -2.5 to 2.2 mV | 2.6 mV (ff_hot) | extracted pair, mismatch on every device |
-| Supply power | <= 29 mW | 22.8 mW | | extracted pair |
-| Power-down current | <= 5 uA | | 0.005 uA (ff_hot) | extracted pair |
-| Wake-up | <= 10 us | 0.53 us | 1.17 us (ss_hot) | extracted pair |
+| Supply power | <= 29 mW | 22.9 mW (CI run of c4016c5) | | extracted pair |
+| Power-down current | <= 5 uA | | 0.019 uA (ff_hot, CI run of c4016c5) | extracted pair |
+| Wake-up | <= 10 us | 0.54 us (CI run of c4016c5) | 1.41 us (ss_hot, same run) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
 | PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
 | Phase margin, main TIA with line | >= 45 deg | 98.0 deg | 95.5 deg (ss_cold) | extracted pair |
@@ -68,6 +68,8 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Bias start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic (bias alone) |
 | Model bandwidth agreement | <= 10 % | 0.2 % | 0.6 % (ff_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 95.6 % | | extracted pair |
+
+The repair of the range flag at a steady light (see Steady light near a threshold) moved three rows, which the table gives from the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5): the power rose by under 0.1 mW with the start copy's 46 uA, the power-down current at ff_hot rose from 0.005 to 0.019 uA, and the wake-up at ss_hot from 1.17 to 1.41 us. The start copy's lvt mirror from the reference, which feeds a diode, is the likely leakage path, and the cause of the slower wake-up was not traced. Both rows keep wide margins.
 
 The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). The power fell again, to 22.8 mW, when the TIA loads grew to 4.3 um with the flat high mode. This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
 
@@ -110,9 +112,9 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 | Low cutoff at 0, 25, 100, 500 uA | <= 1000 kHz | 463 kHz (25 uA) | 659 kHz (ff_cold, 25 uA) | extracted pair |
 | Mode at 0 and 25 uA | low | low | low at every corner | extracted pair |
 | Mode at 100 and 500 uA | high | high | high at every corner | extracted pair |
-| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.34 us | 0.68 us (ss_cold) | extracted pair |
+| Recovery after 5 us of 500 uA, back within 10 mV | <= 2 us | 0.35 us (CI run of c4016c5) | 0.69 us (ss_cold, same run) | extracted pair |
 | Mode changes in that record | exactly 2 | 2 | 2 at every corner | extracted pair |
-| The same over 30 samples at tt and at ss_cold | <= 2 us, exactly 2 | 0.29 to 0.39 us at tt, 2 changes in every sample | 0.55 to 0.96 us at ss_cold, 2 changes in every sample | extracted pair, mismatch on every device |
+| The same over 30 samples at tt and at ss_cold | <= 2 us, exactly 2 | 0.31 to 0.45 us at tt, 2 changes in every sample (CI run of c4016c5) | 0.57 to 1.00 us at ss_cold, 2 changes in every sample (same run) | extracted pair, mismatch on every device |
 | PRBS7 errors, 0 to 1 mA | 0 | 0 | 0 at every corner | extracted pair |
 | Highest tia_in on that record | <= 1.2 V | 0.98 V | 1.05 V (ss_cold) | extracted pair |
 | Smallest pdbias - in on that record | >= 0 V | 0.56 V | 0.38 V (ss_cold) | extracted pair |
@@ -145,7 +147,7 @@ The acquisition benches give the photodiode its junction (a diode with is = 1 pA
 
 With 1 mA the output stays railed (about +0.1 V), since 1 mA of DC is past the 0.5 mA range, so the settling row is judged at 500 uA only. The step's record is short to keep CI short, but the same records read with the eye tool's earlier periods (`tools/eye.py --repeat N`) show no errors from the second PRBS7 period on, 0.1 us after the step, at every corner (the first period has 13 errors at ss_hot and 9 at ss_hot_poly_low; every period from the second to the row's 51st read in the records of the runs of 230c7a1). The eye in the period that the row judges is 87 to 95 % over the corners. The settling after a wake-up in 500 uA takes up to 6.20 us (ss_hot), against 2.23 us before the flat high mode, because the degeneration comes in over 3 to 5 us after the flag sets and the output moves again while it does. At tt it takes 1.89 us, against 1.27 us before the repair of the flag at a steady light (runs of 230c7a1); the cause of the difference was not traced. The output's mean over a period takes about 4 us after the step to come within 10 mV at tt, because the clipped data hides part of the error from the coarse loop (offset loop's scratch runs while designing, extracted pair, before the merge of the protection).
 
-`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. Single runs at every corner on the work tree of a5157f9, extracted pair:
+`benches/ramp_data.sp` holds the light at 20 uA through wake-up and then ramps it at 10 uA/us up to 105 uA and down to 12 uA, with PRBS7 of 20 uA pp on it. `tools/ramp.py` counts the flag's changes and times how long each disturbs the output: from the flag's crossing until the output's mean over one PRBS7 period is back for good within 10 mV of the old mode's level or of the level the new mode settles to. A ramp twice as fast moved the clear's disturbance at tt from 0.32 to 1.38 us (single runs at tt and ss_cold on the work tree of 44ff389, extracted pair), so the bench keeps 10 uA/us. CI run of c4016c5, extracted pair:
 
 | Corner | Flag sets at | Flag clears at | Disturbance at the set | Disturbance at the clear | Period mean at its extreme, set and clear |
 |---|---|---|---|---|---|
@@ -169,21 +171,21 @@ Two benches judge it without data, each with rows of its own at the five corners
 
 Both decks, like the burst bench, use Gear integration, and both step at most 10 ns: with the trapezoidal rule the latch's nodes rang from one step to the next and the latch read false changes (see the failures).
 
-Before the repair (commit 2f616da, every row of both benches) the slow ramp changed the flag 4 times at ss_cold and at tt and ss_cold with 1.89 V and -40 C, and 4 to 8 times in every mismatch sample; light held 0.5 uA under the drift's set at ss_cold changed the flag 59 times in 40 us, 32 of them in the last 20 us, and 0.5 uA past it at tt with 1.89 V and -40 C 63 times. After it, on the work tree of a5157f9, every run of the rows holds the flag:
+Before the repair (commit 2f616da, every row of both benches) the slow ramp changed the flag 4 times at ss_cold and at tt and ss_cold with 1.89 V and -40 C, and 4 to 8 times in every mismatch sample; light held 0.5 uA under the drift's set at ss_cold changed the flag 59 times in 40 us, 32 of them in the last 20 us, and 0.5 uA past it at tt with 1.89 V and -40 C 63 times. After it, in the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5), every run of the rows holds the flag:
 
 | Corner | Slow ramp: sets at | clears at | changes | Hold: set on the drift | clear on the drift | changes in 40 us, any step |
 |---|---|---|---|---|---|---|
 | tt | 71.7 uA | 44.7 uA | 2 | 70.7 uA | 45.9 uA | 0 |
-| ss_hot | 61.7 uA | 37.3 uA | 2 | 60.2 uA | 38.9 uA | 0 |
+| ss_hot | 61.7 uA | 37.2 uA | 2 | 60.2 uA | 38.9 uA | 0 |
 | ss_cold | 65.6 uA | 37.3 uA | 2 | 64.4 uA | 38.6 uA | 0 |
-| ff_hot | 80.1 uA | 53.4 uA | 2 | 79.3 uA | 54.5 uA | 0 |
+| ff_hot | 80.1 uA | 53.4 uA | 2 | 79.2 uA | 54.5 uA | 0 |
 | ff_cold | 84.5 uA | 51.3 uA | 2 | 83.8 uA | 52.2 uA | 0 |
 | ss_hot_poly_low | 81.1 uA | 53.5 uA | 2 | 80.2 uA | 54.7 uA | 0 |
 | tt, 1.89 V, -40 C | 75.1 uA | 45.7 uA | 2 | 74.3 uA | 46.8 uA | 0 |
-| ss_cold, 1.89 V, -40 C | 69.2 uA | 40.7 uA | 2 | 68.0 uA | 41.9 uA | 0 |
-| tt, -40 C, 10 mismatch samples | 71.6 to 82.2 uA | 36.3 to 72.3 uA | 2 in every sample | 70.7 to 81.2 uA | | 0 in every sample |
+| ss_cold, 1.89 V, -40 C | 69.1 uA | 40.7 uA | 2 | 68.0 uA | 41.9 uA | 0 |
+| tt, -40 C, 10 mismatch samples | 71.7 to 82.1 uA | 36.3 to 72.3 uA | 2 in every sample | 70.7 to 81.2 uA | | 0 in every sample |
 
-Mismatch spreads the clear far more than the set (sigma 12 uA against 3 uA on the slow ramp at tt and -40 C), because the coarse amplifier's offset moves the coarse drive at a given light in the high mode. The sample with the least hysteresis kept about 10 uA. The circuit before the repair spread it as much (37.7 to 75.3 uA).
+Mismatch spreads the clear far more than the set (sigma 11 uA against 3 uA on the slow ramp at tt and -40 C), because the coarse amplifier's offset moves the coarse drive at a given light in the high mode. The sample with the least hysteresis kept about 10 uA. The circuit before the repair spread it as much (37.7 to 75.3 uA).
 
 
 The protection was worked first on the schematic, then on the drawn pair (see the failures). Before it, on the work tree of 1493d87 with a scratch copy of the wake-up deck and the extracted pair, tia_in reached 2.16 V at tt with 500 uA present and the photodiode was forward-biased by 0.62 V. With the protection but before the offset loop's start-up boost and slew assist (acquisition bench at every corner on the work tree of dd12fd6), the output needed 5.0 us (tt) to 7.1 us (ss_cold) after release to come within 10 mV.
@@ -371,7 +373,7 @@ make ci      # tables rebuilt and compared, the project's tests, signoff run on 
 
 `make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, draws the pair into `build/gds/tia_pair.gds`, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/` (`receiver.toml` and `tia_pair.toml`), and prints `signoff/pending`.
 
-On a clean clone of 27381cc with an empty HOME, `.ci/run` took 57 min 7 s on the chip machine's 8 cores and exited 0: 582 tests passed, the receiver's sign-off ended SIGNOFF PASS (2818 s for its 57 spec items, 460 s for its 9 faults), and the pair's ended SIGNOFF PASS within a minute. That is well over the 30 minutes aimed at. The two longest benches, the ramp with data and the step of the acquisition bench, take up to 15.5 and 15.3 min a corner in the CI run of 0e20c09 (from its run folders), against 9.7 and 8.9 min in the runs of 44ff389, because the high mode's devices raised the drawn pair's extracted netlist from 165 to 315 device instances (the shorts' 80 fingers and the sinks' 48; signoff extract of the GDS of db65239 and the netlist of that CI run). signoff starts the runs in the order of the rows, so both benches start only about a quarter of an hour into the receiver's sign-off.
+On a clean clone of c4016c5 with an empty HOME, `.ci/run` ran on the chip machine's 8 cores: 608 tests passed and the receiver's 65 spec items passed in 4096 s, against 2818 s for 57 items on a clean clone of 27381cc (57 min 7 s for the whole run then). The slow ramp and hold benches add 118 runs of about 40 s each, and they start last, since signoff starts runs in the order of the rows. The whole run on a clean clone of d6d5ca0, with the same benches, took 68 min 30 s. That is well over the 30 minutes aimed at. The two longest benches, the ramp with data and the step of the acquisition bench, take up to 15.5 and 15.3 min a corner in the CI run of 0e20c09 (from its run folders), against 9.7 and 8.9 min in the runs of 44ff389, because the high mode's devices raised the drawn pair's extracted netlist from 165 to 315 device instances (the shorts' 80 fingers and the sinks' 48; signoff extract of the GDS of db65239 and the netlist of that CI run). signoff starts the runs in the order of the rows, so both benches start only about a quarter of an hour into the receiver's sign-off.
 
 Longer runs are make targets outside CI, with their last results above:
 
