@@ -373,7 +373,7 @@ make ci      # tables rebuilt and compared, the project's tests, signoff run on 
 
 `make ci` is the test command that `.ci/run` calls. It rebuilds the gm/ID tables from ngspice into `build/tables` and compares them with the committed ones, draws the pair into `build/gds/tia_pair.gds`, runs `pytest`, runs `signoff run` whole on each configuration in `signoff/` (`receiver.toml` and `tia_pair.toml`), and prints `signoff/pending`.
 
-On a clean clone of c4016c5 with an empty HOME, `.ci/run` ran on the chip machine's 8 cores: 608 tests passed and the receiver's 65 spec items passed in 4096 s, against 2818 s for 57 items on a clean clone of 27381cc (57 min 7 s for the whole run then). The slow ramp and hold benches add 118 runs of about 40 s each, and they start last, since signoff starts runs in the order of the rows. The whole run on a clean clone of d6d5ca0, with the same benches, took 68 min 30 s. That is well over the 30 minutes aimed at. The two longest benches, the ramp with data and the step of the acquisition bench, take up to 15.5 and 15.3 min a corner in the CI run of 0e20c09 (from its run folders), against 9.7 and 8.9 min in the runs of 44ff389, because the high mode's devices raised the drawn pair's extracted netlist from 165 to 315 device instances (the shorts' 80 fingers and the sinks' 48; signoff extract of the GDS of db65239 and the netlist of that CI run). signoff starts the runs in the order of the rows, so both benches start only about a quarter of an hour into the receiver's sign-off.
+On a clean clone of c4016c5 with an empty HOME, `.ci/run` took 77 min 50 s on the chip machine's 8 cores and exited 0: 608 tests passed, the receiver's sign-off ended SIGNOFF PASS (4096 s for its 65 spec items, 453 s for its 9 faults) and the pair's ended SIGNOFF PASS. The spec items took 4096 s against 2818 s for 57 items on a clean clone of 27381cc (57 min 7 s for the whole run then). The slow ramp and hold benches add 118 runs of about 40 s each, and they start last, since signoff starts runs in the order of the rows. The whole run on a clean clone of d6d5ca0, with the same benches, took 68 min 30 s. That is well over the 30 minutes aimed at. The two longest benches, the ramp with data and the step of the acquisition bench, take up to 15.5 and 15.3 min a corner in the CI run of 0e20c09 (from its run folders), against 9.7 and 8.9 min in the runs of 44ff389, because the high mode's devices raised the drawn pair's extracted netlist from 165 to 315 device instances (the shorts' 80 fingers and the sinks' 48; signoff extract of the GDS of db65239 and the netlist of that CI run). signoff starts the runs in the order of the rows, so both benches start only about a quarter of an hour into the receiver's sign-off.
 
 Longer runs are make targets outside CI, with their last results above:
 
