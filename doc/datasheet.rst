@@ -49,15 +49,18 @@ Pins
      - photodiode anode; the cathode goes to pdbias, so photocurrent flows into the pin
    * - pdbias
      - analog output
-     - photodiode cathode supply, near vdd - 0.2 V and filtered on chip; pulled to vdd in
-       power-down
+     - photodiode cathode supply, filtered on chip and pulled to vdd in power-down. It
+       sits 0.09 to 0.22 V under vdd with 2 to 500 uA of light at the sign-off corners and
+       at vdd in the dark. With fast PMOS and slow NMOS at 85 C and 1.71 V it stays within
+       25 mV of vdd up to 10 uA (see Signal strength)
    * - rssi
      - analog output
      - copy of the photodiode's average current (gain 1), sourced into a resistor to vss;
        see Signal strength for the resistor's range
    * - pd
      - digital input
-     - power-down, active high, 1.8 V CMOS, static; high opens every supply path
+     - power-down, active high, 1.8 V CMOS, static; high opens every supply path except
+       the pdbias hold, which carries any photocurrent
    * - outp, outn
      - analog output
      - differential output, 50 ohm back-terminated to vdd on each side, common mode near
@@ -243,7 +246,7 @@ the rssi error down are judged across the input range with the light named in ea
      -
      - mW
    * - Supply current in power-down
-     - pd high, ff_hot
+     - pd high, dark, ff_hot
      -
      -
      - 0.0189
@@ -309,7 +312,7 @@ the rssi error down are judged across the input range with the light named in ea
      - 0
      -
    * - rssi error, share of 5 % of reading plus 0.2 uA
-     - 0 to 500 uA, 1 kohm
+     - 0 to 500 uA, 1 kohm, sign-off corners (fails at low light with fast PMOS and slow NMOS, see Signal strength)
      - 0.0
      -
      - 20.9
@@ -321,7 +324,7 @@ the rssi error down are judged across the input range with the light named in ea
      - 30.6
      - dB
    * - Vertical eye opening with supply ripple
-     - PRBS5, 20 mV peak to peak at 400 MHz
+     - PRBS5, 20 mV peak to peak at 400 MHz, one PRBS5 period
      - 88.8
      - 94.5
      - 94.5
@@ -371,7 +374,18 @@ The photodiode supply regulates pdbias a little under vdd through a PMOS pass de
 an equal PMOS copy, held at the pass device's drain voltage by a regulated cascode, sources
 the same current into rssi. rssi is therefore the photodiode's average current (gain 1)
 plus the supply's own error, and it needs a resistor (or a current input) to vss. The rssi
-rows allow 5 % of the reading plus 0.2 uA.
+rows allow 5 % of the reading plus 0.2 uA. With 2 to 500 uA of light pdbias sits 0.09 to
+0.22 V under vdd, and in the dark at vdd (single runs of the rssi bench at the five corners
+and ss_hot_poly_low on the work tree of ee53a7d, extracted pair).
+
+The allowance holds at the five corners and ss_hot_poly_low, not at every skew of the
+devices. With fast PMOS and slow NMOS (the kit's fs models) at 85 C and 1.71 V, which no
+sign-off corner covers, the supply cannot regulate pdbias at low light: pdbias stays within
+25 mV of vdd up to 10 uA, and rssi into 1 kohm reads 2.72, 5.83 and 14.67 uA at 0, 2 and
+10 uA, 13.6, 12.8 and 6.7 times the allowance. At 100 and 500 uA, and at the same skew at
+1.89 V or at -40 and 27 C, rssi stays within the allowance, at most 74 % (1.89 V, 2 uA).
+These are single runs of the rssi bench at that skew on the work tree of ee53a7d, extracted
+pair.
 
 .. image:: datasheet_rssi.png
 
@@ -411,6 +425,10 @@ Supply rejection
 The photodiode's cathode and C_rep both return to pdbias, so supply noise that passes the
 photodiode supply reaches the main and replica inputs alike and largely cancels in the
 differential output. The 100 pF on pdbias filters the rest above a few MHz.
+
+The eye with 20 mV peak to peak at 400 MHz on vdd (Electrical characteristics) is judged
+over one PRBS5 period. The ripple runs 9.92 cycles a period, so that period meets one phase
+of the ripple against the pattern, and other periods meet other phases.
 
 .. image:: datasheet_psrr.png
 
@@ -946,14 +964,18 @@ neither PRBS31 nor sensitivity, so these figures gate nothing.
 Power-down and wake-up
 ----------------------
 
-With pd high every branch from vdd to vss is open. The TIA pair's loads and cascode bias
+With pd high every branch from vdd to vss is open except the pdbias hold, which carries
+any photocurrent. The TIA pair's loads and cascode bias
 string are opened by hvt PMOS headers, both TIA inputs and both gain nodes are clamped to
 vss on the headers' own gate, the driver's tails and pre-stage have footers, the offset
 loop's integrator is shorted to vss (zero correction), and the bias core and its start-up
 branch are off. Photocurrent that arrives in power-down flows into the 4 um input clamp,
 and a 60 um hvt switch holds pdbias near vdd, so the photodiode stays reverse-biased with up
-to 1 mA of light (see Strong light). The supply current is 0.005 uA at ff_hot (extracted,
-runs of 230c7a1).
+to 1 mA of light (see Strong light). In the dark the supply current is 0.019 uA at ff_hot
+(extracted, the CI run of c4016c5). Light present in power-down draws its photocurrent from
+vdd on top of that, through the hold and the photodiode into the input clamp: 10.019 uA at
+ff_hot with 10 uA of light (single run of a copy of the sleep bench with 10 uA of light on
+the work tree of ee53a7d).
 
 When pd falls the bias restarts and the TIAs' cascode gate charges. The headers and the
 input clamps switch together once that gate is up, so the TIAs take the input from the
@@ -961,8 +983,8 @@ clamps, and the photodiode supply's hold lets go once the supply's bias is up. T
 loop's start-up boost brings its mirror gate to its level and the loop integrates from
 zero correction to the average photocurrent. The wake-up time runs from the release of pd
 with 10 uA of average photocurrent until the output offset stays within 10 mV of its final
-value: 0.53 us at tt and 1.17 us at ss_hot, the worst corner (extracted, runs of 230c7a1),
-against the specification's 10 us.
+value: 0.54 us at tt and 1.41 us at ss_hot, the worst corner (extracted, the CI run of
+c4016c5), against the specification's 10 us.
 
 Connecting the photodiode and the line
 --------------------------------------

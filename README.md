@@ -22,9 +22,9 @@ cable-fern is a 1.25 Gb/s photodiode receiver front end on SKY130, built as a ha
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in | analog input | 0.4 to 0.9 V DC | photodiode anode, first node of the line; photocurrent flows into the pin |
-| pdbias | analog output | near vdd - 0.2 V, filtered on chip | photodiode cathode supply; vdd in power-down |
+| pdbias | analog output | 0.09 to 0.22 V under vdd with 2 to 500 uA of light at the sign-off corners (within 25 mV of vdd up to 10 uA with fast PMOS and slow NMOS at 85 C and 1.71 V, see Second phase), filtered on chip | photodiode cathode supply; vdd in the dark and in power-down |
 | rssi | analog output | current into a resistor to vss, 0 to 1.0 V compliance at 1.71 V | copy of the photodiode's average current, gain 1 |
-| pd | digital input | 1.8 V CMOS, static | power-down, active high; high opens every supply path |
+| pd | digital input | 1.8 V CMOS, static | power-down, active high; high opens every supply path except the pdbias hold, which carries any photocurrent |
 | outp, outn | analog output | common mode near vdd - 0.10 V | differential data, 50 ohm back-terminated to vdd on each side; outp rises with photocurrent |
 | vdd | supply | 1.71 to 1.89 V | |
 | vss | ground | 0 V | ground and substrate |
@@ -58,7 +58,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Input noise, 10 kHz to 1 GHz | <= 350 nA | | 178 nA (ss_hot) | extracted pair |
 | Output offset, 3 sigma of 30 samples | within 10 mV | -2.5 to 2.2 mV | 2.6 mV (ff_hot) | extracted pair, mismatch on every device |
 | Supply power | <= 29 mW | 22.9 mW (CI run of c4016c5) | | extracted pair |
-| Power-down current | <= 5 uA | | 0.019 uA (ff_hot, CI run of c4016c5) | extracted pair |
+| Power-down current, dark | <= 5 uA | | 0.019 uA (ff_hot, CI run of c4016c5) | extracted pair |
 | Wake-up | <= 10 us | 0.54 us (CI run of c4016c5) | 1.41 us (ss_hot, same run) | extracted pair |
 | PRBS7 errors, 1.25 Gb/s | 0 | 0 | | extracted pair |
 | PRBS5 errors | 0 | 0 | 0 at every corner | extracted pair |
@@ -69,7 +69,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Model bandwidth agreement | <= 10 % | 0.2 % | 0.6 % (ff_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 95.6 % | | extracted pair |
 
-The repair of the range flag at a steady light (see Steady light near a threshold) moved three rows, which the table gives from the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5): the power rose by under 0.1 mW with the start copy's 46 uA, the power-down current at ff_hot rose from 0.005 to 0.019 uA, and the wake-up at ss_hot from 1.17 to 1.41 us. The start copy's lvt mirror from the reference, which feeds a diode, is the likely leakage path, and the cause of the slower wake-up was not traced. Both rows keep wide margins.
+The repair of the range flag at a steady light (see Steady light near a threshold) moved three rows, which the table gives from the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5): the power rose by under 0.1 mW with the start copy's 46 uA, the power-down current at ff_hot rose from 0.005 to 0.019 uA, and the wake-up at ss_hot from 1.17 to 1.41 us. The start copy's lvt mirror from the reference, which feeds a diode, is the likely leakage path, and the cause of the slower wake-up was not traced. Both rows keep wide margins. The power-down row is judged in the dark. Light present in power-down draws its photocurrent from vdd on top of that figure, through the pdbias hold and the photodiode into the input clamp: 10.019 uA at ff_hot with 10 uA of light (single run of a copy of the sleep bench with 10 uA, work tree of ee53a7d).
 
 The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). The power fell again, to 22.8 mW, when the TIA loads grew to 4.3 um with the flat high mode. This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
 
@@ -100,11 +100,11 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| rssi error at 0, 2, 10, 100, 500 uA, share of 5 % of reading plus 0.2 uA | <= 100 % | 6.5 % (500 uA) | 20.9 % (ff_hot, 2 uA) | schematic supply, extracted pair |
+| rssi error at 0, 2, 10, 100, 500 uA, share of 5 % of reading plus 0.2 uA, sign-off corners | <= 100 % | 6.5 % (500 uA) | 20.9 % (ff_hot, 2 uA) | schematic supply, extracted pair |
 | rssi error at 10 uA, 3 sigma of 30 samples | within 0.7 uA | -0.41 to 0.34 uA | | schematic supply, extracted pair |
 | Supply rejection at 100 MHz, photodiode on pdbias | >= 20 dB | 29.6 dB | 29.3 dB (ss_cold) | extracted pair |
 | PRBS5 errors with 20 mV pp at 400 MHz on vdd | 0 | 0 | 0 at every corner | extracted pair |
-| PRBS5 eye with 20 mV pp at 400 MHz on vdd | >= 60 % | 94.5 % | 88.8 % (ff_cold) | extracted pair |
+| PRBS5 eye with 20 mV pp at 400 MHz on vdd, one PRBS5 period | >= 60 % | 94.5 % | 88.8 % (ff_cold) | extracted pair |
 | Phase margin, photodiode supply loop, 2 uA to 1 mA | >= 45 deg | 57.9 deg | 53.4 deg (ff_cold) | schematic supply |
 | Phase margin, main TIA loop, high mode at 500 uA | >= 45 deg | 115.1 deg | 112.3 deg (ff_cold) | extracted pair |
 | Phase margin, replica TIA loop, high mode at 500 uA | >= 45 deg | 110.7 deg | 109.8 deg (ff_cold) | extracted pair |
@@ -119,7 +119,7 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 | Highest tia_in on that record | <= 1.2 V | 0.98 V | 1.05 V (ss_cold) | extracted pair |
 | Smallest pdbias - in on that record | >= 0 V | 0.56 V | 0.38 V (ss_cold) | extracted pair |
 
-Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. Its tia_in rose from 0.92 to 1.05 V (worst corner) with the flat high mode, because the TIA's input impedance, which carries the data's swing, is now near the line's 234 ohm rather than 90 ohm. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
+Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The ripple bench judges one PRBS5 period, so one phase of the ripple against the pattern: the ripple runs 9.92 cycles a period, and other periods meet other phases. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. Single runs of the rssi bench on the work tree of ee53a7d put pdbias 0.09 to 0.22 V under vdd from 2 to 500 uA at the five corners and ss_hot_poly_low, and at vdd in the dark. The allowance holds at those corners, not at every skew of the devices: with fast PMOS and slow NMOS (the kit's fs models) at 85 C and 1.71 V, which no sign-off corner covers, the supply cannot regulate pdbias at low light. pdbias then stays within 25 mV of vdd up to 10 uA, and rssi reads 2.72, 5.83 and 14.67 uA at 0, 2 and 10 uA, 13.6, 12.8 and 6.7 times the allowance. At 100 and 500 uA, and at the same skew at 1.89 V or at -40 and 27 C, rssi stays within it, at most 74 % at 1.89 V and 2 uA. Those are single runs of the rssi bench at that skew on the same work tree. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. Its tia_in rose from 0.92 to 1.05 V (worst corner) with the flat high mode, because the TIA's input impedance, which carries the data's swing, is now near the line's 234 ohm rather than 90 ohm. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
 
 The burst rows' 30 mismatch samples now run at ss_cold as well as tt. At ss_cold the flag used to clear only below 22.3 uA of light, because every threshold scaled with ib_loop, so after a burst some samples stayed in the high mode at 10 uA. Each threshold now has an ib_loop part that cancels the pedestals and a part from a VGS over a poly resistor for the light itself (see the failures). In the range bench at ss_hot and 500 uA the coarse sink still runs in triode (VDS 0.14 V against VDSAT 0.33 V, scratch run of the model's high-mode loop deck on the work tree of 480ef8a), so the offset loop's DC transconductance falls to 6 mS from 218 mS at 100 uA. That is where the 2.8 mV offset and the 143 kHz low cutoff of the range rows at ss_hot come from.
 
@@ -133,7 +133,7 @@ The receiver keeps its input safe from the first instant of strong light, in pow
 - In power-down a 4 um input clamp carries up to 1 mA, and a 60 um hvt switch holds pdbias near vdd. That switch lets go only once the photodiode supply's bias is up.
 - The offset loop's start-up boost pulls its mirror gate down hard until a copy of the mirrors says that it is near its level, and its slew assist pushes 5 uA more into the active integrator while the output stays above about 30 mV. The flag sets 0.64 to 1.35 us after a release with 500 uA present (the loop's scratch wake-up deck at every corner, extracted pair, work tree of e935f95, before the protection was merged).
 
-The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the CI run of d6d5ca0 (the sign-off run of `.ci/run` on a clean clone):
+The acquisition benches give the photodiode its junction (a diode with is = 1 pA and n = 1.2 across it), so light that the receiver cannot take forward-biases the photodiode. `benches/acquisition.sp` records from power-down with 500 uA or 1 mA of DC light present, through the release of pd at 0.2 us, for 12 us. `benches/acquisition_step.sp` starts from the low mode at 10 uA (the flag held low for the operating point only, its hold checked) and steps to PRBS7 between 0 and 1 mA. Both record tia_in and pdbias - in over the whole record. Rows of the CI run of c4016c5:
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
@@ -229,7 +229,7 @@ Peaking is the largest |Zt| above 50 MHz over its 50 MHz value, so a response th
 What the high mode cost:
 
 - The low mode's |Zt| at ss_hot lies 0.26 dB lower at 1 GHz than before (-3.27 against -3.01 dB), so its bandwidth there reads 879 MHz against 1007 MHz (ac bench, runs of 230c7a1 against those of 44ff389). With a 3 ohm short and 4.0 um loads the loss was 0.7 dB at 1 GHz on the schematic; a short of 960 um in lvt still left 0.2 dB, and a line synthesized again for the new pair (middle section 258 ohm) gave back the low mode at ss_hot but raised the high mode's peaking at ff_cold to 1.56 dB (see the failures).
-- The wake-up from power-down with 500 uA present settles later, 0.92 to 6.1 us against 1.0 to 2.2 us (acquisition bench, worst at ss_hot), because the output moves again while the degeneration comes in.
+- The wake-up from power-down with 500 uA present settles later (see Strong light), because the output moves again while the degeneration comes in.
 - The pair grew from 78.4 x 69.7 to 86.4 x 116.3 um, mostly for the shorts and the sinks.
 - The model fits the degenerated pair's transconductance with a lead (see the failures) and prints its agreement with the high mode's curve: at most 0.58 dB from 1 MHz to 1.5 GHz at 100 and 500 uA over the six corners (ss_hot, 500 uA), model bench in the runs of 230c7a1.
 
