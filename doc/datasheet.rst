@@ -974,8 +974,8 @@ and a 60 um hvt switch holds pdbias near vdd, so the photodiode stays reverse-bi
 to 1 mA of light (see Strong light). In the dark the supply current is 0.019 uA at ff_hot
 (extracted, the CI run of c4016c5). Light present in power-down draws its photocurrent from
 vdd on top of that, through the hold and the photodiode into the input clamp: 10.019 uA at
-ff_hot with 10 uA of light (single run of a copy of the sleep bench with 10 uA of light on
-the work tree of ee53a7d).
+ff_hot with 10 uA of light (extracted, single run of a copy of the sleep bench with 10 uA of
+light on the work tree of ee53a7d).
 
 When pd falls the bias restarts and the TIAs' cascode gate charges. The headers and the
 input clamps switch together once that gate is up, so the TIAs take the input from the

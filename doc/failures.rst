@@ -932,3 +932,16 @@ Latch events in the trapezoidal rule
   step at most 10 ns. The runs that read false changes were run again with Gear (burst at
   ss_cold with its 30 samples) or with steps of 1 to 2 ns, and change the flag once at
   each threshold.
+
+rssi out of its allowance with fast PMOS and slow NMOS
+------------------------------------------------------
+
+- Symptom: with the kit's fs models at 85 C and 1.71 V, rssi into 1 kohm reads 2.72, 5.83
+  and 14.67 uA at 0, 2 and 10 uA of light, 13.6, 12.8 and 6.7 times its allowance (single
+  runs of the rssi bench on the work tree of ee53a7d, schematic supply, extracted pair). At
+  100 and 500 uA, at 1.89 V, at -40 and 27 C and at every sign-off corner it holds.
+- Cause: the supply is out of regulation at low light. pdbias stays within 25 mV of vdd up
+  to 10 uA, and the copy at the pass device's gate carries more than the photodiode draws.
+  Which node of the error amplifier limits it was not traced.
+- Fix: none yet. No sign-off corner or crossing of the specification uses that skew, so
+  the README and the datasheet state the limit beside the rssi rows and pdbias.

@@ -69,7 +69,7 @@ Every row of the specification is judged in the low mode at 10 uA, with the phot
 | Model bandwidth agreement | <= 10 % | 0.2 % | 0.6 % (ff_hot) | model against the extracted pair |
 | Eye opening, PRBS7 (stretch) | >= 60 % | 95.6 % | | extracted pair |
 
-The repair of the range flag at a steady light (see Steady light near a threshold) moved three rows, which the table gives from the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5): the power rose by under 0.1 mW with the start copy's 46 uA, the power-down current at ff_hot rose from 0.005 to 0.019 uA, and the wake-up at ss_hot from 1.17 to 1.41 us. The start copy's lvt mirror from the reference, which feeds a diode, is the likely leakage path, and the cause of the slower wake-up was not traced. Both rows keep wide margins. The power-down row is judged in the dark. Light present in power-down draws its photocurrent from vdd on top of that figure, through the pdbias hold and the photodiode into the input clamp: 10.019 uA at ff_hot with 10 uA of light (single run of a copy of the sleep bench with 10 uA, work tree of ee53a7d).
+The repair of the range flag at a steady light (see Steady light near a threshold) moved three rows, which the table gives from the sign-off run of `.ci/run` on a clean clone of c4016c5 (the CI run of c4016c5): the power rose by under 0.1 mW with the start copy's 46 uA, the power-down current at ff_hot rose from 0.005 to 0.019 uA, and the wake-up at ss_hot from 1.17 to 1.41 us. The start copy's lvt mirror from the reference, which feeds a diode, is the likely leakage path, and the cause of the slower wake-up was not traced. Both rows keep wide margins. The power-down row is judged in the dark. Light present in power-down draws its photocurrent from vdd on top of that figure, through the pdbias hold and the photodiode into the input clamp: 10.019 uA at ff_hot with 10 uA of light (single run of a copy of the sleep bench with 10 uA, work tree of ee53a7d, extracted pair).
 
 The CML tail was cut from 6 to 4 mA to bring the power under 24 mW at tt (26.8 mW before). The power fell again, to 22.8 mW, when the TIA loads grew to 4.3 um with the flat high mode. This cost 1.2 dB of transimpedance at tt and 0.8 dB at ss_hot_poly_low, which keeps 1.1 dB above the row. The wake-up fell from 6.0 to 1.19 us (worst corner) with the offset loop's start-up boost and slew assist, which came with the protection against strong light.
 
@@ -119,7 +119,7 @@ The rows of the photodiode supply, the signal strength and the input range, in t
 | Highest tia_in on that record | <= 1.2 V | 0.98 V | 1.05 V (ss_cold) | extracted pair |
 | Smallest pdbias - in on that record | >= 0 V | 0.56 V | 0.38 V (ss_cold) | extracted pair |
 
-Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The ripple bench judges one PRBS5 period, so one phase of the ripple against the pattern: the ripple runs 9.92 cycles a period, and other periods meet other phases. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. Single runs of the rssi bench on the work tree of ee53a7d put pdbias 0.09 to 0.22 V under vdd from 2 to 500 uA at the five corners and ss_hot_poly_low, and at vdd in the dark. The allowance holds at those corners, not at every skew of the devices: with fast PMOS and slow NMOS (the kit's fs models) at 85 C and 1.71 V, which no sign-off corner covers, the supply cannot regulate pdbias at low light. pdbias then stays within 25 mV of vdd up to 10 uA, and rssi reads 2.72, 5.83 and 14.67 uA at 0, 2 and 10 uA, 13.6, 12.8 and 6.7 times the allowance. At 100 and 500 uA, and at the same skew at 1.89 V or at -40 and 27 C, rssi stays within it, at most 74 % at 1.89 V and 2 uA. Those are single runs of the rssi bench at that skew on the same work tree. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. Its tia_in rose from 0.92 to 1.05 V (worst corner) with the flat high mode, because the TIA's input impedance, which carries the data's swing, is now near the line's 234 ohm rather than 90 ohm. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
+Supply rejection at the other frequencies (psrr bench, same runs): 47 to 50 dB at 1 MHz, 42 to 44 dB at 10 MHz and 18 to 20 dB at 400 MHz over the corners. The ripple bench judges one PRBS5 period, so one phase of the ripple against the pattern: the ripple runs 9.92 cycles a period, and other periods meet other phases. The rssi error is worst at 2 uA at ff_hot, 0.06 uA against 0.3 uA of allowance. Single runs of the rssi bench on the work tree of ee53a7d (schematic supply, extracted pair) put pdbias 0.09 to 0.22 V under vdd from 2 to 500 uA at the five corners and ss_hot_poly_low, and at vdd in the dark. The allowance holds at those corners, not at every skew of the devices: with fast PMOS and slow NMOS (the kit's fs models) at 85 C and 1.71 V, which no sign-off corner covers, the supply cannot regulate pdbias at low light. pdbias then stays within 25 mV of vdd up to 10 uA, and rssi reads 2.72, 5.83 and 14.67 uA at 0, 2 and 10 uA, 13.6, 12.8 and 6.7 times the allowance. At 100 and 500 uA, and at the same skew at 1.89 V or at -40 and 27 C, rssi stays within it, at most 74 % at 1.89 V and 2 uA. Those are single runs of the rssi bench at that skew on the same work tree. The overload bench starts in the high mode (its latch is forced by `.ic`), so the last three rows show the high mode's steady state. Its tia_in rose from 0.92 to 1.05 V (worst corner) with the flat high mode, because the TIA's input impedance, which carries the data's swing, is now near the line's 234 ohm rather than 90 ohm. The acquisition benches below cover the approach to it. The rssi and stability benches hold the range flag in the mode expected at their current and give figures only from a checked state (the flag at its rail with the hold carrying under 10 nA, pdbias within 0.45 V of vdd, the photodiode reverse-biased); every reverse-bias figure of this README comes from a transient record.
 
 The burst rows' 30 mismatch samples now run at ss_cold as well as tt. At ss_cold the flag used to clear only below 22.3 uA of light, because every threshold scaled with ib_loop, so after a burst some samples stayed in the high mode at 10 uA. Each threshold now has an ib_loop part that cancels the pedestals and a part from a VGS over a poly resistor for the light itself (see the failures). In the range bench at ss_hot and 500 uA the coarse sink still runs in triode (VDS 0.14 V against VDSAT 0.33 V, scratch run of the model's high-mode loop deck on the work tree of 480ef8a), so the offset loop's DC transconductance falls to 6 mS from 218 mS at 100 uA. That is where the 2.8 mV offset and the 143 kHz low cutoff of the range rows at ss_hot come from.
 
