@@ -505,8 +505,7 @@ The high mode's loop and ports broke the model's fits
   positive Cf and the step's channel goes into the branch. The sink then fits within 0.51
   to 1.54 % of its node and the pedestal within 0.13 %, and the six corners meet every
   model row (model bench, six corners, in the runs of a8618df, extracted pair). The triode
-  sink is a matter of the offset loop's design and is written down in the overview and in
-  the pending list.
+  sink is a matter of the offset loop's design and is written down in the overview.
 
 Driver power cut moved the ss_hot bandwidth onto its shelf
 ----------------------------------------------------------
