@@ -36,6 +36,8 @@ FIT_ERROR_LIMIT = 0.05
 # The model reads each noise table between its points, so every point must lie this close to its neighbours' line
 NOISE_TABLE_LIMIT = 0.02
 BRANCH_TAU_S = (1e-13, 1e-9)  # time constants a series branch may take
+# ngspice writes 9 digits, so a plain G + sC that misses by less than this share fits to the data's own rounding
+BRANCH_FLOOR = 1e-6
 LOOP_FORM_TARGET = 0.005  # the loop fit takes a further term only where the simpler form misses by more
 LEAD_TARGET = 0.02  # the pair's transconductance takes its lead only where the plain form misses by more
 
@@ -288,9 +290,9 @@ def branch_fit(freq, admittance, limits, scale=None):
     """G + sC + s C_b / (1 + s tau) on a band, relative error weighted: (G, C, C_b, tau).
 
     For each tau the rest is linear, with G and C held at zero or more, so tau is searched on a
-    grid and refined. The branch is kept only where it at least halves the misfit of plain
-    G + sC (judged against scale on the band where given) and its tau lies inside the grid;
-    otherwise C_b and tau are zero.
+    grid and refined. The branch is kept only where plain G + sC misses by more than BRANCH_FLOOR,
+    the branch at least halves that misfit (both judged against scale on the band where given)
+    and its tau lies inside the grid; otherwise C_b and tau are zero.
     """
     chosen = band(freq, limits)
     y = admittance[chosen]
@@ -314,13 +316,14 @@ def branch_fit(freq, admittance, limits, scale=None):
     best = int(np.argmin([at(log_tau)[1] for log_tau in grid]))
     (g, c), _ = solve([np.ones_like(s), s])
     plain = (float(g), float(c), 0.0, 0.0)
-    if best in (0, len(grid) - 1):
+    plain_error = point_error(with_branch(s, *plain), y, scale)
+    if best in (0, len(grid) - 1) or plain_error <= BRANCH_FLOOR:
         return plain
     log_tau = optimize.minimize_scalar(lambda value: at(value)[1], bounds=(grid[best - 1], grid[best + 1]),
                                        method="bounded", options={"xatol": 1e-10}).x
     (g_b, c_b, c_branch), _ = at(log_tau)
     fitted = (float(g_b), float(c_b), float(c_branch), float(10 ** log_tau))
-    if point_error(with_branch(s, *fitted), y, scale) < 0.5 * point_error(with_branch(s, *plain), y, scale):
+    if point_error(with_branch(s, *fitted), y, scale) < 0.5 * plain_error:
         return fitted
     return plain
 

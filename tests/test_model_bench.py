@@ -108,6 +108,19 @@ def test_branch_fit_of_plain_data_keeps_no_branch():
     assert fitted[2:] == (0.0, 0.0)
 
 
+@pytest.mark.parametrize("branch, kept", [(1e-25, False), (1e-17, True)])
+def test_branch_fit_keeps_a_branch_only_above_the_floor(branch, kept):
+    # behind 5 ps, 1e-25 F moves |Y| by at most 2.4e-12 on the band, under the floor, and 1e-17 F by 2.4e-4
+    data = 1e-3 + S * 20e-15 + S * branch / (1 + S * 5e-12)
+    fitted = bench.branch_fit(FREQ, data, (10e6, 5e9))
+    assert fitted[1] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    if kept:
+        assert fitted[2] == pytest.approx(branch, rel=1e-6, abs=0)
+        assert fitted[3] == pytest.approx(5e-12, rel=1e-6, abs=0)
+    else:
+        assert fitted[2:] == (0.0, 0.0)
+
+
 def test_noise_table_of_a_power_law_reads_exactly_between_its_points():
     density = 4e-22 * (1e6 / FREQ)
     table, error = bench.noise_table(FREQ, density)
